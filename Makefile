@@ -1,0 +1,47 @@
+# INGRA build and test
+
+CORNER ?= tt
+PYTHON ?= python3
+BLOCKS := ring buffer prescaler counter pfd pump bias filter follower corrector
+
+include rtl/logic.mk
+
+.PHONY: all test test-python signoff lock vco loop bringup blocks
+
+all: logic
+
+# Run what CI runs
+test: logic test-python test-logic test-logic-reset signoff
+
+test-python:
+	$(PYTHON) -m pytest -q
+
+signoff: logic
+	signoff run signoff/ingra.toml
+
+# Run the typical loop and plot its lock transient
+lock: logic
+	$(PYTHON) bench/loop.py --corner tt --plot doc/lock_transient.png
+
+# Run one bench at one corner while designing
+vco:
+	$(PYTHON) bench/vco.py --corner $(CORNER)
+
+loop: logic
+	$(PYTHON) bench/loop.py --corner $(CORNER)
+
+# Close the loop on stand-ins, then swap in one transistor block at a time
+BRINGUP_ORDER := filter follower bias pump pfd counter prescaler buffer ring corrector
+bringup: logic
+	@remaining="$(BRINGUP_ORDER)"; \
+	for block in "" $(BRINGUP_ORDER); do \
+		remaining=$$(echo $$remaining | sed "s/\b$$block\b//"); \
+		standins=$$(echo $$remaining | tr ' ' ','); \
+		echo "bringup: stand-ins [$$standins]"; \
+		$(PYTHON) bench/loop.py --corner $(CORNER) --standins "$$standins" | grep -E '^(lock_cycle|settle_cycle)' \
+			|| exit 1; \
+	done
+
+# Run every block bench at one corner
+blocks:
+	@for deck in bench/blocks/*.sp; do bench/blockrun $$deck $(CORNER) || exit 1; done

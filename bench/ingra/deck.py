@@ -1,0 +1,79 @@
+"""Run folders, corner headers and ngspice runs for the command benches."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import corner
+
+ROOT = Path(__file__).resolve().parents[2]
+FAILURE = re.compile(r"^\s*error|fatal|aborted|doanalyses|timestep too small|cannot open|could not|"
+                     r"no such file|unknown subckt|undefined", re.IGNORECASE | re.MULTILINE)
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left an error in its log."""
+
+
+def log(message):
+    print(f"[{os.environ.get('SIGNOFF_CORNER', 'dev')}] {message}", file=sys.stderr, flush=True)
+
+
+class Setup:
+    """Where a bench runs and what it includes: signoff's header and cells, or a development corner."""
+
+    def __init__(self, name, cells, corner_name=None, standins=()):
+        self.name = name
+        if "SIGNOFF_HEADER" in os.environ:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.corner = corner_name or "tt"
+            self.folder = ROOT / "build" / "benches" / f"{name}-{self.corner}"
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(corner.header(self.corner))
+            self.netlist = self.folder / "cells.spice"
+            sources = [ROOT / "bench" / "standins" / f"{cell}.sp" if cell in standins
+                       else ROOT / "spice" / f"{cell}.sp" for cell in cells]
+            self.netlist.write_text("\n".join(source.read_text() for source in sources))
+            self.vdd = corner.corners()[self.corner]["vdd"]
+        self.folder.mkdir(parents=True, exist_ok=True)
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        (self.folder / ".spiceinit").write_text(
+            f"set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+    def simulate(self, stem, text):
+        """Write stem.sp, run it in the run folder and return its log; raise on any failure."""
+        deck = self.folder / f"{stem}.sp"
+        deck.write_text(text)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (self.folder / f"{stem}.log").write_text(output)
+        if result.returncode != 0:
+            raise SimulationError(f"{stem}: ngspice exit {result.returncode}")
+        found = FAILURE.search(output)
+        if found:
+            line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
+            raise SimulationError(f"{stem}: {line.strip()}")
+        return output
+
+
+def figures(output):
+    """Every 'name = number' line of an ngspice log, as floats; a garbled number raises."""
+    found = {}
+    for name, text in FIGURE.findall(output):
+        try:
+            found[name] = float(text)
+        except ValueError as error:
+            raise SimulationError(f"{name} = {text} is not a number") from error
+    return found

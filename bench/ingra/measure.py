@@ -1,0 +1,186 @@
+"""Waveform measurements shared by the INGRA benches."""
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or table that can't give the figure asked for."""
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file of (time, value) column pairs into named arrays."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if raw.shape[0] < 2 or raw.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns for {names}, found {raw.shape[1]}")
+    if not np.all(np.isfinite(raw)):
+        raise MeasureError(f"{path}: non-numeric value")
+    time = raw[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: raw[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("crossings need two equal arrays of at least two points")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, first=1):
+    """Mean frequency from rising-edge times, skipping the first edges."""
+    edges = np.asarray(edges, dtype=float)[first:]
+    if edges.size < 3:
+        raise MeasureError(f"too few edges for a frequency ({edges.size})")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Feedback edge minus the nearest reference edge, one value a reference edge.
+
+    Positive means the feedback is late. A reference edge with no feedback edge
+    within half a period gives nan.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise MeasureError("need two reference edges")
+    half = 0.5 * np.median(np.diff(ref_edges))
+    errors = np.full(ref_edges.size, np.nan)
+    if fb_edges.size == 0:
+        return errors
+    for index, edge in enumerate(ref_edges):
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) < half:
+            errors[index] = nearest - edge
+    return errors
+
+
+def held_from(flags, none=None):
+    """First 1-based position from which every flag to the end is true."""
+    flags = [bool(flag) for flag in flags]
+    if not flags:
+        raise MeasureError("no flags")
+    if none is None:
+        none = len(flags) + 1
+    if not flags[-1]:
+        return none
+    position = len(flags)
+    while position > 1 and flags[position - 2]:
+        position -= 1
+    return position
+
+
+def settle_cycle(errors, tolerance, none=None):
+    """First 1-based cycle from which |error| stays within tolerance to the end."""
+    errors = np.asarray(errors, dtype=float)
+    return held_from(np.isfinite(errors) & (np.abs(errors) <= tolerance), none)
+
+
+def mean_power(time, current, supply, start, stop):
+    """Mean power drawn between start and stop, from the supply source's current.
+
+    ngspice gives a voltage source's current flowing into its positive node, so
+    a source that delivers power shows a negative current.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    drawn = np.interp(grid, time, -current)
+    return supply * np.trapezoid(drawn, grid) / (stop - start)
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value between start and stop."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def switch_step(time, value, moment, gap, span):
+    """Step of value across moment: mean after minus mean before, each over span, gap away."""
+    before = window_mean(time, value, moment - gap - span, moment - gap)
+    after = window_mean(time, value, moment + gap, moment + gap + span)
+    return after - before
+
+
+def band_reach(table, low, high):
+    """Frequency range of each band over the control range, from its sampled curve.
+
+    table maps a band code to a list of (vctrl, frequency) points.
+    """
+    reach = {}
+    for code, points in table.items():
+        inside = [f for v, f in points if low - 1e-9 <= v <= high + 1e-9]
+        if len(inside) < 2 or not all(math.isfinite(f) for f in inside):
+            raise MeasureError(f"band {code}: fewer than two valid points in {low} to {high} V")
+        reach[code] = (min(inside), max(inside))
+    return reach
+
+
+def cover(reach, f_low, f_high, points=701):
+    """Fewest band codes that reach any frequency from f_low to f_high."""
+    if not reach:
+        raise MeasureError("no bands")
+    fewest = None
+    for target in np.linspace(f_low, f_high, points):
+        count = sum(1 for low, high in reach.values() if low <= target <= high)
+        fewest = count if fewest is None else min(fewest, count)
+    return fewest
+
+
+def kv_ratio(points, low, high):
+    """Largest local gain over the secant from low to high, for one band's curve."""
+    points = sorted((v, f) for v, f in points if low - 1e-9 <= v <= high + 1e-9)
+    if len(points) < 3:
+        raise MeasureError("need three points for a local gain")
+    volts = np.array([v for v, _ in points])
+    freqs = np.array([f for _, f in points])
+    secant = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
+    if secant == 0:
+        raise MeasureError("flat curve")
+    local = np.diff(freqs) / np.diff(volts)
+    return float(np.max(local / secant))
+
+
+def solve_control(points, target):
+    """Control voltage at which one band's curve reaches target, by linear interpolation."""
+    points = sorted(points)
+    volts = np.array([v for v, _ in points])
+    freqs = np.array([f for _, f in points])
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("frequency does not rise with the control voltage")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise MeasureError(f"{target:g} Hz is outside {freqs[0]:g} to {freqs[-1]:g} Hz")
+    return float(np.interp(target, freqs, volts))
+
+
+def wrong_periods(fb_edges, clock_edges, ratio, skip=1):
+    """Feedback periods that do not hold exactly ratio clock edges, and the periods checked."""
+    fb_edges = np.asarray(fb_edges, dtype=float)[skip:]
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if fb_edges.size < 3:
+        raise MeasureError(f"too few feedback edges ({fb_edges.size})")
+    counts = np.searchsorted(clock_edges, fb_edges[1:]) - np.searchsorted(clock_edges, fb_edges[:-1])
+    return int(np.sum(counts != ratio)), int(counts.size)

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had only the requirements and the plan, worked each case through step by step, and reported only faults they could show. Every finding below is fixed in the plan. The last column says whether the test or run that covers it exists in this repository now, or comes with a later part.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The transistor loop run entered through the start-up sequence. The 2 µs bias wait and a 100 ns preset put the release after cycle 25, so the run could never lock in time, and the preset turned the phase step into a frequency step.
+     - Serious
+     - Override set at reset enters Acquire directly, released into the wide filter with the register codes, with no wait and no preset. The first detector window opens at the first falling reference edge, so lock is due in cycle 19.
+     - Rows lock_typical and lock_corners (loop bench, now). Override entry case in the lock detector testbench (now). Logic bench around the model (later).
+   * - 2
+     - Lock margin at the slow corner fell to 37.6 to 39.6°. The trim saw only the ring gain, while ICP·R from the beta multiplier rises 1.33 times at 125 °C, the taps move with the supply, and the DAC step at code 7 was 10%.
+     - Serious
+     - The trim measures KV·ICP·R at two control voltages made by the pump current through the filter resistor, with the C1 node held at the 1/2 tap, over 1024-cycle counts. Nominal DAC code 16 (5% step). R re-centred at 2.9 kΩ.
+     - Rows margin_lock and margin_wide and the stretch row bandwidth, from the model bench (later, with the trim and the model).
+   * - 3
+     - An acquisition overshoot at the slow corner drives the ring to 8.8 to 9.1 GHz, above the planned 8 GHz divider limit. Dropped counts make the PFD pump up further and the loop latches at the top.
+     - Serious
+     - The prescaler and the first counter stage divide correctly at the ring's top frequency (band 0, control voltage at the pump's upper limit) at every corner. The model carries the measured divider limit.
+     - Row divider_top (vco bench, now, at ratios 28, 27 and 15). The model's relock sweep (later).
+   * - 4
+     - The band search ended on the last code above target, so lock sat up to a full band step below mid-range: 0.235 V at the slow corner, 0.448 V at the fast one, where the local ring gain is 2 to 3 times the measured secant.
+     - Serious
+     - The search also counts the neighbouring code and keeps the count nearer 64, so lock stays within half a step of mid-range.
+     - Rows control_low and control_high (model bench, later) and a band search case in the logic bench (later).
+   * - 5
+     - A band span of 2.4 to 10 GHz at typical leaves 6.47 to 7.0 GHz on code 0 alone at the slow corner.
+     - Serious
+     - Span at least 2.3 to 11.5 GHz at typical, and each band tunes more than twice the largest step over 0.25 to 0.45 V at every corner.
+     - Row band_cover at every corner and the stretch row band_cover_wires2x (vco bench, now).
+   * - 6
+     - The lock detector declared lock on a loop 3% off frequency. Two 8-cycle windows are often equal at that error, and lock came at the same time whatever the phase error, up to 0.75 ns at the filter switch.
+     - Serious
+     - Lock needs two equal windows and the PFD's ``near`` flag at the last 8 reference edges. Lock is lost on any unequal window. A ratio that never qualifies ends in the flagged failure after one band search.
+     - Lock detector testbench cases with the loop 3% slow, ``near`` held high and ``near`` from the phase (now). Unreachable ratio in the logic bench (later).
+   * - 7
+     - The 40-cycle loop run ended inside the transient after the filter switch. The error was 127 to 240 ps at cycle 40 and within 20 ps only from cycle 83 to 143, so settling and model agreement could not be read.
+     - Serious
+     - The loop run lasts 150 reference cycles. Lock is judged by cycle 25 and must hold to the end, and settling and agreement are read over the whole run. Above 30 minutes a corner, the two-run form serves.
+     - Rows lock_typical, lock_corners and switch_step (loop bench, now). Row agreement (later, with the model).
+   * - 8
+     - Static phase error reached 25 to 27 ps at the slow corner with a 60 ps reset, and about 45 ps at the slow corner with ten seeds on small pump sources.
+     - Serious
+     - Reset delay 20 to 35 ps at every corner with no dead zone at code 31. Up/down mismatch below 10% over the control range at 0.665 V, ten seeds included. Low-leakage filter switches.
+     - Row phase_error with ten seeds at every corner (pump bench, later). Block benches of the PFD and pump (now, outside CI).
+   * - 9
+     - The jitter budget left out the noise of R3 (1.75 ps at 10 kΩ) and let the ring run at 0.1 mW, which alone gives 5.9 ps.
+     - Serious
+     - Ring at least 0.5 mW at 7 GHz, budgeted at −160 dBc/Hz figure of merit. R3 5 kΩ with C3 0.8 pF. Budget 3.0 ps.
+     - Row jitter and the phase-noise-by-source plot (jitter bench, later). Ring power in the ring's block bench (now, outside CI).
+   * - 10
+     - CI time. The pump bench ran the ring in 60 seeded cases (25 minutes a corner), which with the loop run and the fault reruns passed 30 minutes on 8 cores.
+     - Moderate
+     - The ring joins the pump bench for the spur case only. The loop bench's cost is measured at the typical corner first.
+     - CI time printed by ``.ci/run`` (now).
+
+The reviewers also checked the frequency plan, relock within 3 µs when the divider works, the control-voltage step at the filter switch, pump compliance with moderate device sizes and the power budget, and found them sound.

@@ -1,0 +1,572 @@
+// Lock detector bench
+`timescale 1ps/1fs
+
+module lock_detector_tb;
+  import ingra_pkg::*;
+
+  localparam real PERIOD       = 4000.0;
+  localparam real PULSE        = 500.0;
+  localparam real NEAR_DELAY   = 100.0;
+  localparam real NEAR_RANGE   = 100.0;
+  localparam real CHECK_DELAY  = 10.0;
+  localparam int  RESET_CYCLES = 3;
+  localparam int  MAX_EDGES    = 4200;
+  localparam int  PHASES       = 16;
+  localparam int  LONG_RUN     = 2000;
+
+  // Keep swept fb edges off the sampling edges, where the bench and the
+  // synchroniser may order two events of the same instant differently.
+  localparam real SWEEP_SKEW   = 0.37;
+
+  localparam int NEAR_LOW   = 0;
+  localparam int NEAR_HIGH  = 1;
+  localparam int NEAR_PHASE = 2;
+
+  logic       ref_clk = 1'b0;
+  logic       fb = 1'b0;
+  logic       near = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       strap_override = 1'b1;
+  logic [4:0] strap_ratio = 5'd28;
+  logic [4:0] strap_band = 5'd5;
+  logic [4:0] strap_dac = 5'd16;
+  logic [2:0] bus_address = ADDRESS_CTRL;
+  logic       bus_write = 1'b0;
+  logic [7:0] bus_write_data = 8'd0;
+  wire  [7:0] bus_read_data;
+  wire  [4:0] band, dac;
+  wire  [3:0] p;
+  wire        s0, m0, m1, wide, preset, trim, tap0, tap1, locked;
+
+  ingra_logic dut (.*);
+
+  // Case settings
+  real release_lead;
+  real first_rise;
+  real fb_offset;
+  real fb_period;
+  int  fb_skip;
+  int  fb_extra;
+  int  near_mode;
+  int  near_low_cycle;
+  int  write_cycle;
+  logic [2:0] write_address;
+  logic [7:0] write_data;
+  int  read_cycle;
+  logic [2:0] read_address;
+
+  real fb_offset_list [5] = '{0.0, -90.0, -50.0, 50.0, 90.0};
+
+  // Case results
+  int  failures = 0;
+  int  lock_rises;
+  int  first_lock_cycle;
+  int  last_lock_cycle;
+  int  unlock_cycle;
+  int  locked_cycles;
+  int  model_mismatches;
+  bit  model_enabled;
+
+  // Cycle of a time, cycle 1 starts at the first rising edge after release
+  function automatic int cycle_of(input real time_ps);
+    return $rtoi($floor((time_ps - first_rise) / PERIOD)) + 1;
+  endfunction
+
+  function automatic real rise_time(input int cycle);
+    return first_rise + (cycle - 1) * PERIOD;
+  endfunction
+
+  function automatic real fb_time(input int index);
+    return first_rise + fb_offset + index * fb_period;
+  endfunction
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("    FAIL %s", message);
+    end
+  endtask
+
+  task automatic wait_until(input real time_ps);
+    if (time_ps > $realtime)
+      #(time_ps - $realtime);
+  endtask
+
+  // Reference edges
+  task automatic drive_ref(input int cycles);
+    for (int cycle = 1 - RESET_CYCLES; cycle <= cycles; cycle++) begin
+      wait_until(rise_time(cycle));
+      ref_clk = 1'b1;
+      #(PERIOD / 2);
+      ref_clk = 1'b0;
+    end
+  endtask
+
+  // Feedback pulses, with one dropped or one added
+  task automatic drive_fb(input real start, input real stop);
+    int index;
+    index = $rtoi($ceil((start - fb_time(0)) / fb_period));
+    while (fb_time(index) < stop) begin
+      if (index != fb_skip) begin
+        wait_until(fb_time(index));
+        fb = 1'b1;
+        #PULSE;
+        fb = 1'b0;
+      end
+      if (index == fb_extra) begin
+        wait_until(fb_time(index) + fb_period / 4);
+        fb = 1'b1;
+        #PULSE;
+        fb = 1'b0;
+      end
+      index++;
+    end
+  endtask
+
+  // Near flag as the PFD registers it after each reference edge
+  function automatic bit phase_near(input int cycle);
+    real edge_time;
+    int  index;
+    edge_time = rise_time(cycle);
+    index = $rtoi($floor((edge_time - fb_time(0)) / fb_period + 0.5));
+    if (index == fb_skip)
+      return 1'b0;
+    return (fb_time(index) - edge_time < NEAR_RANGE)
+        && (edge_time - fb_time(index) < NEAR_RANGE);
+  endfunction
+
+  task automatic drive_near(input int cycles);
+    for (int cycle = 1 - RESET_CYCLES; cycle <= cycles; cycle++) begin
+      wait_until(rise_time(cycle) + NEAR_DELAY);
+      case (near_mode)
+        NEAR_LOW:  near = 1'b0;
+        NEAR_HIGH: near = 1'b1;
+        default:   near = phase_near(cycle);
+      endcase
+      if (cycle == near_low_cycle)
+        near = 1'b0;
+    end
+  endtask
+
+  // Software port, driven after the rising edge
+  task automatic drive_bus();
+    if (write_cycle > 0) begin
+      wait_until(rise_time(write_cycle) + NEAR_DELAY);
+      bus_address    = write_address;
+      bus_write_data = write_data;
+      bus_write      = 1'b1;
+      wait_until(rise_time(write_cycle + 1) + NEAR_DELAY);
+      bus_write      = 1'b0;
+    end
+    if (read_cycle > 0) begin
+      wait_until(rise_time(read_cycle) + NEAR_DELAY);
+      bus_address = read_address;
+    end
+  endtask
+
+  // Run one case from reset
+  task automatic run_case(input int cycles);
+    real start;
+    start = $realtime;
+    first_rise = start + (RESET_CYCLES + 1) * PERIOD;
+    lock_rises = 0;
+    first_lock_cycle = -1;
+    last_lock_cycle = -1;
+    unlock_cycle = -1;
+    locked_cycles = 0;
+    model_mismatches = 0;
+    model_enabled = 1'b1;
+    rst_n = 1'b0;
+    fork
+      drive_ref(cycles);
+      drive_fb(start, rise_time(cycles + 1));
+      drive_near(cycles);
+      drive_bus();
+      begin
+        wait_until(first_rise - release_lead);
+        rst_n = 1'b1;
+      end
+    join
+    wait_until(rise_time(cycles + 1));
+    if (model_mismatches > 0)
+      check(1'b0, $sformatf("%0d edges differ from the window model",
+                            model_mismatches));
+  endtask
+
+  task automatic default_case();
+    release_lead   = 1000.0;
+    fb_offset      = 0.0;
+    fb_period      = PERIOD;
+    fb_skip        = -1;
+    fb_extra       = -1;
+    near_mode      = NEAR_PHASE;
+    near_low_cycle = -1000;
+    write_cycle    = -1;
+    read_cycle     = -1;
+    strap_override = 1'b1;
+    strap_ratio    = 5'd28;
+    strap_band     = 5'd5;
+    strap_dac      = 5'd16;
+    bus_write      = 1'b0;
+    bus_address    = ADDRESS_CTRL;
+  endtask
+
+  // Watch lock
+  always @(posedge locked)
+    if (rst_n) begin
+      lock_rises++;
+      last_lock_cycle = cycle_of($realtime);
+      if (first_lock_cycle < 0)
+        first_lock_cycle = last_lock_cycle;
+    end
+
+  always @(negedge locked)
+    if (rst_n && unlock_cycle < 0)
+      unlock_cycle = cycle_of($realtime);
+
+  always @(posedge ref_clk)
+    if (rst_n && locked)
+      locked_cycles++;
+
+  // Window model
+  // It counts fb edges in the bench, judges each window two falling edges
+  // after it closes as the synchroniser does, and restarts on a code write.
+  int fb_edges = 0;
+  int edge_index;
+  int origin;
+  int sample_count [MAX_EDGES];
+  bit sample_near [MAX_EDGES];
+  bit model_locked;
+  bit model_equal_before;
+
+  always @(posedge fb)
+    fb_edges++;
+
+  always @(negedge ref_clk) begin
+    int window_end, count;
+    bit equal, near_all;
+    if (!rst_n) begin
+      edge_index = 0;
+      origin = 1;
+      model_locked = 1'b0;
+      model_equal_before = 1'b0;
+    end else begin
+      edge_index++;
+      sample_count[edge_index] = fb_edges;
+      sample_near[edge_index] = near;
+      window_end = edge_index - 2;
+      if (bus_write && (bus_address == ADDRESS_RATIO
+                        || bus_address == ADDRESS_BAND
+                        || bus_address == ADDRESS_DAC)) begin
+        origin = edge_index;
+        model_locked = 1'b0;
+        model_equal_before = 1'b0;
+      end else if (window_end > origin && (window_end - origin) % 8 == 0) begin
+        count = sample_count[window_end] - sample_count[window_end - 8];
+        near_all = 1'b1;
+        for (int k = window_end - 7; k <= window_end; k++)
+          near_all &= sample_near[k];
+        equal = (count == 8);
+        if (model_locked)
+          model_locked = equal;
+        else
+          model_locked = equal && model_equal_before && near_all;
+        model_equal_before = equal;
+      end
+      if (!strap_override)
+        model_locked = 1'b0;
+      #CHECK_DELAY;
+      if (model_enabled && locked !== model_locked)
+        model_mismatches++;
+      if (model_enabled && strap_override
+          && {wide, preset, trim, tap1, tap0, m1, m0}
+             !== {!model_locked, 6'b000001})
+        model_mismatches++;
+    end
+  end
+
+  // Watch for output changes away from falling edges
+  real last_fall = -1.0;
+  int  output_changes = 0;
+  int  off_edge_changes = 0;
+
+  always @(negedge ref_clk)
+    last_fall = $realtime;
+
+  always @(band or dac or p or s0 or m0 or m1 or wide or preset or trim
+           or tap0 or tap1 or locked)
+    if (rst_n) begin
+      output_changes++;
+      if ($realtime != last_fall) begin
+        off_edge_changes++;
+        $display("    output changed at %0.1f ps, off the falling edge",
+                 $realtime);
+      end
+    end
+
+  // Cases
+  initial begin
+    int locked_phases, longest_lock, start_failures, pump_on_cycles;
+    real slow_period;
+    slow_period = PERIOD / 0.97;
+
+    $display("lock detector bench");
+    default_case();
+
+    // Check the override entry
+    $display("case override entry, straps ratio 28 band 5 dac 16");
+    start_failures = failures;
+    fork
+      run_case(40);
+      begin
+        #1;
+        wait_until(first_rise - 2 * PERIOD + CHECK_DELAY);
+        check({m1, m0} == 2'b00 && wide && !preset && !trim,
+              "Start must hold the pump off in the wide filter");
+        wait_until(first_rise + PERIOD / 2 - CHECK_DELAY);
+        check({m1, m0} == 2'b00, "Acquire entered before cycle 1 falls");
+        wait_until(first_rise + PERIOD / 2 + CHECK_DELAY);
+        check({m1, m0} == 2'b01 && wide && !preset && !trim
+              && {tap1, tap0} == 2'b00,
+              "Acquire must use the wide filter from cycle 1");
+        check(band == 5'd5 && dac == 5'd16 && p == 4'd14 && !s0,
+              "codes must follow the straps");
+      end
+    join
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    // Check the strap clamp and the ratio split
+    $display("case ratio straps 21, 3 and 31");
+    start_failures = failures;
+    strap_ratio = 5'd21;
+    run_case(4);
+    check(p == 4'd10 && s0, "ratio 21 must give P 10 and S 1");
+    strap_ratio = 5'd3;
+    run_case(4);
+    check(p == 4'd7 && !s0, "ratio 3 must clamp to 14");
+    strap_ratio = 5'd31;
+    run_case(4);
+    check(p == 4'd14 && !s0, "ratio 31 must clamp to 28");
+    default_case();
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    // Lock on a locked input
+    $display("case locked input, near from the phase comparison");
+    foreach (fb_offset_list[i]) begin
+      start_failures = failures;
+      fb_offset = fb_offset_list[i];
+      run_case(200);
+      $display("  fb offset %6.1f ps: lock at cycle %0d, %0d lock edges",
+               fb_offset, first_lock_cycle, lock_rises);
+      check(first_lock_cycle == 19, "lock must be declared in cycle 19");
+      check(lock_rises == 1 && locked_cycles == 200 - 19,
+            "lock must hold to the end");
+    end
+    default_case();
+
+    $display("case locked input, rst_n released in the high phase");
+    start_failures = failures;
+    release_lead = 3000.0;
+    run_case(100);
+    $display("  lock at cycle %0d", first_lock_cycle);
+    check(first_lock_cycle == 18,
+          "lock must come 18 falling edges after the first one");
+    default_case();
+
+    // Near held low
+    $display("case locked input, near held low");
+    start_failures = failures;
+    near_mode = NEAR_LOW;
+    run_case(LONG_RUN);
+    $display("  %0d lock edges in %0d cycles", lock_rises, LONG_RUN);
+    check(lock_rises == 0, "lock declared while near is low");
+    default_case();
+
+    $display("case locked input, fb 150 ps late so near stays low");
+    start_failures = failures;
+    fb_offset = 150.0;
+    run_case(LONG_RUN);
+    $display("  %0d lock edges in %0d cycles", lock_rises, LONG_RUN);
+    check(lock_rises == 0, "lock declared while near is low");
+    default_case();
+
+    $display("case locked input, near low at cycle 13 only");
+    start_failures = failures;
+    near_low_cycle = 13;
+    run_case(100);
+    $display("  lock at cycle %0d", first_lock_cycle);
+    check(first_lock_cycle == 27, "lock must wait one more window");
+    default_case();
+
+    // Feedback 3% slow, count alone
+    $display("case fb 3%% slow, near held high, %0d start phases",
+             PHASES);
+    locked_phases = 0;
+    longest_lock = 0;
+    start_failures = failures;
+    for (int phase = 0; phase < PHASES; phase++) begin
+      fb_period = slow_period;
+      fb_offset = phase * slow_period / PHASES + SWEEP_SKEW;
+      near_mode = NEAR_HIGH;
+      run_case(LONG_RUN);
+      $display("  phase %2d/%0d: %3d lock edges, first at cycle %0d, %0d cycles locked",
+               phase, PHASES, lock_rises, first_lock_cycle, locked_cycles);
+      if (lock_rises > 0)
+        locked_phases++;
+      if (locked_cycles > longest_lock)
+        longest_lock = locked_cycles;
+    end
+    $display("  count alone declares lock at %0d of %0d phases, at most %0d of %0d cycles locked",
+             locked_phases, PHASES, longest_lock, LONG_RUN);
+    $display("  %s", failures == start_failures
+             ? "pass, every lock and loss falls where the window model puts it"
+             : "FAIL");
+    default_case();
+
+    // Same stimulus as the co-simulation check
+    $display("case fb 3%% slow, near held high, edges of the co-simulation check");
+    start_failures = failures;
+    fb_period = slow_period;
+    fb_offset = -RESET_CYCLES * PERIOD;
+    near_mode = NEAR_HIGH;
+    run_case(100);
+    $display("  lock at cycle %0d, lost at cycle %0d", first_lock_cycle,
+             unlock_cycle);
+    check(first_lock_cycle == 35 && unlock_cycle == 51,
+          "co-simulation found lock at cycle 35 and loss at cycle 51");
+    default_case();
+
+    // Feedback 3% slow, near from the phase comparison
+    $display("case fb 3%% slow, near from the phase comparison, %0d start phases",
+             PHASES);
+    for (int phase = 0; phase < PHASES; phase++) begin
+      fb_period = slow_period;
+      fb_offset = phase * slow_period / PHASES + SWEEP_SKEW;
+      run_case(LONG_RUN);
+      $display("  phase %2d/%0d: %0d lock edges in %0d cycles",
+               phase, PHASES, lock_rises, LONG_RUN);
+      check(lock_rises == 0, "lock declared on a loop 3% slow");
+    end
+    default_case();
+
+    // Feedback far too fast, where a short count would alias
+    $display("case fb at 2 and 3 times ref, near held high");
+    for (int ratio = 2; ratio <= 3; ratio++) begin
+      fb_period = PERIOD / ratio;
+      near_mode = NEAR_HIGH;
+      run_case(500);
+      $display("  fb at %0d times ref: %0d lock edges", ratio, lock_rises);
+      check(lock_rises == 0, "lock declared on a feedback clock far too fast");
+    end
+    default_case();
+
+    // One unequal window
+    $display("case one fb edge missing at cycle 60");
+    start_failures = failures;
+    fb_skip = 59;
+    run_case(200);
+    $display("  lock at cycle %0d, lost at cycle %0d, back at cycle %0d",
+             first_lock_cycle, unlock_cycle, last_lock_cycle);
+    check(unlock_cycle == 67,
+          "lock must drop when the window holding cycle 60 is judged");
+    check(lock_rises == 2 && last_lock_cycle == 83,
+          "lock must return after two equal windows");
+    default_case();
+
+    $display("case one extra fb edge in cycle 100");
+    start_failures = failures;
+    fb_extra = 99;
+    run_case(200);
+    $display("  lock at cycle %0d, lost at cycle %0d, back at cycle %0d",
+             first_lock_cycle, unlock_cycle, last_lock_cycle);
+    check(unlock_cycle == 107,
+          "lock must drop when the window holding cycle 100 is judged");
+    check(lock_rises == 2 && last_lock_cycle == 123,
+          "lock must return after two equal windows");
+    default_case();
+
+    // Register port
+    $display("case ratio write 21 at cycle 40, status read at cycle 70");
+    start_failures = failures;
+    write_cycle = 40;
+    write_address = ADDRESS_RATIO;
+    write_data = 8'd21;
+    read_cycle = 70;
+    read_address = ADDRESS_STATUS;
+    fork
+      run_case(100);
+      begin
+        #1;
+        wait_until(rise_time(40) + PERIOD / 2 - CHECK_DELAY);
+        check(locked && p == 4'd14 && !s0, "ratio 28 and lock before the write");
+        wait_until(rise_time(40) + PERIOD / 2 + CHECK_DELAY);
+        check(!locked && wide && p == 4'd10 && s0,
+              "the write must switch to the wide filter with ratio 21");
+        wait_until(rise_time(70) + PERIOD / 2 + CHECK_DELAY);
+        check(bus_read_data == {STATE_LOCKED, 4'b0001},
+              $sformatf("STATUS read %02h", bus_read_data));
+      end
+    join
+    $display("  lock lost at cycle %0d, back at cycle %0d, %0d lock edges",
+             unlock_cycle, last_lock_cycle, lock_rises);
+    check(unlock_cycle == 40 && last_lock_cycle == 58,
+          "lock must return 18 cycles after the write");
+    default_case();
+
+    $display("case override cleared by a write at cycle 30");
+    start_failures = failures;
+    write_cycle = 30;
+    write_address = ADDRESS_CTRL;
+    write_data = 8'd0;
+    read_cycle = 40;
+    read_address = ADDRESS_CTRL;
+    fork
+      run_case(50);
+      begin
+        #1;
+        wait_until(rise_time(30) + PERIOD / 2 + CHECK_DELAY);
+        model_enabled = 1'b0;
+        wait_until(rise_time(31) + PERIOD / 2 + CHECK_DELAY);
+        check({m1, m0} == 2'b00 && !locked && wide,
+              "clearing override must return to Start");
+        wait_until(rise_time(40) + PERIOD / 2 + CHECK_DELAY);
+        check(bus_read_data == 8'd0, $sformatf("CTRL read %02h", bus_read_data));
+      end
+    join
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+    default_case();
+
+    $display("case override strap clear");
+    start_failures = failures;
+    strap_override = 1'b0;
+    fork
+      run_case(200);
+      begin
+        #1;
+        pump_on_cycles = 0;
+        for (int cycle = 1; cycle <= 200; cycle++) begin
+          wait_until(rise_time(cycle) + PERIOD / 2 + CHECK_DELAY);
+          if ({m1, m0} != 2'b00)
+            pump_on_cycles++;
+        end
+      end
+    join
+    check(pump_on_cycles == 0 && lock_rises == 0,
+          "the loop must stay in Start with the pump off");
+    $display("  %s", start_failures == failures ? "pass" : "FAIL");
+    default_case();
+
+    // Report edge discipline
+    $display("case outputs change on falling ref edges only");
+    $display("  %0d output changes, %0d off the falling edge",
+             output_changes, off_edge_changes);
+    check(output_changes > 0 && off_edge_changes == 0,
+          "outputs must change on falling ref edges only");
+
+    $display("failures = %0d", failures);
+    if (failures > 0)
+      $fatal(1, "lock detector bench failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,145 @@
+"""Tests of the shared waveform measurements."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ingra import measure
+from ingra.measure import MeasureError
+
+CASES = Path(__file__).with_name("cases")
+
+
+def square(frequency, duty, stop, step=1e-12, delay=0.0):
+    time = np.arange(0.0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where((time >= delay) & (phase < duty), 0.7, 0.0)
+
+
+# wrdata reader
+def test_reader_gives_named_columns():
+    time, signals = measure.read_wrdata(CASES / "two_signals.wrdata", ["sine", "flat"])
+    assert time[0] == 0.0 and time[-1] == pytest.approx(1e-9)
+    assert np.allclose(signals["flat"], 0.3)
+    assert signals["sine"].max() == pytest.approx(0.7, abs=1e-3)
+
+
+def test_reader_refuses_garbled_missing_and_short_files(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "garbled.wrdata", ["a", "b"])
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.wrdata", ["a"])
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / "one_column_pair.wrdata", ["a", "b"])
+
+
+# edges and frequency
+def test_crossings_of_a_sine_are_at_known_times():
+    time, signals = measure.read_wrdata(CASES / "two_signals.wrdata", ["sine", "flat"])
+    rising = measure.crossings(time, signals["sine"], 0.35, "rise")
+    falling = measure.crossings(time, signals["sine"], 0.35, "fall")
+    assert np.allclose(rising[:3], [200e-12, 400e-12, 600e-12], atol=0.5e-12)
+    assert np.allclose(falling[:3], [100e-12, 300e-12, 500e-12], atol=0.5e-12)
+
+
+def test_frequency_of_a_square_wave():
+    time, value = square(5e9, 0.4, 4e-9)
+    edges = measure.crossings(time, value, 0.35)
+    assert measure.frequency(edges) == pytest.approx(5e9, rel=1e-3)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9, 2e-9])
+
+
+# phase error
+def test_late_feedback_gives_positive_error_and_early_negative():
+    reference = np.arange(10) * 4e-9 + 1e-9
+    late = measure.phase_errors(reference, reference + 30e-12)
+    early = measure.phase_errors(reference, reference - 50e-12)
+    assert np.allclose(late, 30e-12)
+    assert np.allclose(early, -50e-12)
+
+
+def test_missing_feedback_edge_gives_nan():
+    reference = np.arange(5) * 4e-9
+    errors = measure.phase_errors(reference, reference[[0, 1, 3, 4]] + 10e-12)
+    assert np.isnan(errors[2]) and np.allclose(errors[[0, 1, 3, 4]], 10e-12)
+
+
+# lock and settling
+def test_held_from_finds_the_last_unbroken_run():
+    assert measure.held_from([0, 1, 0, 1, 1]) == 4
+    assert measure.held_from([1, 1, 1]) == 1
+    assert measure.held_from([1, 1, 0]) == 4
+    assert measure.held_from([0, 0], none=151) == 151
+    with pytest.raises(MeasureError):
+        measure.held_from([])
+
+
+def test_settle_cycle_uses_the_magnitude():
+    errors = [200e-12, -30e-12, 10e-12, -25e-12, 5e-12, -3e-12]
+    assert measure.settle_cycle(errors, 20e-12) == 5
+    assert measure.settle_cycle(list(reversed(errors)), 20e-12) == 7
+
+
+# power
+def test_mean_power_of_a_delivering_source_is_positive():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.where(time < 5e-9, -1e-3, -3e-3)
+    assert measure.mean_power(time, current, 0.7, 5e-9, 10e-9) == pytest.approx(2.1e-3, rel=1e-6)
+    assert measure.mean_power(time, current, 0.7, 0, 4.5e-9) == pytest.approx(0.7e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.mean_power(time, current, 0.7, 5e-9, 20e-9)
+
+
+# switch step
+def test_switch_step_has_the_sign_of_the_jump():
+    time = np.linspace(0, 10e-9, 1001)
+    value = 0.35 + np.where(time > 5e-9, 0.005, 0.0)
+    assert measure.switch_step(time, value, 5e-9, 0.3e-9, 1e-9) == pytest.approx(0.005, abs=1e-9)
+    assert measure.switch_step(time, -value, 5e-9, 0.3e-9, 1e-9) == pytest.approx(-0.005, abs=1e-9)
+
+
+# band cover and gain
+def test_cover_counts_the_fewest_bands():
+    reach = {0: (6.0e9, 9.0e9), 1: (5.0e9, 7.5e9), 2: (3.0e9, 6.5e9), 3: (3.2e9, 5.5e9)}
+    assert measure.cover(reach, 3.5e9, 7.0e9) == 2
+    reach[2] = (3.6e9, 6.5e9)
+    assert measure.cover(reach, 3.5e9, 7.0e9) == 1
+
+
+def test_band_reach_in_either_order():
+    table = {0: [(0.25, 8e9), (0.35, 9e9), (0.45, 10e9)], 1: [(0.45, 9e9), (0.25, 7e9), (0.35, 8e9)]}
+    reach = measure.band_reach(table, 0.25, 0.45)
+    assert reach == {0: (8e9, 10e9), 1: (7e9, 9e9)}
+    with pytest.raises(MeasureError):
+        measure.band_reach({0: [(0.25, 8e9)]}, 0.25, 0.45)
+
+
+def test_kv_ratio_picks_the_steepest_segment_in_either_order():
+    rising_top = [(0.25, 5.0e9), (0.35, 5.5e9), (0.45, 7.0e9)]
+    rising_bottom = [(0.25, 5.0e9), (0.35, 6.5e9), (0.45, 7.0e9)]
+    assert measure.kv_ratio(rising_top, 0.25, 0.45) == pytest.approx(1.5)
+    assert measure.kv_ratio(rising_bottom, 0.25, 0.45) == pytest.approx(1.5)
+    assert measure.kv_ratio(list(reversed(rising_top)), 0.25, 0.45) == pytest.approx(1.5)
+
+
+def test_solve_control_interpolates_and_refuses_outside():
+    points = [(0.30, 6.5e9), (0.35, 7.0e9), (0.40, 7.6e9)]
+    assert measure.solve_control(points, 7.3e9) == pytest.approx(0.375)
+    with pytest.raises(MeasureError):
+        measure.solve_control(points, 8e9)
+    with pytest.raises(MeasureError):
+        measure.solve_control([(0.3, 7e9), (0.4, 6e9)], 6.5e9)
+
+
+# divider periods
+def test_wrong_periods_finds_a_swallowed_edge():
+    clock = np.arange(400) * 0.1e-9
+    fb = clock[5::28][:10] + 0.01e-9
+    assert measure.wrong_periods(fb, clock, 28, skip=0) == (0, 9)
+    short = np.delete(clock, 100)
+    assert measure.wrong_periods(fb, short, 28, skip=0) == (1, 9)
+    assert measure.wrong_periods(fb, clock, 14, skip=0) == (9, 9)
