@@ -20,10 +20,30 @@ PERIOD = 4e-9
 CYCLES = 150
 PHASE_STEP = 200e-12
 EDGE = 30e-12
+MAX_STEP = 2.5e-12
 FIRST_FALL = 50e-12
 SETTLE_WINDOW = 20e-12
 POWER_CYCLES = 20
 LIBRARY = ROOT / "build" / "logic" / "logic_cosim.so"
+
+PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
+
+
+def filter_nodes():
+    """Nodes of the loop filter's own capacitors, as the loop deck names them.
+
+    The run starts from zero (uic), as at power-up, with only these nodes
+    preset, because the dynamic dividers and the logic bridges keep the
+    operating point from converging.
+    """
+    nodes = set()
+    for line in (ROOT / "spice" / "filter.sp").read_text().splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][0] in "Cc" and not fields[0].lower().startswith("cw_"):
+            nodes.update(node for node in fields[1:3] if node != "vss")
+    if not {"cp", "vctrl"} <= nodes:
+        raise measure.MeasureError("the filter has no capacitor on cp or vctrl")
+    return sorted(PORTS.get(node, f"xpll.xfilter.{node}") for node in nodes | {"hold"})
 
 
 def choose_band(setup):
@@ -46,11 +66,18 @@ def choose_band(setup):
 
 
 def control_for(setup, band):
-    """Control voltage that gives the target in this band, interpolated and then checked."""
+    """Control voltage that gives the target in this band, interpolated and then refined by secant steps."""
     curve, _ = oscillator.band_curve(setup, band, [0.25, 0.30, 0.35, 0.40, 0.45])
     control = measure.solve_control(curve, TARGET)
-    check, _ = oscillator.band_curve(setup, band, [control])
-    log(f"band {band}, {control:.4f} V gives {check[0][1] / 1e9:.4f} GHz")
+    points = list(curve)
+    for _ in range(3):
+        check, _ = oscillator.band_curve(setup, band, [control])
+        log(f"band {band}, {control:.4f} V gives {check[0][1] / 1e9:.4f} GHz")
+        if abs(check[0][1] / TARGET - 1) < 5e-4:
+            break
+        points.append(check[0])
+        points.sort()
+        control = measure.solve_control(points, TARGET)
     return control, curve
 
 
@@ -99,11 +126,10 @@ def loop_deck(setup, band, control, first_rise, release, stop, title):
               "Cw_ref_source ref_source 0 {wire_cap}",
               "Cw_rst_n rst_n 0 {wire_cap}",
               "Cw_locked locked 0 {wire_cap}",
-              "* preset the filter and break the ring's symmetry",
-              f".ic v(vctrl)={control:.5f} v(xpll.cp)={control:.5f} v(xpll.hold)={control:.5f}",
-              "Ikick 0 xpll.ring_out pulse(0 20u 0 5p 5p 20p 1)",
-              ".control", oscillator.OPTRAN,
-              f"tran 1p {stop:.6e} 0 {min(1 / (50 * TARGET), 2.5e-12):.3e}",
+              "* preset the filter",
+              ".ic " + " ".join(f"v({node})={control:.5f}" for node in filter_nodes()),
+              ".control",
+              f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
               f"wrdata {title}.txt v(ref) v(fb) v(vctrl) v(locked) v(wide) v(near) i(vsupply)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

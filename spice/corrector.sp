@@ -7,7 +7,7 @@ Nbias icorr icorr vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 10 uA at 2.5 uA a fin
 * mid-supply reference
 Rtop vdd mid {200k*res_scale} $ 1.75 uA from the supply
 Rbottom mid vss {200k*res_scale} $ equal to Rtop
-Cmid mid vss {10f*cap_scale} $ 1.3 ns, so mid follows a supply ramp
+Cmid mid vss {10f*cap_scale} $ about 1 ns, so mid follows a supply ramp
 
 * duty sensor
 * Rsense and Rsum feed the integrator's virtual ground, so the spine average
@@ -34,7 +34,7 @@ Cintegrate summing control {25f*cap_scale} $ 4 ns with 160 kOhm
 
 * steering pair
 * The floor devices keep both starved stages switching when control sits at a
-* rail, as it does at power-up. Without them the spine can stop.
+* rail, as it does at power-up, because a starved side with no current never switches.
 Nsteertail steer icorr vss vss nmos_lvt l=20n nfin=4 $ 4 fins: mirrors 10 uA
 Nshrink shrink_p mid steer vss nmos_slvt l=20n nfin=8 $ 8 fins: weak inversion for a steep steering slope
 Nstretch stretch_p control steer vss nmos_slvt l=20n nfin=8 $ 8 fins: matches Nshrink

@@ -1,145 +1,183 @@
 * pulse-swallow counter
 .subckt counter clk p0 p1 p2 p3 s0 mc fb vdd vss
-Nfirst_toggle_a_p first_toggle_u1 first_toggle vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_toggle_b_p first_toggle_u2 p0 first_toggle_u1 vdd pmos_lvt l=20n nfin=2
-Nfirst_toggle_c_p first_toggle_u2 first_swallow first_toggle_u1 vdd pmos_lvt l=20n nfin=2
-Nfirst_toggle_clk_p first_toggle_next clk first_toggle_u2 vdd pmos_lvt l=20n nfin=2
-Nfirst_toggle_a_n first_toggle_next first_toggle vss vss nmos_lvt l=20n nfin=2
-Nfirst_toggle_b_n first_toggle_next p0 first_toggle_d1 vss nmos_lvt l=20n nfin=2
-Nfirst_toggle_c_n first_toggle_d1 first_swallow vss vss nmos_lvt l=20n nfin=2
-Nfirst_toggle_pre_p first_toggle_pre clk vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_toggle_eval_n first_toggle_pre first_toggle_next first_toggle_e vss nmos_lvt l=20n nfin=2
-Nfirst_toggle_foot_n first_toggle_e clk vss vss nmos_lvt l=20n nfin=2
-Nfirst_toggle_out_p first_toggle first_toggle_pre vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_toggle_clk_n first_toggle clk first_toggle_h vss nmos_lvt l=20n nfin=2
-Nfirst_toggle_out_n first_toggle_h first_toggle_pre vss vss nmos_lvt l=20n nfin=2
-Nfirst_swallow_a_p first_swallow_u1 second_swallow vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_swallow_b_p first_swallow_u1 first_toggle vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_swallow_clk_p first_swallow_next clk first_swallow_u1 vdd pmos_lvt l=20n nfin=2
-Nfirst_swallow_a_n first_swallow_next second_swallow first_swallow_d1 vss nmos_lvt l=20n nfin=2
-Nfirst_swallow_b_n first_swallow_d1 first_toggle vss vss nmos_lvt l=20n nfin=2
-Nfirst_swallow_pre_p first_swallow_pre clk vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_swallow_eval_n first_swallow_pre first_swallow_next first_swallow_e vss nmos_lvt l=20n nfin=2
-Nfirst_swallow_foot_n first_swallow_e clk vss vss nmos_lvt l=20n nfin=2
-Nfirst_swallow_out_p first_swallow_n first_swallow_pre vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_swallow_clk_n first_swallow_n clk first_swallow_h vss nmos_lvt l=20n nfin=2
-Nfirst_swallow_out_n first_swallow_h first_swallow_pre vss vss nmos_lvt l=20n nfin=2
-Nfirst_swallow_inv_p first_swallow first_swallow_n vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_swallow_inv_n first_swallow first_swallow_n vss vss nmos_lvt l=20n nfin=2
-Nfirst_clock_p first_clock first_toggle vdd vdd pmos_lvt l=20n nfin=2
-Nfirst_clock_n first_clock first_toggle vss vss nmos_lvt l=20n nfin=2
-Nsecond_toggle_a_p second_toggle_u1 second_toggle vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_toggle_b_p second_toggle_u2 p1 second_toggle_u1 vdd pmos_lvt l=20n nfin=1
-Nsecond_toggle_c_p second_toggle_u2 second_swallow second_toggle_u1 vdd pmos_lvt l=20n nfin=1
-Nsecond_toggle_clk_p second_toggle_next first_clock second_toggle_u2 vdd pmos_lvt l=20n nfin=1
-Nsecond_toggle_a_n second_toggle_next second_toggle vss vss nmos_lvt l=20n nfin=1
-Nsecond_toggle_b_n second_toggle_next p1 second_toggle_d1 vss nmos_lvt l=20n nfin=1
-Nsecond_toggle_c_n second_toggle_d1 second_swallow vss vss nmos_lvt l=20n nfin=1
-Nsecond_toggle_pre_p second_toggle_pre first_clock vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_toggle_eval_n second_toggle_pre second_toggle_next second_toggle_e vss nmos_lvt l=20n nfin=1
-Nsecond_toggle_foot_n second_toggle_e first_clock vss vss nmos_lvt l=20n nfin=1
-Nsecond_toggle_out_p second_toggle second_toggle_pre vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_toggle_clk_n second_toggle first_clock second_toggle_h vss nmos_lvt l=20n nfin=1
-Nsecond_toggle_out_n second_toggle_h second_toggle_pre vss vss nmos_lvt l=20n nfin=1
-Nsecond_swallow_a_p second_swallow_u1 second_mod vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_swallow_b_p second_swallow_u1 second_toggle vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_swallow_clk_p second_swallow_next first_clock second_swallow_u1 vdd pmos_lvt l=20n nfin=1
-Nsecond_swallow_a_n second_swallow_next second_mod second_swallow_d1 vss nmos_lvt l=20n nfin=1
-Nsecond_swallow_b_n second_swallow_d1 second_toggle vss vss nmos_lvt l=20n nfin=1
-Nsecond_swallow_pre_p second_swallow_pre first_clock vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_swallow_eval_n second_swallow_pre second_swallow_next second_swallow_e vss nmos_lvt l=20n nfin=1
-Nsecond_swallow_foot_n second_swallow_e first_clock vss vss nmos_lvt l=20n nfin=1
-Nsecond_swallow_out_p second_swallow_n second_swallow_pre vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_swallow_clk_n second_swallow_n first_clock second_swallow_h vss nmos_lvt l=20n nfin=1
-Nsecond_swallow_out_n second_swallow_h second_swallow_pre vss vss nmos_lvt l=20n nfin=1
-Nsecond_swallow_inv_p second_swallow second_swallow_n vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_swallow_inv_n second_swallow second_swallow_n vss vss nmos_lvt l=20n nfin=1
-Nsecond_clock_p second_clock second_toggle vdd vdd pmos_lvt l=20n nfin=1
-Nsecond_clock_n second_clock second_toggle vss vss nmos_lvt l=20n nfin=1
-Nthird_toggle_a_p third_toggle_u1 third_toggle vdd vdd pmos_lvt l=20n nfin=1
-Nthird_toggle_b_p third_toggle_u2 p2 third_toggle_u1 vdd pmos_lvt l=20n nfin=1
-Nthird_toggle_c_p third_toggle_u2 second_mod third_toggle_u1 vdd pmos_lvt l=20n nfin=1
-Nthird_toggle_clk_p third_toggle_next second_clock third_toggle_u2 vdd pmos_lvt l=20n nfin=1
-Nthird_toggle_a_n third_toggle_next third_toggle vss vss nmos_lvt l=20n nfin=1
-Nthird_toggle_b_n third_toggle_next p2 third_toggle_d1 vss nmos_lvt l=20n nfin=1
-Nthird_toggle_c_n third_toggle_d1 second_mod vss vss nmos_lvt l=20n nfin=1
-Nthird_toggle_pre_p third_toggle_pre second_clock vdd vdd pmos_lvt l=20n nfin=1
-Nthird_toggle_eval_n third_toggle_pre third_toggle_next third_toggle_e vss nmos_lvt l=20n nfin=1
-Nthird_toggle_foot_n third_toggle_e second_clock vss vss nmos_lvt l=20n nfin=1
-Nthird_toggle_out_p third_toggle third_toggle_pre vdd vdd pmos_lvt l=20n nfin=1
-Nthird_toggle_clk_n third_toggle second_clock third_toggle_h vss nmos_lvt l=20n nfin=1
-Nthird_toggle_out_n third_toggle_h third_toggle_pre vss vss nmos_lvt l=20n nfin=1
-Nthird_swallow_in_p third_swallow_u1 third_toggle vdd vdd pmos_lvt l=20n nfin=1
-Nthird_swallow_clk_p third_swallow_next second_clock third_swallow_u1 vdd pmos_lvt l=20n nfin=1
-Nthird_swallow_in_n third_swallow_next third_toggle vss vss nmos_lvt l=20n nfin=1
-Nthird_swallow_pre_p third_swallow_pre second_clock vdd vdd pmos_lvt l=20n nfin=1
-Nthird_swallow_eval_n third_swallow_pre third_swallow_next third_swallow_e vss nmos_lvt l=20n nfin=1
-Nthird_swallow_foot_n third_swallow_e second_clock vss vss nmos_lvt l=20n nfin=1
-Nthird_swallow_out_p third_swallow_n third_swallow_pre vdd vdd pmos_lvt l=20n nfin=1
-Nthird_swallow_clk_n third_swallow_n second_clock third_swallow_h vss nmos_lvt l=20n nfin=1
-Nthird_swallow_out_n third_swallow_h third_swallow_pre vss vss nmos_lvt l=20n nfin=1
-Nmod_a_p second_mod third_swallow_n vdd vdd pmos_lvt l=20n nfin=1
-Nmod_b_p second_mod p3 vdd vdd pmos_lvt l=20n nfin=1
-Nmod_a_n second_mod third_swallow_n mod_d vss nmos_lvt l=20n nfin=1
-Nmod_b_n mod_d p3 vss vss nmos_lvt l=20n nfin=1
-Ns0_inv_p s0_n s0 vdd vdd pmos_lvt l=20n nfin=1
-Ns0_inv_n s0_n s0 vss vss nmos_lvt l=20n nfin=1
-Nmc_a_p mc_u first_swallow_n vdd vdd pmos_lvt l=20n nfin=2
-Nmc_b_p mc s0_n mc_u vdd pmos_lvt l=20n nfin=2
-Nmc_a_n mc first_swallow_n vss vss nmos_lvt l=20n nfin=2
-Nmc_b_n mc s0_n vss vss nmos_lvt l=20n nfin=2
-Nfb_p fb first_swallow_n vdd vdd pmos_lvt l=20n nfin=2
-Nfb_n fb first_swallow_n vss vss nmos_lvt l=20n nfin=2
-Cw_first_clock first_clock vss {wire_cap}
-Cw_first_swallow first_swallow vss {wire_cap}
-Cw_first_swallow_d1 first_swallow_d1 vss {wire_cap}
-Cw_first_swallow_e first_swallow_e vss {wire_cap}
-Cw_first_swallow_h first_swallow_h vss {wire_cap}
-Cw_first_swallow_n first_swallow_n vss {wire_cap}
-Cw_first_swallow_next first_swallow_next vss {wire_cap}
-Cw_first_swallow_pre first_swallow_pre vss {wire_cap}
-Cw_first_swallow_u1 first_swallow_u1 vss {wire_cap}
+
+* form first toggle, nor(toggle, p0 and flag)
+* Keep every clock pMOS next to its output node, as in the prescaler.
+Nfirst_toggle_self_p first_toggle_stack_a first_toggle vdd vdd pmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_bit_p first_toggle_stack_b p0 first_toggle_stack_a vdd pmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_flag_p first_toggle_stack_b first_flag first_toggle_stack_a vdd pmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_clock_p first_toggle_next clk first_toggle_stack_b vdd pmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_self_n first_toggle_next first_toggle vss vss nmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_bit_n first_toggle_next p0 first_toggle_low vss nmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_flag_n first_toggle_low first_flag vss vss nmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+
+* latch first toggle
+Nfirst_toggle_precharge_p first_toggle_pre clk vdd vdd pmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_evaluate_n first_toggle_pre first_toggle_next first_toggle_foot vss nmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_foot_n first_toggle_foot clk vss vss nmos_lvt l=20n nfin=2 $ half the ring rate, sized as the prescaler
+Nfirst_toggle_output_p first_toggle first_toggle_pre vdd vdd pmos_lvt l=20n nfin=2 $ its own stages and the second cell clock
+Nfirst_toggle_clock_n first_toggle clk first_toggle_tail vss nmos_lvt l=20n nfin=2 $ its own stages and the second cell clock
+Nfirst_toggle_output_n first_toggle_tail first_toggle_pre vss vss nmos_lvt l=20n nfin=2 $ its own stages and the second cell clock
+
+* form first flag, nand(second flag, toggle)
+Nfirst_flag_modulus_p first_flag_stack second_flag vdd vdd pmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+Nfirst_flag_toggle_p first_flag_stack first_toggle vdd vdd pmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+Nfirst_flag_clock_p first_flag_next clk first_flag_stack vdd pmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+Nfirst_flag_modulus_n first_flag_next second_flag first_flag_low vss nmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+Nfirst_flag_toggle_n first_flag_low first_toggle vss vss nmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+
+* latch first flag
+Nfirst_flag_precharge_p first_flag_pre clk vdd vdd pmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+Nfirst_flag_evaluate_n first_flag_pre first_flag_next first_flag_foot vss nmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+Nfirst_flag_foot_n first_flag_foot clk vss vss nmos_lvt l=20n nfin=2 $ flag reaches mc within two ring periods
+Nfirst_flag_output_p first_flag_n first_flag_pre vdd vdd pmos_lvt l=20n nfin=2 $ drives fb, mc and the flag inverter
+Nfirst_flag_clock_n first_flag_n clk first_flag_tail vss nmos_lvt l=20n nfin=2 $ drives fb, mc and the flag inverter
+Nfirst_flag_output_n first_flag_tail first_flag_pre vss vss nmos_lvt l=20n nfin=2 $ drives fb, mc and the flag inverter
+
+* Invert the first flag and toggle. Each cell is clocked by the inverted toggle
+* of the cell before, so a flag from the slower cell has a whole output period
+* of the faster one to settle.
+Nfirst_flag_invert_p first_flag first_flag_n vdd vdd pmos_lvt l=20n nfin=2 $ back into the toggle stage within a period
+Nfirst_flag_invert_n first_flag first_flag_n vss vss nmos_lvt l=20n nfin=2 $ back into the toggle stage within a period
+Nfirst_clock_p first_clock first_toggle vdd vdd pmos_lvt l=20n nfin=2 $ eight clocked gates of the second cell
+Nfirst_clock_n first_clock first_toggle vss vss nmos_lvt l=20n nfin=2 $ eight clocked gates of the second cell
+
+* form second toggle, nor(toggle, p1 and flag)
+Nsecond_toggle_self_p second_toggle_stack_a second_toggle vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_bit_p second_toggle_stack_b p1 second_toggle_stack_a vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_flag_p second_toggle_stack_b second_flag second_toggle_stack_a vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_clock_p second_toggle_next first_clock second_toggle_stack_b vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_self_n second_toggle_next second_toggle vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_bit_n second_toggle_next p1 second_toggle_low vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_flag_n second_toggle_low second_flag vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+
+* latch second toggle
+Nsecond_toggle_precharge_p second_toggle_pre first_clock vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_evaluate_n second_toggle_pre second_toggle_next second_toggle_foot vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_foot_n second_toggle_foot first_clock vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_output_p second_toggle second_toggle_pre vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_clock_n second_toggle first_clock second_toggle_tail vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_toggle_output_n second_toggle_tail second_toggle_pre vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+
+* form second flag, nand(modulus, toggle)
+Nsecond_flag_modulus_p second_flag_stack second_modulus vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_toggle_p second_flag_stack second_toggle vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_clock_p second_flag_next first_clock second_flag_stack vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_modulus_n second_flag_next second_modulus second_flag_low vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_toggle_n second_flag_low second_toggle vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+
+* latch second flag
+Nsecond_flag_precharge_p second_flag_pre first_clock vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_evaluate_n second_flag_pre second_flag_next second_flag_foot vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_foot_n second_flag_foot first_clock vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_output_p second_flag_n second_flag_pre vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_clock_n second_flag_n first_clock second_flag_tail vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_output_n second_flag_tail second_flag_pre vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+
+* invert second flag and toggle
+Nsecond_flag_invert_p second_flag second_flag_n vdd vdd pmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_flag_invert_n second_flag second_flag_n vss vss nmos_lvt l=20n nfin=1 $ quarter of the ring rate, minimum
+Nsecond_clock_p second_clock second_toggle vdd vdd pmos_lvt l=20n nfin=1 $ clocks the third cell, minimum
+Nsecond_clock_n second_clock second_toggle vss vss nmos_lvt l=20n nfin=1 $ clocks the third cell, minimum
+
+* form third toggle, nor(toggle, p2 and modulus)
+Nthird_toggle_self_p third_toggle_stack_a third_toggle vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_bit_p third_toggle_stack_b p2 third_toggle_stack_a vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_flag_p third_toggle_stack_b second_modulus third_toggle_stack_a vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_clock_p third_toggle_next second_clock third_toggle_stack_b vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_self_n third_toggle_next third_toggle vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_bit_n third_toggle_next p2 third_toggle_low vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_flag_n third_toggle_low second_modulus vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+
+* latch third toggle
+Nthird_toggle_precharge_p third_toggle_pre second_clock vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_evaluate_n third_toggle_pre third_toggle_next third_toggle_foot vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_foot_n third_toggle_foot second_clock vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_output_p third_toggle third_toggle_pre vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_clock_n third_toggle second_clock third_toggle_tail vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_output_n third_toggle_tail third_toggle_pre vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+
+* latch third flag, the delayed toggle
+Nthird_flag_toggle_p third_flag_stack third_toggle vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_clock_p third_flag_next second_clock third_flag_stack vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_toggle_n third_flag_next third_toggle vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_precharge_p third_flag_pre second_clock vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_evaluate_n third_flag_pre third_flag_next third_flag_foot vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_foot_n third_flag_foot second_clock vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_output_p third_flag_n third_flag_pre vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_clock_n third_flag_n second_clock third_flag_tail vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_output_n third_flag_tail third_flag_pre vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+
+* Force the second cell's modulus high while p3 is low. That takes the third
+* cell out of the chain, and at P = 7 it stops.
+Nmodulus_flag_p second_modulus third_flag_n vdd vdd pmos_lvt l=20n nfin=1 $ static between flags, minimum
+Nmodulus_bit_p second_modulus p3 vdd vdd pmos_lvt l=20n nfin=1 $ static between flags, minimum
+Nmodulus_flag_n second_modulus third_flag_n modulus_low vss nmos_lvt l=20n nfin=1 $ static between flags, minimum
+Nmodulus_bit_n modulus_low p3 vss vss nmos_lvt l=20n nfin=1 $ static between flags, minimum
+
+* gate the prescaler swallow with s0
+Ns0_invert_p s0_n s0 vdd vdd pmos_lvt l=20n nfin=1 $ static bit, minimum
+Ns0_invert_n s0_n s0 vss vss nmos_lvt l=20n nfin=1 $ static bit, minimum
+Nmc_flag_p mc_stack first_flag_n vdd vdd pmos_lvt l=20n nfin=2 $ mc into the prescaler within two ring periods
+Nmc_bit_p mc s0_n mc_stack vdd pmos_lvt l=20n nfin=2 $ mc into the prescaler within two ring periods
+Nmc_flag_n mc first_flag_n vss vss nmos_lvt l=20n nfin=2 $ mc into the prescaler within two ring periods
+Nmc_bit_n mc s0_n vss vss nmos_lvt l=20n nfin=2 $ mc into the prescaler within two ring periods
+
+* Take fb from the first flag, so its rising edge is timed by the prescaler
+* output and one flip-flop, not by the slower cells.
+Nfb_output_p fb first_flag_n vdd vdd pmos_lvt l=20n nfin=2 $ 1 fF and the PFD input within a few ps
+Nfb_output_n fb first_flag_n vss vss nmos_lvt l=20n nfin=2 $ 1 fF and the PFD input within a few ps
+
+Cw_first_toggle_stack_a first_toggle_stack_a vss {wire_cap}
 Cw_first_toggle first_toggle vss {wire_cap}
-Cw_first_toggle_d1 first_toggle_d1 vss {wire_cap}
-Cw_first_toggle_e first_toggle_e vss {wire_cap}
-Cw_first_toggle_h first_toggle_h vss {wire_cap}
+Cw_first_toggle_stack_b first_toggle_stack_b vss {wire_cap}
+Cw_first_flag first_flag vss {wire_cap}
 Cw_first_toggle_next first_toggle_next vss {wire_cap}
+Cw_first_toggle_low first_toggle_low vss {wire_cap}
 Cw_first_toggle_pre first_toggle_pre vss {wire_cap}
-Cw_first_toggle_u1 first_toggle_u1 vss {wire_cap}
-Cw_first_toggle_u2 first_toggle_u2 vss {wire_cap}
-Cw_mc_u mc_u vss {wire_cap}
-Cw_mod_d mod_d vss {wire_cap}
-Cw_s0_n s0_n vss {wire_cap}
-Cw_second_clock second_clock vss {wire_cap}
-Cw_second_mod second_mod vss {wire_cap}
-Cw_second_swallow second_swallow vss {wire_cap}
-Cw_second_swallow_d1 second_swallow_d1 vss {wire_cap}
-Cw_second_swallow_e second_swallow_e vss {wire_cap}
-Cw_second_swallow_h second_swallow_h vss {wire_cap}
-Cw_second_swallow_n second_swallow_n vss {wire_cap}
-Cw_second_swallow_next second_swallow_next vss {wire_cap}
-Cw_second_swallow_pre second_swallow_pre vss {wire_cap}
-Cw_second_swallow_u1 second_swallow_u1 vss {wire_cap}
+Cw_first_toggle_foot first_toggle_foot vss {wire_cap}
+Cw_first_toggle_tail first_toggle_tail vss {wire_cap}
+Cw_first_flag_stack first_flag_stack vss {wire_cap}
+Cw_second_flag second_flag vss {wire_cap}
+Cw_first_flag_next first_flag_next vss {wire_cap}
+Cw_first_flag_low first_flag_low vss {wire_cap}
+Cw_first_flag_pre first_flag_pre vss {wire_cap}
+Cw_first_flag_foot first_flag_foot vss {wire_cap}
+Cw_first_flag_n first_flag_n vss {wire_cap}
+Cw_first_flag_tail first_flag_tail vss {wire_cap}
+Cw_first_clock first_clock vss {wire_cap}
+Cw_second_toggle_stack_a second_toggle_stack_a vss {wire_cap}
 Cw_second_toggle second_toggle vss {wire_cap}
-Cw_second_toggle_d1 second_toggle_d1 vss {wire_cap}
-Cw_second_toggle_e second_toggle_e vss {wire_cap}
-Cw_second_toggle_h second_toggle_h vss {wire_cap}
+Cw_second_toggle_stack_b second_toggle_stack_b vss {wire_cap}
 Cw_second_toggle_next second_toggle_next vss {wire_cap}
+Cw_second_toggle_low second_toggle_low vss {wire_cap}
 Cw_second_toggle_pre second_toggle_pre vss {wire_cap}
-Cw_second_toggle_u1 second_toggle_u1 vss {wire_cap}
-Cw_second_toggle_u2 second_toggle_u2 vss {wire_cap}
-Cw_third_swallow_e third_swallow_e vss {wire_cap}
-Cw_third_swallow_h third_swallow_h vss {wire_cap}
-Cw_third_swallow_n third_swallow_n vss {wire_cap}
-Cw_third_swallow_next third_swallow_next vss {wire_cap}
-Cw_third_swallow_pre third_swallow_pre vss {wire_cap}
-Cw_third_swallow_u1 third_swallow_u1 vss {wire_cap}
+Cw_second_toggle_foot second_toggle_foot vss {wire_cap}
+Cw_second_toggle_tail second_toggle_tail vss {wire_cap}
+Cw_second_flag_stack second_flag_stack vss {wire_cap}
+Cw_second_modulus second_modulus vss {wire_cap}
+Cw_second_flag_next second_flag_next vss {wire_cap}
+Cw_second_flag_low second_flag_low vss {wire_cap}
+Cw_second_flag_pre second_flag_pre vss {wire_cap}
+Cw_second_flag_foot second_flag_foot vss {wire_cap}
+Cw_second_flag_n second_flag_n vss {wire_cap}
+Cw_second_flag_tail second_flag_tail vss {wire_cap}
+Cw_second_clock second_clock vss {wire_cap}
+Cw_third_toggle_stack_a third_toggle_stack_a vss {wire_cap}
 Cw_third_toggle third_toggle vss {wire_cap}
-Cw_third_toggle_d1 third_toggle_d1 vss {wire_cap}
-Cw_third_toggle_e third_toggle_e vss {wire_cap}
-Cw_third_toggle_h third_toggle_h vss {wire_cap}
+Cw_third_toggle_stack_b third_toggle_stack_b vss {wire_cap}
 Cw_third_toggle_next third_toggle_next vss {wire_cap}
+Cw_third_toggle_low third_toggle_low vss {wire_cap}
 Cw_third_toggle_pre third_toggle_pre vss {wire_cap}
-Cw_third_toggle_u1 third_toggle_u1 vss {wire_cap}
-Cw_third_toggle_u2 third_toggle_u2 vss {wire_cap}
-.ends
+Cw_third_toggle_foot third_toggle_foot vss {wire_cap}
+Cw_third_toggle_tail third_toggle_tail vss {wire_cap}
+Cw_third_flag_stack third_flag_stack vss {wire_cap}
+Cw_third_flag_next third_flag_next vss {wire_cap}
+Cw_third_flag_pre third_flag_pre vss {wire_cap}
+Cw_third_flag_foot third_flag_foot vss {wire_cap}
+Cw_third_flag_n third_flag_n vss {wire_cap}
+Cw_third_flag_tail third_flag_tail vss {wire_cap}
+Cw_modulus_low modulus_low vss {wire_cap}
+Cw_s0_n s0_n vss {wire_cap}
+Cw_mc_stack mc_stack vss {wire_cap}
+.ends counter

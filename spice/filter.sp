@@ -1,5 +1,7 @@
 * switchable loop filter
-.subckt filter cp vctrl hold wide preset trim vdd vss R=2.9k C1=48p C2=4.3p R3=5k C3=0.8p R2a=5.8k
+.subckt filter cp vctrl hold wide preset trim vdd vss R=1.8k C1=77p C2=6.9p R3=5k C3=0.8p R2a=3.6k
+* Values follow the ring gain measured at 5.25 GHz, 9.1 GHz/V at tt, with ICP 35 uA
+* and N 21: crossover 4 MHz, zero at a 3.5th of it, C1/C2 = 11.25, third pole 40 MHz.
 
 * form the network
 Rzero cp wide_mid {R*res_scale}
@@ -81,7 +83,7 @@ Nlock_nor_a lock_on lock_request_b vss vss nmos_lvt l=20n nfin=3 $ one in parall
 Nlock_nor_b lock_on held_n vss vss nmos_lvt l=20n nfin=3 $ one in parallel
 Nlock_nor_c lock_on lock_request_b lock_nor_mid vdd pmos_lvt l=20n nfin=6 $ two in series
 Nlock_nor_d lock_nor_mid held_n vdd vdd pmos_lvt l=20n nfin=6 $ two in series
-Nheld_nor_a held_on lock_request vss vss nmos_lvt l=20n nfin=2 $ one in parallel, drives 3 fins
+Nheld_nor_a held_on lock_request vss vss nmos_lvt l=20n nfin=2 $ one in parallel, drives 6 fins
 Nheld_nor_b held_on lock_n vss vss nmos_lvt l=20n nfin=2 $ one in parallel
 Nheld_nor_c held_on lock_request held_nor_mid vdd pmos_lvt l=20n nfin=4 $ two in series
 Nheld_nor_d held_nor_mid lock_n vdd vdd pmos_lvt l=20n nfin=4 $ two in series

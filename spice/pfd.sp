@@ -90,7 +90,7 @@ Naldd dn dnb vss vss nmos_slvt l=20n nfin=8   $ twice the pMOS, crossing below t
 * near sampling clock, 100 ps after ref
 Nrd1p refm refb vdd vdd pmos_slvt l=20n nfin=1   $ weak, with its gate load gives most of the 100 ps
 Nrd1n refm refb vss vss nmos_slvt l=20n nfin=1   $ weak, with its gate load gives most of the 100 ps
-Nrd2p refs refm vdd vdd pmos_slvt l=20n nfin=96   $ its gate is the delay load, low corner spread
+Nrd2p refs refm vdd vdd pmos_slvt l=20n nfin=84   $ its gate is the delay load, low corner spread
 Nrd2n refs refm vss vss nmos_slvt l=20n nfin=8   $ squares the slow edge
 Nrd3p refd refs vdd vdd pmos_slvt l=20n nfin=2   $ drives the sampling stages
 Nrd3n refd refs vss vss nmos_slvt l=20n nfin=2   $ drives the sampling stages
@@ -98,7 +98,7 @@ Nrd3n refd refs vss vss nmos_slvt l=20n nfin=2   $ drives the sampling stages
 * dn delayed by 100 ps, held from the ref edge
 Ndd1p dns dnb vdd vdd pmos_slvt l=20n nfin=1   $ weak, with its gate load gives most of the 100 ps
 Ndd1n dns dnb vss vss nmos_slvt l=20n nfin=1   $ weak, with its gate load gives most of the 100 ps
-Ndd2p dnsb dns vdd vdd pmos_slvt l=20n nfin=96   $ its gate is the delay load, low corner spread
+Ndd2p dnsb dns vdd vdd pmos_slvt l=20n nfin=84   $ its gate is the delay load, low corner spread
 Ndd2n dnsb dns vss vss nmos_slvt l=20n nfin=8   $ squares the slow edge
 Ndd3p dnd dnsb vdd vdd pmos_slvt l=20n nfin=1   $ restores the dn polarity
 Ndd3n dnd dnsb vss vss nmos_slvt l=20n nfin=1   $ restores the dn polarity
@@ -113,6 +113,7 @@ Nsb1 nx up vss vss nmos_lvt l=20n nfin=1   $ pull-down of the nor
 Nsb2 nx dn vss vss nmos_lvt l=20n nfin=1   $ pull-down of the nor
 Nsb3 nx early vss vss nmos_lvt l=20n nfin=1   $ pull-down of the nor
 Nsc1 nz refd vdd vdd pmos_lvt l=20n nfin=1   $ precharge
+Nkeepz nz near vdd vdd pmos_lvt l=40n nfin=1   $ weak, holds nz high for 2 ns at 125 C while near is low
 Nsc2 nz nx nb1 vss nmos_lvt l=20n nfin=2   $ evaluate
 Nsc3 nb1 refd vss vss nmos_lvt l=20n nfin=2   $ evaluate
 Nsd1 near nz vdd vdd pmos_lvt l=20n nfin=2   $ output stage

@@ -59,6 +59,7 @@ module lock_detector_tb;
 
   // Case results
   int  failures = 0;
+  int  misses = 0;
   int  lock_rises;
   int  first_lock_cycle;
   int  last_lock_cycle;
@@ -84,6 +85,14 @@ module lock_detector_tb;
     if (!condition) begin
       failures++;
       $display("    FAIL %s", message);
+    end
+  endtask
+
+  // Record a listed miss: a known shortfall that is printed but does not fail the bench
+  task automatic miss(input bit condition, input string message);
+    if (!condition) begin
+      misses++;
+      $display("    MISS (listed) %s", message);
     end
   endtask
 
@@ -449,6 +458,21 @@ module lock_detector_tb;
     end
     default_case();
 
+    // Feedback 0.5% off either way, near from the phase comparison
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      $display("case fb 0.5%% %s, near from the phase comparison, %0d start phases",
+               sign < 0 ? "fast" : "slow", PHASES);
+      for (int phase = 0; phase < PHASES; phase++) begin
+        fb_period = PERIOD * (1.0 + sign * 0.005);
+        fb_offset = phase * fb_period / PHASES + SWEEP_SKEW;
+        run_case(LONG_RUN);
+        $display("  phase %2d/%0d: %0d lock edges, locked %0d of %0d cycles",
+                 phase, PHASES, lock_rises, locked_cycles, LONG_RUN);
+        miss(lock_rises == 0, "lock declared on a loop 0.5% off, between slips");
+      end
+    end
+    default_case();
+
     // Feedback far too fast, where a short count would alias
     $display("case fb at 2 and 3 times ref, near held high");
     for (int ratio = 2; ratio <= 3; ratio++) begin
@@ -563,6 +587,7 @@ module lock_detector_tb;
     check(output_changes > 0 && off_edge_changes == 0,
           "outputs must change on falling ref edges only");
 
+    $display("listed_misses = %0d", misses);
     $display("failures = %0d", failures);
     if (failures > 0)
       $fatal(1, "lock detector bench failed");

@@ -32,17 +32,17 @@ xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter
 
 * PFD input as the load
 Cfb fb 0 1f
-Nload_p fb_load fb bench_vdd bench_vdd pmos_lvt l=20n nfin=2
-Nload_n fb_load fb 0 0 nmos_lvt l=20n nfin=2
+Nload_p fb_load fb bench_vdd bench_vdd pmos_slvt l=20n nfin=3
+Nload_n fb_load fb 0 0 nmos_slvt l=20n nfin=3
 
 .save v(fb) i(vdd)
 .csparam supply={vdd}
 
 .control
-* The divider's dynamic nodes leave too little conductance for the standard
-* operating-point methods at tt and fast, so ngspice's transient fallback is
-* set to 1 ps steps. Its default 100 ns step fails on these nodes.
-optran 1 1 1 1p 10n 0
+* Give the transient operating-point fallback 1 ps steps. On the divider's
+* dynamic nodes the standard methods fail at tt and fast, and so does the
+* fallback with its default 100 ns step.
+optran 1 1 1 1p 2n 0
 
 * design top frequency of the ring at this corner
 if supply < 0.68
@@ -54,21 +54,23 @@ else
     let target = 17e9
   end
 end
+* Create the loop vectors before the first run. They then live in the constant
+* plot and keep their values from one run to the next.
 let half = supply/2
 let low = 2e9
 let nominal = 7e9
-let search_steps = 6
+let search_steps = 7
 let lower = target
-let upper = 2*target
+let upper = 3*target
+let upper_tested = 0
+let edge = 10p
 let errors = 0
 let power_uw = -1
 let step = 0
-let run_errors = 0
 let edge_time = -1
 let first_edge = -1
 let last_edge = -1
 let previous = -1
-let edges = 0
 let wrong = 0
 let first_right = 0
 let checked = 0
@@ -81,18 +83,23 @@ let k = 0
 let cycles = 0
 let charge = 0
 let level = 0
+let rises = 0
+let samples = 0
 
-* step 0 checks the fixed points, steps 1 on bisect above the last good frequency
+* check the fixed points, then search above the last good frequency
 while step <= search_steps
   let step_errors = 0
   if step = 0
     let skip = 2
     let want = 8
     let count = 3
+    set ratio_list = ( 14 15 21 27 28 )
   else
-    let skip = 2
+    let skip = 1
     let want = 6
     let count = 1
+    * keep three ratios that set s0, p0 and p3 both ways
+    set ratio_list = ( 15 27 28 )
   end
   let point = 0
   while point < count
@@ -107,19 +114,29 @@ while step <= search_steps
         let frequency = target
       end
     else
-      let frequency = (lower + upper)/2
+      if upper_tested = 0
+        let frequency = upper
+      else
+        let frequency = (lower + upper)/2
+      end
     end
     let period = 1/frequency
-    let width = period/2 - 10p
+    let edge = period/5
+    if edge > 10p
+      let edge = 10p
+    end
+    let width = period/2 - edge
+    * Cap the step at 2 ps. Longer steps abort at clock edges on this kit.
     let maximum_step = period/50
-    if maximum_step > 5p
-      let maximum_step = 5p
+    if maximum_step > 2p
+      let maximum_step = 2p
     end
 
-    foreach ratio 14 15 21 27 28
-      * start every run from its own operating point
+    foreach ratio $ratio_list
+      * Reset before every run. A run that starts from the state of the last
+      * one can abort at its first clock edges.
       reset
-      alter @vclock[pulse] = [ 0 $&supply 0 10p 10p $&width $&period ]
+      alter @vclock[pulse] = [ 0 $&supply 0 $&edge $&edge $&width $&period ]
 
       * set the bits of P and S
       let p_value = floor($ratio/2)
@@ -143,20 +160,28 @@ while step <= search_steps
       let stop = ((skip + want + 2.5)*$ratio + 20)*period
       tran 1p $&stop 0 $&maximum_step
 
+      * count rising fb edges first, so that no meas runs past the last one
+      let above = v(fb) gt half
+      let samples = length(above)
+      let later = above[1,samples-1]
+      let earlier = above[0,samples-2]
+      let rises = mean((later - earlier) gt 0)*(samples - 1)
+      if rises > skip + want + 3
+        let rises = skip + want + 3
+      end
+
       * check every period between fb rising edges
       let k = 1
       let previous = -1
-      let edges = 0
-      let wrong = 0
+            let wrong = 0
       let checked = 0
       let first_right = 0
       let first_edge = -1
       let last_edge = -1
-      while k <= skip + want + 3
+      while k < rises + 0.5
         let edge_time = -1
         meas tran edge_time when v(fb)=$&half rise=$&k
         if edge_time > 0
-          let edges = edges + 1
           if previous > 0
             let cycles = (edge_time - previous)*frequency
             if abs(cycles - $ratio) > 0.5
@@ -207,24 +232,33 @@ while step <= search_steps
     let point = point + 1
   end
 
-  * move the search bounds
+  * move the search bounds, trying the ceiling first
   if step = 0
     if step_errors > 0
       let lower = low
       let upper = target
+      let upper_tested = 1
     end
   else
     if step_errors = 0
       let lower = frequency
+      if upper_tested = 0
+        let step = search_steps
+      end
     else
       let upper = frequency
     end
+    let upper_tested = 1
   end
   let step = step + 1
 end
 
 let f_max_ghz = lower/1e9
 let f_fail_ghz = upper/1e9
+if lower = upper
+  echo "search: every ratio divides at the ceiling, so the limit lies above it"
+  let f_fail_ghz = 0
+end
 let target_ghz = target/1e9
 echo "divider_errors = $&errors"
 echo "target_ghz = $&target_ghz"

@@ -3,7 +3,7 @@
 .include header.spice
 .include cells.spice
 .option method=trap
-.param load=53p vstart=0.35 vstep=0.35 tdc=0 tstep=0 ramp=0
+.param load=85p vstart=0.35 vstep=0.35 tdc=0 tstep=0 ramp=0
 
 * supplies, bias current on its own supply
 vdd vdd 0 {vdd}
@@ -72,8 +72,8 @@ echo "tap_high_error_mv = $&tap_high_error_mv"
 alterparam tdc = 0
 reset
 
-* settling from vin to the 1/2 tap on 53 pF
-echo "follower: vin 0.25 V to the 1/2 tap on 53 pF"
+* settling from vin to the 1/2 tap on 85 pF
+echo "follower: vin 0.25 V to the 1/2 tap on 85 pF"
 alterparam vstart = 0.25
 alterparam vstep = 0.25
 alterparam tstep = 1
@@ -85,7 +85,7 @@ meas tran settle_up_end when distance=1m cross=last
 let settle_from_250_ns = settle_up_end*1e9 - 20
 echo "settle_from_250_ns = $&settle_from_250_ns"
 
-echo "follower: vin 0.45 V to the 1/2 tap on 53 pF"
+echo "follower: vin 0.45 V to the 1/2 tap on 85 pF"
 alterparam vstart = 0.45
 alterparam vstep = 0.45
 reset
@@ -96,7 +96,7 @@ meas tran settle_down_end when distance=1m cross=last
 let settle_from_450_ns = settle_down_end*1e9 - 20
 echo "settle_from_450_ns = $&settle_from_450_ns"
 
-* step response on 0.5 pF and 53 pF
+* step response on 0.5 pF and 85 pF
 echo "follower: 50 mV input step on 0.5 pF"
 alterparam tstep = 0
 alterparam vstart = 0.30
@@ -113,8 +113,8 @@ let step_small_ns = small_end*1e9 - 20
 echo "overshoot_small_pct = $&overshoot_small_pct"
 echo "step_small_ns = $&step_small_ns"
 
-echo "follower: 50 mV input step on 53 pF"
-alterparam load = 53p
+echo "follower: 50 mV input step on 85 pF"
+alterparam load = 85p
 reset
 tran 5p 200n 0 5p
 meas tran large_settled find v(hold) at=199n
@@ -126,9 +126,9 @@ let step_large_ns = large_end*1e9 - 20
 echo "overshoot_large_pct = $&overshoot_large_pct"
 echo "step_large_ns = $&step_large_ns"
 
-* ramp at 1 mV/ns on 47 pF, lag beyond the static offset
-echo "follower: 1 mV/ns ramp on 47 pF"
-alterparam load = 47p
+* ramp at 1 mV/ns on 75 pF, lag beyond the static offset
+echo "follower: 1 mV/ns ramp on 75 pF"
+alterparam load = 75p
 alterparam ramp = 1
 reset
 tran 5p 700n 0 5p
@@ -161,7 +161,7 @@ echo "lag_down_350_mv = $&lag_down_350_mv"
 echo "lag_down_400_mv = $&lag_down_400_mv"
 echo "lag_max_mv = $&lag_max_mv"
 
-* closed-loop peaking from 0.5 pF to 55 pF
+* closed-loop peaking from 0.5 pF to 85 pF
 echo "follower: closed-loop response"
 alterparam ramp = 0
 alterparam vstart = 0.35
@@ -177,7 +177,7 @@ ac dec 40 1e5 1e11
 let gain = db(v(hold)/v(vin))
 meas ac peaking_middle_db max gain
 meas ac bandwidth_middle when gain=-3 fall=1
-alterparam load = 55p
+alterparam load = 85p
 reset
 ac dec 40 1e5 1e11
 let gain = db(v(hold)/v(vin))

@@ -177,7 +177,7 @@ foreach code 0 16 31
   end
 end
 
-* fixed modes for the sweeps
+* hold normal mode for the sweeps
 alter @vm0[pwl] = [ 0 $supply 1u $supply ]
 alter @vm1[pwl] = [ 0 0 1u 0 ]
 
@@ -217,6 +217,7 @@ while cycle lt 13
   end
   let cycle = cycle + 1
 end
+* fit a line through the charges
 let slope = (count * sxy - sx * sy) / (count * sxx - sx * sx)
 let offset = (sy - slope * sx) / count
 let gain = slope * 1e-15 / 1e-12 / $icp31
@@ -234,6 +235,7 @@ alter vd1 dc = 0
 alter vd0 dc = 0
 alter @vfbsrc[pulse] = [ 0 $supply 8.8n 15p 15p 1.988n 4.008n ]
 tran 2p 214n uic
+* find the window edges, read at each falling ref edge
 let early = -1000
 let late = 1000
 let inside = 0
@@ -257,7 +259,7 @@ while cycle lt 51
   let cycle = cycle + 1
 end
 
-* figures
+* report
 echo "reset_up_ps = $wup"
 echo "reset_dn_ps = $wdn"
 echo "cross_up_v = $crossup"

@@ -172,7 +172,7 @@ foreach seed 0 1 2 3 4 5 6 7 8 9 10
   end
 end
 
-* figures
+* report
 let icp0 = 1e6 * ($iup_0 + $idn_0) / 2
 let icp16 = 1e6 * ($iup_16 + $idn_16) / 2
 let icp17 = 1e6 * ($iup_17 + $idn_17) / 2

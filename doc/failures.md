@@ -1,6 +1,70 @@
 # Design failures
 
-Each failure met while the loop was built, with its cause and its fix. Block failures come first, then those of the closed loop.
+Each failure met while the loop was built, with its cause and its fix. Block failures come first, then those of the closed loop. Where a figure is given, it comes from the schematic at the corner named.
+
+## Ring and buffer
+
+**Tuning too steep with a plain footer.** Tuning was 2.3:1 over the control range, with a gain of 4 to 6 times f per volt, three times steeper at 0.275 V than at 0.425 V. The footer current rises six times over the range, and the fall is footer-limited only at the low end. The nMOS is now 1.5 times the pMOS and an lvt bleed beside each footer carries a fixed share, so the local gain lies within 0.93 to 1.17 times the secant.
+
+**Resistor bleed did not track.** With a resistor as the bleed, tuning was 1.22:1 at slow against 1.38:1 at fast, a band margin of only 1.1 at slow. A resistor does not follow the transistor corners, so the bleed is a transistor.
+
+**Small band switches.** With 2 fins for every 3 fF, codes 1 to 4 barely moved the frequency. The switch RC of about 8 ps left the plates swinging. The switches have 8 fins a unit (3 ps), and the frequency is read only after the ring node passes 85% of the supply.
+
+**Ring held at its operating point.** At slow, code 0 and 0.25 V, the ring sat at its symmetric operating point for 12 ns, because a transient has no noise to break it. Stage 3's bleed is one fin short, and the benches that start from an operating point kick one node.
+
+**Floating plates at −40 °C.** The operating point failed at the slow and cold crossing because the off switches leak too little to define the capacitor plates. Each plate has 10 MΩ to vss, which moves the frequency by less than 0.02%.
+
+## Dividers
+
+**Operating point of the dynamic dividers.** gmin and source stepping fail on the TSPC nodes, and with the ring at its metastable point the divider's clock sits at mid-supply. The divider and loop benches start from zero with `uic`, as at power-up, and preset only the filter nodes.
+
+## PFD and pump
+
+**Static error of −59 ps at code 0.** Channel charge of 48-fin switches, and up and down drive waveforms that were not mirror images. The switches are 16 and 12 fins, the output pairs are cross-coupled, and the driver ratios are matched.
+
+**Seeded mismatch of 10.4% at slow.** Mirror sigma of 3.5 to 4% plus a 6% droop of the up current through a 12-fin switch. The mirrors are doubled, the up switch has 16 fins and the up source is 2% larger.
+
+**Pulse width moved by the larger mirrors.** Doubling the mirrors doubled the cascode drain capacitance on the steering nodes and shifted the effective up pulse by about 5 ps. The cascodes are a quarter of the source fins, with rvt 40 nm sources.
+
+**`near` high for feedback 200 ps late at slow.** The precharged node in the `near` register leaked within 2 ns at 125 °C. A weak pMOS keeper, gated by `near`, holds it.
+
+**Reference delay of 157 ps at slow.** An inverter-gate delay load spreads more over corners than a pMOS capacitor. The load was trimmed from 96 to 84 fins.
+
+**Floating nodes at −40 °C.** With static inputs, the flip-flop outputs and `near` floated and the operating point gave NaN. Weak keepers hold them.
+
+## Bias and follower
+
+**Bias current 45% high with 25% supply sensitivity.** A start-up pull-up of grounded-gate pMOS sourced more than the sense device could sink, so the kick device stayed on. The pull-up gates are on the nMOS gate line, and a 16-fin sense device turns the kick off.
+
+**Bias supply sensitivity of 6.5%.** A core in moderate inversion with single 40 nm devices. The core runs in weak inversion at 2.5 µA with a 16:1 ratio, and the pMOS mirrors are stacked, giving 2.1%.
+
+**Follower lag of 9 to 17 mV at slow.** rvt or small output devices left weak inversion at 125 °C. The output devices are 32-fin lvt with about 30 µA of class AB idle current.
+
+**Follower phase margin of 21 to 38° on 0.5 pF.** The loop is load-compensated and the gate-node pole sits near 1 GHz. RC lead-lag networks on both gate nodes and 1.5 pF at the output give at least 51°.
+
+**Follower offset of 3.3 to 7 mV at slow.** Drain-voltage mismatch in the load mirrors as the pMOS pair fades at 0.45 V. 96-fin stacked loads with a weak-inversion pMOS reference give 0.56 mV.
+
+**Follower ramp lag with the rescaled filter.** Once C1 grew to 77 pF, the follower's held load grew to 75 pF in acquisition and 85 pF in preset. It stays stable (1.2 dB peaking) and settles a preset within 91 ns at slow, but its lag on a 1 mV/ns ramp rose to 4.5 mV at slow, above the 3 mV aim. Not fixed yet. The loop moves much more slowly than that at the filter switch.
+
+## Filter
+
+**Control-voltage kick at the switch.** vctrl jumped 31 to 35 mV for about 150 ps. During the break-before-make gap, vctrl had only a few fF on it while the R3-short and C3-join gates moved. An eighth of C3 stays on vctrl permanently, and the peak is below 3.3 mV.
+
+**Lock impedance 3.5 to 4.4% high.** 150-fin switches are 110 to 150 Ω near mid-rail, and the trim path ran through two switches. The switches are 250 fins, and the trim tie sits at the junction of R and R2a.
+
+**Held C1 slow to preset.** At slow, the held part of C1 was 7 mV off after a 100 ns preset through 44 fins. The switch has 88 fins.
+
+## Corrector
+
+**Single-stage integrator.** Its open-loop gain of 19 to 24 left about 0.7% residual duty error. The amplifier is a two-stage active-RC integrator with a gain of 220 at slow.
+
+**Narrow correction range at slow.** A 2-fin lvt steering pair in moderate inversion reached only 41 to 62% at 3.5 GHz. An 8-fin slvt pair and 1.5 µA floors reach 31 to 70%.
+
+**Slow power-up.** Settling took 82 to 90 ns at 3.5 GHz with a 16 ns integrator. The integrator capacitor went from 100 to 25 fF and the sensor's from 30 to 20 fF, so the worst case is 36 ns.
+
+**Spine duty at crossings off its average.** At slow and 7 GHz the driver's rise tail was slower than its fall tail, so the crossing duty sat 0.67% above the average that the loop holds. A 20/14-fin driver with a 5/4-fin predriver brings it to 0.47%.
+
+**Amplifier offset of 4.4 mV.** Mostly the load mirror. 10 kΩ source degeneration with an lvt input pair gives 3.2 mV sigma, 0.44 to 0.49% of duty.
 
 ## Logic
 
@@ -12,6 +76,14 @@ Each failure met while the loop was built, with its cause and its fix. Block fai
 
 **Co-simulation library not found.** ngspice lowercases a string parameter, so a library path with capitals was not found, and the outputs stayed at 0 with only a warning in the log. The loop deck gives the path relative to its run folder, and the benches fail on `Cannot open shared library` in the log.
 
+## SPICE and benches
+
+**Inline size comments.** A size reason written as `* ...` after a device line stopped ngspice, which reads `*` as a comment only at the start of a line. Inline comments start with `$ `, and none contains an apostrophe, which opens an expression.
+
+**Transients aborted after logic edges.** With the kit's models, ngspice 45 stopped with "timestep too small" about 30 ps after a logic edge when steps of 5 to 10 ps were allowed. The block benches cap the step at 1 to 1.5 ps, and the loop run at 2.5 ps.
+
 ## Closed loop
 
 **Bring-up loop acquired in the wrong direction.** With every block as a stand-in, the loop started from a 200 ps late feedback edge and pumped down, slipping cycles until cycle 43. The stand-in PFD's flip-flops kept running while the logic held the pump off, so an fb edge during reset left `dn` set, and at release the PFD was one edge behind. Off mode now holds both flip-flops reset, as the transistor PFD does by blocking their arming, and the stand-in loop locks in cycle 19.
+
+**Loop filter sized for the wrong ring gain.** The plan assumed 5.8 GHz/V at 5.25 GHz, and the ring measures 9.1 GHz/V at tt. With the plan's values the crossover would have been 1.6 times too high. R, C1, C2 and R2a were rescaled by the plan's rules to 1.8 kΩ, 77 pF, 6.9 pF and 3.6 kΩ.

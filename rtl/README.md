@@ -131,6 +131,7 @@ The fragment `rtl/logic.mk` provides these targets. Build products go to `build/
 | fb 3% slow, `near` held high, 16 phases | Lock declared at every phase, first in cycle 19 to 35, as the window model predicts |
 | fb 3% slow, `near` held high, edges of the co-simulation check | Lock in cycle 35, lost in cycle 51 |
 | fb 3% slow, `near` from the phase, 16 phases | No lock in 2000 cycles |
+| fb 0.5% fast and 0.5% slow, `near` from the phase, 16 phases each | Listed miss: 3 to 5 false locks in 2000 cycles at every phase, each held until the next slip |
 | fb at 2 and 3 times the reference, `near` held high | No lock |
 | One fb edge missing in cycle 60, one extra in cycle 100 | Lock lost in cycles 67 and 107, back in cycles 83 and 123 |
 | RATIO written to 21 in cycle 40 | Wide filter and P, S of 10, 1 in cycle 40, lock back in cycle 58, STATUS reads 31 (hex) |
@@ -138,6 +139,8 @@ The fragment `rtl/logic.mk` provides these targets. Build products go to `build/
 | Output changes | 3909, none off a falling edge |
 
 The case with `near` held high shows that the count alone is not enough. At every start phase it declares lock on a loop 3% slow 59 or 60 times in 2000 cycles, drops it at each unequal window, and is locked for 1024 to 1037 of the cycles. With `near` from the phase comparison, the same loop never locks.
+
+A loop only 0.5% off frequency drifts 20 ps a cycle, so its feedback edge stays within 100 ps of the reference for about 10 cycles each time it passes, which is long enough for two equal windows with `near` high. The detector then declares lock until the next slip, about 100 cycles later. The bench prints this as 32 listed misses, which do not fail it. The detector alone can't reject such a loop within the 25 cycles that lock may take, so the start-up sequencer will end it in the flagged failure: its 4 µs Acquire timer restarts only after lock has held for 4 µs.
 
 `tb/reset_test.sv` holds `rst_n` low over one falling edge with the straps set and `fb` idle, then releases it and runs 20 cycles. It counts output bits that are unknown or floating at both points.
 
