@@ -6,7 +6,7 @@ BLOCKS := ring buffer prescaler counter pfd pump bias filter follower corrector
 
 include rtl/logic.mk
 
-.PHONY: all test test-python signoff lock vco loop bringup blocks
+.PHONY: all test test-python signoff lock tuning vco loop bringup blocks
 
 all: logic
 
@@ -22,6 +22,10 @@ signoff: logic
 # Run the typical loop and plot its lock transient
 lock: logic
 	$(PYTHON) bench/loop.py --corner tt --plot doc/lock_transient.png
+
+# Measure every band at five control voltages and plot the tuning curves
+tuning:
+	$(PYTHON) bench/vco.py --corner tt --plot doc/tuning_curves.png
 
 # Run one bench at one corner while designing
 vco:

@@ -24,6 +24,7 @@ MAX_STEP = 2.5e-12
 FIRST_FALL = 50e-12
 SETTLE_WINDOW = 20e-12
 POWER_CYCLES = 20
+STEP_CYCLES = 10
 LIBRARY = ROOT / "build" / "logic" / "logic_cosim.so"
 
 PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
@@ -172,7 +173,7 @@ def analyse(setup, first_rise, stop):
     falls = measure.crossings(time, signals["wide"], half, "fall")
     falls = falls[falls > first_rise]
     if falls.size:
-        step = measure.switch_step(time, signals["vctrl"], falls[0], 0.2e-9, 1.0e-9)
+        step = measure.switch_step(time, signals["vctrl"], falls[0], PERIOD, STEP_CYCLES)
         switch_cycle = int(np.searchsorted(references, falls[0]))
     else:
         step, switch_cycle = float("nan"), None

@@ -17,9 +17,30 @@ F_LOW, F_HIGH = 3.5e9, 7.0e9
 PERIODS = 10
 
 
-def band_ends(setup):
-    """Frequency of every band at both ends of the control range."""
-    return {band: oscillator.band_curve(setup, band, ENDS)[0] for band in BANDS}
+def band_table(setup, controls):
+    """Frequency of every band at the given control voltages."""
+    return {band: oscillator.band_curve(setup, band, controls)[0] for band in BANDS}
+
+
+def plot(table, corner, path):
+    """Tuning curve of every band, with the output range shaded."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
+    axes.axhspan(F_LOW / 1e9, F_HIGH / 1e9, color="0.9", label="output range")
+    for band, points in table.items():
+        axes.plot([v for v, _ in points], [f / 1e9 for _, f in points], color="tab:blue", linewidth=0.8)
+        axes.annotate(str(band), (points[-1][0], points[-1][1] / 1e9), fontsize=6,
+                      xytext=(2, 0), textcoords="offset points", va="center")
+    axes.set_xlabel("control voltage (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title(f"Ring tuning curves, bands 0 to 31, {corner} corner (vco bench, schematic)")
+    axes.title.set_fontsize(9)
+    axes.legend(loc="upper left", fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 def divider_check(setup, ratio, control):
@@ -44,10 +65,11 @@ def divider_check(setup, ratio, control):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="development corner when run outside signoff")
+    parser.add_argument("--plot", help="also measure every band at five control voltages and plot them here")
     args = parser.parse_args()
     setup = Setup("vco", oscillator.CELLS, args.corner)
     try:
-        table = band_ends(setup)
+        table = band_table(setup, CONTROLS if args.plot else ENDS)
         reach = measure.band_reach(table, ENDS[0], ENDS[-1])
         f_low = min(low for low, _ in reach.values())
         f_high = max(high for _, high in reach.values())
@@ -74,6 +96,8 @@ def main():
     print(f"kv_ratio = {kv:.3f}")
     print(f"top_ghz = {top / 1e9:.3f}")
     print(f"vco_power_mw = {vco_power * 1e3:.4f}")
+    if args.plot:
+        plot(table, setup.corner, args.plot)
     return 0
 
 

@@ -67,3 +67,29 @@ Findings on the plan
      - CI time printed by ``.ci/run`` (now).
 
 The reviewers also checked the frequency plan, relock within 3 µs when the divider works, the control-voltage step at the filter switch, pump compliance with moderate device sizes and the power budget, and found them sound.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan and the specification raised three cases, with nothing simulated. Each was run on the shortest bench that shows it; all three held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - State and fix
+     - Covered by
+   * - 1
+     - ``near`` saw only late feedback. Early feedback raises dn first, the reference edge raises up, and the reset clears both, so ``near`` read high at any lead. A ring 0.5% too fast to lock keeps most 8-cycle windows equal, and lock would be declared between slips.
+     - Fixed in the PFD: dn, delayed by about 100 ps, is sampled at the reference edge, and ``near`` goes high only when that sample is low. A ring just too fast or too slow still locks briefly between slips while the error passes through the window; the sequencer's Acquire timer rule, written into its pending line, turns that into the flagged failure.
+     - PFD block bench, leads and lags of both signs (outside CI). Lock detector testbench with ``near`` from the phase for a loop 0.5% fast and 0.5% slow: its 32 false locks are printed as listed misses until the sequencer exists.
+   * - 2
+     - Ratio 28 keeps the modulus control low, so no transistor run made the prescaler divide by 3, its critical path. A late or missing modulus control would give every odd ratio a wrong frequency while every row passed.
+     - Fixed in the bench: divider_errors counts wrong feedback periods at ratios 28, 27 and 15 with the ring at its top frequency.
+     - Row divider_top, vco bench, at every corner.
+   * - 3
+     - Bands are chosen at start-up. Half a band step, the count error and a later drift in temperature or supply can take the control voltage out of 0.25 to 0.45 V while the loop stays locked, and nothing searches again.
+     - Still open. In the ring's block bench (``bench/blockrun bench/blocks/ring.sp tt``, schematic), band 6 at a fixed control voltage of 0.35 V moves +6.4% at −40 °C, −4.2% at 125 °C, −5.6% at 0.665 V and +4.8% at 0.735 V. Half the largest band step (4.7%, from its step of 9.3% in the same run), the count error (1.6%) and a swing from cold to hot (10.6%) need 16.9% above the lock point, where band 6 has 13% up to 0.45 V (vco bench at the typical corner, schematic: 7.0 GHz at 0.360 V, 7.92 GHz at 0.45 V).
+     - Pending (``drift_room``): band tuning sized for half a step, count error and the measured drift, and model cases that calibrate at one extreme and check control_low and control_high at the other.

@@ -81,18 +81,14 @@ module lock_detector_tb;
     return first_rise + fb_offset + index * fb_period;
   endfunction
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      failures++;
-      $display("    FAIL %s", message);
-    end
-  endtask
-
-  // Record a listed miss: a known shortfall that is printed but does not fail the bench
-  task automatic miss(input bit condition, input string message);
-    if (!condition) begin
+  // Count a failure, or a listed miss, which is printed but does not fail the bench
+  task automatic check(input bit condition, input string message, input bit listed = 1'b0);
+    if (!condition && listed) begin
       misses++;
       $display("    MISS (listed) %s", message);
+    end else if (!condition) begin
+      failures++;
+      $display("    FAIL %s", message);
     end
   endtask
 
@@ -468,7 +464,7 @@ module lock_detector_tb;
         run_case(LONG_RUN);
         $display("  phase %2d/%0d: %0d lock edges, locked %0d of %0d cycles",
                  phase, PHASES, lock_rises, locked_cycles, LONG_RUN);
-        miss(lock_rises == 0, "lock declared on a loop 0.5% off, between slips");
+        check(lock_rises == 0, "lock declared on a loop 0.5% off, between slips", 1'b1);
       end
     end
     default_case();

@@ -96,10 +96,34 @@ def test_mean_power_of_a_delivering_source_is_positive():
 
 # switch step
 def test_switch_step_has_the_sign_of_the_jump():
-    time = np.linspace(0, 10e-9, 1001)
-    value = 0.35 + np.where(time > 5e-9, 0.005, 0.0)
-    assert measure.switch_step(time, value, 5e-9, 0.3e-9, 1e-9) == pytest.approx(0.005, abs=1e-9)
-    assert measure.switch_step(time, -value, 5e-9, 0.3e-9, 1e-9) == pytest.approx(-0.005, abs=1e-9)
+    time = np.linspace(0, 40e-9, 4001)
+    value = 0.35 + np.where(time > 8e-9, 0.005, 0.0)
+    assert measure.switch_step(time, value, 8e-9, 4e-9, 5) == pytest.approx(0.005, abs=1e-9)
+    assert measure.switch_step(time, -value, 8e-9, 4e-9, 5) == pytest.approx(-0.005, abs=1e-9)
+
+
+def test_switch_step_catches_a_slow_step_under_ripple():
+    time = np.linspace(0, 80e-9, 80001)
+    ripple = 0.002 * np.sin(2 * np.pi * time / 4e-9)
+    slow = np.where(time > 8e-9, 0.006 * (1 - np.exp(-(time - 8e-9) / 10e-9)), 0.0)
+    step = measure.switch_step(time, 0.35 + ripple + slow, 8e-9, 4e-9, 10)
+    mean_last = 0.006 * (1 - 10e-9 / 4e-9 * (np.exp(-36e-9 / 10e-9) - np.exp(-40e-9 / 10e-9)))
+    assert step == pytest.approx(mean_last, rel=1e-3)
+    assert 0.0055 < step < 0.006
+
+
+def test_switch_step_picks_the_larger_move_in_either_order():
+    time = np.linspace(0, 40e-9, 4001)
+    up_first = 0.35 + np.where((time > 8e-9) & (time < 12e-9), 0.003, 0.0) + np.where(time > 16e-9, -0.005, 0.0)
+    down_first = 0.35 + np.where((time > 8e-9) & (time < 12e-9), -0.005, 0.0) + np.where(time > 16e-9, 0.003, 0.0)
+    assert measure.switch_step(time, up_first, 8e-9, 4e-9, 5) == pytest.approx(-0.005, abs=5e-5)
+    assert measure.switch_step(time, down_first, 8e-9, 4e-9, 5) == pytest.approx(-0.005, abs=5e-5)
+
+
+def test_switch_step_outside_the_run_fails():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.switch_step(time, np.full_like(time, 0.35), 8e-9, 4e-9, 5)
 
 
 # band cover and gain

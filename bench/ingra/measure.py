@@ -118,11 +118,17 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
 
 
-def switch_step(time, value, moment, gap, span):
-    """Step of value across moment: mean after minus mean before, each over span, gap away."""
-    before = window_mean(time, value, moment - gap - span, moment - gap)
-    after = window_mean(time, value, moment + gap, moment + gap + span)
-    return after - before
+def switch_step(time, value, moment, period, cycles):
+    """Largest move of the period mean of value over the cycles after moment, against the period before.
+
+    Period means remove the ripple of each reference cycle, and several cycles
+    catch the slow part of a step, as the C1 node settles against vctrl. The
+    move keeps its sign.
+    """
+    before = window_mean(time, value, moment - period, moment)
+    moves = [window_mean(time, value, moment + k * period, moment + (k + 1) * period) - before
+             for k in range(cycles)]
+    return max(moves, key=abs)
 
 
 def band_reach(table, low, high):

@@ -4,6 +4,8 @@ from .deck import log
 
 CELLS = ["ring", "buffer", "prescaler", "counter"]
 MAX_STEP = 1.25e-12
+ATTEMPTS = 3
+MIN_EDGES = 5
 
 
 def bits(value, width):
@@ -49,11 +51,17 @@ def band_curve(setup, band, controls, first_stop=3e-9, cycles=8):
     stop = first_stop
     for index, control in enumerate(controls):
         name = f"band{band}_{index}"
-        deck = (f"band {band} at {control} V\n{fixture(setup, band, control)}.control\n"
-                f"tran 1p {stop:.4e} 0 {MAX_STEP:g} uic\nwrdata {name}.txt v(div) i(vsupply)\n.endc\n.end\n")
-        setup.simulate(name, deck)
-        time, signals = measure.read_wrdata(setup.folder / f"{name}.txt", ["div", "supply"])
-        edges = measure.crossings(time, signals["div"], setup.vdd / 2)[3:]
+
+        # lengthen the run for a slow band, a bounded number of times
+        for attempt in range(ATTEMPTS):
+            deck = (f"band {band} at {control} V\n{fixture(setup, band, control)}.control\n"
+                    f"tran 1p {stop:.4e} 0 {MAX_STEP:g} uic\nwrdata {name}.txt v(div) i(vsupply)\n.endc\n.end\n")
+            setup.simulate(name, deck)
+            time, signals = measure.read_wrdata(setup.folder / f"{name}.txt", ["div", "supply"])
+            edges = measure.crossings(time, signals["div"], setup.vdd / 2)[3:]
+            if edges.size >= MIN_EDGES or attempt == ATTEMPTS - 1:
+                break
+            stop *= 2
         f = measure.frequency(edges, first=0)
         curve.append((control, f))
         power.append(measure.mean_power(time, signals["supply"], setup.vdd, edges[0], edges[-1]))

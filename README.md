@@ -14,7 +14,23 @@ INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It mu
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulations (ngspice 45, BSIM-CMG), run on 2026-12-20. The vco bench ran as `make tuning` at the typical corner and as `python3 bench/vco.py --corner slow` and `--corner fast`. The loop bench ran as `make lock` at the typical corner, which is also the run plotted in `doc/lock_transient.png`, and as `python3 bench/loop.py --corner slow` and `--corner fast`. The name in parentheses is the specification's row.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, any band, 0.25 to 0.45 V (range_low) | at most 3.5 GHz | 2.08 GHz | 1.40 GHz | 3.19 GHz | vco |
+| Highest frequency, any band, 0.25 to 0.45 V (range_high) | at least 7.0 GHz | 12.31 GHz | 8.65 GHz | 17.11 GHz | vco |
+| Fewest bands reaching any frequency from 3.5 to 7.0 GHz (band_cover) | at least 2 | 5 | 3 | 4 | vco |
+| Wrong feedback periods at ratios 28, 27 and 15, ring at its top (divider_top) | 0 | 0 at 12.78 GHz | 0 at 8.74 GHz | 0 at 18.22 GHz | vco |
+| Local ring gain over its secant, 0.25 to 0.45 V | | 1.17 | 1.18 | 1.17 | vco |
+| Lock cycle, ratio 28, 200 ps phase step (lock_typical, lock_corners) | at most 25 | 19 | 19 | 19 | loop |
+| Control-voltage step at the filter switch (switch_step) | at most 15 mV | 0.21 mV | 0.38 mV | 0.25 mV | loop |
+| Supply power at 7 GHz, all blocks (power) | at most 15 mW, tt | 0.98 mW | 0.72 mW | 1.37 mW | loop |
+| Cycle from which the phase error stays within 20 ps | | 19 | 42 | 48 | loop |
+| Phase error, mean of the last 10 cycles | | −0.3 ps | −1.7 ps | −0.8 ps | loop |
+| CPU time of the 150-cycle loop run | | 39.7 min | 37.3 min | 39.9 min | loop |
+
+The loop run takes about 40 minutes a corner. Above 30 minutes a corner the specification asks for its two-run form instead, a settling run with a behavioural oscillator and dividers fitted at the corner and ten reference cycles on transistors started in lock. That form is not built yet and is on the pending list.
 
 The pending list `signoff/pending` names every row that is not met yet and every part that is not built yet, with the reason.
 

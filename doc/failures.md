@@ -18,6 +18,10 @@ Each failure met while the loop was built, with its cause and its fix. Block fai
 
 **Operating point of the dynamic dividers.** gmin and source stepping fail on the TSPC nodes, and with the ring at its metastable point the divider's clock sits at mid-supply. The divider and loop benches start from zero with `uic`, as at power-up, and preset only the filter nodes.
 
+**False toggle in the prescaler.** With the clock pMOS at the supply end of the NOR stack that forms the next toggle state, charge left on the stack's inner nodes reached `toggle_next` while the clock was high and gave a false high. The clock pMOS now sits next to `toggle_next`, where it cuts the stack off, and every counter cell is built the same way.
+
+The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end at the slow and fast corners. Its evidence at the corners is the vco bench, which counts wrong feedback periods at ratios 28, 27 and 15 with the ring at its top frequency.
+
 ## PFD and pump
 
 **Static error of −59 ps at code 0.** Channel charge of 48-fin switches, and up and down drive waveforms that were not mirror images. The switches are 16 and 12 fins, the output pairs are cross-coupled, and the driver ratios are matched.
@@ -50,7 +54,9 @@ Each failure met while the loop was built, with its cause and its fix. Block fai
 
 **Control-voltage kick at the switch.** vctrl jumped 31 to 35 mV for about 150 ps. During the break-before-make gap, vctrl had only a few fF on it while the R3-short and C3-join gates moved. An eighth of C3 stays on vctrl permanently, and the peak is below 3.3 mV.
 
-**Lock impedance 3.5 to 4.4% high.** 150-fin switches are 110 to 150 Ω near mid-rail, and the trim path ran through two switches. The switches are 250 fins, and the trim tie sits at the junction of R and R2a.
+**Lock impedance 3.5 to 4.4% high.** 150-fin switches are 110 to 150 Ω near mid-rail, and the trim path ran through two switches. The switches are 250 fins, and the trim tie sits at the junction of R and R2a. After the rescale to R = 1.8 kΩ the same switches are a larger part of R, and the filter bench (`bench/blockrun bench/blocks/filter.sp tt`, schematic) reads the lock impedance 4.4% above the ideal network at 0.35 V. This is left to the pump trim, which holds KV·ICP·R and so takes in the switch resistance.
+
+**Filter bench compared with the old values.** After the rescale, the filter bench still compared the impedance with ideal networks of 2.9 kΩ and 48 pF, and showed errors of 34 to 38% that were its own. Its ideal networks and the trim resistance now take the filter's values.
 
 **Held C1 slow to preset.** At slow, the held part of C1 was 7 mV off after a 100 ns preset through 44 fins. The switch has 88 fins.
 
@@ -81,6 +87,8 @@ Each failure met while the loop was built, with its cause and its fix. Block fai
 **Inline size comments.** A size reason written as `* ...` after a device line stopped ngspice, which reads `*` as a comment only at the start of a line. Inline comments start with `$ `, and none contains an apostrophe, which opens an expression.
 
 **Transients aborted after logic edges.** With the kit's models, ngspice 45 stopped with "timestep too small" about 30 ps after a logic edge when steps of 5 to 10 ps were allowed. The block benches cap the step at 1 to 1.5 ps, and the loop run at 2.5 ps.
+
+**Slow bands measured from too few edges.** At the slow corner the vco bench stopped on band 27 with "too few edges for a frequency", because its first 3 ns run held only two edges of the divided ring at 0.25 V. A band run is now lengthened, twice at most, until it holds five edges.
 
 ## Closed loop
 
