@@ -43,7 +43,7 @@ make lock     # typical loop run on transistors, writes doc/lock_transient.png
 make test     # what CI runs: logic library, Python and logic tests, then signoff run
 ```
 
-Other targets run one bench at one corner while you design: `make vco CORNER=slow`, `make loop CORNER=fast`, `make blocks CORNER=tt` (every block bench under `bench/blocks/`), and `make bringup`, which closes the loop on behavioural stand-ins and then swaps in one transistor block at a time. `.ci/run` installs the Python and system packages, runs `make test`, and prints the pending list and its own time.
+Other targets run one bench at one corner while you design: `make tuning` (every band at five control voltages, writes `doc/tuning_curves.png`), `make vco CORNER=slow`, `make loop CORNER=fast`, `make blocks CORNER=tt` (every block bench under `bench/blocks/`), and `make bringup`, which closes the loop on behavioural stand-ins and then swaps in one transistor block at a time. `.ci/run` installs the Python and system packages, runs `make test`, and prints the pending list and its own time.
 
 ## Layout
 

@@ -90,6 +90,8 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Slow bands measured from too few edges.** At the slow corner the vco bench stopped on band 27 with "too few edges for a frequency", because its first 3 ns run held only two edges of the divided ring at 0.25 V. A band run is now lengthened, twice at most, until it holds five edges.
 
+**Switch step read too early.** The loop bench first compared vctrl over 1 ns before and after the filter switch, and read 0.0001 mV at tt. The part of the step that comes from the C1 node settling against vctrl takes tens of nanoseconds through R, so that window missed it. The bench now takes the largest move of the cycle-mean vctrl over the 10 reference cycles after the switch against the cycle before, which reads 0.21 mV at tt.
+
 ## Closed loop
 
 **Bring-up loop acquired in the wrong direction.** With every block as a stand-in, the loop started from a 200 ps late feedback edge and pumped down, slipping cycles until cycle 43. The stand-in PFD's flip-flops kept running while the logic held the pump off, so an fb edge during reset left `dn` set, and at release the PFD was one edge behind. Off mode now holds both flip-flops reset, as the transistor PFD does by blocking their arming, and the stand-in loop locks in cycle 19.
