@@ -30,7 +30,7 @@ All figures come from schematic simulations (ngspice 45, BSIM-CMG), run on 2026-
 | Phase error, mean of the last 10 cycles | | −0.3 ps | −1.7 ps | −0.8 ps | loop |
 | CPU time of the 150-cycle loop run | | 39.7 min | 37.3 min | 39.9 min | loop |
 
-The loop run takes about 40 minutes a corner. Above 30 minutes a corner the specification asks for its two-run form instead, a settling run with a behavioural oscillator and dividers fitted at the corner and ten reference cycles on transistors started in lock. That form is not built yet and is on the pending list.
+The 150-cycle loop run takes 32 to 40 CPU minutes a corner (32.2, 31.5 and 33.6 minutes at tt, slow and fast in the sign-off run of `.ci/run` on 2026-12-20). Above 30 minutes a corner the specification asks for its two-run form instead, a settling run with a behavioural oscillator and dividers fitted at the corner and ten reference cycles on transistors started in lock. That form is not built yet and is on the pending list.
 
 The pending list `signoff/pending` names every row that is not met yet and every part that is not built yet, with the reason.
 
