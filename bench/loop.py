@@ -3,9 +3,9 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time as clock
-from pathlib import Path
 
 import numpy as np
 
@@ -30,15 +30,19 @@ LIBRARY = ROOT / "build" / "logic" / "logic_cosim.so"
 PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
 
 
-def filter_nodes():
-    """Nodes of the loop filter's own capacitors, as the loop deck names them.
+def filter_nodes(setup):
+    """Nodes of the loop filter's own capacitors in the cells under test, as the loop deck names them.
 
     The run starts from zero (uic), as at power-up, with only these nodes
     preset, because the dynamic dividers and the logic bridges keep the
     operating point from converging.
     """
+    text = setup.netlist.read_text()
+    found = re.search(r"^\.subckt\s+filter\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise measure.MeasureError(f"no filter subcircuit in {setup.netlist}")
     nodes = set()
-    for line in (ROOT / "spice" / "filter.sp").read_text().splitlines():
+    for line in found.group(1).splitlines():
         fields = line.split()
         if len(fields) >= 4 and fields[0][0] in "Cc" and not fields[0].lower().startswith("cw_"):
             nodes.update(node for node in fields[1:3] if node != "vss")
@@ -68,7 +72,7 @@ def choose_band(setup):
 
 def control_for(setup, band):
     """Control voltage that gives the target in this band, interpolated and then refined by secant steps."""
-    curve, _ = oscillator.band_curve(setup, band, [0.25, 0.30, 0.35, 0.40, 0.45])
+    curve, _ = oscillator.band_curve(setup, band, oscillator.CONTROLS)
     control = measure.solve_control(curve, TARGET)
     points = list(curve)
     for _ in range(3):
@@ -128,7 +132,7 @@ def loop_deck(setup, band, control, first_rise, release, stop, title):
               "Cw_rst_n rst_n 0 {wire_cap}",
               "Cw_locked locked 0 {wire_cap}",
               "* preset the filter",
-              ".ic " + " ".join(f"v({node})={control:.5f}" for node in filter_nodes()),
+              ".ic " + " ".join(f"v({node})={control:.5f}" for node in filter_nodes(setup)),
               ".control",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
               f"wrdata {title}.txt v(ref) v(fb) v(vctrl) v(locked) v(wide) v(near) i(vsupply)",

@@ -10,7 +10,6 @@ from ingra.deck import Setup, SimulationError, log
 
 BANDS = range(32)
 ENDS = [0.25, 0.45]
-CONTROLS = [0.25, 0.30, 0.35, 0.40, 0.45]
 RATIOS = [28, 27, 15]
 PUMP_HEADROOM = 0.2
 F_LOW, F_HIGH = 3.5e9, 7.0e9
@@ -69,7 +68,7 @@ def main():
     args = parser.parse_args()
     setup = Setup("vco", oscillator.CELLS, args.corner)
     try:
-        table = band_table(setup, CONTROLS if args.plot else ENDS)
+        table = band_table(setup, oscillator.CONTROLS if args.plot else ENDS)
         reach = measure.band_reach(table, ENDS[0], ENDS[-1])
         f_low = min(low for low, _ in reach.values())
         f_high = max(high for _, high in reach.values())
@@ -77,10 +76,10 @@ def main():
         kv = 0.0
         for target in (F_HIGH, F_LOW):
             band = min(table, key=lambda code: abs(sum(f for _, f in table[code]) / 2 - target))
-            curve, power = oscillator.band_curve(setup, band, CONTROLS)
-            kv = max(kv, measure.kv_ratio(curve, CONTROLS[0], CONTROLS[-1]))
+            curve, power = oscillator.band_curve(setup, band, oscillator.CONTROLS)
+            kv = max(kv, measure.kv_ratio(curve, oscillator.CONTROLS[0], oscillator.CONTROLS[-1]))
             if target == F_HIGH:
-                vco_power = power[CONTROLS.index(0.35)]
+                vco_power = power[oscillator.CONTROLS.index(0.35)]
         control = setup.vdd - PUMP_HEADROOM
         errors = 0
         for ratio in RATIOS:

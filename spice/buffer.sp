@@ -10,10 +10,10 @@ Cw_stage1 stage1 vss {wire_cap}
 Cw_stage2 stage2 vss {wire_cap}
 
 * prescaler branch
-Ndivider_p div stage2 vdd vdd pmos_lvt l=20n nfin=4 $ the 4 and 3 fin driver the prescaler bench assumes
-Ndivider_n div stage2 vss vss nmos_lvt l=20n nfin=3 $ the 4 and 3 fin driver the prescaler bench assumes
+Ndivider_p div stage2 vdd vdd pmos_lvt l=20n nfin=4 $ edges of a few ps into the prescaler clock
+Ndivider_n div stage2 vss vss nmos_lvt l=20n nfin=3 $ edges of a few ps into the prescaler clock
 
 * corrector branch
-Ncorrector_p dcc stage2 vdd vdd pmos_lvt l=20n nfin=4 $ the 4 and 3 fin driver the corrector bench assumes
-Ncorrector_n dcc stage2 vss vss nmos_lvt l=20n nfin=3 $ the 4 and 3 fin driver the corrector bench assumes
+Ncorrector_p dcc stage2 vdd vdd pmos_lvt l=20n nfin=4 $ edges of a few ps into the corrector input
+Ncorrector_n dcc stage2 vss vss nmos_lvt l=20n nfin=3 $ edges of a few ps into the corrector input
 .ends buffer

@@ -4,6 +4,7 @@ from .deck import log
 
 CELLS = ["ring", "buffer", "prescaler", "counter"]
 MAX_STEP = 1.25e-12
+CONTROLS = [0.25, 0.30, 0.35, 0.40, 0.45]
 ATTEMPTS = 3
 MIN_EDGES = 5
 
