@@ -14,7 +14,8 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header(name, wire_cap=None):
+def header(name, wire_cap=None, temp=None, vdd=None):
+    """Header of one corner; temp and vdd move it to another temperature or supply."""
     table = corners()
     if name not in table:
         raise SystemExit(f"unknown corner {name!r}; corners are {', '.join(table)}")
@@ -26,12 +27,15 @@ def header(name, wire_cap=None):
     lines = [
         f"* {name}",
         f".include {pdk}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd'] if vdd is None else vdd}",
     ]
     lines += [f".param {key}={value}" for key, value in params.items()]
     return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    print(header(sys.argv[1]), end="")
+    import os
+    temp = os.environ.get("CORNER_TEMP") or None
+    vdd = os.environ.get("CORNER_VDD") or None
+    print(header(sys.argv[1], temp=temp, vdd=vdd), end="")
