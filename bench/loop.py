@@ -17,7 +17,7 @@ TARGET = 7.0e9
 RATIO = 28
 DAC = 16
 PERIOD = 4e-9
-CYCLES = 150
+CYCLES = 40
 PHASE_STEP = 200e-12
 EDGE = 30e-12
 MAX_STEP = 2.5e-12
@@ -27,7 +27,7 @@ POWER_CYCLES = 20
 STEP_CYCLES = 10
 LIBRARY = ROOT / "build" / "logic" / "logic_cosim.so"
 
-PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
+PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "c1": "xpll.c1", "hold": "xpll.hold"}
 
 
 def filter_nodes(setup):
@@ -184,12 +184,13 @@ def analyse(setup, first_rise, stop):
     power = measure.mean_power(time, signals["supply"], setup.vdd,
                                references[-POWER_CYCLES], references[-1] + PERIOD - 0.1e-9)
     settle = measure.settle_cycle(errors, SETTLE_WINDOW, none=CYCLES + 1)
+    settled = measure.settled_cycles(errors, SETTLE_WINDOW)
     final = float(np.nanmean(errors[-10:]))
     trace = {"cycle": list(range(1, CYCLES + 1)),
              "vctrl": np.interp(references, time, signals["vctrl"]).tolist(),
              "error_ps": (errors * 1e12).tolist(), "locked": locked.astype(int).tolist()}
     return {"lock_cycle": lock_cycle, "switch_cycle": switch_cycle, "switch_step_mv": step * 1e3,
-            "power_mw": power * 1e3, "settle_cycle": settle, "final_error_ps": final * 1e12,
+            "power_mw": power * 1e3, "settle_cycle": settle, "settled_cycles": settled, "final_error_ps": final * 1e12,
             "trace": trace}
 
 
@@ -252,6 +253,7 @@ def main():
     print(f"lock_cycle = {result['lock_cycle']}")
     print(f"switch_step_mv = {abs(result['switch_step_mv']):.3f}")
     print(f"power_mw = {result['power_mw']:.4f}")
+    print(f"settled_cycles = {result['settled_cycles']}")
     print(f"settle_cycle = {result['settle_cycle']}")
     print(f"final_error_ps = {result['final_error_ps']:.2f}")
     print(f"band = {band}")

@@ -1,5 +1,5 @@
 * switchable loop filter
-.subckt filter cp vctrl hold wide preset trim vdd vss R=1.8k C1=77p C2=6.9p R3=5k C3=0.8p R2a=3.6k
+.subckt filter cp vctrl c1 hold wide preset trim vdd vss R=1.8k C1=77p C2=6.9p R3=5k C3=0.8p R2a=3.6k
 * Values follow the ring gain measured at 5.25 GHz, 9.1 GHz/V at tt, with ICP 35 uA
 * and N 21: crossover 4 MHz, zero at a 3.5th of it, C1/C2 = 11.25, third pole 40 MHz.
 

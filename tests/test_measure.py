@@ -167,3 +167,23 @@ def test_wrong_periods_finds_a_swallowed_edge():
     short = np.delete(clock, 100)
     assert measure.wrong_periods(fb, short, 28, skip=0) == (1, 9)
     assert measure.wrong_periods(fb, clock, 14, skip=0) == (9, 9)
+
+
+# settled cycles at the end of a run
+def test_settled_cycles_counts_from_the_end():
+    errors = np.array([200, 90, -30, 25, 19, -19, 5, 0, -20, 12]) * 1e-12
+    assert measure.settled_cycles(errors, 20e-12) == 6
+    assert measure.settled_cycles(errors[::-1], 20e-12) == 0
+
+
+def test_settled_cycles_is_zero_when_the_last_cycle_is_outside():
+    errors = np.array([0, 0, 0, 21]) * 1e-12
+    assert measure.settled_cycles(errors, 20e-12) == 0
+    assert measure.settled_cycles(-errors, 20e-12) == 0
+
+
+def test_settled_cycles_stops_at_a_missing_edge():
+    errors = np.array([0, np.nan, 1, 2]) * 1e-12
+    assert measure.settled_cycles(errors, 20e-12) == 2
+    with pytest.raises(MeasureError):
+        measure.settled_cycles([], 20e-12)

@@ -92,6 +92,20 @@ def settle_cycle(errors, tolerance, none=None):
     return held_from(np.isfinite(errors) & (np.abs(errors) <= tolerance), none)
 
 
+def settled_cycles(errors, tolerance):
+    """Cycles at the end of a run with |error| within tolerance; 0 when the last one is outside."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("no phase errors")
+    inside = np.isfinite(errors) & (np.abs(errors) <= tolerance)
+    count = 0
+    for flag in inside[::-1]:
+        if not flag:
+            break
+        count += 1
+    return count
+
+
 def mean_power(time, current, supply, start, stop):
     """Mean power drawn between start and stop, from the supply source's current.
 

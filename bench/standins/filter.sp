@@ -1,5 +1,5 @@
 * filter stand-in, ideal switches
-.subckt filter cp vctrl hold wide preset trim vdd vss params: r=2.9k c1=48p c2=4.3p r3=5k c3=0.8p r2a=5.8k
+.subckt filter cp vctrl c1node hold wide preset trim vdd vss params: r=2.9k c1=48p c2=4.3p r3=5k c3=0.8p r2a=5.8k
 Rmain cp series {r*res_scale}
 R2a series c1node {r2a*res_scale}
 Swide2a series c1node lock vss switch
