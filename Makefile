@@ -5,18 +5,19 @@ PYTHON ?= python3
 BLOCKS := ring buffer prescaler counter pfd pump bias filter follower corrector
 
 include rtl/logic.mk
+include model/model.mk
 
 .PHONY: all test test-python signoff lock tuning vco loop bringup blocks
 
-all: logic
+all: logic model
 
 # Run what CI runs
-test: logic test-python test-logic test-logic-reset signoff
+test: logic model test-python test-logic test-logic-sequencer test-logic-reset signoff
 
 test-python:
 	$(PYTHON) -m pytest -q
 
-signoff: logic
+signoff: logic model
 	signoff run signoff/ingra.toml
 
 # Run the typical loop and plot its lock transient

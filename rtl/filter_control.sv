@@ -20,9 +20,15 @@ module filter_control
   // Order: wide preset trim tap1 tap0 m1 m0
   always_comb
     case (state_next)
-      STATE_ACQUIRE: settings_next = 7'b1000001;
-      STATE_LOCKED:  settings_next = 7'b0000001;
-      default:       settings_next = 7'b1000000;
+      STATE_SEARCH,
+      STATE_TRIM_STORE,
+      STATE_PRESET,
+      STATE_RESEARCH:  settings_next = 7'b1101000;
+      STATE_TRIM_UP:   settings_next = 7'b1011010;
+      STATE_TRIM_DOWN: settings_next = 7'b1011011;
+      STATE_ACQUIRE:   settings_next = 7'b1000001;
+      STATE_LOCKED:    settings_next = 7'b0000001;
+      default:         settings_next = 7'b1000000;
     endcase
 
   // Change on the falling edge, away from the pump pulses

@@ -32,9 +32,16 @@ module ingra_logic
 );
 
   loop_state_t state, state_next;
-  logic override, codes_written;
-  logic restart, lock_next;
-  logic [4:0] ratio;
+  logic straps_loading, straps_selected;
+  logic enable, recalibrate, override, recalibrate_taken;
+  logic [4:0] ratio, ratio_next, ratio_in_use, write_code;
+  logic write_ratio, write_band, write_dac;
+  logic calibrated, failed;
+  logic restart, lock_next, detector_locked;
+  logic [5:0] edge_count;
+  logic [4:0] band_code, dac_code, strap_ratio_clamped;
+  logic [7:0] read_data;
+  logic [6:0] settings;
 
   // Registers
   ingra_registers registers (
@@ -42,33 +49,30 @@ module ingra_logic
     .rst_n,
     .strap_override,
     .strap_ratio,
-    .strap_band,
-    .strap_dac,
     .bus_address,
     .bus_write,
     .bus_write_data,
-    .bus_read_data,
-    .locked,
-    .calibrated (1'b0),
-    .failed     (1'b0),
+    .bus_read_data (read_data),
+    .band          (band_code),
+    .dac           (dac_code),
+    .locked        (detector_locked),
+    .calibrated,
+    .failed,
     .state,
+    .recalibrate_taken,
+    .straps_loading,
+    .enable,
+    .recalibrate,
     .override,
     .ratio,
-    .band,
-    .dac,
-    .codes_written
+    .ratio_next,
+    .write_ratio,
+    .write_band,
+    .write_dac,
+    .write_code
   );
 
-  // Split the ratio, N = 2P + S
-  assign p  = ratio[4:1];
-  assign s0 = ratio[0];
-
   // Lock detector
-  // Any state but Acquire and Locked holds the detector at its first window,
-  // so the window opens on the edge that enters Acquire.
-  assign restart = !(state == STATE_ACQUIRE || state == STATE_LOCKED)
-                   || !override || codes_written;
-
   lock_detector detector (
     .ref_clk,
     .fb,
@@ -76,49 +80,66 @@ module ingra_logic
     .near,
     .restart,
     .lock_next,
-    .locked
+    .locked (detector_locked),
+    .edge_count
   );
 
-  // Choose the next state
-  // With override clear the loop waits in Start with the pump off.
-  always_comb begin
-    state_next = state;
-    case (state)
-      STATE_START:
-        if (override)
-          state_next = STATE_ACQUIRE;
-      STATE_ACQUIRE, STATE_LOCKED:
-        if (!override)
-          state_next = STATE_START;
-        else if (codes_written)
-          state_next = STATE_ACQUIRE;
-        else if (lock_next)
-          state_next = STATE_LOCKED;
-        else
-          state_next = STATE_ACQUIRE;
-      default:
-        state_next = STATE_START;
-    endcase
-  end
-
-  always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n)
-      state <= STATE_START;
-    else
-      state <= state_next;
+  // Sequencer
+  sequencer control (
+    .ref_clk,
+    .rst_n,
+    .straps_loading,
+    .strap_band,
+    .strap_dac,
+    .enable,
+    .recalibrate,
+    .override,
+    .ratio,
+    .ratio_next,
+    .write_ratio,
+    .write_band,
+    .write_dac,
+    .write_code,
+    .edge_count,
+    .lock_next,
+    .state,
+    .state_next,
+    .restart,
+    .recalibrate_taken,
+    .band         (band_code),
+    .dac          (dac_code),
+    .ratio_in_use,
+    .calibrated,
+    .failed
+  );
 
   // Filter and pump settings
-  filter_control control (
+  filter_control settings_control (
     .ref_clk,
     .rst_n,
     .state_next,
-    .wide,
-    .preset,
-    .trim,
-    .tap1,
-    .tap0,
-    .m1,
-    .m0
+    .wide     (settings[6]),
+    .preset   (settings[5]),
+    .trim     (settings[4]),
+    .tap1     (settings[3]),
+    .tap0     (settings[2]),
+    .m1       (settings[1]),
+    .m0       (settings[0])
   );
+
+  // Drive the outputs from the straps in reset
+  // rst_n selects directly, so every output is known from the assertion of
+  // reset, before any edge. The registers hold the same values from the
+  // first edge after release, so the switch back makes no step.
+  assign strap_ratio_clamped = clamp_ratio(strap_ratio);
+  assign straps_selected = !rst_n || straps_loading;
+
+  assign band          = straps_selected ? strap_band : band_code;
+  assign dac           = straps_selected ? strap_dac : dac_code;
+  assign {p, s0}       = straps_selected ? strap_ratio_clamped : ratio_in_use;
+  assign {wide, preset, trim, tap1, tap0, m1, m0}
+                       = straps_selected ? 7'b1000000 : settings;
+  assign locked        = !straps_selected && detector_locked;
+  assign bus_read_data = straps_selected ? 8'd0 : read_data;
 
 endmodule

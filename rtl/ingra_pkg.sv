@@ -2,12 +2,19 @@
 package ingra_pkg;
 
   // Loop states
-  // Code 1 is kept for Calibrate and codes 4 to 15 for the steps of the
-  // sequencer, band search and pump trim, so these codes never move.
+  // Codes 0 to 3 are the main states. The steps of Calibrate and Acquire
+  // take codes from 4 up, so software reads the step in STATUS.
   typedef enum logic [3:0] {
-    STATE_START   = 4'd0,
-    STATE_ACQUIRE = 4'd2,
-    STATE_LOCKED  = 4'd3
+    STATE_START      = 4'd0,
+    STATE_SEARCH     = 4'd1,
+    STATE_ACQUIRE    = 4'd2,
+    STATE_LOCKED     = 4'd3,
+    STATE_TRIM_UP    = 4'd4,
+    STATE_TRIM_DOWN  = 4'd5,
+    STATE_TRIM_STORE = 4'd6,
+    STATE_PRESET     = 4'd7,
+    STATE_RESEARCH   = 4'd8,
+    STATE_FAILED     = 4'd9
   } loop_state_t;
 
   // Register addresses
@@ -20,5 +27,50 @@ package ingra_pkg;
   // Ratio range
   localparam logic [4:0] RATIO_MIN = 5'd14;
   localparam logic [4:0] RATIO_MAX = 5'd28;
+  localparam int RATIO_COUNT = 15;
+
+  function automatic logic [4:0] clamp_ratio(input logic [4:0] value);
+    if (value < RATIO_MIN)
+      return RATIO_MIN;
+    else if (value > RATIO_MAX)
+      return RATIO_MAX;
+    else
+      return value;
+  endfunction
+
+  // Sequencer timing in reference cycles
+  localparam int BIAS_WAIT_CYCLES     = 500;
+  localparam int PRESET_CYCLES        = 25;
+  localparam int BAND_SETTLE_CYCLES   = 6;
+  localparam int TRIM_SETTLE_CYCLES   = 32;
+  localparam int SEARCH_WINDOW_CYCLES = 256;
+  localparam int TRIM_WINDOW_CYCLES   = 1024;
+  localparam int ACQUIRE_TIMER_CYCLES = 1000;
+  localparam int LOCK_HOLD_CYCLES     = 1000;
+
+  // The count that the detector hands over is two edges old, so a window
+  // opens this many edges after its wait to count from the end of the wait.
+  localparam int SYNC_DELAY_CYCLES = 2;
+
+  // Band search
+  // A search whose best count is further than this from 256 (10%) fails.
+  localparam int SEARCH_TARGET      = 256;
+  localparam int BAND_ERROR_LIMIT   = 26;
+  localparam logic [4:0] BAND_FIRST = 5'd16;
+
+  // Pump trim
+  // TRIM_K is the up-down count difference expected at the typical corner
+  // with DAC code 8, times 2.82 + 16, so that the typical corner trims to
+  // code 16. 2200 stands until the final ring and filter are measured.
+  localparam logic [4:0] TRIM_DAC    = 5'd8;
+  localparam logic [4:0] DAC_NOMINAL = 5'd16;
+  localparam int TRIM_K              = 2200;
+  localparam int DAC_OFFSET_CENTI    = 282;
+
+  // Accept a difference whose clamped code keeps the loop gain within 0.8
+  // to 1.25 of nominal.
+  localparam int TRIM_DIFFERENCE_MIN = (80 * TRIM_K + 100 * 31 + DAC_OFFSET_CENTI - 1)
+                                       / (100 * 31 + DAC_OFFSET_CENTI);
+  localparam int TRIM_DIFFERENCE_MAX = 125 * TRIM_K / DAC_OFFSET_CENTI;
 
 endpackage

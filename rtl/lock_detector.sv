@@ -6,7 +6,8 @@ module lock_detector (
   input  logic near,
   input  logic restart,
   output logic lock_next,
-  output logic locked
+  output logic locked,
+  output logic [5:0] edge_count
 );
 
   // The count wraps at 64, so a window reads 8 again only at 72 fb edges,
@@ -62,6 +63,7 @@ module lock_detector (
 
   // Convert Gray to binary
   assign count_sync = gray_to_binary(gray_sync);
+  assign edge_count = count_sync;
 
   // Judge the window that closed two edges ago
   assign boundary     = (phase == 3'd7);

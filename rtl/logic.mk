@@ -3,13 +3,14 @@
 LOGIC_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 LOGIC_BUILD  := $(LOGIC_ROOT)/build/logic
 LOGIC_SOURCES := $(addprefix $(LOGIC_ROOT)/rtl/, \
-	ingra_pkg.sv lock_detector.sv filter_control.sv ingra_registers.sv ingra_logic.sv)
+	ingra_pkg.sv lock_detector.sv filter_control.sv ingra_registers.sv \
+	calibration_table.sv trim_divider.sv sequencer.sv ingra_logic.sv)
 LOGIC_LIBRARY := $(LOGIC_BUILD)/logic_cosim.so
 
 # Start every unknown bit at zero, so that co-simulation runs repeat exactly
 LOGIC_VERILATOR_FLAGS := --top-module logic_cosim -Wall --x-assign 0 --x-initial 0
 
-.PHONY: logic test-logic test-logic-reset test-logic-cosim lint-logic
+.PHONY: logic test-logic test-logic-sequencer test-logic-reset test-logic-cosim lint-logic
 
 logic: $(LOGIC_LIBRARY)
 
@@ -33,6 +34,13 @@ test-logic:
 	@iverilog -g2012 -o $(LOGIC_BUILD)/lock_detector_tb $(LOGIC_SOURCES) \
 		$(LOGIC_ROOT)/tb/lock_detector_tb.sv
 	@vvp -n -l $(LOGIC_BUILD)/lock_detector_tb.log $(LOGIC_BUILD)/lock_detector_tb
+
+# Run the sequencer bench
+test-logic-sequencer:
+	@mkdir -p $(LOGIC_BUILD)
+	@iverilog -g2012 -o $(LOGIC_BUILD)/sequencer_tb $(LOGIC_SOURCES) \
+		$(LOGIC_ROOT)/tb/sequencer_tb.sv
+	@vvp -n -l $(LOGIC_BUILD)/sequencer_tb.log $(LOGIC_BUILD)/sequencer_tb
 
 # Run the reset test
 test-logic-reset:

@@ -560,19 +560,24 @@ module lock_detector_tb;
     start_failures = failures;
     strap_override = 1'b0;
     fork
-      run_case(200);
+      run_case(600);
       begin
         #1;
         pump_on_cycles = 0;
-        for (int cycle = 1; cycle <= 200; cycle++) begin
+        for (int cycle = 1; cycle <= 600; cycle++) begin
           wait_until(rise_time(cycle) + PERIOD / 2 + CHECK_DELAY);
           if ({m1, m0} != 2'b00)
             pump_on_cycles++;
+          if (cycle == 499)
+            check(!preset && dut.state == STATE_START, "Start must hold for 500 edges");
+          if (cycle == 500)
+            check(preset && {tap1, tap0} == 2'b10 && p == 4'd7 && !s0,
+                  "the band search must begin at edge 500 with ratio 14");
         end
       end
     join
     check(pump_on_cycles == 0 && lock_rises == 0,
-          "the loop must stay in Start with the pump off");
+          "the loop must keep the pump off through Start and the band search");
     $display("  %s", start_failures == failures ? "pass" : "FAIL");
     default_case();
 

@@ -37,9 +37,9 @@ Cw_middle middle vss {wire_cap}
 .ends
 
 * stand in for the follower, 200 ohm output
-* It tracks the C1 node until tap_time and then holds the tap, with the offset added
+* It tracks vctrl until tap_time and then holds the tap, with the offset added
 * in both cases.
-Bfollower follower_out 0 v = time < tap_time ? v(c1) + offset : tap + offset
+Bfollower follower_out 0 v = time < tap_time ? v(vctrl) + offset : tap + offset
 Rfollower follower_out hold 200
 
 * place the filter with a weak bias on cp

@@ -2,6 +2,46 @@
 
 The loop model is SystemVerilog with real numbers, one module a block, and runs with the logic of `rtl/` in Verilator. Its parameters are fitted at each corner to short transistor benches, and it is used for cold start, calibration, ratio changes, temperature and supply drift, and every figure that needs a long run.
 
+| Module | File | Block |
+|---|---|---|
+| `ring_model` | `ring_model.sv` | Ring, prescaler and pulse-swallow counter |
+| `pfd_model` | `pfd_model.sv` | Tri-state PFD with its reset delay, modes and `near` flag |
+| `pump_model` | `pump_model.sv` | Charge pump and its current DAC |
+| `filter_model` | `filter_model.sv` | Switchable loop filter with its switches |
+| `follower_model` | `follower_model.sv` | Class AB follower on the held capacitors |
+| `ingra_model` | `ingra_model.sv` | The blocks above with `ingra_logic`, unchanged |
+| `model_harness` | `model_harness.sv` | Top of the build: parameter files, scenarios, results |
+| (package) | `model_pkg.sv` | Parameter set, file reader, tables and the filter step |
+
+## Blocks
+
+The ring's period is `T0(v) + units(code) · S(v)`. `ln T0` and `ln S` are interpolated in `ring_volts` by a monotone cubic, which has a continuous slope. Outside the table they go on with the end slope, which fades over 0.1 V, so the ring neither stops nor runs away far outside 0.25 to 0.45 V. The control voltage is held within 0 to vdd. The dividers count the ring's phase, which is integrated over the exact mean of vctrl between samples, so a change of vctrl or of the band never loses phase. fb rises each time the count passes a whole multiple of N, and falls two ring periods later. A new N (from `p`, `s0`) takes effect at the next fb edge. The count starts at zero at time zero, so the first fb edge comes N ring periods after it. Above `divider_max_hz` the prescaler is taken to miss every other ring edge, so fb slows and the loop runs away upwards as it does on transistors.
+
+The PFD sets `up` at the rising reference edge and `dn` at the rising fb edge. `pfd_skew_s` delays whichever path is the slower one. Both outputs clear `pfd_reset_s` after both are high, and an edge that arrives during the reset is lost. Mode 00 holds both outputs low, 10 arms the up side only, so `up` stays high from the next reference edge, and 11 does the same for `dn`. `near` is set 100 ps after each rising reference edge. In mode 01 it is high when the latest fb edge lies from `pfd_near_early_s` before the reference edge to `pfd_near_late_s` after it. In the other modes it is high only when both outputs are low, as the gate in the schematic reads it.
+
+The pump drives `Iu (offset + code)` times the scale of the table at the cp voltage into cp while `up` is high, takes the same with the down scale while `dn` is high, and adds the leakage at all times. The scales are interpolated like the ring table, are straight beyond its ends and never fall below zero. The up current is zero at and above vdd, the down current at and below 0 V.
+
+The filter is the network of `spice/filter.sp` (see its table below). Each switch has the resistance `filter_switch_r` scaled by its fins against the 250 fins of the bypass, which gives 256 Ω for the 88-fin switches, 511 Ω for the R3 short, 1.02 kΩ for the C3 join and 2.05 kΩ for the 11-fin switches. The node between R and R2a carries no capacitor and is folded into its neighbours, and the follower output is a source, so six nodes remain. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
+
+| Switch | Closed in | Fins | Joins |
+|---|---|---|---|
+| R2a bypass, C1 join | lock | 250 | C1 side of R to c1, held C1 to c1 |
+| C2 join | lock | 88 | held C2 to cp |
+| C3 join | lock | 22 | held C3 to vctrl |
+| C1 hold | wide or preset | 88 | held C1 to the follower |
+| C2 hold, C3 hold | wide or preset | 11 | held C2, held C3 to the follower |
+| R3 short | wide or preset | 44 | cp to vctrl |
+| Preset ties | preset | 11 each | cp, c1 and vctrl to the follower |
+| Trim tie | trim | 250 | C1 side of R to the follower |
+
+Lock means neither `wide` nor `preset`. C3/8 stays on vctrl in every state and C2 gives up as much.
+
+The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is vctrl (tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). Between samples vctrl is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on vctrl in the wide state, as the transistor follower does.
+
+## Time steps
+
+Every edge is an event at its exact time, resolved to 1 fs: reference and fb edges, the PFD outputs, the logic outputs and software writes. At each event the filter advances its exact solution to that time, and every 250 ps in between it takes a fixed step, at which the follower, the pump's voltage dependence and the ring's count are brought up to date. The ring predicts its next fb edge from the count rate, asks for a sample a little short of it, and fires the edge when the count is due within 5 fs. `late_edge_max_fs` reports the largest lateness of an fb edge in a run. On the example file, steps of 250 ps and 1 ns move no phase error of the 40-cycle step by more than 0.13 and 0.52 ps against a step of 50 ps. Set another step with `+filter_step=SECONDS`.
+
 ## Parameter files
 
 A parameter file holds one operating condition (process, supply and temperature). It is plain text with one parameter a line: the name, then its values, separated by spaces. Blank lines and text after `#` are ignored. Every name below must appear once with exactly its count of values, and an unknown name is an error, so a file from an older fit never runs silently. Units are SI.
@@ -38,3 +78,100 @@ A parameter file holds one operating condition (process, supply and temperature)
 | `tap_volts` | 3 | V | Follower taps 3/7, 1/2 and 4/7 |
 
 The ring period is `T0(v) + units(code) · S(v)`, where `T0` and `S` are interpolated in `ring_volts` and `units(code)` is the sum of the weights of the bits set in the band code. Band 0 is the fastest.
+
+A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The reader also refuses a table whose voltages do not rise, a non-positive period, resistance, capacitance, unit current, slew rate or bandwidth, a negative weight, scale or reset width, and C2/9 at or below C3/8. Write `pfd_near_early_s` as a positive lead (116 ps is `116e-12`). The model uses its magnitude, so a fit that gives the window edge as fb minus ref (`-116e-12`) reads the same. `tests/cases/model_example.txt` is a synthetic file near the present design at tt, not fitted to any run.
+
+## Build and run
+
+`model/model.mk` provides two targets. Build products go to `build/model/`.
+
+| Target | Action | Time |
+|---|---|---|
+| `model` | Builds `build/model/ingra_model` with Verilator 5 from the model and the sources of `rtl/logic.mk` | 1 min |
+| `model-check` | Runs the phase step on the example file for 150 cycles, checks lock by cycle 25 and the phase within 20 ps over the last 10 cycles, and checks that a file without `tap_volts` is refused | under 1 s |
+
+The fragment includes `rtl/logic.mk` when it has not been included yet, so the model always builds with the logic as it stands. Run the model with plusargs:
+
+```
+build/model/ingra_model +scenario=step +params=FILE +out=FOLDER [+ratio=28 +band=B +dac=16 +vctrl=V +phase=200e-12 +cycles=40]
+build/model/ingra_model +scenario=changes +params=FILE +out=FOLDER [+window=1000]
+build/model/ingra_model +scenario=drift +params=FILE_A +params_b=FILE_B +out=FOLDER
+```
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| `+scenario=` | `step` | `step`, `calibrate`, `changes` or `drift` |
+| `+params=` | (needed) | Parameter file, file A of the drift case |
+| `+params_b=` | (needed by `drift`) | Parameter file B |
+| `+out=` | (needed) | Existing folder for the CSV files |
+| `+ratio=`, `+dac=` | 28, 16 | Straps of the step |
+| `+band=` | nearest the target at the 1/2 tap | Band strap of the step |
+| `+vctrl=` | where that band gives N × 250 MHz | Preset of every filter node and the follower |
+| `+phase=` | 200e-12 | Lag of the fb edge after the first reference edge |
+| `+cycles=` | 40 | Reference cycles of the step |
+| `+window=` | 1500, or 1000 for `changes` | Reference cycles recorded after each RATIO write |
+| `+calibration_cycles=` | 200000 | Cycles after release within which STATUS.calibrated must rise |
+| `+filter_step=` | 250e-12 | Fixed filter step in seconds |
+
+Results are printed as `name = value` lines, progress as lines that begin with `model:`. A bad parameter file, plusarg or folder, a calibration that never ends, and logic without a sequencer each stop the run with a message and exit status 1. `+verilator+quiet` drops Verilator's closing report.
+
+## Scenarios
+
+**step** starts as the transistor loop run does. The straps set override, the ratio, the band and the DAC code, every filter capacitor and the follower output are preset to vctrl, and the ring runs from time zero. `rst_n` falls at 20 ps, one falling reference edge at 50 ps loads the straps, the first rising edge is placed so that the fb edge after it is late by the phase step, and `rst_n` rises a quarter period before that edge. The phase error of a cycle is the fb edge nearest the reference edge, within half a period, less the reference edge. `locked` and `wide` are read 0.1 ns before the next rising edge, and `lock_cycle` and `settle_cycle` are the first cycles from which `locked`, or an error within 20 ps, holds to the end, as `bench/loop.py` counts them. `switch_step_mv` is the largest move of the period mean of vctrl over the 10 periods after the filter switch against the period before it, with periods bounded at falling edges.
+
+| File | Columns |
+|---|---|
+| `step.csv` | cycle, ref_s, fb_s, error_s, vctrl_v (at the reference edge), locked, wide |
+| `step_nodes.csv` | cycle, time_s (falling edge), cp_v, c1_v, vctrl_v, zero_held_v, shunt_held_v, pole_held_v, hold_v |
+
+**calibrate** starts cold. Every filter node and the follower start at 0 V, the override strap is clear and RATIO is strapped to 14. The harness polls STATUS every 16 cycles until `calibrated` rises, then writes RATIO from 14 to 28 in turn and records `+window` cycles after each write. The lock time runs from the write to the rising edge of `locked` that holds to the end of the window. The settled error is the mean of the last 50 cycles, and the settling time runs from the write to the reference edge from which the error stays within 20 ps of it. vctrl at lock is the mean over the last 50 cycles. A ratio that is marked failed, or that does not lock or settle within the window, is counted in `calibrate_misses` and left out of the other figures.
+
+**changes** runs the calibration and the sweep, then all 210 ordered ratio changes in one Eulerian circuit through the complete directed graph on 14 to 28, starting at 28. Each change is measured from its write like a sweep step, and its relock time is the larger of the lock and settling times. **drift** runs the calibration and the sweep with file A, switches every block to file B at once, taps included, and sweeps the ratios again without a new calibration.
+
+| File | Columns | Figures printed |
+|---|---|---|
+| `calibrate.csv`, `drift_calibrate.csv`, `drift.csv` | ratio, band, dac, failed, vctrl_v, lock_s, settle_s | `calibration_s`, and for each file `*_misses`, `*_lock_max_s`, `*_settle_max_s`, `*_vctrl_low_v`, `*_vctrl_high_v` |
+| `changes.csv` | from, to, lock_s, settle_s, relock_s | `changes`, `change_misses`, `relock_max_s`, `relock_mean_s`, `relock_worst_change` |
+
+A time that was not reached reads `nan` in the CSV files.
+
+## Results on the example file
+
+These figures come from the model on `tests/cases/model_example.txt` (synthetic, no corner), with the follower on vctrl.
+
+| Figure | Value | Command |
+|---|---|---|
+| Lock cycle, switch cycle | 19, 19 | `+scenario=step` |
+| Control-voltage step at the switch | 0.61 mV | `+scenario=step` |
+| Phase error at cycle 40 | −28.4 ps | `+scenario=step` |
+| Cycle from which the error stays within 20 ps | 51 | `+scenario=step +cycles=150` |
+| Release to STATUS.calibrated | 209.7 µs | `+scenario=calibrate` |
+| CPU time: step, calibrate, changes | 0.01, 3.5, 14.0 s | each scenario above, one core |
+
+The example file gives the follower an offset of 0.5 mV, which alone moves the held C1 by 0.44 mV. With the offset of the transistor follower at tt (−0.07 mV) and its bandwidth on the held load (32 MHz), the step is 0.28 mV and the error at cycle 40 is −5.1 ps. With the follower on the C1 node instead, that step gives 1.2 mV and −63 ps. In the tail of the wide transient the C1 node sits above its final value by the proportional drop, so the held 8/9 of C1 joins too high, while the mean of vctrl is already close to the final value.
+
+## Using the model as a plant
+
+A bench that closes the logic around the model instantiates `ingra_model`, whose ports are those of `ingra_logic` for the reference, reset, straps and bus, plus these:
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| `probe` | in | int | Any change asks the filter for a sample at that time |
+| `fb` | out | logic | Feedback clock |
+| `locked`, `wide` | out | logic | Logic outputs |
+| `vctrl` | out | real | Control voltage at the latest sample |
+| `vctrl_mean` | out | real | Mean of vctrl over the span ending at the latest sample |
+| `sample_span` | out | real | Length of that span |
+| `sample_serial` | out | int | Count of samples, which changes at each one |
+
+Before time advances, load a file and make it the active set, and preset the filter and follower if the run does not start cold:
+
+```
+model_pkg::parameter_set set = new;
+string error = set.load(path);      // empty, or the first error
+model_pkg::make_active(set);
+plant.loop_filter.preset_all(0.35);
+plant.follower.preset_all(0.35);
+```
+
+`make_active` may be called again during a run to move every block to another set, as the drift case does. Build with `--timing --timescale 1s/1fs`, since every time and delay in the model is in seconds.
