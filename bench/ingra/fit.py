@@ -1,0 +1,1014 @@
+"""Loop model parameters from transistor benches."""
+import math
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .deck import FAILURE, SimulationError, figures, log
+
+
+class FitError(RuntimeError):
+    """A bench result that the fit can't use."""
+
+
+# Names and value counts of a parameter file
+CONTRACT = (
+    ("vdd", 1), ("temp", 1),
+    ("ring_volts", 5), ("ring_t0", 5), ("ring_unit", 5), ("ring_weights", 5), ("divider_max_hz", 1),
+    ("pfd_reset_s", 1), ("pfd_skew_s", 1), ("pfd_near_early_s", 1), ("pfd_near_late_s", 1),
+    ("pump_unit_a", 1), ("pump_offset", 1), ("pump_volts", 5), ("pump_up_scale", 5), ("pump_dn_scale", 5),
+    ("pump_leak_a", 1),
+    ("filter_r", 1), ("filter_r2a", 1), ("filter_c1", 1), ("filter_c2", 1), ("filter_r3", 1), ("filter_c3", 1),
+    ("filter_switch_r", 1),
+    ("follower_offset_v", 1), ("follower_slew_v_s", 1), ("follower_bandwidth_hz", 1),
+    ("tap_volts", 3),
+)
+COUNTS = dict(CONTRACT)
+
+CONTROLS = (0.25, 0.30, 0.35, 0.40, 0.45)
+MAX_STEP = 1.25e-12
+BAND_BITS = 5
+TOTAL_UNITS = 31.0
+
+# Ring runs: one band a bit, both ends, at every control voltage
+RING_BANDS = (0, 1, 2, 4, 8, 16, 31)
+DRIFT_BANDS = (0, 31)
+SETTLE_EDGES = 0
+PERIODS = 2
+START_SETTLE = 1.2e-9
+BAND_SETTLE = 0.5e-9
+FIRST_PERIOD = 150e-12
+VOLTAGE_STEP_RATIO = 1.15
+UNIT_SHARE = 0.15
+EXTENSIONS = 12
+RUN_LIMIT = 1e-6
+ATTEMPTS = 3
+PERIOD_MARGIN = 1.1
+
+# Dividers at the ring's top
+DIVIDER_RATIO = 15
+PUMP_HEADROOM = 0.2
+DIVIDER_SKIP = 1
+DIVIDER_PERIODS = 3
+
+# PFD and pump
+EDGE = 30e-12
+SOURCE_RESISTANCE = "1k"
+WINDOW_SPAN = 256e-12
+WINDOW_TRIALS = 6
+PFD_FIRST = 50e-12
+PFD_JUDGE = 220e-12
+PUMP_CODES = (0, 4, 8, 16, 24, 31)
+PUMP_MIDDLE = 0.35
+NOMINAL_CODE = 16
+
+# Follower
+FOLLOWER_LEVEL = 0.35
+SLEW_FROM, SLEW_TO = 0.25, 0.45
+SLEW_SETTLE = 1e-9
+SLEW_RUN = 4e-9
+SLEW_STEP = 20e-12
+
+# Runs from rest that settle the bias
+SETTLE_TIME = 10e-9
+SETTLE_STEP = 50e-12
+
+# Notes of a transient paused on a stop condition
+PAUSE_NOTES = {"doanalyses: pause requested", "simulation interrupted", "tran simulation interrupted"}
+
+# Drift conditions of a corner, as (name, temperature, supply)
+DRIFTS = (("cold", -40.0, None), ("hot", 125.0, None), ("low", None, 0.665), ("high", None, 0.735))
+
+TEMP_LINE = re.compile(r"^[ \t]*\.temp[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+VDD_LINE = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+
+
+class Parameters(dict):
+    """Parameters in the contract's names, with the ring periods and CPU minutes behind them."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.periods = {}
+        self.minutes = {}
+
+
+# Header and netlist reading
+
+def spice_number(text):
+    """Value of a SPICE number such as 1.8k, 77p or 10meg."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise FitError(f"{text!r} is not a number")
+    suffix = (found.group(2) or "").lower()
+    return float(found.group(1)) * SCALE.get(suffix, 1.0)
+
+
+def moved_header(text, temp=None, vdd=None):
+    """Header text moved to another temperature or supply, at the same process."""
+    for pattern, name in ((TEMP_LINE, ".temp"), (VDD_LINE, ".param vdd=")):
+        count = len(pattern.findall(text))
+        if count != 1:
+            raise FitError(f"the corner header has {count} {name} lines, not one")
+    if temp is not None:
+        text = TEMP_LINE.sub(f".temp {temp:g}", text)
+    if vdd is not None:
+        text = VDD_LINE.sub(f".param vdd={vdd:g}", text)
+    return text
+
+
+def header_values(text):
+    """Temperature and every numeric .param of a header."""
+    values = {}
+    found = TEMP_LINE.search(text)
+    if not found:
+        raise FitError("the corner header has no .temp line")
+    values["temp"] = spice_number(found.group(1))
+    for line in text.splitlines():
+        fields = line.split(None, 1)
+        if len(fields) == 2 and fields[0].lower() == ".param":
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)", fields[1]):
+                values[name.lower()] = spice_number(value)
+    for name in ("vdd", "res_scale", "cap_scale", "wire_cap"):
+        if name not in values:
+            raise FitError(f"the corner header sets no {name}")
+    return values
+
+
+def subcircuit(text, name):
+    """Header fields and body lines of one subcircuit, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    start = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if start is None and len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            start = index
+        elif start is not None and fields and fields[0].lower() == ".ends":
+            return lines[start].split(), lines[start + 1:index]
+    raise FitError(f"no subcircuit {name} in the netlist")
+
+
+def filter_values(netlist_text):
+    """R, R2a, C1, C2, R3 and C3 of the filter subcircuit, before the corner's spread."""
+    fields, _ = subcircuit(netlist_text, "filter")
+    defaults = {}
+    for field in fields[2:]:
+        if "=" in field:
+            name, value = field.split("=", 1)
+            defaults[name.lower()] = spice_number(value)
+    missing = [name for name in ("r", "r2a", "c1", "c2", "r3", "c3") if name not in defaults]
+    if missing:
+        raise FitError(f"the filter subcircuit sets no {', '.join(missing)}")
+    return defaults
+
+
+# Ring
+
+def bits(band):
+    return [(band >> k) & 1 for k in range(BAND_BITS)]
+
+
+def units(band, weights):
+    return sum(weight for weight, bit in zip(weights, bits(band)) if bit)
+
+
+def ring_fixture(condition, band, control, ratio=None):
+    """The ring loaded as in the loop, by the buffer and the prescaler, and the counter when a ratio is given.
+
+    Without a ratio the prescaler divides by 2 into a load like the counter's
+    clock input. The sources are plain DC, so a deck can alter them.
+    """
+    vdd = condition.vdd
+    lines = [condition.includes().rstrip(), ".option method=trap",
+             "Vsupply vdd 0 {vdd}",
+             f"Vctrl vctrl 0 {control:g}"]
+    lines += [f"Vb{k} b{k} 0 {bit * vdd:g}" for k, bit in enumerate(bits(band))]
+    lines += ["Xring vctrl b0 b1 b2 b3 b4 ring_out vdd 0 ring",
+              "Xbuffer ring_out div dcc vdd 0 buffer",
+              "Xprescaler div mc prescaled vdd 0 prescaler",
+              "* load dcc as the corrector input does",
+              "Cdcc_load dcc 0 {1f*cap_scale}"]
+    nets = ["vctrl", "ring_out", "div", "dcc", "mc", "prescaled"]
+    if ratio is None:
+        lines += ["Vmc mc 0 0",
+                  "* load prescaled as the counter clock input does",
+                  "Cprescaled_load prescaled 0 {0.5f*cap_scale}"]
+    else:
+        prescale, swallow = divmod(ratio, 2)
+        lines += [f"Vp{k} p{k} 0 {bit * vdd:g}" for k, bit in enumerate(bits(prescale)[:4])]
+        lines += [f"Vs0 s0 0 {swallow * vdd:g}",
+                  "Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter",
+                  "* load fb as the pfd input does",
+                  "Cfb_load fb 0 {0.5f*cap_scale}"]
+        nets.append("fb")
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
+    lines += ["* start the ring from its output, since its stages are alike",
+              f".ic v(ring_out)={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_plan(bands, controls):
+    """Order of the ring points, each with the point its period is guessed from and by how much.
+
+    Each band goes from the highest control voltage down, so a point is never much
+    slower than the one before it. A new band is guessed from the previous band
+    at the top by the nominal binary units.
+    """
+    plan = []
+    top = None
+    for band in sorted(bands):
+        for index, control in enumerate(sorted(controls, reverse=True)):
+            if not plan:
+                basis, ratio = None, 1.0
+            elif index == 0:
+                basis = top
+                ratio = (1 + UNIT_SHARE * band) / (1 + UNIT_SHARE * plan[top][0])
+            else:
+                basis, ratio = len(plan) - 1, VOLTAGE_STEP_RATIO
+            if index == 0:
+                top = len(plan)
+            plan.append((band, control, basis, ratio))
+    return plan
+
+
+def ring_deck(condition, plan, title):
+    """All ring points in one transient, paused after each to read its period and set the next.
+
+    The ring starts once, from rest, and its first point waits START_SETTLE,
+    because the off plates take about a nanosecond to charge and the period
+    rises 1.5% over that time. At each pause the deck counts the rising edges
+    since the point began and runs on until it has enough, then reads the mean
+    of the first PERIODS full periods, moves the control voltage or the band and
+    runs on. A band change waits BAND_SETTLE for the plates of the bits just
+    turned off.
+    """
+    half = condition.vdd / 2
+    needed = SETTLE_EDGES + PERIODS + 1
+    first_band, first_control = plan[0][:2]
+    lines = [title, ring_fixture(condition, first_band, first_control).rstrip(),
+             ".control",
+             "save v(div)",
+             f"let from = {START_SETTLE:.4e}",
+             f"let guess = {FIRST_PERIOD:.4e}",
+             f"let until = from + {needed - 0.5} * guess",
+             "stop when time > $&until",
+             f"tran 1p {RUN_LIMIT:.4e} 0 {MAX_STEP:g} uic"]
+    for index, (band, control, basis, ratio) in enumerate(plan):
+        lines += ["",
+                  f"* band {band} at {control:g} V",
+                  "set done = 0",
+                  f"repeat {EXTENSIONS}",
+                  "  if $done = 0",
+                  f"    let above = v(div) gt {half:g}",
+                  "    let last = length(above) - 1",
+                  "    let rises = (above[1,last] gt above[0,last-1]) * (time[1,last] gt from)",
+                  "    let count = mean(rises) * length(rises)",
+                  f"    if count ge {needed}",
+                  "      set done = 1",
+                  "    else",
+                  "      let until = time[last] + 0.5 * guess",
+                  "      delete all",
+                  "      stop when time > $&until",
+                  "      resume",
+                  "    end",
+                  "  end",
+                  "end",
+                  f"meas tran first when v(div)={half:g} rise={SETTLE_EDGES + 1} td=$&from",
+                  f"meas tran final when v(div)={half:g} rise={SETTLE_EDGES + PERIODS + 1} td=$&from",
+                  f"let period{index} = (final - first) / {PERIODS}",
+                  f'set period{index} = "$&period{index}"',
+                  f'echo "period{index} = $period{index}"']
+        if index + 1 == len(plan):
+            break
+        next_band, next_control, next_basis, next_ratio = plan[index + 1]
+        lines += [f"let guess = {next_ratio:.4f} * period{next_basis}",
+                  "let from = time[length(time) - 1]"]
+        if next_band != band:
+            lines += [f"alter vb{k} dc = {bit * condition.vdd:g}"
+                      for k, (bit, old) in enumerate(zip(bits(next_band), bits(band))) if bit != old]
+            lines.append(f"let from = from + {BAND_SETTLE:.4e}")
+        if next_control != control:
+            lines.append(f"alter vctrl dc = {next_control:g}")
+        lines += [f"let until = from + {needed - 0.5} * guess",
+                  "delete all",
+                  "stop when time > $&until",
+                  "resume"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_ring(condition, bands, controls=CONTROLS):
+    """Period of each band at each control voltage, in one transient."""
+    plan = ring_plan(bands, controls)
+    output = condition.simulate("ring", ring_deck(condition, plan, f"ring periods, {condition.name}"))
+    found = figures(output)
+    periods = {}
+    for index, (band, control, _, _) in enumerate(plan):
+        period = found.get(f"period{index}")
+        if period is None or not 0 < period < 1e-8:
+            raise FitError(f"ring run of band {band} at {control} V gave no period")
+        periods[(band, control)] = period
+    return periods
+
+
+def fit_ring(periods, iterations=500):
+    """T0, S and the bit weights from ring periods, least squares on the relative error.
+
+    The weights are scaled to add up to 31 units, so that S is the period of an
+    average binary unit.
+    """
+    volts = sorted({control for _, control in periods})
+    if len(volts) != COUNTS["ring_volts"]:
+        raise FitError(f"ring periods at {len(volts)} control voltages, not {COUNTS['ring_volts']}")
+    rows = [(band, volts.index(control), period) for (band, control), period in periods.items()]
+    weights = np.array([2.0 ** k for k in range(BAND_BITS)])
+    t0 = np.zeros(len(volts))
+    unit = np.zeros(len(volts))
+    design = np.array([[bit / period for bit in bits(band)] for band, _, period in rows])
+    for _ in range(iterations):
+
+        # solve T0 and S at each control voltage
+        for k in range(len(volts)):
+            here = [(band, period) for band, index, period in rows if index == k]
+            matrix = np.array([[1 / period, units(band, weights) / period] for band, period in here])
+            if np.linalg.matrix_rank(matrix) < 2:
+                raise FitError(f"ring periods at {volts[k]} V need two bands of different weight")
+            t0[k], unit[k] = np.linalg.lstsq(matrix, np.ones(len(here)), rcond=None)[0]
+
+        # solve the weights over every run
+        matrix = design * np.array([unit[index] for _, index, _ in rows])[:, None]
+        target = np.array([(period - t0[index]) / period for _, index, period in rows])
+        if np.linalg.matrix_rank(matrix) < BAND_BITS:
+            raise FitError("the ring runs do not separate every band bit")
+        update = np.linalg.lstsq(matrix, target, rcond=None)[0]
+        scale = update.sum() / TOTAL_UNITS
+        update /= scale
+        unit *= scale
+        change = np.max(np.abs(update - weights))
+        weights = update
+        if change < 1e-10:
+            break
+    else:
+        raise FitError(f"the ring fit did not settle in {iterations} rounds")
+    if np.any(t0 <= 0) or np.any(unit <= 0) or np.any(weights < 0):
+        raise FitError("the ring fit gave a negative period or weight")
+    return {"ring_volts": list(volts), "ring_t0": t0.tolist(), "ring_unit": unit.tolist(),
+            "ring_weights": weights.tolist()}
+
+
+def drift_ring(corner, corner_periods, periods):
+    """Ring parameters at a drift condition from the corner's fit and two bands measured at both.
+
+    T0 and S of the corner are scaled at each control voltage, so that the model
+    moves by the measured ratio at both bands and keeps the corner's weights.
+    """
+    bands = sorted({band for band, _ in periods})
+    if len(bands) != 2:
+        raise FitError("a drift fit needs exactly two bands")
+    weights = corner["ring_weights"]
+    t0, unit = [], []
+    for k, control in enumerate(corner["ring_volts"]):
+        matrix, target = [], []
+        for band in bands:
+            if (band, control) not in periods or (band, control) not in corner_periods:
+                raise FitError(f"band {band} at {control} V is missing at the corner or the drift condition")
+            model = corner["ring_t0"][k] + units(band, weights) * corner["ring_unit"][k]
+            matrix.append([corner["ring_t0"][k], units(band, weights) * corner["ring_unit"][k]])
+            target.append(model * periods[(band, control)] / corner_periods[(band, control)])
+        try:
+            scale_t0, scale_unit = np.linalg.solve(np.array(matrix), np.array(target))
+        except np.linalg.LinAlgError as error:
+            raise FitError(f"the drift bands do not separate T0 and S at {control} V") from error
+        t0.append(corner["ring_t0"][k] * scale_t0)
+        unit.append(corner["ring_unit"][k] * scale_unit)
+    if min(t0) <= 0 or min(unit) <= 0:
+        raise FitError("the drift fit gave a negative ring period")
+    return {"ring_volts": list(corner["ring_volts"]), "ring_t0": t0, "ring_unit": unit,
+            "ring_weights": list(weights)}
+
+
+def band0_period(periods, control):
+    """Band 0 period at a control voltage, extrapolated from its two highest measured points."""
+    points = sorted((v, p) for (band, v), p in periods.items() if band == 0)
+    if len(points) < 2:
+        raise FitError("band 0 was not measured at two control voltages")
+    (v1, p1), (v2, p2) = points[-2:]
+    return max(p2 + (p2 - p1) / (v2 - v1) * (control - v2), 0.5 * p2)
+
+
+# Dividers
+
+def divider_deck(condition, control, stop, name):
+    return (f"dividers at the ring top, ratio {DIVIDER_RATIO}\n"
+            f"{ring_fixture(condition, 0, control, DIVIDER_RATIO)}"
+            ".control\n"
+            f"tran 1p {stop:.4e} 0 {MAX_STEP:g} uic\n"
+            f"wrdata {name}.txt v(div) v(fb)\n"
+            ".endc\n.end\n")
+
+
+def measure_divider(condition, periods):
+    """Ring frequency with band 0 at vdd - 0.2 V, refused if the dividers miscount there."""
+    control = condition.vdd - PUMP_HEADROOM
+    period = band0_period(periods, control)
+    stop = 0.3e-9 + (DIVIDER_PERIODS + 0.5) * DIVIDER_RATIO * period * PERIOD_MARGIN
+    name = condition.stem("divider")
+    for _ in range(ATTEMPTS):
+        condition.simulate("divider", divider_deck(condition, control, stop, name))
+        time, signals = measure.read_wrdata(condition.folder / f"{name}.txt", ["div", "fb"])
+        half = condition.vdd / 2
+        clock = measure.crossings(time, signals["div"], half)
+        feedback = measure.crossings(time, signals["fb"], half)
+        if feedback.size >= DIVIDER_SKIP + DIVIDER_PERIODS + 1:
+            break
+        stop *= 2
+    else:
+        raise FitError(f"the dividers gave {feedback.size} feedback edges in {stop * 1e9:.1f} ns")
+    wrong, checked = measure.wrong_periods(feedback, clock, DIVIDER_RATIO, skip=DIVIDER_SKIP)
+
+    # read the ring over the checked periods, past its start
+    top = measure.frequency(clock[(clock >= feedback[DIVIDER_SKIP]) & (clock <= feedback[-1])], first=0)
+    log(f"fit {condition.name}: dividers {wrong} wrong of {checked} periods at {top / 1e9:.3f} GHz")
+    if wrong:
+        raise FitError(f"the dividers miscount {wrong} of {checked} periods at {top / 1e9:.3f} GHz")
+    return {"divider_max_hz": float(top)}
+
+
+# PFD
+
+def pfd_circuit(condition, title):
+    """Detector with its pump load, both inputs through a source resistance."""
+    pulse = f"{EDGE:g} {EDGE:g} 1.5n 4n"
+    lines = [title, condition.includes().rstrip(), ".option method=trap",
+             "Vsupply vdd 0 {vdd}",
+             "",
+             "* reference and feedback through a source resistance",
+             f"Vref ref_source 0 pulse(0 {{vdd}} {PFD_FIRST:g} {pulse})",
+             f"Rref ref_source ref {SOURCE_RESISTANCE}",
+             f"Vfb fb_source 0 pulse(0 {{vdd}} {PFD_FIRST:g} {pulse})",
+             f"Rfb fb_source fb {SOURCE_RESISTANCE}",
+             "",
+             "* normal mode, nominal code, cp held at mid range",
+             "Vm0 m0 0 {vdd}",
+             "Vm1 m1 0 0"]
+    lines += [f"Vd{k} d{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits(NOMINAL_CODE))]
+    lines += [f"Vcp cp_source 0 {PUMP_MIDDLE:g}",
+              "Rcp cp_source cp 1k",
+              "Ccp cp 0 {5p*cap_scale}",
+              "",
+              "* detector, its pump load and the pump bias",
+              "Xpfd ref fb m0 m1 up upb dn dnb near vdd 0 pfd",
+              "Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xbias ipump ifollow icorr vdd 0 bias",
+              bias_loads(),
+              "* load near as the logic input does",
+              "Cnear_load near 0 {0.5f*cap_scale}"]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in
+              ("ref_source", "ref", "fb_source", "fb", "m0", "m1", "up", "upb", "dn", "dnb", "near",
+               "cp_source", "cp", "ipump", "ifollow", "icorr", "d0", "d1", "d2", "d3", "d4")]
+    return "\n".join(lines) + "\n"
+
+
+def pfd_deck(condition, title, start=""):
+    """Aligned edges for the reset pulse and skew, then each edge of the near window by bisection.
+
+    In a trial the earlier edge comes first at PFD_FIRST and near is read
+    PFD_JUDGE after the reference edge, so no trial spends time at rest.
+    """
+    vdd = condition.vdd
+    half = vdd / 2
+    pulse = f"{EDGE:g} {EDGE:g} 1.5n 4n"
+    lines = [pfd_circuit(condition, title).rstrip(), start,
+             ".control",
+             "* run both edges together",
+             f"tran 1p {PFD_FIRST + PFD_JUDGE:.4e} 0 1p",
+             f"meas tran up_rise when v(up)={half:g} rise=1",
+             f"meas tran dn_rise when v(dn)={half:g} rise=1",
+             f"meas tran up_fall when v(up)={half:g} fall=1",
+             f"meas tran dn_fall when v(dn)={half:g} fall=1",
+             f"meas tran near_aligned find v(near) at={PFD_FIRST + PFD_JUDGE - 10e-12:.4e}",
+             'echo "up_rise = $&up_rise"',
+             'echo "dn_rise = $&dn_rise"',
+             'echo "up_fall = $&up_fall"',
+             'echo "dn_fall = $&dn_fall"',
+             'echo "near_aligned = $&near_aligned"',
+             "destroy all"]
+    for side, first, second in (("late", "ref", "fb"), ("early", "fb", "ref")):
+        lines += ["",
+                  f"* bisect the {side} edge of the near window",
+                  f"alter @v{first}[pulse] = [ 0 {vdd:g} {PFD_FIRST:.4e} {pulse} ]",
+                  "set low = 0",
+                  f"set high = {WINDOW_SPAN:.4e}",
+                  f"repeat {WINDOW_TRIALS}",
+                  "  let middle = ($low + $high) / 2",
+                  f"  let start = {PFD_FIRST:.4e} + middle",
+                  f"  alter @v{second}[pulse] = [ 0 {vdd:g} $&start {pulse} ]",
+                  f"  let reference = {PFD_FIRST:.4e}" if first == "ref" else "  let reference = start",
+                  f"  let stop = reference + {PFD_JUDGE:.4e}",
+                  f"  let judge = stop - 10e-12",
+                  "  tran 2p $&stop 0 2p",
+                  "  meas tran near_now find v(near) at=$&judge",
+                  f"  if near_now gt {half:g}",
+                  '    set low = "$&middle"',
+                  "  else",
+                  '    set high = "$&middle"',
+                  "  end",
+                  "  destroy all",
+                  "end",
+                  f'echo "near_{side}_low = $low"',
+                  f'echo "near_{side}_high = $high"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nodeset(condition, block, circuit, analysis=None):
+    """Node voltages at the end of an analysis, as a .nodeset line for a deck's own analyses.
+
+    By default the analysis is a run from rest. The beta multiplier has a
+    second operating point with no current, and at some corners Newton finds
+    neither from zero; a run from rest lets its start-up branch bring it up, as
+    on the chip, and the end point guides every later operating point to the
+    same state.
+    """
+    name = condition.stem(f"{block}-start")
+    analysis = analysis or f"tran {SETTLE_STEP:g} {SETTLE_TIME:.4e} 0 {SETTLE_STEP:g} uic"
+    condition.simulate(f"{block}-start", circuit + f".control\n{analysis}\nset filetype=ascii\n"
+                       f"write {name}.raw\n.endc\n.end\n")
+    text = (condition.folder / f"{name}.raw").read_text()
+    if "Values:" not in text:
+        raise FitError(f"{name}.raw holds no values")
+    head, values = text.split("Values:", 1)
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+(\w+)\s*$", head.split("Variables:", 1)[-1], re.MULTILINE)
+    numbers = values.split()
+    width = len(names) + 1
+    if not names or len(numbers) % width:
+        raise FitError(f"{name}.raw is garbled")
+    last = numbers[-width + 1:]
+    settings = [f"{node}={float(value):.6g}" for (node, kind), value in zip(names, last)
+                if kind == "voltage" and node.startswith("v(") and "#" not in node]
+    if not settings:
+        raise FitError(f"{name}.raw holds no node voltage")
+    lines = [".nodeset"]
+    for setting in settings:
+        if len(lines[-1]) > 100:
+            lines.append("+")
+        lines[-1] += " " + setting
+    return "\n".join(lines)
+
+
+def bias_loads():
+    """Diodes on the bias outputs that the follower and corrector would take."""
+    return ("* load the other bias outputs as the follower and corrector do\n"
+            "Nfollow_load ifollow ifollow 0 0 nmos_lvt l=40n nfin=4 $ follower bias diode\n"
+            "Ncorr_load icorr icorr 0 0 nmos_lvt l=20n nfin=4 $ corrector bias diode")
+
+
+def measure_pfd(condition):
+    title = f"pfd timing, {condition.name}"
+
+    # The detector's own nodes need a run of picosecond steps from rest, so its
+    # start is an operating point on top of the settled pump and bias.
+    settled = nodeset(condition, "pump", pump_circuit(condition, title))
+    start = nodeset(condition, "pfd", pfd_circuit(condition, title) + settled + "\n", "op")
+    output = condition.simulate("pfd", pfd_deck(condition, title, start))
+    return pfd_figures(figures(output), condition.vdd)
+
+
+def pfd_figures(found, vdd):
+    """Reset pulse, skew and near window from the pfd run's figures."""
+    names = ["up_rise", "dn_rise", "up_fall", "dn_fall", "near_aligned",
+             "near_late_low", "near_late_high", "near_early_low", "near_early_high"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"the pfd run gave no {', '.join(missing)}")
+    if found["near_aligned"] < vdd / 2:
+        raise FitError("near is not set with the edges aligned")
+    edges = {}
+    for side in ("late", "early"):
+        low, high = found[f"near_{side}_low"], found[f"near_{side}_high"]
+        if high >= WINDOW_SPAN * (1 - 1e-9):
+            raise FitError(f"the near window reaches past {WINDOW_SPAN * 1e12:.0f} ps on the {side} side")
+        edges[side] = (low + high) / 2
+    both = min(found["up_fall"], found["dn_fall"]) - max(found["up_rise"], found["dn_rise"])
+    if not 0 < both < 1e-9:
+        raise FitError(f"reset pulse of {both * 1e12:.1f} ps")
+    return {"pfd_reset_s": both, "pfd_skew_s": found["dn_rise"] - found["up_rise"],
+            "pfd_near_early_s": edges["early"], "pfd_near_late_s": edges["late"]}
+
+
+# Pump
+
+def pump_circuit(condition, title):
+    """Pump at code 0 and off, cp held by a source, iref from the bias block."""
+    lines = [title, condition.includes().rstrip(),
+             "Vsupply vdd 0 {vdd}",
+             f"Vcp cp 0 {PUMP_MIDDLE:g}",
+             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
+    lines += [f"Vd{k} d{k} 0 0" for k in range(BAND_BITS)]
+    lines += ["Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xbias ipump ifollow icorr vdd 0 bias",
+              bias_loads()]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("ipump", "ifollow", "icorr")]
+    return "\n".join(lines) + "\n"
+
+
+def pump_deck(condition, title, start=""):
+    """DC sweeps of cp with the pump held up, held down and off, over the DAC codes."""
+    vdd = condition.vdd
+    low, high = CONTROLS[0], CONTROLS[-1]
+    step = (high - low) / (len(CONTROLS) - 1)
+    lines = [pump_circuit(condition, title).rstrip(), start, ".control"]
+    states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0), "off": (0, vdd, 0, vdd)}
+    for code in PUMP_CODES:
+        lines += ["", f"* code {code}"]
+        lines += [f"alter vd{k} dc = {bit * vdd:g}" for k, bit in enumerate(bits(code))]
+        for state, levels in states.items():
+            if state == "off" and code != NOMINAL_CODE:
+                continue
+            lines += [f"alter v{name} dc = {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), levels)]
+            lines += [f"dc vcp {low:g} {high + step / 2:g} {step:g}",
+                      "let current = i(vcp)"]
+            for index in range(len(CONTROLS)):
+                lines += [f"let point = current[{index}]",
+                          f'echo "{state}_{code}_{index} = $&point"']
+            lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pump(condition):
+    title = f"pump currents, {condition.name}"
+    start = nodeset(condition, "pump", pump_circuit(condition, title))
+    output = condition.simulate("pump", pump_deck(condition, title, start))
+    found = figures(output)
+    up = np.zeros((len(PUMP_CODES), len(CONTROLS)))
+    down = np.zeros_like(up)
+    for i, code in enumerate(PUMP_CODES):
+        for k in range(len(CONTROLS)):
+            try:
+                up[i, k] = found[f"up_{code}_{k}"]
+                down[i, k] = -found[f"dn_{code}_{k}"]
+            except KeyError as error:
+                raise FitError(f"the pump run gave no {error.args[0]}") from error
+    try:
+        leak = [found[f"off_{NOMINAL_CODE}_{k}"] for k in range(len(CONTROLS))]
+    except KeyError as error:
+        raise FitError(f"the pump run gave no {error.args[0]}") from error
+    result = fit_pump(PUMP_CODES, CONTROLS, up, down)
+    result["pump_leak_a"] = leak[CONTROLS.index(PUMP_MIDDLE)]
+    return result
+
+
+def fit_pump(codes, volts, up, down):
+    """DAC law Iu (offset + code) at mid range, and each side's scale against it at every voltage.
+
+    up and down hold the currents, one row a code and one column a voltage, both
+    positive when the pump works.
+    """
+    codes = np.asarray(codes, dtype=float)
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    if up.shape != (codes.size, len(volts)) or down.shape != up.shape:
+        raise FitError("pump currents do not match the codes and voltages")
+    if not np.all(np.isfinite(up)) or not np.all(np.isfinite(down)) or np.any(up <= 0) or np.any(down <= 0):
+        raise FitError("a pump current is missing or has the wrong sign")
+    middle = list(volts).index(PUMP_MIDDLE)
+    mean = (up[:, middle] + down[:, middle]) / 2
+    slope, intercept = np.polyfit(codes, mean, 1)
+    if slope <= 0 or intercept <= 0:
+        raise FitError("the DAC law does not rise from a positive current at code 0")
+    law = slope * (intercept / slope + codes)
+    up_scale = (up * law[:, None]).sum(axis=0) / (law ** 2).sum()
+    dn_scale = (down * law[:, None]).sum(axis=0) / (law ** 2).sum()
+    return {"pump_unit_a": float(slope), "pump_offset": float(intercept / slope), "pump_volts": list(volts),
+            "pump_up_scale": up_scale.tolist(), "pump_dn_scale": dn_scale.tolist()}
+
+
+# Filter
+
+def filter_switch_deck(condition, title):
+    """The filter with the far node of its bypass switch made a port, held in DC in lock and wide."""
+    fields, body = subcircuit(condition.netlist.read_text(), "filter")
+    ports = [field for field in fields[2:] if "=" not in field]
+    params = [field for field in fields[2:] if "=" in field]
+    switches = [line.split() for line in body if line.split() and line.split()[0].lower().startswith("nbypass")]
+    if not switches:
+        raise FitError("the filter has no bypass switch (a device named Nbypass)")
+    nodes = {switches[0][1], switches[0][3]}
+    if "c1" not in nodes or any({fields[1], fields[3]} != nodes for fields in switches):
+        raise FitError("the bypass switches do not all join c1 to one other node")
+    far = (nodes - {"c1"}).pop()
+    probe = [f".subckt filter_probe {' '.join(ports)} {far} {' '.join(params)}"] + body + [".ends"]
+    nets = ["0" if port == "vss" else port for port in ports]
+    middle = PUMP_MIDDLE
+    lines = [title, condition.includes().rstrip(), *probe,
+             ".option noopiter rshunt=1e12",
+             "Vsupply vdd 0 {vdd}",
+             f"Vc1 c1 0 {middle:g}",
+             f"Vfar far 0 {middle + 0.01:g}",
+             f"Vhold hold 0 {middle:g}",
+             "Vwide wide 0 0", "Vpreset preset 0 0", "Vtrim trim 0 0",
+             f"Xfilter {' '.join(nets)} far filter_probe",
+             ".control",
+             "op",
+             "let closed = -i(vfar)",
+             'echo "closed_a = $&closed"',
+             f"alter vwide dc = {condition.vdd:g}",
+             "op",
+             "let open = -i(vfar)",
+             'echo "open_a = $&open"',
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_filter(condition):
+    values = filter_values(condition.netlist.read_text())
+    res_scale, cap_scale = condition.values["res_scale"], condition.values["cap_scale"]
+    output = condition.simulate("filter", filter_switch_deck(condition, f"filter switch, {condition.name}"))
+    found = figures(output)
+    if "closed_a" not in found or "open_a" not in found:
+        raise FitError("the filter switch run gave no current")
+    through = found["closed_a"] - found["open_a"]
+    if not through > 0:
+        raise FitError("no current through the closed bypass switch")
+    return {"filter_r": values["r"] * res_scale, "filter_r2a": values["r2a"] * res_scale,
+            "filter_c1": values["c1"] * cap_scale, "filter_c2": values["c2"] * cap_scale,
+            "filter_r3": values["r3"] * res_scale, "filter_c3": values["c3"] * cap_scale,
+            "filter_switch_r": 0.01 / through}
+
+
+# Follower
+
+def held_load(condition):
+    """Capacitance on the follower in acquisition: 8/9 of C1 and C2, and C3."""
+    values = filter_values(condition.netlist.read_text())
+    return (8 / 9 * (values["c1"] + values["c2"]) + values["c3"]) * condition.values["cap_scale"]
+
+
+def follower_fixture(condition, title):
+    return "\n".join([
+        title, condition.includes().rstrip(), ".option method=trap",
+        "Vsupply vdd 0 {vdd}",
+        "",
+        "* input through a source resistance",
+        f"Vsource source 0 dc {FOLLOWER_LEVEL:g} ac 1 pwl(0 {FOLLOWER_LEVEL:g} 1 {FOLLOWER_LEVEL:g})",
+        f"Rsource source vin {SOURCE_RESISTANCE}",
+        "Vtap0 tap0 0 0",
+        "Vtap1 tap1 0 0",
+        "",
+        "* follower on the held load, biased from the bias block",
+        "Xfollower vin tap0 tap1 hold ifollow vdd 0 follower",
+        f"Cheld hold 0 {held_load(condition):.4e}",
+        "Xbias ipump ifollow icorr vdd 0 bias",
+        "* load the pump bias output as the pump does",
+        "Npump_load ipump ipump 0 0 nmos_lvt l=40n nfin=57 $ pump reference diode",
+        "Ncorr_load icorr icorr 0 0 nmos_lvt l=20n nfin=4 $ corrector bias diode",
+        *[f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("source", "vin", "tap0", "tap1", "hold",
+                                                      "ipump", "ifollow", "icorr")],
+    ])
+
+
+def follower_dc_deck(condition, title, start=""):
+    vdd = condition.vdd
+    lines = [follower_fixture(condition, title), start, ".control",
+             "op",
+             "let offset = v(hold) - v(vin)",
+             'echo "offset_v = $&offset"']
+    for name, (tap1, tap0) in (("low", (0, 1)), ("half", (1, 0)), ("high", (1, 1))):
+        lines += [f"alter vtap0 dc = {tap0 * vdd:g}",
+                  f"alter vtap1 dc = {tap1 * vdd:g}",
+                  "op",
+                  "let level = v(hold)",
+                  f'echo "tap_{name}_v = $&level"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def follower_dynamic_deck(condition, title, start=""):
+    stop = SLEW_SETTLE + SLEW_RUN
+    rise = f"0 {SLEW_FROM:g} {SLEW_SETTLE:g} {SLEW_FROM:g} {SLEW_SETTLE + EDGE:g} {SLEW_TO:g}"
+    fall = f"0 {SLEW_TO:g} {SLEW_SETTLE:g} {SLEW_TO:g} {SLEW_SETTLE + EDGE:g} {SLEW_FROM:g}"
+    lines = [follower_fixture(condition, title), start, ".control",
+             "* small-signal bandwidth",
+             "ac dec 20 1e4 1e10",
+             "let gain = db(v(hold) / v(vin))",
+             "meas ac bandwidth when gain=-3 fall=1",
+             'echo "bandwidth_hz = $&bandwidth"',
+             "destroy all",
+             "",
+             "* slew on a full-range step, both ways"]
+    for name, wave in (("rise", rise), ("fall", fall)):
+        lines += [f"alter @vsource[pwl] = [ {wave} ]",
+                  f"tran {SLEW_STEP:g} {stop:.4e} 0 {SLEW_STEP:g}",
+                  "let rate = abs(deriv(v(hold)))",
+                  f"meas tran fastest max rate from={SLEW_SETTLE:.4e} to={stop:.4e}",
+                  f"meas tran closing find rate at={stop - SLEW_STEP:.4e}",
+                  f'echo "slew_{name}_v_s = $&fastest"',
+                  f'echo "slew_{name}_end_v_s = $&closing"',
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_follower(condition, dynamic=True):
+    start = nodeset(condition, "follower", follower_fixture(condition, f"follower, {condition.name}") + "\n")
+    found = figures(condition.simulate(
+        "follower-dc", follower_dc_deck(condition, f"follower DC, {condition.name}", start)))
+    names = ["offset_v", "tap_low_v", "tap_half_v", "tap_high_v"]
+    if dynamic:
+        found.update(figures(condition.simulate(
+            "follower-dynamic",
+            follower_dynamic_deck(condition, f"follower bandwidth and slew, {condition.name}", start))))
+        names += ["bandwidth_hz", "slew_rise_v_s", "slew_fall_v_s"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"the follower runs gave no {', '.join(missing)}")
+    offset = found["offset_v"]
+    result = {"follower_offset_v": offset,
+              "tap_volts": [found[f"tap_{name}_v"] - offset for name in ("low", "half", "high")]}
+    if dynamic:
+        if found["bandwidth_hz"] <= 0 or min(found["slew_rise_v_s"], found["slew_fall_v_s"]) <= 0:
+            raise FitError("the follower has no bandwidth or slew rate")
+
+        # refuse a step that still speeds up at the end of its run
+        for side in ("rise", "fall"):
+            if found.get(f"slew_{side}_end_v_s", math.inf) > 0.97 * found[f"slew_{side}_v_s"]:
+                raise FitError(f"the follower {side} has not passed its fastest rate in {SLEW_RUN * 1e9:g} ns")
+        result["follower_bandwidth_hz"] = found["bandwidth_hz"]
+        result["follower_slew_v_s"] = min(found["slew_rise_v_s"], found["slew_fall_v_s"])
+    return result
+
+
+# Conditions and the whole fit
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Condition:
+    """A setup's corner moved to another temperature or supply, with its own header and run names."""
+
+    def __init__(self, setup, name, temp=None, vdd=None):
+        text = moved_header(setup.header.read_text(), temp, vdd)
+        self.values = header_values(text)
+        self.setup = setup
+        self.name = name
+        self.folder = setup.folder
+        self.netlist = setup.netlist
+        self.vdd = self.values["vdd"]
+        self.temp = self.values["temp"]
+        self.header = setup.folder / f"fit-{name}-header.spice"
+        self.header.write_text(text)
+        self.minutes = {}
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+    def stem(self, block):
+        return f"fit-{self.name}-{block}"
+
+    def simulate(self, block, text):
+        """Run one deck in the setup's folder and return its log, adding its CPU time to the block's.
+
+        This is the setup's own run, except that the notes ngspice prints when a
+        transient pauses on a stop condition are not taken as failures.
+        """
+        stem = self.stem(block)
+        deck = self.folder / f"{stem}.sp"
+        deck.write_text(text)
+        begun = cpu_seconds()
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        finally:
+            self.minutes[block] = self.minutes.get(block, 0.0) + (cpu_seconds() - begun) / 60
+        output = result.stdout + result.stderr
+        (self.folder / f"{stem}.log").write_text(output)
+        if result.returncode != 0:
+            raise SimulationError(f"{stem}: ngspice exit {result.returncode}")
+        checked = "\n".join(line for line in output.splitlines() if line.strip().lower() not in PAUSE_NOTES)
+        found = FAILURE.search(checked)
+        if found:
+            line = checked[checked.rfind("\n", 0, found.start()) + 1:checked.find("\n", found.end())]
+            raise SimulationError(f"{stem}: {line.strip()}")
+        return output
+
+
+def condition_name(setup, temp=None, vdd=None):
+    for name, drift_temp, drift_vdd in DRIFTS:
+        if (temp, vdd) == (drift_temp, drift_vdd):
+            return f"{setup.corner}-{name}"
+    if temp is None and vdd is None:
+        return setup.corner
+    return f"{setup.corner}-" + "-".join(part for part in (
+        None if temp is None else f"{temp:g}C", None if vdd is None else f"{vdd:g}V") if part)
+
+
+def fit(setup, temp=None, vdd=None, base=None):
+    """Fit every block at the setup's corner, moved to temp or vdd when given.
+
+    With base, the corner's own fit, only the ring, the pump and the taps are
+    run again, and everything else is copied from it.
+    """
+    condition = Condition(setup, condition_name(setup, temp, vdd), temp, vdd)
+    log(f"fit {condition.name}: {condition.temp:g} C, {condition.vdd:g} V")
+    params = Parameters(vdd=condition.vdd, temp=condition.temp)
+    try:
+        if base is None:
+            params.periods = measure_ring(condition, RING_BANDS)
+            params.update(fit_ring(params.periods))
+            params.update(measure_divider(condition, params.periods))
+            params.update(measure_pfd(condition))
+            params.update(measure_pump(condition))
+            params.update(measure_filter(condition))
+            params.update(measure_follower(condition))
+        else:
+            params.periods = measure_ring(condition, DRIFT_BANDS)
+            params.update(drift_ring(base, base.periods, params.periods))
+            params.update(measure_pump(condition))
+            params.update(measure_follower(condition, dynamic=False))
+            for name, _ in CONTRACT:
+                if name not in params:
+                    params[name] = base[name]
+    except measure.MeasureError as error:
+        raise FitError(f"{condition.name}: {error}") from error
+    params.minutes = dict(condition.minutes)
+    missing = [name for name, _ in CONTRACT if name not in params]
+    if missing:
+        raise FitError(f"{condition.name}: no value for {', '.join(missing)}")
+    log(f"fit {condition.name}: {sum(params.minutes.values()):.2f} CPU minutes ("
+        + ", ".join(f"{block} {minutes:.2f}" for block, minutes in params.minutes.items()) + ")")
+    return params
+
+
+def drift_conditions(setup):
+    """Temperature and supply extremes of the setup's corner, leaving out the corner itself."""
+    values = header_values(setup.header.read_text())
+    chosen = []
+    for name, temp, vdd in DRIFTS:
+        if temp is not None and math.isclose(temp, values["temp"]):
+            continue
+        if vdd is not None and math.isclose(vdd, values["vdd"]):
+            continue
+        chosen.append((name, temp, vdd))
+    return chosen
+
+
+# Parameter files
+
+def format_value(value):
+    return f"{value:.7g}"
+
+
+def write(params, path, comments=()):
+    """Write a parameter file: comment lines, then one parameter a line in the contract's order."""
+    lines = [f"# {comment}" for comment in comments]
+    for name, count in CONTRACT:
+        if name not in params:
+            raise FitError(f"no value for {name}")
+        values = params[name]
+        values = list(values) if isinstance(values, (list, tuple, np.ndarray)) else [values]
+        if len(values) != count:
+            raise FitError(f"{name} has {len(values)} values, not {count}")
+        if not all(math.isfinite(float(value)) for value in values):
+            raise FitError(f"{name} is not finite")
+        lines.append(f"{name} " + " ".join(format_value(float(value)) for value in values))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    """Read a parameter file; a missing, repeated, unknown or miscounted name is refused."""
+    params = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        name, values = fields[0], fields[1:]
+        if name not in COUNTS:
+            raise FitError(f"{path}:{number}: unknown parameter {name}")
+        if name in params:
+            raise FitError(f"{path}:{number}: {name} given twice")
+        if len(values) != COUNTS[name]:
+            raise FitError(f"{path}:{number}: {name} needs {COUNTS[name]} values, has {len(values)}")
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError as error:
+            raise FitError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in numbers):
+            raise FitError(f"{path}:{number}: {name} is not finite")
+        params[name] = numbers[0] if COUNTS[name] == 1 else numbers
+    missing = [name for name, _ in CONTRACT if name not in params]
+    if missing:
+        raise FitError(f"{path}: no {', '.join(missing)}")
+    return params

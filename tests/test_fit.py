@@ -1,0 +1,384 @@
+"""Tests of the loop model fit."""
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ingra import fit
+from ingra.deck import SimulationError
+from ingra.fit import FitError
+
+ROOT = Path(__file__).resolve().parents[1]
+VOLTS = [0.25, 0.30, 0.35, 0.40, 0.45]
+T0 = [113e-12, 101e-12, 93e-12, 86e-12, 81e-12]
+UNIT = [11.8e-12, 10.6e-12, 9.5e-12, 8.7e-12, 8.2e-12]
+WEIGHTS = [0.93, 1.94, 3.9, 7.98, 16.25]
+HEADER = """* tt
+.include /pdk/7nm_TT.pm
+.temp 25
+.param vdd=0.7
+.param res_scale=1.2
+.param cap_scale=1.1
+.param wire_cap=1.5e-16
+.param vt_sigma_fin=0.01
+"""
+
+
+SETTLED_RAW = """Title: settle
+Plotname: Transient Analysis
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xbias.pgate)\tvoltage
+\t2\ti(vsupply)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t0.000000e+00
+\t0.000000e+00
+ 1\t1.000000e-08
+\t4.321000e-01
+\t-2.000000e-05
+"""
+
+
+def periods_of(bands, t0=T0, unit=UNIT, weights=WEIGHTS):
+    return {(band, v): t0[k] + fit.units(band, weights) * unit[k] for band in bands for k, v in enumerate(VOLTS)}
+
+
+class FakeCondition:
+    """A condition whose ngspice run returns a given log and may leave a data file."""
+
+    def __init__(self, folder, output, data=None):
+        self.name = "test"
+        self.vdd = 0.7
+        self.folder = Path(folder)
+        self.output = output
+        self.data = data
+        self.values = fit.header_values(HEADER)
+
+    def includes(self):
+        return ".include header\n.include cells\n"
+
+    def stem(self, block):
+        return f"fit-test-{block}"
+
+    def simulate(self, block, text):
+        if block.endswith("-start"):
+            (self.folder / f"{self.stem(block)}.raw").write_text(SETTLED_RAW)
+            return ""
+        if self.data is not None:
+            np.savetxt(self.folder / f"{self.stem(block)}.txt", self.data)
+        return self.output
+
+
+# ring
+def test_ring_fit_recovers_known_periods_weights_and_units():
+    print("fitting ring periods made from known T0, S and weights")
+    found = fit.fit_ring(periods_of(fit.RING_BANDS))
+    scale = sum(WEIGHTS) / 31
+    assert found["ring_volts"] == VOLTS
+    assert np.allclose(found["ring_t0"], T0, rtol=1e-9)
+    assert np.allclose(found["ring_unit"], np.array(UNIT) * scale, rtol=1e-9)
+    assert np.allclose(found["ring_weights"], np.array(WEIGHTS) / scale, rtol=1e-9)
+    assert sum(found["ring_weights"]) == pytest.approx(31)
+
+
+def test_ring_fit_over_every_band_gives_the_same_answer():
+    found = fit.fit_ring(periods_of(range(32)))
+    assert np.allclose(found["ring_t0"], T0, rtol=1e-9)
+
+
+def test_ring_fit_refuses_too_few_voltages_or_bands():
+    periods = periods_of(fit.RING_BANDS)
+    with pytest.raises(FitError):
+        fit.fit_ring({key: value for key, value in periods.items() if key[1] != 0.30})
+    with pytest.raises(FitError):
+        fit.fit_ring(periods_of([0, 3, 12, 31]))
+
+
+def test_drift_fit_moves_t0_and_unit_by_their_own_factors():
+    corner = fit.fit_ring(periods_of(fit.RING_BANDS))
+    t0 = [value * 1.06 for value in T0]
+    unit = [value * 0.97 for value in UNIT]
+    moved = fit.drift_ring(corner, periods_of(fit.RING_BANDS), periods_of(fit.DRIFT_BANDS, t0, unit))
+    assert np.allclose(moved["ring_t0"], t0, rtol=1e-9)
+    assert np.allclose(moved["ring_unit"], np.array(corner["ring_unit"]) * 0.97, rtol=1e-9)
+    assert moved["ring_weights"] == corner["ring_weights"]
+
+
+def test_ring_plan_goes_down_in_voltage_and_up_in_band():
+    plan = fit.ring_plan([0, 31], VOLTS)
+    assert [(band, v) for band, v, _, _ in plan[:2]] == [(0, 0.45), (0, 0.40)]
+    assert plan[5][:2] == (31, 0.45) and plan[5][2] == 0 and plan[5][3] > 4
+
+
+def test_ring_output_without_a_period_fails(tmp_path):
+    plan = fit.ring_plan(fit.DRIFT_BANDS, VOLTS)
+    good = "\n".join(f"period{index} = 1.0e-10" for index in range(len(plan)))
+    condition = FakeCondition(tmp_path, good)
+    assert len(fit.measure_ring(condition, fit.DRIFT_BANDS)) == len(plan)
+    condition.output = good.replace("period3 = 1.0e-10", "period3 = missing")
+    with pytest.raises(SimulationError):
+        fit.measure_ring(condition, fit.DRIFT_BANDS)
+    condition.output = good.replace("period3 = 1.0e-10\n", "")
+    with pytest.raises(FitError):
+        fit.measure_ring(condition, fit.DRIFT_BANDS)
+
+
+# dividers
+def divider_waves(ratio, wrong_at=None, ring_hz=12e9, stop=6e-9, step=0.5e-12):
+    time = np.arange(0.0, stop, step)
+    clock = np.where((time * ring_hz) % 1.0 < 0.5, 0.7, 0.0)
+    counts = np.floor(time * ring_hz).astype(int)
+    fb_edges = [0] + [ratio * k for k in range(1, 40)]
+    if wrong_at is not None:
+        fb_edges = fb_edges[:wrong_at] + [edge + 1 for edge in fb_edges[wrong_at:]]
+    feedback = np.where(np.isin(counts, fb_edges) & ((time * ring_hz) % 1.0 > 0.6), 0.7, 0.0)
+    return np.column_stack([time, clock, time, feedback])
+
+
+def test_divider_counting_right_gives_the_ring_frequency(tmp_path):
+    condition = FakeCondition(tmp_path, "", divider_waves(15))
+    periods = {(0, 0.40): 85e-12, (0, 0.45): 80e-12}
+    found = fit.measure_divider(condition, periods)
+    assert found["divider_max_hz"] == pytest.approx(12e9, rel=1e-3)
+
+
+def test_divider_miscount_is_refused(tmp_path):
+    condition = FakeCondition(tmp_path, "", divider_waves(15, wrong_at=3))
+    with pytest.raises(FitError):
+        fit.measure_divider(condition, {(0, 0.40): 85e-12, (0, 0.45): 80e-12})
+
+
+# pump
+def test_pump_fit_recovers_the_dac_law_and_scales():
+    print("fitting pump currents made from a known DAC law")
+    codes = fit.PUMP_CODES
+    up_scale = np.array([1.03, 1.02, 1.0, 0.98, 0.95])
+    dn_scale = np.array([0.94, 0.98, 1.0, 1.01, 1.02])
+    law = 1.9e-6 * (2.8 + np.array(codes, dtype=float))
+    found = fit.fit_pump(codes, VOLTS, law[:, None] * up_scale, law[:, None] * dn_scale)
+    assert found["pump_unit_a"] == pytest.approx(1.9e-6, rel=1e-9)
+    assert found["pump_offset"] == pytest.approx(2.8, rel=1e-9)
+    assert np.allclose(found["pump_up_scale"], up_scale, rtol=1e-9)
+    assert np.allclose(found["pump_dn_scale"], dn_scale, rtol=1e-9)
+
+
+def test_pump_fit_refuses_a_missing_or_reversed_current():
+    law = 1.9e-6 * (2.8 + np.array(fit.PUMP_CODES, dtype=float))
+    up = np.outer(law, np.ones(5))
+    bad = up.copy()
+    bad[2, 3] = np.nan
+    with pytest.raises(FitError):
+        fit.fit_pump(fit.PUMP_CODES, VOLTS, bad, up)
+    with pytest.raises(FitError):
+        fit.fit_pump(fit.PUMP_CODES, VOLTS, up, -up)
+
+
+def test_pump_output_with_a_missing_current_fails(tmp_path):
+    lines = []
+    for code in fit.PUMP_CODES:
+        for k in range(5):
+            lines += [f"up_{code}_{k} = 3e-05", f"dn_{code}_{k} = -3e-05"]
+    lines += [f"off_{fit.NOMINAL_CODE}_{k} = 1e-12" for k in range(5)]
+    condition = FakeCondition(tmp_path, "\n".join(lines))
+    assert fit.measure_pump(condition)["pump_leak_a"] == pytest.approx(1e-12)
+    condition.output = "\n".join(line for line in lines if not line.startswith("dn_16_2"))
+    with pytest.raises(FitError):
+        fit.measure_pump(condition)
+
+
+# pfd
+PFD_LOG = {"up_rise": 75e-12, "dn_rise": 74e-12, "up_fall": 101e-12, "dn_fall": 102e-12, "near_aligned": 0.7,
+           "near_late_low": 40e-12, "near_late_high": 44e-12, "near_early_low": 112e-12, "near_early_high": 116e-12}
+
+
+def pfd_output(**changes):
+    values = dict(PFD_LOG, **changes)
+    return "\n".join(f"{name} = {value:g}" for name, value in values.items() if value is not None)
+
+
+def test_pfd_figures_from_a_known_log(tmp_path):
+    found = fit.pfd_figures(fit.figures(pfd_output()), 0.7)
+    assert found["pfd_reset_s"] == pytest.approx(26e-12)
+    assert found["pfd_skew_s"] == pytest.approx(-1e-12)
+    assert found["pfd_near_late_s"] == pytest.approx(42e-12)
+    assert found["pfd_near_early_s"] == pytest.approx(114e-12)
+
+
+@pytest.mark.parametrize("changes", [{"near_aligned": 0.0}, {"near_late_high": fit.WINDOW_SPAN},
+                                     {"up_fall": 50e-12}, {"dn_rise": None}])
+def test_pfd_log_that_cannot_give_the_figures_fails(changes):
+    with pytest.raises(FitError):
+        fit.pfd_figures(fit.figures(pfd_output(**changes)), 0.7)
+
+
+# follower and filter switch
+FOLLOWER_LOG = {"offset_v": 1e-4, "tap_low_v": 0.3001, "tap_half_v": 0.3501, "tap_high_v": 0.4001,
+                "bandwidth_hz": 3.5e7, "slew_rise_v_s": 1.0e7, "slew_rise_end_v_s": 8e6,
+                "slew_fall_v_s": 1.2e7, "slew_fall_end_v_s": 9e6}
+
+
+def test_follower_figures_from_a_known_log(tmp_path):
+    condition = FakeCondition(tmp_path, "\n".join(f"{name} = {value:g}" for name, value in FOLLOWER_LOG.items()))
+    condition.netlist = tmp_path / "cells.spice"
+    condition.netlist.write_text(NETLIST)
+    found = fit.measure_follower(condition)
+    assert found["tap_volts"] == pytest.approx([0.3, 0.35, 0.4])
+    assert found["follower_slew_v_s"] == pytest.approx(1.0e7)
+    assert found["follower_bandwidth_hz"] == pytest.approx(3.5e7)
+
+
+@pytest.mark.parametrize("changes", [{"tap_half_v": None}, {"slew_rise_end_v_s": 1.0e7}, {"bandwidth_hz": None}])
+def test_follower_log_that_cannot_give_the_figures_fails(tmp_path, changes):
+    values = dict(FOLLOWER_LOG, **changes)
+    condition = FakeCondition(tmp_path, "\n".join(f"{name} = {value:g}" for name, value in values.items()
+                                                  if value is not None))
+    condition.netlist = tmp_path / "cells.spice"
+    condition.netlist.write_text(NETLIST)
+    with pytest.raises(FitError):
+        fit.measure_follower(condition)
+
+
+def test_filter_switch_resistance_from_the_two_currents(tmp_path):
+    condition = FakeCondition(tmp_path, "closed_a = 1.5278e-4\nopen_a = 2.778e-6")
+    condition.netlist = tmp_path / "cells.spice"
+    condition.netlist.write_text(NETLIST)
+    found = fit.measure_filter(condition)
+    assert found["filter_switch_r"] == pytest.approx(0.01 / (1.5278e-4 - 2.778e-6))
+    assert found["filter_r"] == pytest.approx(1.8e3 * 1.2)
+    assert found["filter_c1"] == pytest.approx(77e-12 * 1.1)
+    condition.output = "closed_a = 1e-4"
+    with pytest.raises(FitError):
+        fit.measure_filter(condition)
+
+
+def test_nodeset_takes_the_last_point(tmp_path):
+    condition = FakeCondition(tmp_path, "")
+    assert fit.nodeset(condition, "pump", "circuit\n") == ".nodeset v(xbias.pgate)=0.4321"
+    condition.simulate = lambda block, text: (tmp_path / f"{condition.stem(block)}.raw").write_text(
+        SETTLED_RAW.replace("\t-2.000000e-05\n", ""))
+    with pytest.raises(FitError):
+        fit.nodeset(condition, "pump", "circuit\n")
+
+
+# header, netlist and filter
+def test_header_moves_to_another_temperature_and_supply():
+    moved = fit.moved_header(HEADER, temp=-40, vdd=0.735)
+    values = fit.header_values(moved)
+    assert values["temp"] == -40 and values["vdd"] == 0.735
+    assert values["res_scale"] == 1.2 and values["cap_scale"] == 1.1
+    assert fit.header_values(fit.moved_header(HEADER))["vdd"] == 0.7
+
+
+@pytest.mark.parametrize("text", [HEADER.replace(".temp 25\n", ""), HEADER.replace(".param vdd=0.7\n", ""),
+                                  HEADER + ".temp 125\n"])
+def test_header_without_exactly_one_temp_and_vdd_line_is_refused(text):
+    with pytest.raises(FitError):
+        fit.moved_header(text, temp=125)
+
+
+@pytest.mark.parametrize("text, value", [("1.8k", 1.8e3), ("77p", 77e-12), ("10meg", 1e7), ("0.15e-15", 0.15e-15),
+                                         ("3.6K", 3.6e3), ("6.9pF", 6.9e-12)])
+def test_spice_numbers(text, value):
+    assert fit.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_is_refused():
+    with pytest.raises(FitError):
+        fit.spice_number("1.8.k")
+
+
+NETLIST = """* filter
+.subckt filter cp vctrl c1 hold wide preset trim vdd vss R=1.8k C1=77p C2=6.9p
++ R3=5k C3=0.8p R2a=3.6k
+Rzero cp wide_mid {R*res_scale}
+Nbypass_n wide_mid lock_n c1 vss nmos_rvt l=20n nfin=250 $ bypass
+Nbypass_p wide_mid lock_p c1 vdd pmos_rvt l=20n nfin=250 $ bypass
+.ends
+"""
+
+
+def test_filter_values_are_read_from_the_subcircuit_line():
+    values = fit.filter_values(NETLIST)
+    assert values == pytest.approx({"r": 1.8e3, "c1": 77e-12, "c2": 6.9e-12, "r3": 5e3, "c3": 0.8e-12, "r2a": 3.6e3})
+    with pytest.raises(FitError):
+        fit.filter_values(NETLIST.replace(" R3=5k", ""))
+    with pytest.raises(FitError):
+        fit.filter_values(NETLIST.replace(".subckt filter", ".subckt other"))
+
+
+def test_filter_switch_deck_exposes_the_far_node_of_the_bypass(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    condition = FakeCondition(tmp_path, "")
+    condition.netlist = netlist
+    deck = fit.filter_switch_deck(condition, "filter switch")
+    assert ".subckt filter_probe cp vctrl c1 hold wide preset trim vdd vss wide_mid R=1.8k" in deck
+    assert "Xfilter cp vctrl c1 hold wide preset trim vdd 0 far filter_probe" in deck
+    netlist.write_text(NETLIST.replace("Nbypass", "Nswitch"))
+    with pytest.raises(FitError):
+        fit.filter_switch_deck(condition, "filter switch")
+
+
+# parameter files
+def full_parameters():
+    params = {}
+    for name, count in fit.CONTRACT:
+        params[name] = 1.5 if count == 1 else [0.1 * (k + 1) for k in range(count)]
+    return params
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model.txt"
+    fit.write(full_parameters(), path, ["Generated by a test"])
+    assert path.read_text().startswith("# Generated by a test\n")
+    found = fit.read(path)
+    assert set(found) == {name for name, _ in fit.CONTRACT}
+    for name, values in full_parameters().items():
+        assert np.allclose(found[name], values, rtol=1e-6), name
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("pump_leak_a 1.5\n", ""),
+    lambda text: text + "pump_gain 2\n",
+    lambda text: text + "vdd 0.7\n",
+    lambda text: text.replace("tap_volts 0.1 0.2 0.3", "tap_volts 0.1 0.2"),
+    lambda text: text.replace("filter_r 1.5", "filter_r 1.5.2"),
+    lambda text: text.replace("filter_r 1.5", "filter_r nan"),
+])
+def test_parameter_file_with_a_bad_line_is_refused(tmp_path, edit):
+    path = tmp_path / "model.txt"
+    fit.write(full_parameters(), path)
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(FitError):
+        fit.read(path)
+
+
+def test_writer_refuses_a_miscounted_or_missing_parameter(tmp_path):
+    params = full_parameters()
+    params["ring_volts"] = params["ring_volts"][:4]
+    with pytest.raises(FitError):
+        fit.write(params, tmp_path / "model.txt")
+    params = full_parameters()
+    del params["follower_slew_v_s"]
+    with pytest.raises(FitError):
+        fit.write(params, tmp_path / "model.txt")
+
+
+def test_contract_matches_the_model_readme():
+    text = (ROOT / "model" / "README.md").read_text()
+    rows = re.findall(r"^\| `(\w+)` \| (\d+) \|", text, re.MULTILINE)
+    assert rows, "no parameter table in model/README.md"
+    assert [(name, int(count)) for name, count in rows] == list(fit.CONTRACT)
+
+
+def test_drift_conditions_leave_out_the_corner(tmp_path):
+    class Setup:
+        header = tmp_path / "header.spice"
+    Setup.header.write_text(HEADER)
+    assert [name for name, _, _ in fit.drift_conditions(Setup)] == ["cold", "hot", "low", "high"]
+    Setup.header.write_text(fit.moved_header(HEADER, temp=125, vdd=0.665))
+    assert [name for name, _, _ in fit.drift_conditions(Setup)] == ["cold", "high"]

@@ -97,3 +97,6 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **Bring-up loop acquired in the wrong direction.** With every block as a stand-in, the loop started from a 200 ps late feedback edge and pumped down, slipping cycles until cycle 43. The stand-in PFD's flip-flops kept running while the logic held the pump off, so an fb edge during reset left `dn` set, and at release the PFD was one edge behind. Off mode now holds both flip-flops reset, as the transistor PFD does by blocking their arming, and the stand-in loop locks in cycle 19.
 
 **Loop filter sized for the wrong ring gain.** The plan assumed 5.8 GHz/V at 5.25 GHz, and the ring measures 9.1 GHz/V at tt. With the plan's values the crossover would have been 1.6 times too high. R, C1, C2 and R2a were rescaled by the plan's rules to 1.8 kΩ, 77 pF, 6.9 pF and 3.6 kΩ.
+
+**Follower moved to the C1 node made the switch worse.** The follower was moved from vctrl to the C1 node, so that the held 8/9 of C1 would join at the voltage of its own node. In the 40-cycle loop run at tt (`python3 bench/loop.py --corner tt`, schematic) the step at the switch grew from 0.21 to 0.68 mV and the phase error went to −40 ps after the switch, with no cycle within 20 ps at the end. The loop model on the example parameters gives the same (1.2 mV and −63 ps at cycle 40, against 0.28 mV and −5 ps with the follower on vctrl). In the tail of the wide transient the phase error is still −14 to −23 ps, and the C1 node then sits above its final value by about the proportional drop, which the tripled R keeps large, while the mean of vctrl is already near the final value. The follower stays on vctrl, whose pump ripple its bandwidth averages out. The filter keeps its `c1` port for presets and probes.
+

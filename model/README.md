@@ -175,3 +175,80 @@ plant.follower.preset_all(0.35);
 ```
 
 `make_active` may be called again during a run to move every block to another set, as the drift case does. Build with `--timing --timescale 1s/1fs`, since every time and delay in the model is in seconds.
+
+## Logic bench
+
+`model/logic_bench.sv` closes `ingra_logic` around the blocks of the model, with its own top in place of the harness, and checks the logic as software sees it. It writes and reads the registers over the bus, drives reset and the straps, and watches the state, STATUS.failed and STATUS.calibrated at every falling edge to catch a re-search or a failed flag that no read would see. Each check is an assertion against a named limit. One run takes one parameter set and runs the cases below in order. It prints `case NAME = pass` (or `FAIL`) with its count of checks as each case ends, a `miss CASE: ...` line for every failed check, and finally `checks = N` and `failures = N`. A wait that cannot end, such as a calibration that has not finished 60000 edges after its start, stops the run with exit status 1.
+
+```
+make logic-bench                                        # fitted sets and the reset test
+build/model/logic_bench +params=FILE [+set=NAME] [+filter_step=SECONDS]
+python3 bench/logic.py [--set NAME=FILE ...]
+```
+
+`make model` builds `build/model/logic_bench` beside the model. `bench/logic.py` is the sign-off bench `logic`. It builds the bench through `make logic-bench-build`, runs it on `tests/cases/model_tt.txt`, `model_slow.txt` and `model_fast.txt` at once (one process each, in `build/logic-bench/SET/`), and then runs `make test-logic-reset`. It prints `failures_tt`, `failures_slow`, `failures_fast`, their sum `failures` and `reset_unknowns`, with its progress on stderr. It exits with status 1 when a set file is missing, a run stops before its count, or the reset test prints no `reset_unknowns`, and then leaves `failures` out. `--set` runs other files while you develop.
+
+### Limits
+
+| Limit | Value |
+|---|---|
+| Lock after a RATIO write, or after the event that releases the loop | 3 µs |
+| Settling, phase error within 20 ps of the mean of the last 50 cycles | 3 µs |
+| vctrl at lock, mean of the last 50 cycles | 0.25 to 0.45 V |
+| Lock on the override entry, held from that cycle | cycle 19 |
+| Acquire timer, to the re-search and from it to the failure | at least 1000 edges each |
+| Start after CTRL.enable is set | 500 edges |
+| Kept band against the nearest band at the search voltage | within one count (1/256 of the target) |
+
+The band check takes the model's ring table at the 1/2 tap plus the follower offset, which is where the preset holds vctrl during the search. Two bands whose distances from the target differ by less than one count are equally good picks of a 256-cycle count.
+
+### Test plant
+
+The bench changes the plant only through parameter sets that it makes from the loaded file and moves every block to with `make_active`, as the drift case does, so no block module carries a test knob. A forced ring has `ring_t0` and `ring_unit` at the forced period at every voltage and every band weight at 0, so it runs at one frequency whatever vctrl and band. A slowed ring has both ring tables scaled until band 0 at the search voltage is 5.952 GHz, which lies between the search limits of ratios 26 and 27 (230/256 of 26.5 × 250 MHz). A power-up reset also presets every filter node and the follower to 0 V.
+
+### Cases
+
+| Case | What the bench does | Checks |
+|---|---|---|
+| `override_entry` | Straps override, ratio 28, the nearest band and DAC 16 from time zero, with vctrl preset and a 200 ps phase step as in the step scenario | Lock by cycle 19 and held to cycle 40, codes as strapped, STATUS 31 |
+| `cold_start` | Reset with every node at 0 V, then RATIO 14 to 28 written in turn, 1500 cycles each | STATUS.calibrated rises, no ratio failed, lock and settling within 3 µs, vctrl within 0.25 to 0.45 V, kept band nearest the target |
+| `changes` | All 210 ordered ratio changes in one Eulerian circuit, 1010 cycles each | Lock within 3 µs, no failed flag, no re-search |
+| `step_at_lock` | A new RATIO written as soon as each lock is declared, 20 steps from 21 up to 28 and down, then held 1100 cycles | Each lock within 3 µs, no re-search, no failed flag, still locked |
+| `close_writes` | RATIO 20, then RATIO 24 975 edges (3.9 µs) later | Lock within 3 µs of the second write, no re-search |
+| `enable` | CTRL.enable cleared for 200 edges, then set | Start with the pump off while clear, calibrated kept, Start for 500 edges from the write, no new pass, lock within 3 µs |
+| `override_write` | CTRL.override set, then cleared, by writes | Acquire one edge after the write with no preset and lock, then Start, preset after 500 to 502 edges and lock |
+| `slip_fast`, `slip_slow` | Ring forced 0.5% fast at ratio 28, and 0.5% slow at ratio 14, from the RATIO write for 5000 cycles | One re-search after the timer, STATUS.failed after the re-search and a second timer, state Failed with the pump off and not locked over the last 300 edges, then a good write locks (a BAND write clears the mark of ratio 28) |
+| `far_fast`, `far_slow` | Ring forced 3% fast at ratio 21, and 3% slow at ratio 17 | As above, and never locked |
+| `recalibrate` | CTRL.recalibrate written with RATIO 22 | Search of ratio 14 on the next edge with calibrated clear, lock within 3 µs of the pass, every code and mark as in `cold_start` |
+| `reset_in_pass` | Reset with straps 21, 5, 9, then reset again for 10 edges 1000 edges into the search of ratio 21, with straps 19, 3, 27 | Every output at its reset value at the assertion and at every change and edge in reset, a full pass after release, lock at ratio 19, every code and mark as in `cold_start` |
+| `unreachable` | Slowed ring, reset with every node at 0 V, then every ratio written in turn | Exactly ratios 27 and 28 failed, every other ratio locks within 3 µs, a write of 27 or 28 reads STATUS.failed at once with the pump off from the write edge over 300 edges, then ratio 20 locks |
+
+The slip and far cases leave their ratios marked failed, with the band of the forced ring's re-search, until `recalibrate` runs a new pass.
+
+### Results on the fitted sets
+
+These results come from `make logic-bench` on the model (no transistor simulation), with the sets fitted at tt, slow and fast. The run took 112 CPU seconds (43 s on three cores), with the bench already built.
+
+| Case | tt | slow | fast |
+|---|---|---|---|
+| `override_entry` | pass, lock cycle 19 | pass, lock cycle 19 | pass, lock cycle 19 |
+| `cold_start` | pass, 209.7 µs to calibrated | pass, 215.0 µs | 9 misses |
+| `changes` | pass, slowest lock 0.27 µs | pass, 0.33 µs | 78 misses |
+| `step_at_lock` | pass, slowest lock 0.27 µs | pass, 0.33 µs | 3 misses |
+| `close_writes` | pass | pass | pass |
+| `enable` | pass | pass | pass |
+| `override_write` | pass | pass | pass |
+| `slip_fast` | pass, failed 13.4 µs after the write | pass, 13.4 µs | pass, 13.4 µs |
+| `slip_slow` | pass, 14.4 µs | pass, 14.5 µs | 4 misses |
+| `far_fast` | pass, 13.4 µs | pass, 13.4 µs | pass, 13.4 µs |
+| `far_slow` | pass, 14.4 µs | pass, 14.4 µs | pass, 14.4 µs |
+| `recalibrate` | pass | pass | 3 misses |
+| `reset_in_pass` | 1 miss | pass | 3 misses |
+| `unreachable` | pass | pass | pass |
+| Failed checks | 1 of 876 | 0 of 876 | 100 of 875 |
+
+### Listed misses
+
+**Ratios 14 to 16 fail their search at fast.** In the fast set band 31, the slowest, runs at 4.556 GHz at the search voltage (0.3675 V), so the counts of ratios 14 to 16 (3.5 to 4.0 GHz) lie more than 26 from 256 and the logic marks them failed, as its rule says. Every miss at fast follows from this. The cold start finds them failed, every change to 14, 15 or 16 ends in Failed (78 misses), the ratio walk of `step_at_lock` stops at 16, `slip_slow` writes ratio 14, which fails at once without the timer, and both later passes mark the three ratios again. The logic is not at fault. The ring's slowest band at the fast corner is too fast for the search, although the band reaches 3.5 GHz lower down the control range.
+
+**A DAC code one step off after a second pass.** At tt, the pass after the reset in `reset_in_pass` measured a trim difference of 214 for ratio 27 against 213 in the clean pass, which moves the stored code from 8 to 7. Each 1024-cycle count can differ by one edge with the phase of fb at the start of its window, which neither reset nor a new pass sets, so the difference can move by one or two counts. Where the trim formula puts a code boundary within that spread, the two passes store neighbouring codes. The example file and its scaled copies showed the same in `recalibrate` and `reset_in_pass` (differences of 1 or 2 counts at 1 to 4 ratios). The logic is not at fault. The check asks for the same codes, and the miss stays listed.
