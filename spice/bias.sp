@@ -2,9 +2,13 @@
 .subckt bias ipump ifollow icorr vdd vss
 
 * core
-Nunit ngate ngate vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 0.3 uA a fin keeps the pair in weak inversion
-Nwide pgate ngate source vss nmos_lvt l=40n nfin=128 $ 16 times the unit: I = Vt ln(16) / R
-Rdegen source vss {31k*res_scale} $ 2.5 uA core, 10 uA outputs at tt
+* The pair differs in threshold flavour rather than in size. The rvt to slvt
+* threshold step moves by less than 1 mV from -40 to 125 C at every corner of
+* the kit, so I R stays flat where a size ratio alone would make it rise with
+* absolute temperature.
+Nunit ngate ngate vss vss nmos_rvt l=40n nfin=16 $ rvt over slvt sets I R near 118 mV, 16 fins for matching
+Nwide pgate ngate source vss nmos_slvt l=40n nfin=10 $ 10 of 16 fins: n Vt ln(0.625) cancels the residual rise
+Rdegen source vss {47k*res_scale} $ 2.5 uA core, 10 uA outputs at tt
 Nhead_diode_top head_diode pgate vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: 2.5 uA core branch
 Nhead_diode pgate pgate head_diode vdd pmos_lvt l=40n nfin=2 $ stacked for output resistance
 Nhead_mirror_top head_mirror pgate vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: matches the diode
