@@ -51,8 +51,12 @@ class Setup:
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
 
-    def simulate(self, stem, text):
-        """Write stem.sp, run it in the run folder and return its log; raise on any failure."""
+    def simulate(self, stem, text, benign=()):
+        """Write stem.sp, run it in the run folder and return its log; raise on any failure.
+
+        benign lists whole log lines, in lower case, that are not failures even
+        though they look like one (the notes of a transient paused on purpose).
+        """
         deck = self.folder / f"{stem}.sp"
         deck.write_text(text)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
@@ -61,9 +65,10 @@ class Setup:
         (self.folder / f"{stem}.log").write_text(output)
         if result.returncode != 0:
             raise SimulationError(f"{stem}: ngspice exit {result.returncode}")
-        found = FAILURE.search(output)
+        checked = "\n".join(line for line in output.splitlines() if line.strip().lower() not in benign)
+        found = FAILURE.search(checked)
         if found:
-            line = output[output.rfind("\n", 0, found.start()) + 1:output.find("\n", found.end())]
+            line = checked[checked.rfind("\n", 0, found.start()) + 1:checked.find("\n", found.end())]
             raise SimulationError(f"{stem}: {line.strip()}")
         return output
 
