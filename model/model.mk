@@ -14,13 +14,19 @@ MODEL_BINARY  := $(MODEL_BUILD)/ingra_model
 MODEL_EXAMPLE := $(MODEL_ROOT)/tests/cases/model_example.txt
 MODEL_JOBS    ?= 4
 
+# The logic bench takes the blocks and its own top in place of the harness
+LOGIC_BENCH_SOURCES := $(filter-out %/model_harness.sv,$(MODEL_SOURCES)) $(MODEL_ROOT)/model/logic_bench.sv
+LOGIC_BENCH_BINARY  := $(MODEL_BUILD)/logic_bench
+PYTHON ?= python3
+
 # Times are in seconds, resolved to 1 fs
 MODEL_VERILATOR_FLAGS := --binary --timing --top-module model_harness --timescale 1s/1fs \
 	-Wall --x-assign 0 --x-initial 0 -O3 -CFLAGS -O2 -j $(MODEL_JOBS)
+LOGIC_BENCH_FLAGS := $(subst --top-module model_harness,--top-module logic_bench,$(MODEL_VERILATOR_FLAGS))
 
-.PHONY: model model-check
+.PHONY: model model-check logic-bench logic-bench-build
 
-model: $(MODEL_BINARY)
+model: $(MODEL_BINARY) $(LOGIC_BENCH_BINARY)
 
 # Build the model with the logic
 $(MODEL_BINARY): $(LOGIC_SOURCES) $(MODEL_SOURCES) $(MODEL_ROOT)/rtl/lint.vlt $(MODEL_ROOT)/model/lint.vlt
@@ -30,6 +36,21 @@ $(MODEL_BINARY): $(LOGIC_SOURCES) $(MODEL_SOURCES) $(MODEL_ROOT)/rtl/lint.vlt $(
 		$(MODEL_ROOT)/rtl/lint.vlt $(MODEL_ROOT)/model/lint.vlt $(LOGIC_SOURCES) $(MODEL_SOURCES) \
 		> verilator.log 2>&1 || { tail -30 verilator.log; exit 1; }
 	@echo "model: ready"
+
+# Build the logic bench around the model
+$(LOGIC_BENCH_BINARY): $(LOGIC_SOURCES) $(LOGIC_BENCH_SOURCES) $(MODEL_ROOT)/rtl/lint.vlt $(MODEL_ROOT)/model/lint.vlt
+	@echo "model: building $@"
+	@mkdir -p $(MODEL_BUILD)
+	@cd $(MODEL_BUILD) && verilator $(LOGIC_BENCH_FLAGS) --Mdir bench_obj_dir -o $@ \
+		$(MODEL_ROOT)/rtl/lint.vlt $(MODEL_ROOT)/model/lint.vlt $(LOGIC_SOURCES) $(LOGIC_BENCH_SOURCES) \
+		> logic_bench.log 2>&1 || { tail -30 logic_bench.log; exit 1; }
+	@echo "model: logic bench ready"
+
+logic-bench-build: $(LOGIC_BENCH_BINARY)
+
+# Run the logic bench on the fitted sets and the reset test
+logic-bench: $(LOGIC_BENCH_BINARY)
+	@cd $(MODEL_ROOT) && $(PYTHON) bench/logic.py
 
 # Run the phase step on the example parameters, then refuse a broken file
 # The step runs 150 cycles, so that settling shows after the filter switch.

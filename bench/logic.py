@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""INGRA logic bench."""
+import argparse
+import re
+import resource
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "logic_bench"
+RUNS = ROOT / "build" / "logic-bench"
+SETS = {name: ROOT / "tests" / "cases" / f"model_{name}.txt" for name in ("tt", "slow", "fast")}
+FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
+CASE = re.compile(r"^case (\w+) = (pass|FAIL)")
+
+
+def log(message):
+    print(f"[logic] {message}", file=sys.stderr, flush=True)
+
+
+def make(target):
+    """Run one make target from the root, returning its exit status and output."""
+    result = subprocess.run(["make", "--no-print-directory", target], cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return result.returncode, result.stdout
+
+
+def run_set(name, path, results):
+    """Run the bench on one parameter set, echoing its cases as they end."""
+    folder = RUNS / name
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [str(BINARY), f"+params={path}", f"+set={name}", "+verilator+quiet"]
+    figures, cases, lines = {}, {}, []
+    with open(folder / "bench.log", "w") as record:
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   text=True)
+        for line in process.stdout:
+            record.write(line)
+            line = line.rstrip("\n")
+            lines.append(line)
+            if line.startswith(("case ", "miss ", "logic: case")):
+                log(f"{name}: {line}")
+            match = CASE.match(line)
+            if match:
+                cases[match.group(1)] = match.group(2)
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = int(match.group(2))
+        status = process.wait()
+    results[name] = (status, figures, cases, lines[-5:])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--set", action="append", metavar="NAME=FILE",
+                        help="parameter set to run in place of the fitted ones (repeat for several)")
+    args = parser.parse_args()
+    sets = dict(SETS)
+    if args.set:
+        sets = {}
+        for entry in args.set:
+            name, _, path = entry.partition("=")
+            if not name or not path:
+                parser.error(f"--set {entry}: expected NAME=FILE")
+            sets[name] = Path(path).resolve()
+    broken = []
+
+    # build the bench
+    log("building the logic bench")
+    status, output = make("logic-bench-build")
+    if status != 0:
+        sys.stderr.write(output)
+        log("the logic bench did not build")
+        return 1
+
+    # run every set at once, one process each
+    missing = [name for name, path in sets.items() if not path.is_file()]
+    for name in missing:
+        log(f"{name}: parameter file {sets[name]} is missing")
+        broken.append(name)
+    results = {}
+    threads = [threading.Thread(target=run_set, args=(name, path, results))
+               for name, path in sets.items() if name not in missing]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+
+    # check that each run ended and printed its count
+    failures = 0
+    for name in sets:
+        if name in missing:
+            continue
+        status, figures, cases, tail = results[name]
+        if status != 0 or "failures" not in figures or "checks" not in figures:
+            log(f"{name}: the bench stopped (exit {status}) before its count")
+            for line in tail:
+                log(f"{name}:   {line}")
+            broken.append(name)
+            continue
+        failed = [case for case, verdict in cases.items() if verdict == "FAIL"]
+        log(f"{name}: {len(cases)} cases, {figures['checks']} checks, {figures['failures']} failed"
+            + (f" (cases {', '.join(failed)})" if failed else ""))
+        failures += figures["failures"]
+
+    # run the reset test in Icarus
+    log("running the reset test")
+    status, output = make("test-logic-reset")
+    unknowns = re.findall(r"^reset_unknowns = (\d+)$", output, re.MULTILINE)
+    if not unknowns:
+        sys.stderr.write(output)
+        log(f"the reset test printed no reset_unknowns (exit {status})")
+        broken.append("reset test")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{(cpu.ru_utime + cpu.ru_stime) / 60:.2f} CPU minutes in the runs and builds")
+    if not broken:
+        for name in sets:
+            print(f"failures_{name} = {results[name][1]['failures']}")
+        print(f"failures = {failures}")
+    if unknowns:
+        print(f"reset_unknowns = {unknowns[-1]}")
+    if broken:
+        log(f"could not run: {', '.join(broken)}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

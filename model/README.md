@@ -219,7 +219,7 @@ The bench changes the plant only through parameter sets that it makes from the l
 | `override_write` | CTRL.override set, then cleared, by writes | Acquire one edge after the write with no preset and lock, then Start, preset after 500 to 502 edges and lock |
 | `slip_fast`, `slip_slow` | Ring forced 0.5% fast at ratio 28, and 0.5% slow at ratio 14, from the RATIO write for 5000 cycles | One re-search after the timer, STATUS.failed after the re-search and a second timer, state Failed with the pump off and not locked over the last 300 edges, then a good write locks (a BAND write clears the mark of ratio 28) |
 | `far_fast`, `far_slow` | Ring forced 3% fast at ratio 21, and 3% slow at ratio 17 | As above, and never locked |
-| `recalibrate` | CTRL.recalibrate written with RATIO 22 | Search of ratio 14 on the next edge with calibrated clear, lock within 3 µs of the pass, every code and mark as in `cold_start` |
+| `recalibrate` | CTRL.recalibrate written with RATIO 22 | Search of ratio 14 with calibrated clear two edges after the write, lock within 3 µs of the pass, every code and mark as in `cold_start` |
 | `reset_in_pass` | Reset with straps 21, 5, 9, then reset again for 10 edges 1000 edges into the search of ratio 21, with straps 19, 3, 27 | Every output at its reset value at the assertion and at every change and edge in reset, a full pass after release, lock at ratio 19, every code and mark as in `cold_start` |
 | `unreachable` | Slowed ring, reset with every node at 0 V, then every ratio written in turn | Exactly ratios 27 and 28 failed, every other ratio locks within 3 µs, a write of 27 or 28 reads STATUS.failed at once with the pump off from the write edge over 300 edges, then ratio 20 locks |
 
@@ -227,7 +227,7 @@ The slip and far cases leave their ratios marked failed, with the band of the fo
 
 ### Results on the fitted sets
 
-These results come from `make logic-bench` on the model (no transistor simulation), with the sets fitted at tt, slow and fast. The run took 112 CPU seconds (43 s on three cores), with the bench already built.
+These results come from `make logic-bench` on the model (no transistor simulation), with the sets fitted at tt, slow and fast. The run took 112 CPU seconds (43 s of wall time, the three sets at once), with the bench already built.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
