@@ -7,7 +7,7 @@ BLOCKS := ring buffer prescaler counter pfd pump bias filter follower corrector
 include rtl/logic.mk
 include model/model.mk
 
-.PHONY: all test test-python signoff lock tuning vco loop bringup blocks
+.PHONY: all test test-python signoff lock tuning vco loop model-bench model-cases blocks
 
 all: logic model
 
@@ -21,8 +21,8 @@ signoff: logic model
 	signoff run signoff/ingra.toml
 
 # Run the typical loop and plot its lock transient
-lock: logic
-	$(PYTHON) bench/loop.py --corner tt --plot doc/lock_transient.png
+lock: logic model
+	$(PYTHON) bench/loop.py loop --corner tt --plot doc/lock_transient.png
 
 # Measure every band at five control voltages and plot the tuning curves
 tuning:
@@ -32,19 +32,16 @@ tuning:
 vco:
 	$(PYTHON) bench/vco.py --corner $(CORNER)
 
-loop: logic
-	$(PYTHON) bench/loop.py --corner $(CORNER)
+loop: logic model
+	$(PYTHON) bench/loop.py loop --corner $(CORNER)
 
-# Close the loop on stand-ins, then swap in one transistor block at a time
-BRINGUP_ORDER := filter follower bias pump pfd counter prescaler buffer ring corrector
-bringup: logic
-	@remaining="$(BRINGUP_ORDER)"; \
-	for block in "" $(BRINGUP_ORDER); do \
-		remaining=$$(echo $$remaining | sed "s/\b$$block\b//"); \
-		standins=$$(echo $$remaining | tr ' ' ','); \
-		echo "bringup: stand-ins [$$standins]"; \
-		$(PYTHON) bench/loop.py --corner $(CORNER) --standins "$$standins" | grep -E '^(lock_cycle|settle_cycle)' \
-			|| exit 1; \
+model-bench: model
+	$(PYTHON) bench/loop.py model --corner $(CORNER)
+
+# Fit the model at the three corners for the logic bench
+model-cases:
+	@for corner in tt slow fast; do \
+		$(PYTHON) bench/fit.py --corner $$corner --out tests/cases || exit 1; \
 	done
 
 # Run every block bench at one corner

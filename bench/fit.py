@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """INGRA model fit: parameter files of a corner and its drift conditions."""
 import argparse
-import importlib.util
 import json
 import os
 import sys
@@ -14,14 +13,6 @@ from ingra.deck import ROOT, Setup, SimulationError, log
 CELLS = ["ring", "buffer", "prescaler", "counter", "pfd", "pump", "bias", "filter", "follower"]
 CHECK_NAME = "fitcheck"
 BANDS = range(32)
-
-
-def loop_equations():
-    """model/loop.py, loaded by path, since bench/loop.py takes the name loop."""
-    spec = importlib.util.spec_from_file_location("model_loop", ROOT / "model" / "loop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def shown(path):
@@ -61,7 +52,7 @@ def check_ring(params, table):
     voltages against the table's, and the model's local gain at the middle of
     each interval against the same secant.
     """
-    equations = loop_equations()
+    equations = fit.loop_equations()
     worst = {"frequency": (0.0, None), "secant": (0.0, None), "local": (0.0, None)}
 
     def keep(name, error, where):

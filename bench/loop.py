@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
-"""INGRA loop bench: the whole loop on transistors, logic in Verilator, from a phase step at 7 GHz."""
+"""INGRA loop benches: the loop model fitted at the corner (model), and the whole loop on transistors against it (loop)."""
 import argparse
+import csv
 import json
+import math
 import os
 import re
+import subprocess
 import sys
 import time as clock
 
 import numpy as np
 
-from ingra import measure, oscillator
+from ingra import fit, measure, oscillator
 from ingra.deck import ROOT, Setup, SimulationError, log
 
 CELLS = ["ring", "buffer", "prescaler", "counter", "pfd", "pump", "bias", "filter", "follower", "corrector"]
-TARGET = 7.0e9
 RATIO = 28
-DAC = 16
+RATIOS = range(14, 29)
+TARGET = RATIO * 250e6
 PERIOD = 4e-9
 CYCLES = 40
 PHASE_STEP = 200e-12
@@ -25,10 +28,136 @@ FIRST_FALL = 50e-12
 SETTLE_WINDOW = 20e-12
 POWER_CYCLES = 20
 STEP_CYCLES = 10
+BANDWIDTH = 4e6
 LIBRARY = ROOT / "build" / "logic" / "logic_cosim.so"
+MODEL = ROOT / "build" / "model" / "ingra_model"
+
+# Calibrate at the first condition of a pair and run at the second
+DRIFT_PAIRS = (("cold", "hot"), ("hot", "cold"), ("low", "high"), ("high", "low"))
 
 PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "c1": "xpll.c1", "hold": "xpll.hold"}
 
+
+# Loop model
+
+def run_model(setup, stem, scenario, files, options=()):
+    """Run one scenario of the loop model in a folder of its own; return its printed figures and the folder."""
+    if not MODEL.exists():
+        raise SimulationError(f"missing {MODEL}: run make model first")
+    folder = setup.folder / stem
+    folder.mkdir(exist_ok=True)
+    command = [str(MODEL), f"+scenario={scenario}", f"+params={files[0]}", f"+out={folder}", "+verilator+quiet"]
+    if len(files) > 1:
+        command.append(f"+params_b={files[1]}")
+    command += list(options)
+    log(f"model {stem}: {scenario}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise SimulationError(f"model {stem}: exit {result.returncode}: {tail[0]}")
+    return ModelFigures(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)), folder
+
+
+class ModelFigures(dict):
+    """What a model run printed, by name; a figure asked for must be there and be a number."""
+
+    def number(self, name):
+        if name not in self:
+            raise measure.MeasureError(f"the model printed no {name}")
+        try:
+            return float(self[name])
+        except ValueError as error:
+            raise measure.MeasureError(f"the model printed {name} = {self[name]}") from error
+
+
+def read_rows(path):
+    """Rows of a CSV file the model wrote, with numbers as floats (nan where not reached)."""
+    if not path.exists():
+        raise measure.MeasureError(f"the model wrote no {path.name}")
+    with open(path) as handle:
+        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+    if not rows:
+        raise measure.MeasureError(f"{path.name} is empty")
+    return rows
+
+
+def write_parameters(setup, params, name):
+    path = setup.folder / f"model-{name}.txt"
+    fit.write(params, path, [f"Fitted by bench/loop.py at corner {setup.corner}, condition {name}."])
+    return path
+
+
+def fit_conditions(setup):
+    """Parameter files of the corner and of every temperature and supply extreme, by name."""
+    corner = fit.fit(setup)
+    files = {"corner": write_parameters(setup, corner, "corner")}
+    for name, temp, vdd in fit.drift_conditions(setup):
+        files[name] = write_parameters(setup, fit.fit(setup, temp, vdd, base=corner), name)
+    for name in ("cold", "hot", "low", "high"):
+        files.setdefault(name, files["corner"])
+    return files
+
+
+def loop_points(equations, params, rows):
+    """Crossover and margin of both filter states at each locked ratio of a calibrate or drift table."""
+    points = []
+    for row in rows:
+        if row["failed"] or not math.isfinite(row["vctrl_v"]):
+            raise measure.MeasureError(f"ratio {row['ratio']:.0f} did not lock")
+        ratio, band, code, volts = int(row["ratio"]), int(row["band"]), int(row["dac"]), row["vctrl_v"]
+        icp = equations.pump_icp(params, code, volts)
+        kv = equations.ring_kv(params, band, volts)
+        point = {"ratio": ratio, "vctrl": volts}
+        for state in equations.STATES:
+            point[state] = equations.margins(params, state, icp, kv, ratio)
+        points.append(point)
+    return points
+
+
+def model_bench(setup):
+    """Calibration, every ratio change and the drift cases on the model fitted at the corner."""
+    equations = fit.loop_equations()
+    files = fit_conditions(setup)
+    corner = fit.read(files["corner"])
+    found, folder = run_model(setup, "model-changes", "changes", [files["corner"]])
+    calibrated = read_rows(folder / "calibrate.csv")
+    changes = read_rows(folder / "changes.csv")
+    points = loop_points(equations, corner, calibrated)
+    relock = max(row["relock_s"] for row in changes)
+    if found.number("change_misses") or not math.isfinite(relock):
+        raise measure.MeasureError(f"{found['change_misses']} ratio changes did not relock")
+
+    # calibrate at one extreme and run at the other
+    drift_points, drift_volts = [], []
+    for first, second in DRIFT_PAIRS:
+        if files[first] == files[second]:
+            raise measure.MeasureError(f"no {first} or {second} condition at this corner")
+        _, folder = run_model(setup, f"model-{first}-{second}", "drift", [files[first], files[second]])
+        rows = read_rows(folder / "drift.csv")
+        drift_points += loop_points(equations, fit.read(files[second]), rows)
+        drift_volts += [row["vctrl_v"] for row in rows]
+        log(f"drift {first} to {second}: vctrl {min(r['vctrl_v'] for r in rows):.4f} "
+            f"to {max(r['vctrl_v'] for r in rows):.4f} V")
+
+    every = points + drift_points
+    farthest = max(points, key=lambda point: abs(point["lock"][0] - BANDWIDTH))
+    for point in points:
+        log(f"ratio {point['ratio']}: vctrl {point['vctrl']:.4f} V, lock {point['lock'][0] / 1e6:.2f} MHz "
+            f"{point['lock'][1]:.1f} deg, wide {point['wide'][0] / 1e6:.2f} MHz {point['wide'][1]:.1f} deg")
+    return {"pm_wide_deg": min(point["wide"][1] for point in every),
+            "pm_lock_deg": min(point["lock"][1] for point in every),
+            "relock_us": relock * 1e6,
+            "vctrl_low_v": min(point["vctrl"] for point in points),
+            "vctrl_high_v": max(point["vctrl"] for point in points),
+            "drift_vctrl_low_v": min(drift_volts),
+            "drift_vctrl_high_v": max(drift_volts),
+            "bw_lock_mhz": farthest["lock"][0] / 1e6,
+            "bw_wide_worst_mhz": min(point["wide"][0] for point in every) / 1e6,
+            "calibration_us": found.number("calibration_s") * 1e6}
+
+
+# Transistor loop run
 
 def filter_nodes(setup):
     """Nodes of the loop filter's own capacitors in the cells under test, as the loop deck names them.
@@ -49,25 +178,6 @@ def filter_nodes(setup):
     if not {"cp", "vctrl"} <= nodes:
         raise measure.MeasureError("the filter has no capacitor on cp or vctrl")
     return sorted(PORTS.get(node, f"xpll.xfilter.{node}") for node in nodes | {"hold"})
-
-
-def choose_band(setup):
-    """Band whose frequency at 0.35 V is nearest the target, by bisection and a look at the neighbours."""
-    seen = {}
-
-    def at_mid(band):
-        if band not in seen:
-            seen[band] = oscillator.band_curve(setup, band, [0.35])[0][0][1]
-        return seen[band]
-
-    low, high = 0, 31
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at_mid(middle) > TARGET:
-            low = middle
-        else:
-            high = middle
-    return min((low, high), key=lambda band: abs(at_mid(band) - TARGET))
 
 
 def control_for(setup, band):
@@ -96,13 +206,12 @@ def reference_wave(setup, first_rise, cycles):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def loop_deck(setup, band, control, first_rise, release, stop, title):
+def loop_deck(setup, band, code, control, first_rise, release, stop, title):
     """The whole loop with its logic, the filter preset to control and the codes strapped."""
-    prescale, swallow = divmod(RATIO, 2)
     straps = ([("strap_override", 1)]
               + [(f"strap_ratio{k}", bit) for k, bit in enumerate(oscillator.bits(RATIO, 5))]
               + [(f"strap_band{k}", bit) for k, bit in enumerate(oscillator.bits(band, 5))]
-              + [(f"strap_dac{k}", bit) for k, bit in enumerate(oscillator.bits(DAC, 5))])
+              + [(f"strap_dac{k}", bit) for k, bit in enumerate(oscillator.bits(code, 5))])
     reset = "0 {vdd} 10p {vdd} 20p 0"
     if release is not None:
         reset += f" {release:.6e} 0 {release + EDGE:.6e} {{vdd}}"
@@ -113,6 +222,8 @@ def loop_deck(setup, band, control, first_rise, release, stop, title):
                    + " ".join(f"b{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"d{k}" for k in range(4, -1, -1))
                    + " p3 p2 p1 p0 s0 m0 m1 wide preset trim tap0 tap1 locked")
+    presets = [f"v({node})={control:.5f}" for node in filter_nodes(setup)]
+    presets.append(oscillator.preset(setup, "xpll.xring"))
     lines = [title, setup.includes(),
              f".include {ROOT / 'spice' / 'pll.sp'}",
              f".include {ROOT / 'rtl' / 'logic_cosim.sp'}",
@@ -131,8 +242,8 @@ def loop_deck(setup, band, control, first_rise, release, stop, title):
               "Cw_ref_source ref_source 0 {wire_cap}",
               "Cw_rst_n rst_n 0 {wire_cap}",
               "Cw_locked locked 0 {wire_cap}",
-              "* preset the filter",
-              ".ic " + " ".join(f"v({node})={control:.5f}" for node in filter_nodes(setup)),
+              "* preset the filter and start the ring",
+              ".ic " + " ".join(presets),
               ".control",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
               f"wrdata {title}.txt v(ref) v(fb) v(vctrl) v(locked) v(wide) v(near) i(vsupply)",
@@ -143,10 +254,10 @@ def loop_deck(setup, band, control, first_rise, release, stop, title):
 SIGNALS = ["ref", "fb", "vctrl", "locked", "wide", "near", "supply"]
 
 
-def trial_feedback(setup, band, control):
+def trial_feedback(setup, band, code, control):
     """Feedback edges with the logic held in reset and the pump off."""
     stop = 3 * PERIOD + 1e-9
-    setup.simulate("trial", loop_deck(setup, band, control, 100e-9, None, stop, "trial"))
+    setup.simulate("trial", loop_deck(setup, band, code, control, 100e-9, None, stop, "trial"))
     time, signals = measure.read_wrdata(setup.folder / "trial.txt", SIGNALS)
     return measure.crossings(time, signals["fb"], setup.vdd / 2)
 
@@ -183,15 +294,25 @@ def analyse(setup, first_rise, stop):
         step, switch_cycle = float("nan"), None
     power = measure.mean_power(time, signals["supply"], setup.vdd,
                                references[-POWER_CYCLES], references[-1] + PERIOD - 0.1e-9)
-    settle = measure.settle_cycle(errors, SETTLE_WINDOW, none=CYCLES + 1)
-    settled = measure.settled_cycles(errors, SETTLE_WINDOW)
-    final = float(np.nanmean(errors[-10:]))
     trace = {"cycle": list(range(1, CYCLES + 1)),
              "vctrl": np.interp(references, time, signals["vctrl"]).tolist(),
              "error_ps": (errors * 1e12).tolist(), "locked": locked.astype(int).tolist()}
     return {"lock_cycle": lock_cycle, "switch_cycle": switch_cycle, "switch_step_mv": step * 1e3,
-            "power_mw": power * 1e3, "settle_cycle": settle, "settled_cycles": settled, "final_error_ps": final * 1e12,
-            "trace": trace}
+            "power_mw": power * 1e3, "errors": errors,
+            "settle_cycle": measure.settle_cycle(errors, SETTLE_WINDOW, none=CYCLES + 1),
+            "settled_cycles": measure.settled_cycles(errors, SETTLE_WINDOW),
+            "final_error_ps": float(np.nanmean(errors[-10:])) * 1e12, "trace": trace}
+
+
+def model_step(setup, params_file, band, code, phase):
+    """Phase error of every reference cycle of the model run from the transistor run's preset."""
+    found, folder = run_model(setup, "model-step", "step", [params_file],
+                              [f"+ratio={RATIO}", f"+band={band}", f"+dac={code}",
+                               f"+phase={phase:.6e}", f"+cycles={CYCLES}"])
+    rows = read_rows(folder / "step.csv")
+    if len(rows) < CYCLES:
+        raise measure.MeasureError(f"the model step gave {len(rows)} cycles")
+    return np.array([row["error_s"] for row in rows[:CYCLES]]), found
 
 
 def plot(result, path, corner):
@@ -202,7 +323,10 @@ def plot(result, path, corner):
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.2), sharex=True)
     axes[0].plot(trace["cycle"], trace["vctrl"], color="tab:blue")
     axes[0].set_ylabel("vctrl (V)")
-    axes[1].plot(trace["cycle"], trace["error_ps"], color="tab:red")
+    axes[1].plot(trace["cycle"], trace["error_ps"], color="tab:red", label="schematic")
+    if "model_error_ps" in trace:
+        axes[1].plot(trace["cycle"], trace["model_error_ps"], color="tab:gray", linestyle="--", label="model")
+        axes[1].legend(fontsize=7)
     axes[1].axhline(0, color="grey", linewidth=0.5)
     axes[1].set_ylabel("phase error (ps)")
     axes[2].step(trace["cycle"], trace["locked"], where="post", color="tab:green")
@@ -211,53 +335,83 @@ def plot(result, path, corner):
     if result["switch_cycle"]:
         for axis in axes:
             axis.axvline(result["switch_cycle"], color="grey", linestyle=":", linewidth=0.8)
-    figure.suptitle(f"INGRA lock transient, schematic, {corner}, ratio {RATIO}", fontsize=10)
+    figure.suptitle(f"INGRA lock transient, {corner}, ratio {RATIO}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
+def loop_bench(setup, plot_path):
+    """Calibrate ratio 28 on the model, run the loop on transistors from those codes, and compare."""
+    if not LIBRARY.exists():
+        raise SimulationError(f"missing {LIBRARY}: run make logic first")
+    params = fit.fit(setup)
+    corner_file = write_parameters(setup, params, "corner")
+    _, folder = run_model(setup, "model-calibrate", "calibrate", [corner_file])
+    row = next(row for row in read_rows(folder / "calibrate.csv") if int(row["ratio"]) == RATIO)
+    if row["failed"]:
+        raise measure.MeasureError(f"the model marks ratio {RATIO} failed")
+    band, code = int(row["band"]), int(row["dac"])
+    log(f"calibrated on the model: ratio {RATIO}, band {band}, DAC {code}")
+
+    # run the loop on transistors
+    control, curve = control_for(setup, band)
+    fb_edges = trial_feedback(setup, band, code, control)
+    first_rise, release = place_reference(fb_edges)
+    stop = first_rise + CYCLES * PERIOD
+    log(f"loop run: band {band}, DAC {code}, vctrl {control:.4f} V, first reference edge {first_rise * 1e9:.3f} ns")
+    begun = clock.time()
+    setup.simulate("loop", loop_deck(setup, band, code, control, first_rise, release, stop, "loop"))
+    minutes = (clock.time() - begun) / 60
+    result = analyse(setup, first_rise, stop)
+
+    # run the model from the same preset, its ring made exact in this band
+    refined = write_parameters(setup, fit.refine_band(params, band, curve), "refined")
+    first = result["errors"][0]
+    if not math.isfinite(first):
+        raise measure.MeasureError("no feedback edge near the first reference edge")
+    model_errors, found = model_step(setup, refined, band, code, first)
+    difference = np.abs(result["errors"] - model_errors)
+    if not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("a cycle of the transistor or model run has no phase error")
+    result.update({"corner": setup.corner, "band": band, "dac": code, "vctrl_v": control, "run_minutes": minutes,
+                   "settling_error_pct": float(np.max(difference)) / PHASE_STEP * 100,
+                   "model_lock_cycle": found.number("lock_cycle"), "curve": curve})
+    result["trace"]["model_error_ps"] = (model_errors * 1e12).tolist()
+    del result["errors"]
+    (setup.folder / "loop.json").write_text(json.dumps(result, indent=1))
+    if plot_path:
+        plot(result, plot_path, setup.corner)
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", nargs="?", default="loop", choices=["loop", "model"])
     parser.add_argument("--corner", default="tt", help="development corner when run outside signoff")
-    parser.add_argument("--standins", default="", help="comma-separated blocks to replace by bring-up stand-ins")
-    parser.add_argument("--plot", help="write the lock transient to this PNG")
+    parser.add_argument("--plot", help="write the lock transient to this PNG (loop bench)")
     args = parser.parse_args()
-    standins = [name for name in args.standins.split(",") if name]
-    if standins and "SIGNOFF_HEADER" in os.environ:
-        log("stand-ins are for bring-up only, never under signoff")
-        return 2
-    name = "loop" + ("-" + "-".join(standins) if standins else "")
-    setup = Setup(name, CELLS, args.corner, standins=standins)
-    if not LIBRARY.exists():
-        log(f"missing {LIBRARY}: run make logic first")
-        return 1
+    setup = Setup(args.bench, CELLS, args.corner)
     try:
-        band = choose_band(setup)
-        control, curve = control_for(setup, band)
-        fb_edges = trial_feedback(setup, band, control)
-        first_rise, release = place_reference(fb_edges)
-        stop = first_rise + CYCLES * PERIOD
-        log(f"loop run: band {band}, vctrl {control:.4f} V, first reference edge {first_rise * 1e9:.3f} ns")
-        begun = clock.time()
-        setup.simulate("loop", loop_deck(setup, band, control, first_rise, release, stop, "loop"))
-        minutes = (clock.time() - begun) / 60
-        result = analyse(setup, first_rise, stop)
-    except (SimulationError, measure.MeasureError) as error:
-        log(f"loop bench failed: {error}")
+        if args.bench == "model":
+            result = model_bench(setup)
+            for name, value in result.items():
+                print(f"{name} = {value:.4f}")
+            return 0
+        result = loop_bench(setup, args.plot)
+    except (SimulationError, measure.MeasureError, fit.FitError) as error:
+        log(f"{args.bench} bench failed: {error}")
         return 1
-    result.update({"corner": setup.corner, "band": band, "vctrl_v": control, "run_minutes": minutes,
-                   "standins": standins, "curve": curve})
-    (setup.folder / "loop.json").write_text(json.dumps(result, indent=1))
-    if args.plot:
-        plot(result, args.plot, setup.corner)
     print(f"lock_cycle = {result['lock_cycle']}")
+    print(f"settled_cycles = {result['settled_cycles']}")
     print(f"switch_step_mv = {abs(result['switch_step_mv']):.3f}")
     print(f"power_mw = {result['power_mw']:.4f}")
-    print(f"settled_cycles = {result['settled_cycles']}")
+    print(f"settling_error_pct = {result['settling_error_pct']:.2f}")
     print(f"settle_cycle = {result['settle_cycle']}")
     print(f"final_error_ps = {result['final_error_ps']:.2f}")
-    print(f"band = {band}")
-    print(f"run_minutes = {minutes:.1f}")
+    print(f"model_lock_cycle = {result['model_lock_cycle']:.0f}")
+    print(f"band = {result['band']}")
+    print(f"dac = {result['dac']}")
+    print(f"run_minutes = {result['run_minutes']:.1f}")
     return 0
 
 

@@ -174,18 +174,18 @@ module filter_model
     if (joined) begin
       connect(laplacian, WIDE_MID, C1, switch_g(250.0));
       connect(laplacian, ZERO_HELD, C1, switch_g(250.0));
-      connect(laplacian, SHUNT_HELD, CP, switch_g(88.0));
+      connect(laplacian, SHUNT_HELD, CP, switch_g(250.0));
       connect(laplacian, POLE_HELD, VCTRL, switch_g(22.0));
     end
     if (held) begin
-      connect(laplacian, ZERO_HELD, HOLD, switch_g(88.0));
-      connect(laplacian, SHUNT_HELD, HOLD, switch_g(11.0));
+      connect(laplacian, ZERO_HELD, HOLD, switch_g(176.0));
+      connect(laplacian, SHUNT_HELD, HOLD, switch_g(22.0));
       connect(laplacian, POLE_HELD, HOLD, switch_g(11.0));
       connect(laplacian, CP, VCTRL, switch_g(44.0));
     end
     if (is_preset) begin
       connect(laplacian, CP, HOLD, switch_g(11.0));
-      connect(laplacian, C1, HOLD, switch_g(11.0));
+      connect(laplacian, C1, HOLD, switch_g(22.0));
       connect(laplacian, VCTRL, HOLD, switch_g(11.0));
     end
     if (is_trim)

@@ -42,7 +42,7 @@ module logic_bench;
 
   // Band 0 of the slowed ring sits between the search limits of ratios 26 and 27
   localparam int UNREACHED_LOW = 27;
-  localparam real SEARCH_PASS_LIMIT = 230.0 / 256.0;
+  localparam real SEARCH_PASS_LIMIT = real'(SEARCH_TARGET - BAND_ERROR_LIMIT) / real'(SEARCH_TARGET);
 
   logic ref_clk = 1'b1;
   logic rst_n = 1'b1;
@@ -489,10 +489,13 @@ module logic_bench;
   endtask
 
   // Compare a pass with the clean one
+  // A 1024-cycle trim count can differ by one fb edge with the phase at its
+  // start, so where a code boundary falls inside that spread two passes keep
+  // neighbouring DAC codes. The band must match exactly.
   function automatic void check_codes(input int bands[RATIOS], input int dacs[RATIOS], input bit marks[RATIOS]);
     for (int k = 0; k < RATIOS; k++) begin
       check(!marks[k], $sformatf("ratio %0d is marked failed", k + int'(RATIO_MIN)));
-      check(clean_read && bands[k] == clean_band[k] && dacs[k] == clean_dac[k],
+      check(clean_read && bands[k] == clean_band[k] && dacs[k] >= clean_dac[k] - 1 && dacs[k] <= clean_dac[k] + 1,
             $sformatf("ratio %0d: band %0d, dac %0d (trim difference %0d), against %0d, %0d (%0d) in the clean run",
                       k + int'(RATIO_MIN), bands[k], dacs[k], trim_difference[k], clean_band[k], clean_dac[k],
                       clean_difference[k]));

@@ -53,18 +53,20 @@ package ingra_pkg;
   localparam int SYNC_DELAY_CYCLES = 2;
 
   // Band search
-  // A search whose best count is further than this from 256 (10%) fails.
+  // A search whose best count is further than this from 256 (30%) fails.
+  // The end bands meet this limit only at the extreme corners, where the ring
+  // tunes 30 to 40% from the tap toward the target (band 31 at fast, 0 at slow).
   localparam int SEARCH_TARGET      = 256;
-  localparam int BAND_ERROR_LIMIT   = 26;
+  localparam int BAND_ERROR_LIMIT   = 77;
   localparam logic [4:0] BAND_FIRST = 5'd16;
 
   // Pump trim
   // TRIM_K is the up-down count difference expected at the typical corner
-  // with DAC code 8, times 2.82 + 16, so that the typical corner trims to
-  // code 16. 2200 stands until the final ring and filter are measured.
+  // with DAC code 8 (134.5, the mean over ratios of the model fitted at tt),
+  // times 2.82 + 16, so that the typical corner trims to code 16.
   localparam logic [4:0] TRIM_DAC    = 5'd8;
   localparam logic [4:0] DAC_NOMINAL = 5'd16;
-  localparam int TRIM_K              = 2200;
+  localparam int TRIM_K              = 2532;
   localparam int DAC_OFFSET_CENTI    = 282;
 
   // Accept a difference whose clamped code keeps the loop gain within 0.8

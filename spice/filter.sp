@@ -1,7 +1,8 @@
 * switchable loop filter
-.subckt filter cp vctrl c1 hold wide preset trim vdd vss R=1.8k C1=77p C2=6.9p R3=5k C3=0.8p R2a=3.6k
-* Values follow the ring gain measured at 5.25 GHz, 9.1 GHz/V at tt, with ICP 35 uA
-* and N 21: crossover 4 MHz, zero at a 3.5th of it, C1/C2 = 11.25, third pole 40 MHz.
+.subckt filter cp vctrl c1 hold wide preset trim vdd vss R=1.0k C1=140p C2=12.4p R3=5k C3=0.8p R2a=2.0k
+* Values follow the ring gain at 5.25 GHz, 16 GHz/V at tt, with ICP 35 uA, one
+* bypass switch in series with R and N 21: crossover 4 MHz, zero at a 3.5th of it,
+* C1/C2 = 11.25, third pole 40 MHz.
 
 * form the network
 Rzero cp wide_mid {R*res_scale}
@@ -19,22 +20,26 @@ Cpole_held pole_held vss {C3*7/8*cap_scale}
 Cpole_fixed vctrl vss {C3/8*cap_scale}
 
 * bypass R2a in lock
-Nbypass_n wide_mid lock_n c1 vss nmos_rvt l=20n nfin=250 $ 90 ohm at slow and 0.4 V, 3% of R
+Nbypass_n wide_mid lock_n c1 vss nmos_rvt l=20n nfin=250 $ 90 ohm at slow and 0.4 V, the trim takes it in
 Nbypass_p wide_mid lock_p c1 vdd pmos_rvt l=20n nfin=250 $ pairs the nMOS, which is weak above 0.4 V
 
 * join held capacitors in lock
 Nzero_join_n zero_held lock_n c1 vss nmos_rvt l=20n nfin=250 $ in series with 8/9 of C1, so sized as the bypass
 Nzero_join_p zero_held lock_p c1 vdd pmos_rvt l=20n nfin=250 $ as the nMOS
-Nshunt_join_n shunt_held lock_n cp vss nmos_rvt l=20n nfin=88 $ 250 ohm with 3.9 pF puts the zero at 160 MHz
-Nshunt_join_p shunt_held lock_p cp vdd pmos_rvt l=20n nfin=88 $ as the nMOS
+Nshunt_join_n shunt_held lock_n cp vss nmos_rvt l=20n nfin=250 $ 65 ohm with 11 pF puts the zero at 220 MHz
+Nshunt_join_p shunt_held lock_p cp vdd pmos_rvt l=20n nfin=250 $ as the nMOS
 Npole_join_n pole_held lock_n vctrl vss nmos_rvt l=20n nfin=22 $ 1 kohm with 0.7 pF puts the zero at 230 MHz
 Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=22 $ as the nMOS
 
 * hold idle capacitors in acquisition
-Nzero_hold_n zero_held held_n hold vss nmos_rvt l=20n nfin=88 $ 250 ohm on 43 pF, 11 ns behind the follower
-Nzero_hold_p zero_held held_p hold vdd pmos_rvt l=20n nfin=88 $ as the nMOS
-Nshunt_hold_n shunt_held held_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm on 3.9 pF
-Nshunt_hold_p shunt_held held_p hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
+* The C1 hold switch sets how far the held 8/9 of C1 trails the mean of vctrl,
+* about 12 ns here. Much less carries the wide state's proportional correction
+* into the integrator at the switch and the phase overshoots; much more joins
+* C1 where the wide loop was several cycles earlier.
+Nzero_hold_n zero_held held_n hold vss nmos_rvt l=20n nfin=176 $ 93 ohm on 124 pF, 12 ns behind the follower
+Nzero_hold_p zero_held held_p hold vdd pmos_rvt l=20n nfin=176 $ as the nMOS
+Nshunt_hold_n shunt_held held_n hold vss nmos_rvt l=20n nfin=22 $ 1 kohm on 11 pF
+Nshunt_hold_p shunt_held held_p hold vdd pmos_rvt l=20n nfin=22 $ as the nMOS
 Npole_hold_n pole_held held_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm on 0.7 pF
 Npole_hold_p pole_held held_p hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
 Npole_short_n cp held_n vctrl vss nmos_rvt l=20n nfin=44 $ 500 ohm, a tenth of R3
@@ -43,8 +48,8 @@ Npole_short_p cp held_p vctrl vdd pmos_rvt l=20n nfin=44 $ as the nMOS
 * tie nodes to hold in preset
 Npreset_cp_n cp preset_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm, the held capacitors are already on hold
 Npreset_cp_p cp preset_b hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
-Npreset_c1_n c1 preset_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm on C1/9
-Npreset_c1_p c1 preset_b hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
+Npreset_c1_n c1 preset_n hold vss nmos_rvt l=20n nfin=22 $ 1 kohm on C1/9, 16 ns
+Npreset_c1_p c1 preset_b hold vdd pmos_rvt l=20n nfin=22 $ as the nMOS
 Npreset_vctrl_n vctrl preset_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm on C3/8 and the ring gates
 Npreset_vctrl_p vctrl preset_b hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
 
@@ -57,11 +62,11 @@ Ntrim_tie_p wide_mid trim_p hold vdd pmos_rvt l=20n nfin=250 $ as the bypass
 * buffer controls
 Nwide_inv_n wide_b wide vss vss nmos_lvt l=20n nfin=2 $ light load on the logic
 Nwide_inv_p wide_b wide vdd vdd pmos_lvt l=20n nfin=2 $ as the nMOS
-Npreset_inv_n preset_b preset vss vss nmos_lvt l=20n nfin=4 $ drives 33 preset pMOS fins and three gates
+Npreset_inv_n preset_b preset vss vss nmos_lvt l=20n nfin=4 $ drives 44 preset pMOS fins and three gates
 Npreset_inv_p preset_b preset vdd vdd pmos_lvt l=20n nfin=4 $ as the nMOS
 Ntrim_inv_n trim_b trim vss vss nmos_lvt l=20n nfin=2 $ light load on the logic
 Ntrim_inv_p trim_b trim vdd vdd pmos_lvt l=20n nfin=2 $ as the nMOS
-Npreset_drive_n preset_n preset_b vss vss nmos_lvt l=20n nfin=4 $ 33 fins of switch gate
+Npreset_drive_n preset_n preset_b vss vss nmos_lvt l=20n nfin=4 $ 44 fins of switch gate
 Npreset_drive_p preset_n preset_b vdd vdd pmos_lvt l=20n nfin=4 $ as the nMOS
 Ntrim_drive_n trim_n trim_b vss vss nmos_lvt l=20n nfin=4 $ 250 fins of switch gate and one inverter
 Ntrim_drive_p trim_n trim_b vdd vdd pmos_lvt l=20n nfin=4 $ as the nMOS
@@ -79,24 +84,24 @@ Nrequest_inv_p lock_request lock_request_b vdd vdd pmos_lvt l=20n nfin=2 $ as th
 * break before make
 * Each side turns on only after the nMOS gate of the other side has fallen. The
 * pMOS gates move one inverter earlier, so both devices are off by then.
-Nlock_nor_a lock_on lock_request_b vss vss nmos_lvt l=20n nfin=3 $ one in parallel, drives 12 fins
-Nlock_nor_b lock_on held_n vss vss nmos_lvt l=20n nfin=3 $ one in parallel
-Nlock_nor_c lock_on lock_request_b lock_nor_mid vdd pmos_lvt l=20n nfin=6 $ two in series
-Nlock_nor_d lock_nor_mid held_n vdd vdd pmos_lvt l=20n nfin=6 $ two in series
-Nheld_nor_a held_on lock_request vss vss nmos_lvt l=20n nfin=2 $ one in parallel, drives 6 fins
-Nheld_nor_b held_on lock_n vss vss nmos_lvt l=20n nfin=2 $ one in parallel
-Nheld_nor_c held_on lock_request held_nor_mid vdd pmos_lvt l=20n nfin=4 $ two in series
-Nheld_nor_d held_nor_mid lock_n vdd vdd pmos_lvt l=20n nfin=4 $ two in series
+Nlock_nor_a lock_on lock_request_b vss vss nmos_lvt l=20n nfin=4 $ one in parallel, drives 16 fins
+Nlock_nor_b lock_on held_n vss vss nmos_lvt l=20n nfin=4 $ one in parallel
+Nlock_nor_c lock_on lock_request_b lock_nor_mid vdd pmos_lvt l=20n nfin=8 $ two in series
+Nlock_nor_d lock_nor_mid held_n vdd vdd pmos_lvt l=20n nfin=8 $ two in series
+Nheld_nor_a held_on lock_request vss vss nmos_lvt l=20n nfin=3 $ one in parallel, drives 10 fins
+Nheld_nor_b held_on lock_n vss vss nmos_lvt l=20n nfin=3 $ one in parallel
+Nheld_nor_c held_on lock_request held_nor_mid vdd pmos_lvt l=20n nfin=6 $ two in series
+Nheld_nor_d held_nor_mid lock_n vdd vdd pmos_lvt l=20n nfin=6 $ two in series
 
 * drive switch gates
-Nlock_p_n lock_p lock_on vss vss nmos_lvt l=20n nfin=6 $ 610 fins of switch gate
-Nlock_p_p lock_p lock_on vdd vdd pmos_lvt l=20n nfin=6 $ as the nMOS
-Nlock_n_n lock_n lock_p vss vss nmos_lvt l=20n nfin=12 $ 610 fins of switch gate
-Nlock_n_p lock_n lock_p vdd vdd pmos_lvt l=20n nfin=12 $ as the nMOS
-Nheld_p_n held_p held_on vss vss nmos_lvt l=20n nfin=3 $ 154 fins of switch gate
-Nheld_p_p held_p held_on vdd vdd pmos_lvt l=20n nfin=3 $ as the nMOS
-Nheld_n_n held_n held_p vss vss nmos_lvt l=20n nfin=6 $ 154 fins of switch gate
-Nheld_n_p held_n held_p vdd vdd pmos_lvt l=20n nfin=6 $ as the nMOS
+Nlock_p_n lock_p lock_on vss vss nmos_lvt l=20n nfin=8 $ 772 fins of switch gate
+Nlock_p_p lock_p lock_on vdd vdd pmos_lvt l=20n nfin=8 $ as the nMOS
+Nlock_n_n lock_n lock_p vss vss nmos_lvt l=20n nfin=16 $ 772 fins of switch gate
+Nlock_n_p lock_n lock_p vdd vdd pmos_lvt l=20n nfin=16 $ as the nMOS
+Nheld_p_n held_p held_on vss vss nmos_lvt l=20n nfin=5 $ 253 fins of switch gate
+Nheld_p_p held_p held_on vdd vdd pmos_lvt l=20n nfin=5 $ as the nMOS
+Nheld_n_n held_n held_p vss vss nmos_lvt l=20n nfin=10 $ 253 fins of switch gate
+Nheld_n_p held_n held_p vdd vdd pmos_lvt l=20n nfin=10 $ as the nMOS
 
 * wire load
 Cw_wide_mid wide_mid vss {wire_cap}

@@ -229,7 +229,7 @@ module sequencer_tb;
   int  trimmed_ratios = 0;
 
   function automatic bit trim_out_of_range(input int difference);
-    return difference < 53 || difference > 975;
+    return difference < TRIM_DIFFERENCE_MIN || difference > TRIM_DIFFERENCE_MAX;
   endfunction
 
   function automatic int expected_code(input int difference);
@@ -237,7 +237,7 @@ module sequencer_tb;
     int code;
     if (trim_out_of_range(difference))
       return 16;
-    value = 2200.0 / difference - 2.82;
+    value = real'(TRIM_K) / difference - 2.82;
     code = $rtoi($floor(value + 0.5));
     if (code < 0) code = 0;
     if (code > 31) code = 31;
@@ -302,14 +302,14 @@ module sequencer_tb;
             searched_ratios++;
             trials_total += trials;
             if (dut.control.codes.band_table[index] != model_best_band
-                || dut.control.codes.failed_table[index] != (model_best_error > 26)) begin
+                || dut.control.codes.failed_table[index] != (model_best_error > BAND_ERROR_LIMIT)) begin
               search_errors++;
               $display("    ratio %0d stored band %0d failed %0d, expected band %0d error %0d",
                        last_ratio, dut.control.codes.band_table[index],
                        dut.control.codes.failed_table[index], model_best_band,
                        model_best_error);
             end
-            if (state == STATE_SEARCH && model_best_error <= 26
+            if (state == STATE_SEARCH && model_best_error <= BAND_ERROR_LIMIT
                 && (dut.state != STATE_TRIM_UP || band != model_best_band || dac != 5'd8)) begin
               search_errors++;
               $display("    ratio %0d did not go on to the trim at band %0d", last_ratio,
@@ -548,7 +548,7 @@ module sequencer_tb;
     end
     $display("  %0d wrong codes of 1106, typical difference 117 gives code %0d",
              divide_errors, expected_code(117));
-    check(divide_errors == 0, "the divider must give round(2200 / D - 2.82)");
+    check(divide_errors == 0, "the divider must give round(TRIM_K / D - 2.82)");
 
     // Start, calibration and acquisition on the typical stand-in
     $display("case typical ring, straps ratio 21, no override");
@@ -766,10 +766,11 @@ module sequencer_tb;
     $display("  %s", failures == start_failures ? "pass" : "FAIL");
 
     // Slow ring: ratios 27 and 28 out of reach
-    $display("case slow ring, band 0 at 6.0 GHz, straps ratio 28");
+    // Band 0 sits between the search limits of ratios 26 and 27.
+    $display("case slow ring, band 0 at 4.63 GHz, straps ratio 28");
     start_failures = failures;
     default_ring();
-    ring_top_hz = 6.0e9;
+    ring_top_hz = 4.63e9;
     strap_ratio = 5'd28;
     reset_logic();
     run_pass("slow ring", -1, pass_edges);

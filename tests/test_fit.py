@@ -382,3 +382,21 @@ def test_drift_conditions_leave_out_the_corner(tmp_path):
     assert [name for name, _, _ in fit.drift_conditions(Setup)] == ["cold", "hot", "low", "high"]
     Setup.header.write_text(fit.moved_header(HEADER, temp=125, vdd=0.665))
     assert [name for name, _, _ in fit.drift_conditions(Setup)] == ["cold", "high"]
+
+
+# one band made exact for the loop run
+def test_refined_band_runs_as_measured_and_its_neighbours_follow():
+    params = fit.read(ROOT / "tests" / "cases" / "model_example.txt")
+    equations = fit.loop_equations()
+    curve = [(v, 1.02 * equations.ring_hz(params, 5, v)) for v in params["ring_volts"]]
+    refined = fit.refine_band(params, 5, curve)
+    for volts, frequency in curve:
+        assert equations.ring_hz(refined, 5, volts) == pytest.approx(frequency, rel=1e-9)
+        assert equations.ring_hz(refined, 6, volts) / equations.ring_hz(params, 6, volts) == pytest.approx(1.02, rel=1e-3)
+    assert params["ring_t0"][0] != refined["ring_t0"][0]
+
+
+def test_refined_band_needs_every_table_voltage():
+    params = fit.read(ROOT / "tests" / "cases" / "model_example.txt")
+    with pytest.raises(fit.FitError):
+        fit.refine_band(params, 5, [(0.25, 3e9), (0.35, 4e9)])

@@ -24,7 +24,7 @@ def log(message):
 class Setup:
     """Where a bench runs and what it includes: signoff's header and cells, or a development corner."""
 
-    def __init__(self, name, cells, corner_name=None, standins=()):
+    def __init__(self, name, cells, corner_name=None):
         self.name = name
         if "SIGNOFF_HEADER" in os.environ:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -39,8 +39,7 @@ class Setup:
             self.header = self.folder / "header.spice"
             self.header.write_text(corner.header(self.corner))
             self.netlist = self.folder / "cells.spice"
-            sources = [ROOT / "bench" / "standins" / f"{cell}.sp" if cell in standins
-                       else ROOT / "spice" / f"{cell}.sp" for cell in cells]
+            sources = [ROOT / "spice" / f"{cell}.sp" for cell in cells]
             self.netlist.write_text("\n".join(source.read_text() for source in sources))
             self.vdd = corner.corners()[self.corner]["vdd"]
         self.folder.mkdir(parents=True, exist_ok=True)

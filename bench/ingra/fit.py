@@ -410,16 +410,42 @@ def band0_period(periods, control):
 
 # Dividers
 
+def loop_equations():
+    """model/loop.py, loaded by path, since bench/loop.py takes the name loop."""
+    spec = importlib.util.spec_from_file_location("model_loop", ROOT / "model" / "loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def model_band0_hz(params, condition):
     """Band 0 at vdd - 0.2 V as the model's own ring curve gives it.
 
     The dividers were seen to count right at that point on transistors, so the
     model must not miscount there either, whatever its small fit error.
     """
-    spec = importlib.util.spec_from_file_location("model_loop", ROOT / "model" / "loop.py")
-    equations = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(equations)
-    return equations.ring_hz(params, 0, condition.vdd - PUMP_HEADROOM)
+    return loop_equations().ring_hz(params, 0, condition.vdd - PUMP_HEADROOM)
+
+
+def refine_band(params, band, curve):
+    """Parameters whose ring runs one band as measured at the table's control voltages.
+
+    curve holds (vctrl, frequency) points of the band and must include every
+    table voltage. T0 and the unit are scaled together at each table voltage,
+    so that band is exact there and its neighbours move with it.
+    """
+    refined = Parameters(params)
+    weight = units(band, params["ring_weights"])
+    t0, unit = [], []
+    for volts, base, step in zip(params["ring_volts"], params["ring_t0"], params["ring_unit"]):
+        measured = [f for v, f in curve if abs(v - volts) < 1e-9]
+        if not measured or not measured[0] > 0:
+            raise FitError(f"band {band} has no measured frequency at {volts} V")
+        scale = 1 / (measured[0] * (base + weight * step))
+        t0.append(base * scale)
+        unit.append(step * scale)
+    refined["ring_t0"], refined["ring_unit"] = t0, unit
+    return refined
 
 
 def divider_deck(condition, control, stop, name):

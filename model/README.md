@@ -21,17 +21,18 @@ The PFD sets `up` at the rising reference edge and `dn` at the rising fb edge. `
 
 The pump drives `Iu (offset + code)` times the scale of the table at the cp voltage into cp while `up` is high, takes the same with the down scale while `dn` is high, and adds the leakage at all times. The scales are interpolated like the ring table, are straight beyond its ends and never fall below zero. The up current is zero at and above vdd, the down current at and below 0 V.
 
-The filter is the network of `spice/filter.sp` (see its table below). Each switch has the resistance `filter_switch_r` scaled by its fins against the 250 fins of the bypass, which gives 256 Ω for the 88-fin switches, 511 Ω for the R3 short, 1.02 kΩ for the C3 join and 2.05 kΩ for the 11-fin switches. The node between R and R2a carries no capacitor and is folded into its neighbours, and the follower output is a source, so six nodes remain. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
+The filter is the network of `spice/filter.sp` (see its table below). Each switch has the resistance `filter_switch_r` scaled by its fins against the 250 fins of the bypass, which gives 372 Ω for the R3 short and 1.49 kΩ for the 11-fin switches when the bypass is 65.5 Ω (tt). The node between R and R2a carries no capacitor and is folded into its neighbours, and the follower output is a source, so six nodes remain. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
 
 | Switch | Closed in | Fins | Joins |
 |---|---|---|---|
 | R2a bypass, C1 join | lock | 250 | C1 side of R to c1, held C1 to c1 |
-| C2 join | lock | 88 | held C2 to cp |
+| C2 join | lock | 250 | held C2 to cp |
 | C3 join | lock | 22 | held C3 to vctrl |
-| C1 hold | wide or preset | 88 | held C1 to the follower |
-| C2 hold, C3 hold | wide or preset | 11 | held C2, held C3 to the follower |
+| C1 hold | wide or preset | 176 | held C1 to the follower |
+| C2 hold | wide or preset | 22 | held C2 to the follower |
+| C3 hold | wide or preset | 11 | held C3 to the follower |
 | R3 short | wide or preset | 44 | cp to vctrl |
-| Preset ties | preset | 11 each | cp, c1 and vctrl to the follower |
+| Preset ties | preset | 11, 22, 11 | cp, c1 and vctrl to the follower |
 | Trim tie | trim | 250 | C1 side of R to the follower |
 
 Lock means neither `wide` nor `preset`. C3/8 stays on vctrl in every state and C2 gives up as much.

@@ -82,17 +82,17 @@ The search runs with the control voltage preset to the 1/2 tap and the pump off.
 
 The two neighbours of the search's result, the last code that counted above 256 and the next code up, are always among the five trials, except when the result is code 0, because code 0 is never a trial. A sixth count of code 0 is made in that case only. So a search takes 5 counts and 1339 edges, or 6 counts and 1603 edges when it ends at code 0.
 
-The kept count must lie within 26 of 256 (about 10%). A larger distance marks the ratio failed, and the pass goes on with the next ratio without a trim. The limit is well above the 3.5% that half of the largest band step leaves and the 0.4% error of a 256-cycle count, so every ratio that a band covers passes, and well below the 15.4% that a band tunes on each side of the tap.
+The kept count must lie within 77 of 256 (about 30%). A larger distance marks the ratio failed, and the pass goes on with the next ratio without a trim. Between the end bands the kept count is within half a band step (under 3.5%) and the 0.4% error of a 256-cycle count. Only the end bands come near the limit, at the extreme corners, where the ring tunes 30 to 40% from the tap toward the target (band 31 for ratio 14 at the fast corner needs about 26%). A ratio that passes the search but cannot lock is caught by the Acquire timer.
 
 ### Pump trim
 
 The trim follows the search at the kept band with DAC code 8. The follower holds the C1 side of R at the 1/2 tap, and the PFD holds the pump up (trim up), so the control voltage sits at the tap plus ICP·R. After 32 edges the sequencer counts fb over 1024 edges. The PFD then holds the pump down (trim down), and the count is repeated. The difference D = count up − count down is proportional to KV·ICP·R/N, and the stored code is
 
-code = round(TRIM_K / D − 2.82), clamped to 0 to 31, with TRIM_K = 2200.
+code = round(TRIM_K / D − 2.82), clamped to 0 to 31, with TRIM_K = 2532.
 
-TRIM_K is (2.82 + 16) times the difference expected at the typical corner with code 8, so the typical corner trims to code 16. 2200 is a placeholder until the final ring and filter are measured. The code is computed exactly in integers as floor((100·TRIM_K − 232·D)/(100·D)), one quotient bit per edge, and is stored 7 edges after the trim down count is read.
+TRIM_K is (2.82 + 16) times the difference expected at the typical corner with code 8 (134.5, the mean over the ratios of the loop model fitted at tt), so the typical corner trims to code 16. The code is computed exactly in integers as floor((100·TRIM_K − 232·D)/(100·D)), one quotient bit per edge, and is stored 7 edges after the trim down count is read.
 
-D must lie within 53 to 975. Within these limits the clamped code keeps the loop gain within 0.8 to 1.25 of nominal. A D outside them, zero and negative values included, marks the ratio failed and stores DAC code 16.
+D must lie within 60 to 1122 (TRIM_DIFFERENCE_MIN and TRIM_DIFFERENCE_MAX, which follow TRIM_K). Within these limits the clamped code keeps the loop gain within 0.8 to 1.25 of nominal. A D outside them, zero and negative values included, marks the ratio failed and stores DAC code 16.
 
 ### Calibration time
 
@@ -256,7 +256,7 @@ The case with `near` held high shows that the count alone is not enough. At ever
 
 A loop only 0.5% off frequency drifts 20 ps a cycle, so its feedback edge stays within 100 ps of the reference for about 10 cycles each time it passes, which is long enough for two equal windows with `near` high. The detector then declares lock until the next slip, about 100 cycles later. The bench prints this as 32 listed misses, which do not fail it. The detector alone can't reject such a loop within the 25 cycles that lock may take. In normal operation the Acquire timer ends it in the flagged failure, as the sequencer bench shows.
 
-`tb/sequencer_tb.sv` runs the logic in normal operation against a behavioural stand-in written in the bench. The stand-in ring runs at `ring_top_hz` at band 0 and the 1/2 tap, each band is 5.2% slower, and ln f moves 1.73 per volt of control voltage. The dividers follow `p` and `s0`. The control voltage goes to the tap in preset, to the tap ± ICP·R in the trim (ICP = 1.86 µA × (2.82 + code), R = 1.8 kΩ), and with the pump on to the voltage at which fb runs at `acquire_offset` from the reference. At zero offset the stand-in phase-locks and sets `near`. Otherwise fb runs free and `near` comes from the phase. A reference model in the bench counts every window itself at the edges given in "Counting fb edges", repeats each step of the search from its own counts, and computes each stored DAC code as round(2200/D − 2.82) in real arithmetic. It must agree with the logic on every count, every search step and every table entry. Every state must drive its settings from the table in "States", and every output change must fall on a falling edge.
+`tb/sequencer_tb.sv` runs the logic in normal operation against a behavioural stand-in written in the bench. The stand-in ring runs at `ring_top_hz` at band 0 and the 1/2 tap, each band is 5.2% slower, and ln f moves 1.73 per volt of control voltage. The dividers follow `p` and `s0`. The control voltage goes to the tap in preset, to the tap ± ICP·R in the trim (ICP = 1.86 µA × (2.82 + code), R = 1.8 kΩ), and with the pump on to the voltage at which fb runs at `acquire_offset` from the reference. At zero offset the stand-in phase-locks and sets `near`. Otherwise fb runs free and `near` comes from the phase. A reference model in the bench counts every window itself at the edges given in "Counting fb edges", repeats each step of the search from its own counts, and computes each stored DAC code as round(TRIM_K/D − 2.82) in real arithmetic. It must agree with the logic on every count, every search step and every table entry. Every state must drive its settings from the table in "States", and every output change must fall on a falling edge.
 
 | Case | Result |
 |---|---|
@@ -273,7 +273,7 @@ A loop only 0.5% off frequency drifts 20 ps a cycle, so its feedback edge stays 
 | CTRL.enable cleared, then set | Start with the pump off, Acquire 500 edges after the write, no new pass |
 | CTRL.override set, then cleared | Acquire on the codes in use with no preset and lock, then Start, Acquire and lock |
 | CTRL.recalibrate | Pass from ratio 14 on the next edge, 51930 edges, lock at RATIO |
-| Slow stand-in (band 0 at 6.0 GHz), straps ratio 28 | Ratios 27 and 28 fail their search, the pass goes on (49268 edges, 81 counts, 13 trims), ratio 28 ends in Failed with STATUS 96, ratio 20 locks |
+| Slow stand-in (band 0 at 4.63 GHz), straps ratio 28 | Ratios 27 and 28 fail their search, the pass goes on (50588 edges, 86 counts, 13 trims), ratio 28 ends in Failed with STATUS 96, ratio 20 locks |
 | Pump at 0.3 of its current | Every trim out of range, every ratio marked failed, Failed at ratio 21 |
 | Reference model | 442 windows, 322 search steps and 60 trims, none wrong |
 
