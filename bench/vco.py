@@ -3,8 +3,6 @@
 import argparse
 import sys
 
-import numpy as np
-
 from ingra import measure, oscillator
 from ingra.deck import Setup, SimulationError, log
 
@@ -13,12 +11,10 @@ ENDS = [0.25, 0.45]
 RATIOS = [28, 27, 15]
 PUMP_HEADROOM = 0.2
 F_LOW, F_HIGH = 3.5e9, 7.0e9
-PERIODS = 10
-
-
-def band_table(setup, controls):
-    """Frequency of every band at the given control voltages."""
-    return {band: oscillator.band_curve(setup, band, controls)[0] for band in BANDS}
+PERIODS = 4
+SKIP_START = 2
+SKIP_SWITCH = 1
+START = 0.2e-9
 
 
 def plot(table, corner, path):
@@ -26,6 +22,7 @@ def plot(table, corner, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
     axes.axhspan(F_LOW / 1e9, F_HIGH / 1e9, color="0.9", label="output range")
     for band, points in table.items():
@@ -34,31 +31,54 @@ def plot(table, corner, path):
                       xytext=(2, 0), textcoords="offset points", va="center")
     axes.set_xlabel("control voltage (V)")
     axes.set_ylabel("ring frequency (GHz)")
+    axes.set_yscale("log")
+    frequencies = [f / 1e9 for points in table.values() for _, f in points]
+    axes.set_yticks([2, 3, 4, 5, 6, 7, 8, 10, 12, 15, 20])
+    axes.set_ylim(0.95 * min(frequencies), 1.05 * max(frequencies))
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_title(f"Ring tuning curves, bands 0 to 31, {corner} corner (vco bench, schematic)")
     axes.title.set_fontsize(9)
     axes.legend(loc="upper left", fontsize=7)
-    axes.grid(alpha=0.3)
+    axes.grid(alpha=0.3, which="both")
     figure.tight_layout()
     figure.savefig(path)
 
 
-def divider_check(setup, ratio, control):
-    """Wrong feedback periods with band 0 at the pump's upper limit."""
-    fixture = oscillator.fixture(setup, 0, control, ratio)
-    stop = 1e-9 + (PERIODS + 2) * ratio / 10e9
-    deck = (f"vco divider {ratio}\n{fixture}.control\n"
+def divider_check(setup, control, f_least):
+    """Wrong feedback periods at each ratio with band 0 at the pump's upper limit, in one run.
+
+    The straps switch from one ratio to the next in flight. The feedback
+    periods after the start and the first one after each switch are not
+    counted. f_least is a frequency the ring reaches at least, which times the run.
+    """
+    schedule, moment = [], START
+    for ratio in RATIOS:
+        skip = SKIP_SWITCH if schedule else SKIP_START
+        schedule.append((moment if schedule else 0.0, ratio, skip))
+        moment += (skip + PERIODS + 1) * ratio / f_least
+    stop = moment
+    fixture = oscillator.fixture(setup, 0, control, [(start, ratio) for start, ratio, _ in schedule])
+    deck = (f"vco dividers\n{fixture}.control\n"
             f"tran 1p {stop:.4e} 0 {oscillator.MAX_STEP:g} uic\n"
-            f"wrdata divider{ratio}.txt v(div) v(fb)\n.endc\n.end\n")
-    setup.simulate(f"divider{ratio}", deck)
-    time, signals = measure.read_wrdata(setup.folder / f"divider{ratio}.txt", ["div", "fb"])
+            f"wrdata dividers.txt v(div) v(fb)\n.endc\n.end\n")
+    setup.simulate("dividers", deck)
+    time, signals = measure.read_wrdata(setup.folder / "dividers.txt", ["div", "fb"])
     clock = measure.crossings(time, signals["div"], setup.vdd / 2)
     fb = measure.crossings(time, signals["fb"], setup.vdd / 2)
-    wrong, checked = measure.wrong_periods(fb, clock, ratio, skip=2)
     top = measure.frequency(clock[3:], first=0)
-    log(f"ratio {ratio}: {wrong} wrong of {checked} periods at {top / 1e9:.2f} GHz")
-    if checked < PERIODS - 2:
-        raise measure.MeasureError(f"ratio {ratio}: only {checked} feedback periods")
-    return wrong, top
+
+    # count each ratio between its switch and the next
+    errors = 0
+    ends = [start for start, _, _ in schedule[1:]] + [stop]
+    for (start, ratio, skip), end in zip(schedule, ends):
+        inside = fb[(fb > start) & (fb <= end)]
+        wrong, checked = measure.wrong_periods(inside, clock, ratio, skip=skip)
+        log(f"ratio {ratio}: {wrong} wrong of {checked} periods at {top / 1e9:.2f} GHz")
+        if checked < PERIODS:
+            raise measure.MeasureError(f"ratio {ratio}: only {checked} feedback periods")
+        errors += wrong
+    return errors, top
 
 
 def main():
@@ -68,23 +88,26 @@ def main():
     args = parser.parse_args()
     setup = Setup("vco", oscillator.CELLS, args.corner)
     try:
-        table = band_table(setup, oscillator.CONTROLS if args.plot else ENDS)
+        # sweep every band, the ring alone on the buffer
+        controls = oscillator.CONTROLS if args.plot else ENDS
+        swept = oscillator.sweep(setup, BANDS, controls, stem="bands", prescaler=False)
+        table = {band: curve for band, (curve, _) in swept.items()}
         reach = measure.band_reach(table, ENDS[0], ENDS[-1])
         f_low = min(low for low, _ in reach.values())
         f_high = max(high for _, high in reach.values())
         cover = measure.cover(reach, F_LOW, F_HIGH)
-        kv = 0.0
-        for target in (F_HIGH, F_LOW):
-            band = min(table, key=lambda code: abs(sum(f for _, f in table[code]) / 2 - target))
-            curve, power = oscillator.band_curve(setup, band, oscillator.CONTROLS)
-            kv = max(kv, measure.kv_ratio(curve, oscillator.CONTROLS[0], oscillator.CONTROLS[-1]))
-            if target == F_HIGH:
-                vco_power = power[oscillator.CONTROLS.index(0.35)]
-        control = setup.vdd - PUMP_HEADROOM
-        errors = 0
-        for ratio in RATIOS:
-            wrong, top = divider_check(setup, ratio, control)
-            errors += wrong
+        step = measure.band_step(table, F_LOW, F_HIGH)
+
+        # gain and power of the bands at the range ends, with the prescaler
+        nearest = {target: min(table, key=lambda code: abs(sum(f for _, f in table[code]) / len(table[code])
+                                                          - target))
+                   for target in (F_HIGH, F_LOW)}
+        gain = oscillator.sweep(setup, sorted(set(nearest.values())), oscillator.CONTROLS, stem="gain")
+        kv = max(measure.kv_ratio(curve, oscillator.CONTROLS[0], oscillator.CONTROLS[-1])
+                 for curve, _ in gain.values())
+        vco_power = gain[nearest[F_HIGH]][1][oscillator.CONTROLS.index(0.35)]
+
+        errors, top = divider_check(setup, setup.vdd - PUMP_HEADROOM, f_high)
     except (SimulationError, measure.MeasureError) as error:
         log(f"vco bench failed: {error}")
         return 1
@@ -92,6 +115,7 @@ def main():
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"cover = {cover}")
     print(f"divider_errors = {errors}")
+    print(f"band_step_pct = {step * 100:.3f}")
     print(f"kv_ratio = {kv:.3f}")
     print(f"top_ghz = {top / 1e9:.3f}")
     print(f"vco_power_mw = {vco_power * 1e3:.4f}")

@@ -35,17 +35,18 @@ Cw_b4_buf b4_buf vss {wire_cap}
 
 * stage 1, out to node1
 * Each footer has a bleed nMOS beside it that keeps part of the fall current
-* fixed. This starves the ring lightly and straightens its tuning curve.
-Nrise1 node1 out vdd vdd pmos_lvt l=40n nfin=80 $ 0.6 mW at 7 GHz, code 0 above 12 GHz
-Nfall1 node1 out foot1 vss nmos_lvt l=40n nfin=120 $ wider than the footer, so the footer sets the fall
-Nfoot1 foot1 vctrl vss vss nmos_slvt l=40n nfin=60 $ 1.4:1 tuning over 0.25 to 0.45 V beside the bleed
-Nbleed1 foot1 vdd vss vss nmos_lvt l=40n nfin=24 $ fixed share of the fall current, KV near 1.7 f per volt
-Cfixed1 node1 vss {17f*cap_scale} $ puts code 0 near 12.5 GHz at 0.45 V
-Cband1_0 node1 plate1_0 {4.4f*cap_scale} $ unit, puts code 31 near 2.1 GHz at 0.25 V
-Cband1_1 node1 plate1_1 {8.8f*cap_scale} $ 2 units
-Cband1_2 node1 plate1_2 {17.6f*cap_scale} $ 4 units
-Cband1_3 node1 plate1_3 {35.2f*cap_scale} $ 8 units
-Cband1_4 node1 plate1_4 {70.4f*cap_scale} $ 16 units
+* fixed. This starves the ring lightly and keeps ln f straight in vctrl.
+* The stages are alike, so a bench presets node1 to start the ring.
+Nrise1 node1 out vdd vdd pmos_lvt l=40n nfin=240 $ quick rise, so the footer sets most of the period up to 0.45 V
+Nfall1 node1 out foot1 vss nmos_lvt l=40n nfin=360 $ six times the footer, so the footer sets the fall
+Nfoot1 foot1 vctrl vss vss nmos_slvt l=40n nfin=60 $ 1.6:1 to 1.8:1 tuning over 0.25 to 0.45 V beside the bleed
+Nbleed1 foot1 vdd vss vss nmos_lvt l=40n nfin=18 $ fixed share of the fall current, straightens the low end
+Cfixed1 node1 vss {20f*cap_scale} $ with the device load, puts code 0 near 10 GHz at 0.45 V
+Cband1_0 node1 plate1_0 {4.3f*cap_scale} $ unit, adjacent codes step by 5.8% at most, at the slow corner
+Cband1_1 node1 plate1_1 {8.6f*cap_scale} $ 2 units
+Cband1_2 node1 plate1_2 {17.2f*cap_scale} $ 4 units
+Cband1_3 node1 plate1_3 {34.4f*cap_scale} $ 8 units
+Cband1_4 node1 plate1_4 {68.8f*cap_scale} $ 16 units
 Nswitch1_0 plate1_0 b0_buf vss vss nmos_lvt l=20n nfin=8 $ 0.68 kohm, 3 ps with its capacitor
 Nswitch1_1 plate1_1 b1_buf vss vss nmos_lvt l=20n nfin=16 $ 0.34 kohm, 3 ps with its capacitor
 Nswitch1_2 plate1_2 b2_buf vss vss nmos_lvt l=20n nfin=32 $ 170 ohm, 3 ps with its capacitor
@@ -71,16 +72,16 @@ Cw_plate1_4 plate1_4 vss {wire_cap}
 Cw_dummy1 dummy1 vss {wire_cap}
 
 * stage 2, node1 to node2
-Nrise2 node2 node1 vdd vdd pmos_lvt l=40n nfin=80 $ 0.6 mW at 7 GHz, code 0 above 12 GHz
-Nfall2 node2 node1 foot2 vss nmos_lvt l=40n nfin=120 $ wider than the footer, so the footer sets the fall
-Nfoot2 foot2 vctrl vss vss nmos_slvt l=40n nfin=60 $ 1.4:1 tuning over 0.25 to 0.45 V beside the bleed
-Nbleed2 foot2 vdd vss vss nmos_lvt l=40n nfin=24 $ fixed share of the fall current, KV near 1.7 f per volt
-Cfixed2 node2 vss {17f*cap_scale} $ puts code 0 near 12.5 GHz at 0.45 V
-Cband2_0 node2 plate2_0 {4.4f*cap_scale} $ unit, puts code 31 near 2.1 GHz at 0.25 V
-Cband2_1 node2 plate2_1 {8.8f*cap_scale} $ 2 units
-Cband2_2 node2 plate2_2 {17.6f*cap_scale} $ 4 units
-Cband2_3 node2 plate2_3 {35.2f*cap_scale} $ 8 units
-Cband2_4 node2 plate2_4 {70.4f*cap_scale} $ 16 units
+Nrise2 node2 node1 vdd vdd pmos_lvt l=40n nfin=240 $ quick rise, so the footer sets most of the period up to 0.45 V
+Nfall2 node2 node1 foot2 vss nmos_lvt l=40n nfin=360 $ six times the footer, so the footer sets the fall
+Nfoot2 foot2 vctrl vss vss nmos_slvt l=40n nfin=60 $ 1.6:1 to 1.8:1 tuning over 0.25 to 0.45 V beside the bleed
+Nbleed2 foot2 vdd vss vss nmos_lvt l=40n nfin=18 $ fixed share of the fall current, straightens the low end
+Cfixed2 node2 vss {20f*cap_scale} $ with the device load, puts code 0 near 10 GHz at 0.45 V
+Cband2_0 node2 plate2_0 {4.3f*cap_scale} $ unit, adjacent codes step by 5.8% at most, at the slow corner
+Cband2_1 node2 plate2_1 {8.6f*cap_scale} $ 2 units
+Cband2_2 node2 plate2_2 {17.2f*cap_scale} $ 4 units
+Cband2_3 node2 plate2_3 {34.4f*cap_scale} $ 8 units
+Cband2_4 node2 plate2_4 {68.8f*cap_scale} $ 16 units
 Nswitch2_0 plate2_0 b0_buf vss vss nmos_lvt l=20n nfin=8 $ 0.68 kohm, 3 ps with its capacitor
 Nswitch2_1 plate2_1 b1_buf vss vss nmos_lvt l=20n nfin=16 $ 0.34 kohm, 3 ps with its capacitor
 Nswitch2_2 plate2_2 b2_buf vss vss nmos_lvt l=20n nfin=32 $ 170 ohm, 3 ps with its capacitor
@@ -104,19 +105,16 @@ Cw_dummy2 dummy2 vss {wire_cap}
 
 * stage 3, node2 to out
 * The buffer input stage on out is the third load, matching the dummies above.
-Nrise3 out node2 vdd vdd pmos_lvt l=40n nfin=80 $ 0.6 mW at 7 GHz, code 0 above 12 GHz
-Nfall3 out node2 foot3 vss nmos_lvt l=40n nfin=120 $ wider than the footer, so the footer sets the fall
-Nfoot3 foot3 vctrl vss vss nmos_slvt l=40n nfin=60 $ 1.4:1 tuning over 0.25 to 0.45 V beside the bleed
-* The bleed here has one fin fewer than in the other stages, so the operating
-* point is not symmetric. A symmetric ring can sit at its operating point for
-* the whole of a noiseless transient.
-Nbleed3 foot3 vdd vss vss nmos_lvt l=40n nfin=23 $ fixed share of the fall current, one fin short to start
-Cfixed3 out vss {17f*cap_scale} $ puts code 0 near 12.5 GHz at 0.45 V
-Cband3_0 out plate3_0 {4.4f*cap_scale} $ unit, puts code 31 near 2.1 GHz at 0.25 V
-Cband3_1 out plate3_1 {8.8f*cap_scale} $ 2 units
-Cband3_2 out plate3_2 {17.6f*cap_scale} $ 4 units
-Cband3_3 out plate3_3 {35.2f*cap_scale} $ 8 units
-Cband3_4 out plate3_4 {70.4f*cap_scale} $ 16 units
+Nrise3 out node2 vdd vdd pmos_lvt l=40n nfin=240 $ quick rise, so the footer sets most of the period up to 0.45 V
+Nfall3 out node2 foot3 vss nmos_lvt l=40n nfin=360 $ six times the footer, so the footer sets the fall
+Nfoot3 foot3 vctrl vss vss nmos_slvt l=40n nfin=60 $ 1.6:1 to 1.8:1 tuning over 0.25 to 0.45 V beside the bleed
+Nbleed3 foot3 vdd vss vss nmos_lvt l=40n nfin=18 $ fixed share of the fall current, straightens the low end
+Cfixed3 out vss {20f*cap_scale} $ with the device load, puts code 0 near 10 GHz at 0.45 V
+Cband3_0 out plate3_0 {4.3f*cap_scale} $ unit, adjacent codes step by 5.8% at most, at the slow corner
+Cband3_1 out plate3_1 {8.6f*cap_scale} $ 2 units
+Cband3_2 out plate3_2 {17.2f*cap_scale} $ 4 units
+Cband3_3 out plate3_3 {34.4f*cap_scale} $ 8 units
+Cband3_4 out plate3_4 {68.8f*cap_scale} $ 16 units
 Nswitch3_0 plate3_0 b0_buf vss vss nmos_lvt l=20n nfin=8 $ 0.68 kohm, 3 ps with its capacitor
 Nswitch3_1 plate3_1 b1_buf vss vss nmos_lvt l=20n nfin=16 $ 0.34 kohm, 3 ps with its capacitor
 Nswitch3_2 plate3_2 b2_buf vss vss nmos_lvt l=20n nfin=32 $ 170 ohm, 3 ps with its capacitor

@@ -187,3 +187,19 @@ def test_settled_cycles_stops_at_a_missing_edge():
     assert measure.settled_cycles(errors, 20e-12) == 2
     with pytest.raises(MeasureError):
         measure.settled_cycles([], 20e-12)
+
+
+# band steps
+def test_band_step_takes_adjacent_codes_in_the_range():
+    table = {0: [(0.25, 8.0e9), (0.45, 12.0e9)], 1: [(0.45, 11.0e9), (0.25, 7.5e9)],
+             2: [(0.25, 7.0e9), (0.45, 10.0e9)], 4: [(0.25, 3.0e9), (0.45, 4.0e9)]}
+    assert measure.band_step(table, 3.5e9, 7.0e9) == pytest.approx(7.5 / 7.0 - 1)
+    assert measure.band_step(table, 3.5e9, 20e9) == pytest.approx(11.0 / 10.0 - 1)
+
+
+def test_band_step_needs_a_pair_in_the_range():
+    table = {0: [(0.25, 8.0e9)], 1: [(0.25, 7.5e9)]}
+    with pytest.raises(MeasureError):
+        measure.band_step(table, 3.5e9, 7.0e9)
+    with pytest.raises(MeasureError):
+        measure.band_step({0: [(0.25, 4e9)], 1: [(0.25, float("nan"))]}, 3.5e9, 7.0e9)

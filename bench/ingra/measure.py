@@ -204,3 +204,30 @@ def wrong_periods(fb_edges, clock_edges, ratio, skip=1):
         raise MeasureError(f"too few feedback edges ({fb_edges.size})")
     counts = np.searchsorted(clock_edges, fb_edges[1:]) - np.searchsorted(clock_edges, fb_edges[:-1])
     return int(np.sum(counts != ratio)), int(counts.size)
+
+
+def band_step(table, f_low, f_high):
+    """Largest step between adjacent band codes at the same control voltage, within f_low to f_high.
+
+    table maps a band code to a list of (vctrl, frequency) points. A step is the
+    faster frequency of the pair over the slower, less one, and counts where the
+    pair overlaps the range.
+    """
+    largest = None
+    codes = sorted(table)
+    for code, following in zip(codes, codes[1:]):
+        if following != code + 1:
+            continue
+        for control, first in table[code]:
+            matches = [f for v, f in table[following] if abs(v - control) < 1e-9]
+            if not matches:
+                continue
+            slow, fast = sorted((first, matches[0]))
+            if not (math.isfinite(slow) and slow > 0 and math.isfinite(fast)):
+                raise MeasureError(f"band {code} or {following} at {control} V has no frequency")
+            if slow <= f_high and fast >= f_low:
+                step = fast / slow - 1
+                largest = step if largest is None else max(largest, step)
+    if largest is None:
+        raise MeasureError(f"no adjacent codes at one control voltage within {f_low:g} to {f_high:g} Hz")
+    return largest

@@ -1,4 +1,6 @@
 """Ring, buffer and dividers with static codes, as the vco and loop benches run them."""
+import numpy as np
+
 from . import measure
 from .deck import log
 
@@ -6,66 +8,196 @@ CELLS = ["ring", "buffer", "prescaler", "counter"]
 MAX_STEP = 1.25e-12
 CONTROLS = [0.25, 0.30, 0.35, 0.40, 0.45]
 ATTEMPTS = 3
-MIN_EDGES = 5
+PERIODS = 4
+SKIP_START = 4
+SKIP_STEP = 2
+FIRST_PERIOD = 200e-12
+CODE_SLOPE = 0.07
+LEAD = 50e-12
+EDGE = 10e-12
+LEVEL_TOLERANCE = 1e-3
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def fixture(setup, band, control, ratio=None):
+def preset(setup, ring="xring"):
+    """Initial condition that starts the ring in a uic run, as v(node)=value.
+
+    The three stages are alike, so a noiseless run from a symmetric state
+    can stay at the operating point. Node 1 starts at the supply.
+    """
+    return f"v({ring}.node1)={setup.vdd:g}"
+
+
+def straps(setup, name, levels, ratio):
+    """Voltage sources of the divider straps, static for one ratio or switched by a list of (time, ratio)."""
+    if isinstance(ratio, int):
+        schedule = [(0.0, ratio)]
+    else:
+        schedule = list(ratio)
+    lines = []
+    for k, bit_name in enumerate(name):
+        points = []
+        for time, value in schedule:
+            level = levels(value)[k] * setup.vdd
+            if points:
+                points += [(time, points[-1][1]), (time + EDGE, level)]
+            else:
+                points.append((0.0, level))
+        wave = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        lines.append(f"V{bit_name} {bit_name} 0 pwl({wave} 1 {points[-1][1]:g})")
+    return lines
+
+
+def fixture(setup, band, control, ratio=None, prescaler=True):
     """Deck body: the ring loaded by the buffer and the prescaler, and the counter when a ratio is given.
 
     Without a ratio the prescaler divides by 2 into a load like the counter's clock input.
+    Without the prescaler, div carries a capacitor like the prescaler's clock input, which
+    the ring itself does not see. A ratio can be a list of (time, ratio) pairs, which
+    switches the straps in flight. The ring starts from its preset.
     """
     lines = [setup.includes(), ".option method=trap", "Vsupply vdd 0 {vdd}",
-             f"Vctrl vctrl 0 {control}"]
-    lines += [f"Vb{k} b{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits(band, 5))]
+             f"Vctrl vctrl 0 pwl(0 {control} 1 {control})"]
+    lines += [f"Vb{k} b{k} 0 {bit * setup.vdd:g}" for k, bit in enumerate(bits(band, 5))]
     lines += ["Xring vctrl b0 b1 b2 b3 b4 ring_out vdd 0 ring",
               "Xbuffer ring_out div dcc vdd 0 buffer",
-              "Xprescaler div mc prescaled vdd 0 prescaler",
               "* load dcc as the corrector input does",
               "Cdcc_load dcc 0 {1f*cap_scale}"]
-    nets = ["vctrl", "ring_out", "div", "dcc", "mc", "prescaled"]
-    if ratio is None:
-        lines += ["Vmc mc 0 0", "Cprescaled_load prescaled 0 {0.5f*cap_scale}"]
+    nets = ["vctrl", "ring_out", "div", "dcc"]
+    if not prescaler:
+        lines += ["* load div as the prescaler clock input does",
+                  "Cdiv_load div 0 {1.5f*cap_scale}"]
+    elif ratio is None:
+        lines += ["Xprescaler div mc prescaled vdd 0 prescaler",
+                  "Vmc mc 0 0", "Cprescaled_load prescaled 0 {0.5f*cap_scale}"]
+        nets += ["mc", "prescaled"]
     else:
-        prescale, swallow = divmod(ratio, 2)
-        lines += [f"Vp{k} p{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits(prescale, 4))]
-        lines += [f"Vs0 s0 0 {{{swallow}*vdd}}",
-                  "Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter",
+        lines += ["Xprescaler div mc prescaled vdd 0 prescaler"]
+        lines += straps(setup, ["p0", "p1", "p2", "p3"], lambda value: bits(value // 2, 4), ratio)
+        lines += straps(setup, ["s0"], lambda value: [value % 2], ratio)
+        lines += ["Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter",
                   "* load fb as the pfd input does",
                   "Cfb_load fb 0 {0.5f*cap_scale}"]
-        nets.append("fb")
+        nets += ["mc", "prescaled", "fb"]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
+    lines += [f".ic {preset(setup)}"]
     return "\n".join(lines) + "\n"
 
 
-def band_curve(setup, band, controls, first_stop=3e-9, cycles=8):
+def estimate(band):
+    """Generous ring period of a band at 0.25 V, for the first run of a sweep."""
+    return FIRST_PERIOD * (1 + CODE_SLOPE * band)
+
+
+def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
+    """One ngspice run: each band in one transient, with vctrl stepped through the controls.
+
+    Each band's segments are timed from the periods measured on the band before,
+    scaled by the code, so the run needs no estimate of the corner.
+    """
+    half = setup.vdd / 2
+    first = bands[0]
+    lines = [f"vco band sweep {stem}", fixture(setup, first, controls[0], prescaler=prescaler).rstrip(),
+             ".control"]
+
+    # start every segment from a generous period
+    for k in range(len(controls)):
+        lines.append(f"let period{k} = {estimate(first):.4e}")
+    previous = first
+    for band in bands:
+        lines += ["", f"* band {band}"]
+        for k, bit in enumerate(bits(band, 5)):
+            lines.append(f"alter vb{k} {bit * setup.vdd:g}")
+        scale = (1 + CODE_SLOPE * band) / (1 + CODE_SLOPE * previous)
+        previous = band
+        wave = []
+        for k, control in enumerate(controls):
+            skip = SKIP_START if k == 0 else SKIP_STEP
+            lines.append(f"let period{k} = period{k}*{scale * stretch:.5f}")
+            if k == 0:
+                lines.append("let begin0 = 0")
+                lines.append(f"let end0 = {LEAD:.3e} + {skip + PERIODS + 2}*period0")
+            else:
+                lines.append(f"let begin{k} = end{k - 1} + {EDGE:.3e}")
+                lines.append(f"let end{k} = begin{k} + {skip + PERIODS + 2}*period{k}")
+            wave += [f"$&begin{k}", f"{control:g}", f"$&end{k}", f"{control:g}"]
+        last = len(controls) - 1
+        lines += [f"alter @vctrl[pwl] = [ {' '.join(wave)} ]",
+                  f"tran 1p $&end{last} 0 {MAX_STEP:g} uic",
+                  f"wrdata {stem}_band{band}.txt v(div) v(vctrl) i(vsupply)"]
+
+        # time the next band from this one, or keep the old period if a measurement fails
+        for k in range(len(controls)):
+            skip = SKIP_START if k == 0 else SKIP_STEP
+            lines += [f"let first{k} = 0", f"let last{k} = 0",
+                      f"meas tran first{k} when v(div)={half:g} rise={skip + 1} td=$&begin{k} > /dev/null",
+                      f"meas tran last{k} when v(div)={half:g} rise={skip + 1 + PERIODS} td=$&begin{k} > /dev/null",
+                      f"if last{k} gt first{k}",
+                      f"  let period{k} = (last{k} - first{k})/{PERIODS}",
+                      "end"]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_band(setup, path, controls):
+    """Frequency and supply power at each control of one band's stepped run, or None for a short segment."""
+    time, signals = measure.read_wrdata(path, ["div", "vctrl", "supply"])
+    edges = measure.crossings(time, signals["div"], setup.vdd / 2)
+    curve, power = [], []
+    for k, control in enumerate(controls):
+        inside = np.nonzero(np.abs(signals["vctrl"] - control) < LEVEL_TOLERANCE)[0]
+        if inside.size == 0:
+            raise measure.MeasureError(f"{path.name}: vctrl never reaches {control} V")
+        begin, end = time[inside[0]], time[inside[-1]]
+        skip = SKIP_START if k == 0 else SKIP_STEP
+        held = edges[(edges > begin) & (edges <= end)][skip:]
+        if held.size < PERIODS + 1:
+            return None
+
+        # average an even number of periods: the divide-by-2 load alternates them
+        held = held[-(PERIODS + 1):]
+        curve.append((control, measure.frequency(held, first=0)))
+        power.append(measure.mean_power(time, signals["supply"], setup.vdd, held[0], held[-1]))
+    return curve, power
+
+
+def sweep(setup, bands, controls, stem="sweep", prescaler=True):
+    """Frequency and supply power of each band at each control voltage, one transient a band.
+
+    Returns {band: (curve, power)}. A band whose run is too short for its
+    segments is run again, twice as long, a bounded number of times.
+    """
+    bands = list(bands)
+    found = {}
+    stretch = 1.0
+    for attempt in range(ATTEMPTS):
+        missing = [band for band in bands if band not in found]
+        if not missing:
+            break
+        name = stem if attempt == 0 else f"{stem}_retry{attempt}"
+        setup.simulate(name, sweep_deck(setup, name, missing, controls, prescaler, stretch))
+        for band in missing:
+            result = read_band(setup, setup.folder / f"{name}_band{band}.txt", controls)
+            if result is not None:
+                found[band] = result
+        stretch *= 2
+    short = [band for band in bands if band not in found]
+    if short:
+        raise measure.MeasureError(f"bands {short}: fewer than {PERIODS} periods at a control voltage")
+    for band in bands:
+        curve = found[band][0]
+        log(f"band {band:2d}: " + " ".join(f"{v:.2f} V {f / 1e9:.2f}" for v, f in curve) + " GHz")
+    return {band: found[band] for band in bands}
+
+
+def band_curve(setup, band, controls):
     """Frequency and supply power of one band at each control voltage, in one ngspice run.
 
-    Each run starts from zero, as at power-up (uic), which spares the operating
-    point of the dynamic prescaler. The first control voltage should be the
-    lowest, since its frequency sets the length of the runs after it.
+    The run starts from zero (uic) with node 1 of the ring preset, as at power-up,
+    which spares the operating point of the dynamic prescaler.
     """
-    curve, power = [], []
-    stop = first_stop
-    for index, control in enumerate(controls):
-        name = f"band{band}_{index}"
-
-        # lengthen the run for a slow band, a bounded number of times
-        for attempt in range(ATTEMPTS):
-            deck = (f"band {band} at {control} V\n{fixture(setup, band, control)}.control\n"
-                    f"tran 1p {stop:.4e} 0 {MAX_STEP:g} uic\nwrdata {name}.txt v(div) i(vsupply)\n.endc\n.end\n")
-            setup.simulate(name, deck)
-            time, signals = measure.read_wrdata(setup.folder / f"{name}.txt", ["div", "supply"])
-            edges = measure.crossings(time, signals["div"], setup.vdd / 2)[3:]
-            if edges.size >= MIN_EDGES or attempt == ATTEMPTS - 1:
-                break
-            stop *= 2
-        f = measure.frequency(edges, first=0)
-        curve.append((control, f))
-        power.append(measure.mean_power(time, signals["supply"], setup.vdd, edges[0], edges[-1]))
-        stop = 0.6e-9 + cycles / f
-    log(f"band {band:2d}: " + " ".join(f"{v:.2f} V {f / 1e9:.2f}" for v, f in curve) + " GHz")
-    return curve, power
+    return sweep(setup, [band], controls, stem=f"band{band}")[band]
