@@ -370,11 +370,8 @@ def loop_bench(setup, plot_path):
     if not math.isfinite(first):
         raise measure.MeasureError("no feedback edge near the first reference edge")
     model_errors, found = model_step(setup, refined, band, code, first)
-    difference = np.abs(result["errors"] - model_errors)
-    if not np.all(np.isfinite(difference)):
-        raise measure.MeasureError("a cycle of the transistor or model run has no phase error")
     result.update({"corner": setup.corner, "band": band, "dac": code, "vctrl_v": control, "run_minutes": minutes,
-                   "settling_error_pct": float(np.max(difference)) / PHASE_STEP * 100,
+                   "settling_error_pct": measure.settling_error(result["errors"], model_errors, PHASE_STEP),
                    "model_lock_cycle": found.number("lock_cycle"), "curve": curve})
     result["trace"]["model_error_ps"] = (model_errors * 1e12).tolist()
     del result["errors"]

@@ -19,22 +19,22 @@ Findings on the plan
      - The transistor loop run entered through the start-up sequence. The 2 µs bias wait and a 100 ns preset put the release after cycle 25, so the run could never lock in time, and the preset turned the phase step into a frequency step.
      - Serious
      - Override set at reset enters Acquire directly, released into the wide filter with the register codes, with no wait and no preset. The first detector window opens at the first falling reference edge, so lock is due in cycle 19.
-     - Rows lock_typical and lock_corners (loop bench, now). Override entry case in the lock detector testbench (now). Logic bench around the model (later).
+     - Rows lock_typical and lock_corners (loop bench, now). Override entry case in the lock detector testbench (now) and the logic bench case ``override_entry`` (now).
    * - 2
      - Lock margin at the slow corner fell to 37.6 to 39.6°. The trim saw only the ring gain, while ICP·R from the beta multiplier rises 1.33 times at 125 °C, the taps move with the supply, and the DAC step at code 7 was 10%.
      - Serious
      - The trim measures KV·ICP·R at two control voltages made by the pump current through the filter resistor, with the C1 node held at the 1/2 tap, over 1024-cycle counts. Nominal DAC code 16 (5% step). R re-centred at 2.9 kΩ.
-     - Rows margin_lock and margin_wide and the stretch row bandwidth, from the model bench (later, with the trim and the model).
+     - Rows margin_lock and margin_wide and the stretch row bandwidth (model bench, every corner, every ratio and drift case, after the trim in ``rtl/sequencer.sv``). The filter was rescaled twice from the measured ring gain (now R = 1.0 kΩ, C1 = 140 pF), and the bias holds ICP·R flat over temperature (finding 13).
    * - 3
      - An acquisition overshoot at the slow corner drives the ring to 8.8 to 9.1 GHz, above the planned 8 GHz divider limit. Dropped counts make the PFD pump up further and the loop latches at the top.
      - Serious
      - The prescaler and the first counter stage divide correctly at the ring's top frequency (band 0, control voltage at the pump's upper limit) at every corner. The model carries the measured divider limit.
-     - Row divider_top (vco bench, now, at ratios 28, 27 and 15). The model's relock sweep (later).
+     - Row divider_top (vco bench, now, at ratios 28, 27 and 15). The model carries the measured divider limit in every ratio change of the model bench (now).
    * - 4
      - The band search ended on the last code above target, so lock sat up to a full band step below mid-range: 0.235 V at the slow corner, 0.448 V at the fast one, where the local ring gain is 2 to 3 times the measured secant.
      - Serious
      - The search also counts the neighbouring code and keeps the count nearer 64, so lock stays within half a step of mid-range.
-     - Rows control_low and control_high (model bench, later) and a band search case in the logic bench (later).
+     - Rows control_low and control_high (model bench, every corner). The logic bench checks at each fitted corner that the kept band is the one whose frequency at the tap is nearest the target. The search counts over 256 cycles, so the kept count is compared with 256.
    * - 5
      - A band span of 2.4 to 10 GHz at typical leaves 6.47 to 7.0 GHz on code 0 alone at the slow corner.
      - Serious
@@ -44,12 +44,12 @@ Findings on the plan
      - The lock detector declared lock on a loop 3% off frequency. Two 8-cycle windows are often equal at that error, and lock came at the same time whatever the phase error, up to 0.75 ns at the filter switch.
      - Serious
      - Lock needs two equal windows and the PFD's ``near`` flag at the last 8 reference edges. Lock is lost on any unequal window. A ratio that never qualifies ends in the flagged failure after one band search.
-     - Lock detector testbench cases with the loop 3% slow, ``near`` held high and ``near`` from the phase (now). Unreachable ratio in the logic bench (later).
+     - Lock detector testbench cases with the loop 3% slow, ``near`` held high and ``near`` from the phase. Logic bench cases ``far_fast``, ``far_slow`` (loop 3% off, never locked, flagged failed) and ``unreachable`` (ratios 27 and 28 flagged, the others calibrated).
    * - 7
      - The 40-cycle loop run ended inside the transient after the filter switch. The error was 127 to 240 ps at cycle 40 and within 20 ps only from cycle 83 to 143, so settling and model agreement could not be read.
      - Serious
      - The loop run lasts 150 reference cycles. Lock is judged by cycle 25 and must hold to the end, and settling and agreement are read over the whole run. Above 30 minutes a corner, the two-run form serves.
-     - Rows lock_typical, lock_corners and switch_step (loop bench, now). Row agreement (later, with the model).
+     - Superseded by finding 11: the run is the specification's 40 cycles again, and the row settled asks for the last 10 within 20 ps. Rows lock_typical, lock_corners, switch_step, settled and agreement (loop bench, every corner).
    * - 8
      - Static phase error reached 25 to 27 ps at the slow corner with a 60 ps reset, and about 45 ps at the slow corner with ten seeds on small pump sources.
      - Serious
@@ -91,5 +91,51 @@ A second reading of the plan and the specification raised three cases, with noth
      - Row divider_top, vco bench, at every corner.
    * - 3
      - Bands are chosen at start-up. Half a band step, the count error and a later drift in temperature or supply can take the control voltage out of 0.25 to 0.45 V while the loop stays locked, and nothing searches again.
-     - Still open. In the ring's block bench (``bench/blockrun bench/blocks/ring.sp tt``, schematic), band 6 at a fixed control voltage of 0.35 V moves +6.4% at −40 °C, −4.2% at 125 °C, −5.6% at 0.665 V and +4.8% at 0.735 V. Half the largest band step (4.7%, from its step of 9.3% in the same run), the count error (1.6%) and a swing from cold to hot (10.6%) need 16.9% above the lock point, where band 6 has 13% up to 0.45 V (vco bench at the typical corner, schematic: 7.0 GHz at 0.360 V, 7.92 GHz at 0.45 V).
-     - Pending (``drift_room``): band tuning sized for half a step, count error and the measured drift, and model cases that calibrate at one extreme and check control_low and control_high at the other.
+     - Fixed in the ring and the logic (findings 12 and 13). The band search counts over 256 cycles, the band array steps by at most 5.8% at any corner, and every band tunes 18.1% or more each way from any of the three taps (ring block bench, schematic, every corner and the other temperature and supply extremes). The drift at 0.35 V fell to +3.3% at −40 °C, −0.6% at 125 °C, −3.0% at 0.665 V and +2.8% at 0.735 V (tt).
+     - Rows drift_low and drift_high (model bench, every corner): calibration at one temperature or supply extreme and lock at the other, every ratio.
+
+Findings on the revised plan
+----------------------------
+
+The plan was revised after the first loop had been built and measured, and read again with the same rules. Findings 11 to 16 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The step budget at the filter switch was 30 times what a settled phase allows. Each millivolt throws the phase 55 to 63 ps off, and the first loop's runs wandered to −22 ps (slow) and +29 ps (fast) after the switch.
+     - Serious
+     - Step budget of 0.25 mV at every corner and a 40-cycle run. The plan moved the follower to the C1 node. That was built and measured, and it made the switch worse (tt: 0.68 mV and −40 ps at cycle 40 on transistors), because late in the wide transient the C1 node sits above its final value by the proportional drop. The follower stays on vctrl, and the C1 hold switch is sized so that the held C1 trails the mean of vctrl by about 12 ns. The loop run starts from the codes that calibration on the fitted model gives, so its loop gain is the trimmed one at every corner.
+     - Rows switch_step and settled (loop bench, every corner). Loop model step scenario.
+   * - 12
+     - The search tap is half the supply. Calibrated at 0.735 V it sits at 0.3675 V, and a band with 15% each side of 0.35 V locks at 0.470 V once the supply falls to 0.665 V.
+     - Serious
+     - The ring was reworked for straight tuning in ln f with 18.1% or more each way from any of the three taps, at every corner and extreme. The model takes the tap from the calibration supply.
+     - Rows drift_low and drift_high (model bench, every corner). Room figures of the ring block bench.
+   * - 13
+     - ICP·R from the beta multiplier is proportional to absolute temperature, 1.71 times from −40 to 125 °C, so a loop trimmed cold runs hot with 36° in lock.
+     - Serious
+     - The bias core pairs an rvt unit device with an slvt wide device, whose work-function step hardly moves with temperature. ICP·R stays within −0.02 to +0.78% of its 25 °C value at every process, temperature and supply. The model's drift cases carry the pump current and ring of the other extreme.
+     - Bias block bench (temperature sweep at each process). Rows margin_lock and margin_wide over the drift cases (model bench).
+   * - 14
+     - An Acquire timer that restarted only after 4 µs of lock ran out inside the seventh acquisition when software stepped the ratio at each lock.
+     - Serious
+     - The timer restarts on every RATIO write and each re-search, and otherwise only after 4 µs of lock.
+     - Logic bench cases ``step_at_lock`` and ``close_writes`` at each fitted corner; ``tb/sequencer_tb.sv``.
+   * - 15
+     - Agreement read from the cycle where the error enters 20 ps jumps by tens of cycles for a few hundredths of a millivolt of switch step.
+     - Serious
+     - settling_error_pct is the largest difference between the model's and the transistors' phase error over the run, in percent of the step. The cycle to within 20 ps is printed, not compared.
+     - Row agreement (loop bench, every corner); tests of ``measure.settling_error``.
+   * - 16
+     - The CI budget had no margin: 242 to 254 CPU minutes against 250.
+     - Moderate
+     - The vco bench runs its bands in one deck (about 7 CPU minutes a corner, against 16 before on the same machine), the loop run is 40 cycles, and the model bench fits in about 4.
+     - CPU time printed by ``.ci/run`` and each bench's CPU minutes in the closing notes.
+

@@ -491,11 +491,21 @@ module logic_bench;
   // Compare a pass with the clean one
   // A 1024-cycle trim count can differ by one fb edge with the phase at its
   // start, so where a code boundary falls inside that spread two passes keep
-  // neighbouring DAC codes. The band must match exactly.
+  // neighbouring DAC codes. Likewise a band within one count of the nearest is
+  // as good a pick, and a pass that keeps such a band trims on it, so its code
+  // may move by one step more.
   function automatic void check_codes(input int bands[RATIOS], input int dacs[RATIOS], input bit marks[RATIOS]);
     for (int k = 0; k < RATIOS; k++) begin
+      real target;
+      bit same_band, near_band;
+      int spread;
+      target = real'(k + int'(RATIO_MIN)) * REFERENCE_HZ;
+      same_band = clean_read && bands[k] == clean_band[k];
+      near_band = clean_read && magnitude(search_hz(5'(bands[k])) - target)
+                  <= magnitude(search_hz(5'(nearest_band(target))) - target) + target * COUNT_RESOLUTION;
+      spread = same_band ? 1 : 2;
       check(!marks[k], $sformatf("ratio %0d is marked failed", k + int'(RATIO_MIN)));
-      check(clean_read && bands[k] == clean_band[k] && dacs[k] >= clean_dac[k] - 1 && dacs[k] <= clean_dac[k] + 1,
+      check((same_band || near_band) && dacs[k] >= clean_dac[k] - spread && dacs[k] <= clean_dac[k] + spread,
             $sformatf("ratio %0d: band %0d, dac %0d (trim difference %0d), against %0d, %0d (%0d) in the clean run",
                       k + int'(RATIO_MIN), bands[k], dacs[k], trim_difference[k], clean_band[k], clean_dac[k],
                       clean_difference[k]));

@@ -203,3 +203,21 @@ def test_band_step_needs_a_pair_in_the_range():
         measure.band_step(table, 3.5e9, 7.0e9)
     with pytest.raises(MeasureError):
         measure.band_step({0: [(0.25, 4e9)], 1: [(0.25, float("nan"))]}, 3.5e9, 7.0e9)
+
+
+# model against transistors
+def test_settling_error_is_the_largest_gap_in_percent_of_the_step():
+    schematic = np.array([200, 120, 40, -10, 5]) * 1e-12
+    model = np.array([200, 100, 50, -12, 4]) * 1e-12
+    assert measure.settling_error(schematic, model, 200e-12) == pytest.approx(10.0)
+    assert measure.settling_error(model, schematic, 200e-12) == pytest.approx(10.0)
+    assert measure.settling_error(-schematic, -model, 200e-12) == pytest.approx(10.0)
+
+
+def test_settling_error_refuses_unequal_runs_and_missing_cycles():
+    with pytest.raises(MeasureError):
+        measure.settling_error([1e-12, 2e-12], [1e-12], 200e-12)
+    with pytest.raises(MeasureError):
+        measure.settling_error([1e-12, np.nan], [1e-12, 2e-12], 200e-12)
+    with pytest.raises(MeasureError):
+        measure.settling_error([1e-12], [1e-12], 0)

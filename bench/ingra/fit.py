@@ -834,8 +834,8 @@ def follower_dc_deck(condition, title, start=""):
     return "\n".join(lines) + "\n"
 
 
-def follower_dynamic_deck(condition, title, start=""):
-    stop = SLEW_SETTLE + SLEW_RUN
+def follower_dynamic_deck(condition, title, start="", run=SLEW_RUN):
+    stop = SLEW_SETTLE + run
     rise = f"0 {SLEW_FROM:g} {SLEW_SETTLE:g} {SLEW_FROM:g} {SLEW_SETTLE + EDGE:g} {SLEW_TO:g}"
     fall = f"0 {SLEW_TO:g} {SLEW_SETTLE:g} {SLEW_TO:g} {SLEW_SETTLE + EDGE:g} {SLEW_FROM:g}"
     lines = [follower_fixture(condition, title), start, ".control",
@@ -860,15 +860,36 @@ def follower_dynamic_deck(condition, title, start=""):
     return "\n".join(lines) + "\n"
 
 
+def slew_passed(found):
+    """Whether both steps have passed their fastest rate before the end of the run."""
+    return all(found.get(f"slew_{side}_end_v_s", math.inf) <= 0.97 * found.get(f"slew_{side}_v_s", 0.0)
+               for side in ("rise", "fall"))
+
+
+def follower_dynamics(condition, start):
+    """Bandwidth and slew rates, the run lengthened a bounded number of times until each step has peaked.
+
+    The held load grows with C1 and the bias current falls at the slow corner,
+    so the fastest rate can come later than the first run's end.
+    """
+    run = SLEW_RUN
+    for _ in range(ATTEMPTS):
+        found = figures(condition.simulate(
+            "follower-dynamic",
+            follower_dynamic_deck(condition, f"follower bandwidth and slew, {condition.name}", start, run)))
+        if slew_passed(found):
+            return found
+        run *= 2
+    raise FitError(f"the follower steps have not passed their fastest rate in {run / 2 * 1e9:g} ns")
+
+
 def measure_follower(condition, dynamic=True):
     start = nodeset(condition, "follower", follower_fixture(condition, f"follower, {condition.name}") + "\n")
     found = figures(condition.simulate(
         "follower-dc", follower_dc_deck(condition, f"follower DC, {condition.name}", start)))
     names = ["offset_v", "tap_low_v", "tap_half_v", "tap_high_v"]
     if dynamic:
-        found.update(figures(condition.simulate(
-            "follower-dynamic",
-            follower_dynamic_deck(condition, f"follower bandwidth and slew, {condition.name}", start))))
+        found.update(follower_dynamics(condition, start))
         names += ["bandwidth_hz", "slew_rise_v_s", "slew_fall_v_s"]
     missing = [name for name in names if name not in found]
     if missing:
@@ -879,11 +900,6 @@ def measure_follower(condition, dynamic=True):
     if dynamic:
         if found["bandwidth_hz"] <= 0 or min(found["slew_rise_v_s"], found["slew_fall_v_s"]) <= 0:
             raise FitError("the follower has no bandwidth or slew rate")
-
-        # refuse a step that still speeds up at the end of its run
-        for side in ("rise", "fall"):
-            if found.get(f"slew_{side}_end_v_s", math.inf) > 0.97 * found[f"slew_{side}_v_s"]:
-                raise FitError(f"the follower {side} has not passed its fastest rate in {SLEW_RUN * 1e9:g} ns")
         result["follower_bandwidth_hz"] = found["bandwidth_hz"]
         result["follower_slew_v_s"] = min(found["slew_rise_v_s"], found["slew_fall_v_s"])
     return result

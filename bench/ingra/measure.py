@@ -106,6 +106,19 @@ def settled_cycles(errors, tolerance):
     return count
 
 
+def settling_error(errors, reference, step):
+    """Largest difference between two runs' phase errors, cycle by cycle, in percent of the step."""
+    errors = np.asarray(errors, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if errors.shape != reference.shape or errors.size == 0:
+        raise MeasureError(f"phase errors of {errors.size} and {reference.size} cycles can't be compared")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(reference))):
+        raise MeasureError("a cycle has no phase error")
+    if not step > 0:
+        raise MeasureError("the step must be positive")
+    return float(np.max(np.abs(errors - reference))) / step * 100
+
+
 def mean_power(time, current, supply, start, stop):
     """Mean power drawn between start and stop, from the supply source's current.
 

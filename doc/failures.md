@@ -10,15 +10,23 @@ Each failure met while the loop was built, with its cause and its fix. Block fai
 
 **Small band switches.** With 2 fins for every 3 fF, codes 1 to 4 barely moved the frequency. The switch RC of about 8 ps left the plates swinging. The switches have 8 fins a unit (3 ps), and the frequency is read only after the ring node passes 85% of the supply.
 
-**Ring held at its operating point.** At slow, code 0 and 0.25 V, the ring sat at its symmetric operating point for 12 ns, because a transient has no noise to break it. Stage 3's bleed is one fin short, and the benches that start from an operating point kick one node.
+**Ring held at its operating point.** At slow, code 0 and 0.25 V, the ring sat at its symmetric operating point for 12 ns, because a transient has no noise to break it. The first fix made stage 3's bleed one fin short, which the product must not carry. The three stages are now alike, and every bench that runs the ring from zero (`uic`) starts node1 at the supply. A start value of 0 V does nothing there, because every node of a `uic` run starts at 0 V.
 
 **Floating plates at −40 °C.** The operating point failed at the slow and cold crossing because the off switches leak too little to define the capacitor plates. Each plate has 10 MΩ to vss, which moves the frequency by less than 0.02%.
+
+**Band steps up to 9.4% and tuning flat above 0.40 V.** Calibration picks a band at one temperature and supply, and the loop must then stay within 0.25 to 0.45 V over the other extremes with no new search. With a 4.4 fF unit on 17 fF of fixed load the binary array stepped by up to 9.4% near 7 GHz (slow), and with an 80-fin pMOS and a 120-fin fall nMOS the rise and the fall device's own delay were a fixed share of the period, so the local ln f slope fell to 0.66 of the secant above 0.40 V. The fixed load is now 20 fF against a 4.3 fF unit, and the inverters are 240 and 360 fins. Every band now tunes 18.1% or more each way from any of the three taps, at every corner and extreme (ring block bench), and steps by at most 5.8% (vco bench).
+
+**lvt footer flattened the low end.** An lvt footer cut the temperature drift, but at 0.25 V it sits in weak inversion and the bleed carries the fall, so the lowest segment fell to 0.68 to 0.79 of the secant. The slvt footer stays, and a smaller bleed lowers the drift instead.
+
+**Fastest bands short of room at slow.** Band 0 has the least load, so its fixed delays flatten its top most. With a 20-fin bleed it tuned only 17.3% above 0.3675 V at slow. An 18-fin bleed gives 18.4%, and the unit went from 4.5 to 4.3 fF to hold the step.
 
 ## Dividers
 
 **Operating point of the dynamic dividers.** gmin and source stepping fail on the TSPC nodes, and with the ring at its metastable point the divider's clock sits at mid-supply. The divider and loop benches start from zero with `uic`, as at power-up, and preset only the filter nodes.
 
 **False toggle in the prescaler.** With the clock pMOS at the supply end of the NOR stack that forms the next toggle state, charge left on the stack's inner nodes reached `toggle_next` while the clock was high and gave a false high. The clock pMOS now sits next to `toggle_next`, where it cuts the stack off, and every counter cell is built the same way.
+
+**vco bench dominated by the dividers.** Three divider runs of 10 periods each, timed for an assumed 10 GHz, took 43% of the bench. They are one run now, with the straps switched in flight and the run timed from the measured top frequency, and each ratio is checked over 4 to 6 feedback periods.
 
 The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end at the slow and fast corners. Its evidence at the corners is the vco bench, which counts wrong feedback periods at ratios 28, 27 and 15 with the ring at its top frequency.
 
@@ -42,6 +50,12 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Bias supply sensitivity of 6.5%.** A core in moderate inversion with single 40 nm devices. The core runs in weak inversion at 2.5 µA with a 16:1 ratio, and the pMOS mirrors are stacked, giving 2.1%.
 
+**ICP·R rising 1.73 times over temperature.** The beta multiplier's current is proportional to absolute temperature, and the kit's resistors have no temperature coefficient, so ICP·R rose 1.73 times from −40 to 125 °C and a trim made cold left a hot loop short of margin. A resistor across the unit diode to add a falling current looked flat in DC sweeps but did not start on its own, since it shunts the unit device at low current. The core now pairs an rvt unit device with an slvt wide device, whose work-function step moves by less than 1 mV over temperature, and ICP·R stays within −0.02 to +0.78% of its 25 °C value at every process, temperature and supply (bias block bench).
+
+**Held-zero operating point failed after the core change.** With both `ngate` and `source` held at zero, the release case did not converge at tt, −40 °C, 0.735 V. The bench now holds `ngate` alone.
+
+**Consumers see the resistor spread.** Holding I·R flat makes the bias current follow 1/res_scale, so the follower and the corrector get 8.2 µA at slow and 12.6 µA at fast. At slow the follower's block bench settles a 0.2 V preset in 98.7 ns (91.5 ns before) and lags a 1 mV/ns ramp by 4.8 mV. Not changed, because the loop model's fit measures the follower at each corner.
+
 **Follower lag of 9 to 17 mV at slow.** rvt or small output devices left weak inversion at 125 °C. The output devices are 32-fin lvt with about 30 µA of class AB idle current.
 
 **Follower phase margin of 21 to 38° on 0.5 pF.** The loop is load-compensated and the gate-node pole sits near 1 GHz. RC lead-lag networks on both gate nodes and 1.5 pF at the output give at least 51°.
@@ -58,7 +72,7 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Filter bench compared with the old values.** After the rescale, the filter bench still compared the impedance with ideal networks of 2.9 kΩ and 48 pF, and showed errors of 34 to 38% that were its own. Its ideal networks and the trim resistance now take the filter's values.
 
-**Held C1 slow to preset.** At slow, the held part of C1 was 7 mV off after a 100 ns preset through 44 fins. The switch has 88 fins.
+**Held C1 slow to preset.** At slow, the held part of C1 was 7 mV off after a 100 ns preset through 44 fins. The switch had 88 fins, and after the second rescale it has 176.
 
 ## Corrector
 
@@ -82,6 +96,12 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Co-simulation library not found.** ngspice lowercases a string parameter, so a library path with capitals was not found, and the outputs stayed at 0 with only a warning in the log. The loop deck gives the path relative to its run folder, and the benches fail on `Cannot open shared library` in the log.
 
+**Reset test missed the real case.** Setting `rst_n` low in an initial block made an unknown-to-low edge that reset every register at time zero, so unknown registers were never tested. `rst_n` is now declared low, and each output is sampled 1 fs after every change.
+
+**Search limit too tight at the fast corner.** A search that ended more than 26 counts (10%) from 256 marked the ratio failed. At fast the slowest band runs at 4.4 GHz at the 0.3675 V tap, so ratios 14 to 16 failed, although band 31 reaches 3.5 GHz at 0.30 V. Band steps of at most 7% can't span wider, so the limit is 77 counts (30%), which only the end bands meet, at the extreme corners. A ratio that passes the search but can't lock is still caught by the Acquire timer.
+
+**A DAC code one step off after a second pass.** A 1024-cycle trim count can differ by one fb edge with the phase at its start, so where a code boundary falls inside that spread two passes keep neighbouring codes (ratio 27 at tt: difference 214 against 213, code 7 against 8). The logic bench accepts a code within one step of the clean pass, and the band must match exactly.
+
 ## SPICE and benches
 
 **Inline size comments.** A size reason written as `* ...` after a device line stopped ngspice, which reads `*` as a comment only at the start of a line. Inline comments start with `$ `, and none contains an apostrophe, which opens an expression.
@@ -92,6 +112,18 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Switch step read too early.** The loop bench first compared vctrl over 1 ns before and after the filter switch, and read 0.0001 mV at tt. The part of the step that comes from the C1 node settling against vctrl takes tens of nanoseconds through R, so that window missed it. The bench now takes the largest move of the cycle-mean vctrl over the 10 reference cycles after the switch against the cycle before, which reads 0.21 mV at tt.
 
+**Model fb edges 50 ps late.** Two sample requests that fell in the same femtosecond flipped a one-bit request signal twice, so no sample was taken and the edge waited for the next fixed step. Requests are counters now.
+
+**Ring model off by up to 1.4%.** The model's ring period is T0(v) + units(code)·S(v), and the ring's period is not additive in the band bits, so even a fit to every band errs by 1.4% at worst (tt, against all 32 bands at five control voltages). The band search and the drift cases run with that error. The loop bench, which compares the model with the transistors, scales the table so that the band it runs is exact.
+
+**Ring read short after a start from rest.** A band-0 ring reads up to 1.6% fast over its first 1.2 ns, while the plates of the off band switches charge. The fit waits 1.2 ns before its first point and 0.5 ns after each band change.
+
+**Pump operating point failed at fast with the new bias.** Newton found neither state of the bias. The fit runs the pump and bias 10 ns from rest and uses the end point as a `.nodeset`.
+
+**`alter` on a PWL source does nothing.** After the ring fixture switched vctrl to a PWL source, the fit read one period at every control voltage. The fit uses its own fixture with DC sources.
+
+**Control variables shadowed by node names.** In the ring block bench, variables named `b1` to `b4` became the band-bit node vectors after a transient, so vctrl seemed not to step. They were renamed.
+
 ## Closed loop
 
 **Bring-up loop acquired in the wrong direction.** With every block as a stand-in, the loop started from a 200 ps late feedback edge and pumped down, slipping cycles until cycle 43. The stand-in PFD's flip-flops kept running while the logic held the pump off, so an fb edge during reset left `dn` set, and at release the PFD was one edge behind. Off mode now holds both flip-flops reset, as the transistor PFD does by blocking their arming, and the stand-in loop locks in cycle 19.
@@ -99,4 +131,8 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **Loop filter sized for the wrong ring gain.** The plan assumed 5.8 GHz/V at 5.25 GHz, and the ring measures 9.1 GHz/V at tt. With the plan's values the crossover would have been 1.6 times too high. R, C1, C2 and R2a were rescaled by the plan's rules to 1.8 kΩ, 77 pF, 6.9 pF and 3.6 kΩ.
 
 **Follower moved to the C1 node made the switch worse.** The follower was moved from vctrl to the C1 node, so that the held 8/9 of C1 would join at the voltage of its own node. In the 40-cycle loop run at tt (`python3 bench/loop.py --corner tt`, schematic) the step at the switch grew from 0.21 to 0.68 mV and the phase error went to −40 ps after the switch, with no cycle within 20 ps at the end. The loop model on the example parameters gives the same (1.2 mV and −63 ps at cycle 40, against 0.28 mV and −5 ps with the follower on vctrl). In the tail of the wide transient the phase error is still −14 to −23 ps, and the C1 node then sits above its final value by about the proportional drop, which the tripled R keeps large, while the mean of vctrl is already near the final value. The follower stays on vctrl, whose pump ripple its bandwidth averages out. The filter keeps its `c1` port for presets and probes.
+
+**Filter rescaled to the reworked ring.** The reworked ring has 16.1 GHz/V at 5.25 GHz (3.07 f per volt), against 9.1 GHz/V before, so code 16 gave a 6.3 MHz crossover in lock (loop equations on the tt fit). By the plan's rules, with the bypass switch in series with R, R is now 1.0 kΩ, C1 140 pF, C2 12.4 pF and R2a 2.0 kΩ.
+
+**Held C1 joining at the wrong voltage after the rescale.** With C1 at 140 pF, the 88-fin hold switch (256 Ω) kept the held 8/9 of C1 32 ns behind the mean of vctrl, and in the loop model at tt the phase went to −65 ps after the filter switch. A much larger switch overshoots the other way (+17 ps with 400 fins), because holding C1 exactly at the mean of vctrl carries the wide state's proportional correction into the integrator. 176 fins keep the phase within 12 ps over the last 10 cycles for loop gains from 0.9 to 1.25 of nominal (loop model, tt fit). The switches on C2 and the C1 preset tie were doubled with it.
 
