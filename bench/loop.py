@@ -25,6 +25,7 @@ PHASE_STEP = 200e-12
 EDGE = 30e-12
 MAX_STEP = 2.5e-12
 FIRST_FALL = 50e-12
+START_SETTLE = 16e-9
 SETTLE_WINDOW = 20e-12
 POWER_CYCLES = 20
 STEP_CYCLES = 10
@@ -35,7 +36,7 @@ MODEL = ROOT / "build" / "model" / "ingra_model"
 # Calibrate at the first condition of a pair and run at the second
 DRIFT_PAIRS = (("cold", "hot"), ("hot", "cold"), ("low", "high"), ("high", "low"))
 
-PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "c1": "xpll.c1", "hold": "xpll.hold"}
+PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
 
 
 # Loop model
@@ -255,19 +256,24 @@ SIGNALS = ["ref", "fb", "vctrl", "locked", "wide", "near", "supply"]
 
 
 def trial_feedback(setup, band, code, control):
-    """Feedback edges with the logic held in reset and the pump off."""
-    stop = 3 * PERIOD + 1e-9
-    setup.simulate("trial", loop_deck(setup, band, code, control, 100e-9, None, stop, "trial"))
+    """Feedback edges and control voltage with the logic held in reset and the pump off."""
+    stop = START_SETTLE + 2 * PERIOD + 1e-9
+    setup.simulate("trial", loop_deck(setup, band, code, control, stop + PERIOD, None, stop, "trial"))
     time, signals = measure.read_wrdata(setup.folder / "trial.txt", SIGNALS)
-    return measure.crossings(time, signals["fb"], setup.vdd / 2)
+    return measure.crossings(time, signals["fb"], setup.vdd / 2), time, signals["vctrl"]
 
 
 def place_reference(fb_edges):
-    """First rising reference edge PHASE_STEP ahead of a feedback edge, with room for the release."""
+    """First rising reference edge PHASE_STEP ahead of a feedback edge, with room for the release.
+
+    The release waits START_SETTLE. Every node but the preset ones starts at
+    0 V, and the ring's footer gates draw vctrl 4 mV down at the start, which
+    C1/9 restores through R and R2a over about 10 ns.
+    """
     for index, edge in enumerate(fb_edges):
         first_rise = edge - PHASE_STEP
         release = first_rise - PERIOD / 4
-        if release > FIRST_FALL + 0.4e-9 and (index == 0 or fb_edges[index - 1] < release - 0.1e-9):
+        if release > START_SETTLE and (index == 0 or fb_edges[index - 1] < release - 0.1e-9):
             return first_rise, release
     raise measure.MeasureError("no feedback edge leaves room for the reference and the release")
 
@@ -304,10 +310,10 @@ def analyse(setup, first_rise, stop):
             "final_error_ps": float(np.nanmean(errors[-10:])) * 1e12, "trace": trace}
 
 
-def model_step(setup, params_file, band, code, phase):
-    """Phase error of every reference cycle of the model run from the transistor run's preset."""
+def model_step(setup, params_file, band, code, control, phase):
+    """Phase error of every reference cycle of the model run from the transistor run's state at the release."""
     found, folder = run_model(setup, "model-step", "step", [params_file],
-                              [f"+ratio={RATIO}", f"+band={band}", f"+dac={code}",
+                              [f"+ratio={RATIO}", f"+band={band}", f"+dac={code}", f"+vctrl={control:.6f}",
                                f"+phase={phase:.6e}", f"+cycles={CYCLES}"])
     rows = read_rows(folder / "step.csv")
     if len(rows) < CYCLES:
@@ -355,10 +361,12 @@ def loop_bench(setup, plot_path):
 
     # run the loop on transistors
     control, curve = control_for(setup, band)
-    fb_edges = trial_feedback(setup, band, code, control)
+    fb_edges, trial_time, trial_vctrl = trial_feedback(setup, band, code, control)
     first_rise, release = place_reference(fb_edges)
+    released = measure.window_mean(trial_time, trial_vctrl, release - PERIOD, release)
     stop = first_rise + CYCLES * PERIOD
-    log(f"loop run: band {band}, DAC {code}, vctrl {control:.4f} V, first reference edge {first_rise * 1e9:.3f} ns")
+    log(f"loop run: band {band}, DAC {code}, vctrl preset {control:.4f} V and {released:.4f} V at the release, "
+        f"first reference edge {first_rise * 1e9:.3f} ns")
     begun = clock.time()
     setup.simulate("loop", loop_deck(setup, band, code, control, first_rise, release, stop, "loop"))
     minutes = (clock.time() - begun) / 60
@@ -369,8 +377,9 @@ def loop_bench(setup, plot_path):
     first = result["errors"][0]
     if not math.isfinite(first):
         raise measure.MeasureError("no feedback edge near the first reference edge")
-    model_errors, found = model_step(setup, refined, band, code, first)
-    result.update({"corner": setup.corner, "band": band, "dac": code, "vctrl_v": control, "run_minutes": minutes,
+    model_errors, found = model_step(setup, refined, band, code, released, first)
+    result.update({"corner": setup.corner, "band": band, "dac": code, "vctrl_v": control,
+                   "released_v": released, "run_minutes": minutes,
                    "settling_error_pct": measure.settling_error(result["errors"], model_errors, PHASE_STEP),
                    "model_lock_cycle": found.number("lock_cycle"), "curve": curve})
     result["trace"]["model_error_ps"] = (model_errors * 1e12).tolist()

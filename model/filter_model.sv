@@ -12,6 +12,7 @@ module filter_model
   input  int   follower_request,
   input  int   probe,
   output real  cp,
+  output real  mid,
   output real  vctrl,
   output real  vctrl_mean,
   output real  sample_time,
@@ -130,6 +131,15 @@ module filter_model
     return sum;
   endfunction
 
+  // Junction of R and R2a, which carries no capacitor
+  function automatic real mid_voltage();
+    real to_cp, to_c1, to_hold;
+    to_cp = 1.0 / active.filter_r;
+    to_c1 = 1.0 / active.filter_r2a + (!(wide || preset) ? switch_g(250.0) : 0.0);
+    to_hold = trim ? switch_g(250.0) : 0.0;
+    return (node(CP) * to_cp + node(C1) * to_c1 + hold_applied * to_hold) / (to_cp + to_c1 + to_hold);
+  endfunction
+
   function automatic void set_nodes(input real volts[NODES]);
     for (int i = 0; i < NODES; i++) begin
       mode_state[i] = 0.0;
@@ -178,7 +188,7 @@ module filter_model
       connect(laplacian, POLE_HELD, VCTRL, switch_g(22.0));
     end
     if (held) begin
-      connect(laplacian, ZERO_HELD, HOLD, switch_g(176.0));
+      connect(laplacian, ZERO_HELD, HOLD, switch_g(352.0));
       connect(laplacian, SHUNT_HELD, HOLD, switch_g(22.0));
       connect(laplacian, POLE_HELD, HOLD, switch_g(11.0));
       connect(laplacian, CP, VCTRL, switch_g(44.0));
@@ -263,6 +273,7 @@ module filter_model
     set_nodes(all_nodes);
     hold_applied = volts;
     cp = volts;
+    mid = volts;
     vctrl = volts;
     vctrl_mean = volts;
   endfunction
@@ -294,6 +305,7 @@ module filter_model
     if ({wide, preset, trim} != switches_applied || active_serial != parameters_seen)
       configure({wide, preset, trim});
     cp = node(CP);
+    mid = mid_voltage();
     vctrl = node(VCTRL);
     sample_time = now;
     sample_span = span;

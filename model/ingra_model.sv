@@ -25,7 +25,7 @@ module ingra_model (
   logic [3:0] p;
   logic s0, m1, m0, preset, trim, tap1, tap0;
   int ring_request, follower_request;
-  real sample_time, cp, hold, pump_current, count_phase, count_rate;
+  real sample_time, cp, mid, hold, pump_current, count_phase, count_rate;
   int pump_serial;
 
   ingra_logic logic_core (
@@ -86,6 +86,7 @@ module ingra_model (
     .follower_request,
     .probe,
     .cp,
+    .mid,
     .vctrl,
     .vctrl_mean,
     .sample_time,
@@ -96,7 +97,7 @@ module ingra_model (
   follower_model follower (
     .tap1,
     .tap0,
-    .vin (vctrl),
+    .vin (mid),
     .sample_time,
     .sample_span,
     .sample_serial,

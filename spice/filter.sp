@@ -1,12 +1,12 @@
 * switchable loop filter
-.subckt filter cp vctrl c1 hold wide preset trim vdd vss R=1.0k C1=140p C2=12.4p R3=5k C3=0.8p R2a=2.0k
+.subckt filter cp vctrl mid hold wide preset trim vdd vss R=1.0k C1=140p C2=12.4p R3=5k C3=0.8p R2a=2.0k
 * Values follow the ring gain at 5.25 GHz, 16 GHz/V at tt, with ICP 35 uA, one
 * bypass switch in series with R and N 21: crossover 4 MHz, zero at a 3.5th of it,
 * C1/C2 = 11.25, third pole 40 MHz.
 
 * form the network
-Rzero cp wide_mid {R*res_scale}
-Rwide wide_mid c1 {R2a*res_scale}
+Rzero cp mid {R*res_scale}
+Rwide mid c1 {R2a*res_scale}
 Czero_fixed c1 vss {C1/9*cap_scale}
 Czero_held zero_held vss {C1*8/9*cap_scale}
 Cshunt_fixed cp vss {(C2/9 - C3/8)*cap_scale}
@@ -20,8 +20,8 @@ Cpole_held pole_held vss {C3*7/8*cap_scale}
 Cpole_fixed vctrl vss {C3/8*cap_scale}
 
 * bypass R2a in lock
-Nbypass_n wide_mid lock_n c1 vss nmos_rvt l=20n nfin=250 $ 90 ohm at slow and 0.4 V, the trim takes it in
-Nbypass_p wide_mid lock_p c1 vdd pmos_rvt l=20n nfin=250 $ pairs the nMOS, which is weak above 0.4 V
+Nbypass_n mid lock_n c1 vss nmos_rvt l=20n nfin=250 $ 90 ohm at slow and 0.4 V, the trim takes it in
+Nbypass_p mid lock_p c1 vdd pmos_rvt l=20n nfin=250 $ pairs the nMOS, which is weak above 0.4 V
 
 * join held capacitors in lock
 Nzero_join_n zero_held lock_n c1 vss nmos_rvt l=20n nfin=250 $ in series with 8/9 of C1, so sized as the bypass
@@ -32,12 +32,13 @@ Npole_join_n pole_held lock_n vctrl vss nmos_rvt l=20n nfin=22 $ 1 kohm with 0.7
 Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=22 $ as the nMOS
 
 * hold idle capacitors in acquisition
-* The C1 hold switch sets how far the held 8/9 of C1 trails the mean of vctrl,
-* about 12 ns here. Much less carries the wide state's proportional correction
-* into the integrator at the switch and the phase overshoots; much more joins
-* C1 where the wide loop was several cycles earlier.
-Nzero_hold_n zero_held held_n hold vss nmos_rvt l=20n nfin=176 $ 93 ohm on 124 pF, 12 ns behind the follower
-Nzero_hold_p zero_held held_p hold vdd pmos_rvt l=20n nfin=176 $ as the nMOS
+* The follower holds them at the mean of mid, two thirds of the way from C1 to
+* cp. Late in the wide transient C1 sits above its final value by the tripled
+* proportional drop and cp below it, and C1 joined at mid keeps the mean of
+* vctrl across the switch. The C1 hold switch keeps the held C1 within 6 ns of
+* it, so the join hardly depends on the corner.
+Nzero_hold_n zero_held held_n hold vss nmos_rvt l=20n nfin=352 $ 47 ohm on 124 pF, 6 ns behind the follower
+Nzero_hold_p zero_held held_p hold vdd pmos_rvt l=20n nfin=352 $ as the nMOS
 Nshunt_hold_n shunt_held held_n hold vss nmos_rvt l=20n nfin=22 $ 1 kohm on 11 pF
 Nshunt_hold_p shunt_held held_p hold vdd pmos_rvt l=20n nfin=22 $ as the nMOS
 Npole_hold_n pole_held held_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm on 0.7 pF
@@ -56,8 +57,8 @@ Npreset_vctrl_p vctrl preset_b hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
 * tie the C1 side of R to hold in trim
 * The pump current then meets R plus this switch, while the loop in lock sees R
 * plus about one bypass. Equal sizes let the trim track the lock-state zero.
-Ntrim_tie_n wide_mid trim_n hold vss nmos_rvt l=20n nfin=250 $ as the bypass
-Ntrim_tie_p wide_mid trim_p hold vdd pmos_rvt l=20n nfin=250 $ as the bypass
+Ntrim_tie_n mid trim_n hold vss nmos_rvt l=20n nfin=250 $ as the bypass
+Ntrim_tie_p mid trim_p hold vdd pmos_rvt l=20n nfin=250 $ as the bypass
 
 * buffer controls
 Nwide_inv_n wide_b wide vss vss nmos_lvt l=20n nfin=2 $ light load on the logic
@@ -88,23 +89,23 @@ Nlock_nor_a lock_on lock_request_b vss vss nmos_lvt l=20n nfin=4 $ one in parall
 Nlock_nor_b lock_on held_n vss vss nmos_lvt l=20n nfin=4 $ one in parallel
 Nlock_nor_c lock_on lock_request_b lock_nor_mid vdd pmos_lvt l=20n nfin=8 $ two in series
 Nlock_nor_d lock_nor_mid held_n vdd vdd pmos_lvt l=20n nfin=8 $ two in series
-Nheld_nor_a held_on lock_request vss vss nmos_lvt l=20n nfin=3 $ one in parallel, drives 10 fins
-Nheld_nor_b held_on lock_n vss vss nmos_lvt l=20n nfin=3 $ one in parallel
-Nheld_nor_c held_on lock_request held_nor_mid vdd pmos_lvt l=20n nfin=6 $ two in series
-Nheld_nor_d held_nor_mid lock_n vdd vdd pmos_lvt l=20n nfin=6 $ two in series
+Nheld_nor_a held_on lock_request vss vss nmos_lvt l=20n nfin=4 $ one in parallel, drives 16 fins
+Nheld_nor_b held_on lock_n vss vss nmos_lvt l=20n nfin=4 $ one in parallel
+Nheld_nor_c held_on lock_request held_nor_mid vdd pmos_lvt l=20n nfin=8 $ two in series
+Nheld_nor_d held_nor_mid lock_n vdd vdd pmos_lvt l=20n nfin=8 $ two in series
 
 * drive switch gates
 Nlock_p_n lock_p lock_on vss vss nmos_lvt l=20n nfin=8 $ 772 fins of switch gate
 Nlock_p_p lock_p lock_on vdd vdd pmos_lvt l=20n nfin=8 $ as the nMOS
 Nlock_n_n lock_n lock_p vss vss nmos_lvt l=20n nfin=16 $ 772 fins of switch gate
 Nlock_n_p lock_n lock_p vdd vdd pmos_lvt l=20n nfin=16 $ as the nMOS
-Nheld_p_n held_p held_on vss vss nmos_lvt l=20n nfin=5 $ 253 fins of switch gate
-Nheld_p_p held_p held_on vdd vdd pmos_lvt l=20n nfin=5 $ as the nMOS
-Nheld_n_n held_n held_p vss vss nmos_lvt l=20n nfin=10 $ 253 fins of switch gate
-Nheld_n_p held_n held_p vdd vdd pmos_lvt l=20n nfin=10 $ as the nMOS
+Nheld_p_n held_p held_on vss vss nmos_lvt l=20n nfin=8 $ 429 fins of switch gate
+Nheld_p_p held_p held_on vdd vdd pmos_lvt l=20n nfin=8 $ as the nMOS
+Nheld_n_n held_n held_p vss vss nmos_lvt l=20n nfin=16 $ 429 fins of switch gate
+Nheld_n_p held_n held_p vdd vdd pmos_lvt l=20n nfin=16 $ as the nMOS
 
 * wire load
-Cw_wide_mid wide_mid vss {wire_cap}
+Cw_mid mid vss {wire_cap}
 Cw_c1 c1 vss {wire_cap}
 Cw_zero_held zero_held vss {wire_cap}
 Cw_shunt_held shunt_held vss {wire_cap}

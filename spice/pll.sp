@@ -11,12 +11,8 @@ Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd vss counter
 * detector, pump and filter
 Xpfd ref fb m0 m1 up upb dn dnb near vdd vss pfd
 Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd vss pump
-Xfilter cp vctrl c1 hold wide preset trim vdd vss filter
-
-* Hold the idle capacitors at the mean of vctrl, not at the C1 node. Late in
-* the wide transient the mean control voltage is the best guess of where the
-* integrator will settle, so the held 8/9 of C1 joins there.
-Xfollower vctrl tap0 tap1 hold ifollow vdd vss follower
+Xfilter cp vctrl mid hold wide preset trim vdd vss filter
+Xfollower mid tap0 tap1 hold ifollow vdd vss follower
 Xbias ipump ifollow icorr vdd vss bias
 
 * clock spine driver

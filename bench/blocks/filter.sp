@@ -37,15 +37,15 @@ Cw_middle middle vss {wire_cap}
 .ends
 
 * stand in for the follower, 200 ohm output
-* It tracks vctrl until tap_time and then holds the tap, with the offset added
+* It tracks mid until tap_time and then holds the tap, with the offset added
 * in both cases.
-Bfollower follower_out 0 v = time < tap_time ? v(vctrl) + offset : tap + offset
+Bfollower follower_out 0 v = time < tap_time ? v(mid) + offset : tap + offset
 Rfollower follower_out hold 200
 
 * place the filter with a weak bias on cp
 * The bias moves to the tap with the follower, so that it draws no current
 * through the preset switches.
-Xfilter cp vctrl c1 hold wide preset trim vdd 0 filter
+Xfilter cp vctrl mid hold wide preset trim vdd 0 filter
 Rbias bias cp {bias_resistance}
 Vbias bias 0 pwl(0 {vbias} {max(tap_time, 1p)} {vbias} {max(tap_time, 1p)+edge} {tap})
 Iac 0 cp dc 0 ac 1
@@ -203,7 +203,7 @@ reset
 tran 1p 102n 0 1p
 let last = length(time) - 1
 let loop_error = max(abs(v(cp) - v(hold)), abs(v(vctrl) - v(hold)))
-let node_error = 1000*max(loop_error, abs(v(c1) - v(hold)))
+let node_error = 1000*max(loop_error, abs(v(xfilter.c1) - v(hold)))
 let held_error = max(abs(v(xfilter.zero_held) - v(hold)), abs(v(xfilter.shunt_held) - v(hold)))
 let held_error = 1000*max(held_error, abs(v(xfilter.pole_held) - v(hold)))
 let start = v(hold)[0]
@@ -225,7 +225,7 @@ alterparam pump_current = 20u
 reset
 op
 let up_rise = 1000*(v(vctrl) - v(hold))
-let up_c1 = 1000*(v(c1) - v(hold))
+let up_c1 = 1000*(v(xfilter.c1) - v(hold))
 let scale = v(res_scale_node)
 set trim_up = "$&up_rise"
 set trim_up_c1 = "$&up_c1"
@@ -234,7 +234,7 @@ alterparam pump_current = -20u
 reset
 op
 let down_rise = 1000*(v(vctrl) - v(hold))
-let down_c1 = 1000*(v(c1) - v(hold))
+let down_c1 = 1000*(v(xfilter.c1) - v(hold))
 let trim_resistance = ($trim_up - down_rise)/40u/1000
 let trim_excess = 100*(trim_resistance/(1.0k*$trim_scale) - 1)
 let trim_against_lock = trim_excess - $lock_error_middle

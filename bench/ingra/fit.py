@@ -748,17 +748,18 @@ def filter_switch_deck(condition, title):
     if "c1" not in nodes or any({fields[1], fields[3]} != nodes for fields in switches):
         raise FitError("the bypass switches do not all join c1 to one other node")
     far = (nodes - {"c1"}).pop()
-    probe = [f".subckt filter_probe {' '.join(ports)} {far} {' '.join(params)}"] + body + [".ends"]
-    nets = ["0" if port == "vss" else port for port in ports]
+    extra = [node for node in ("c1", far) if node not in ports]
+    probe = [f".subckt filter_probe {' '.join(ports + extra)} {' '.join(params)}"] + body + [".ends"]
+    nets = ["0" if port == "vss" else port for port in ports + extra]
     middle = PUMP_MIDDLE
     lines = [title, condition.includes().rstrip(), *probe,
              ".option noopiter rshunt=1e12",
              "Vsupply vdd 0 {vdd}",
              f"Vc1 c1 0 {middle:g}",
-             f"Vfar far 0 {middle + 0.01:g}",
+             f"Vfar {far} 0 {middle + 0.01:g}",
              f"Vhold hold 0 {middle:g}",
              "Vwide wide 0 0", "Vpreset preset 0 0", "Vtrim trim 0 0",
-             f"Xfilter {' '.join(nets)} far filter_probe",
+             f"Xfilter {' '.join(nets)} filter_probe",
              ".control",
              "op",
              "let closed = -i(vfar)",

@@ -130,9 +130,9 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Loop filter sized for the wrong ring gain.** The plan assumed 5.8 GHz/V at 5.25 GHz, and the ring measures 9.1 GHz/V at tt. With the plan's values the crossover would have been 1.6 times too high. R, C1, C2 and R2a were rescaled by the plan's rules to 1.8 kΩ, 77 pF, 6.9 pF and 3.6 kΩ.
 
-**Follower moved to the C1 node made the switch worse.** The follower was moved from vctrl to the C1 node, so that the held 8/9 of C1 would join at the voltage of its own node. In the 40-cycle loop run at tt (`python3 bench/loop.py --corner tt`, schematic) the step at the switch grew from 0.21 to 0.68 mV and the phase error went to −40 ps after the switch, with no cycle within 20 ps at the end. The loop model on the example parameters gives the same (1.2 mV and −63 ps at cycle 40, against 0.28 mV and −5 ps with the follower on vctrl). In the tail of the wide transient the phase error is still −14 to −23 ps, and the C1 node then sits above its final value by about the proportional drop, which the tripled R keeps large, while the mean of vctrl is already near the final value. The follower stays on vctrl, whose pump ripple its bandwidth averages out. The filter keeps its `c1` port for presets and probes.
+**Follower moved to the C1 node made the switch worse.** The follower was moved from vctrl to the C1 node, so that the held 8/9 of C1 would join at the voltage of its own node. In the 40-cycle loop run at tt (`python3 bench/loop.py --corner tt`, schematic, first loop's ring and filter) the step at the switch grew from 0.21 to 0.68 mV and the phase error went to −40 ps after the switch, with no cycle within 20 ps at the end. The loop model on the example parameters gives the same (1.2 mV and −63 ps at cycle 40, against 0.28 mV and −5 ps with the follower on vctrl). In the tail of the wide transient the phase error is still −14 to −23 ps, and the C1 node then sits above its final value by the tripled proportional drop, while the mean of vctrl is already near the final value. The follower went back to vctrl for the next step.
 
 **Filter rescaled to the reworked ring.** The reworked ring has 16.1 GHz/V at 5.25 GHz (3.07 f per volt), against 9.1 GHz/V before, so code 16 gave a 6.3 MHz crossover in lock (loop equations on the tt fit). By the plan's rules, with the bypass switch in series with R, R is now 1.0 kΩ, C1 140 pF, C2 12.4 pF and R2a 2.0 kΩ.
 
-**Held C1 joining at the wrong voltage after the rescale.** With C1 at 140 pF, the 88-fin hold switch (256 Ω) kept the held 8/9 of C1 32 ns behind the mean of vctrl, and in the loop model at tt the phase went to −65 ps after the filter switch. A much larger switch overshoots the other way (+17 ps with 400 fins), because holding C1 exactly at the mean of vctrl carries the wide state's proportional correction into the integrator. 176 fins keep the phase within 12 ps over the last 10 cycles for loop gains from 0.9 to 1.25 of nominal (loop model, tt fit). The switches on C2 and the C1 preset tie were doubled with it.
+**Held C1 joining at the wrong voltage after the rescale.** With C1 at 140 pF, the 88-fin hold switch (256 Ω) kept the held 8/9 of C1 32 ns behind the mean of vctrl, and in the loop model at tt the phase went to −65 ps after the filter switch. A faster hold overshoots the other way, because holding C1 at the mean of vctrl carries the whole proportional correction into the integrator. With a 176-fin switch the loop run at tt settled (21 cycles within 20 ps, `python3 bench/loop.py loop --corner tt`, schematic), but at fast the phase overshot to +30 ps and stayed there (0 cycles), as the faster follower and switch at fast shorten the lag. The follower now takes its input from `mid`, the junction of R and R2a, two thirds of the way from C1 to cp, whose mean keeps the mean of vctrl across the switch without relying on a lag, and the C1 hold switch has 352 fins (6 ns). In the loop model on the sets fitted at tt and fast, the error over the last 10 of 40 cycles is then within 10 ps at both, and within 16 ps for loop gains from 0.9 to 1.25 of nominal.
 

@@ -28,7 +28,7 @@ The filter is the network of `spice/filter.sp` (see its table below). Each switc
 | R2a bypass, C1 join | lock | 250 | C1 side of R to c1, held C1 to c1 |
 | C2 join | lock | 250 | held C2 to cp |
 | C3 join | lock | 22 | held C3 to vctrl |
-| C1 hold | wide or preset | 176 | held C1 to the follower |
+| C1 hold | wide or preset | 352 | held C1 to the follower |
 | C2 hold | wide or preset | 22 | held C2 to the follower |
 | C3 hold | wide or preset | 11 | held C3 to the follower |
 | R3 short | wide or preset | 44 | cp to vctrl |
@@ -37,7 +37,7 @@ The filter is the network of `spice/filter.sp` (see its table below). Each switc
 
 Lock means neither `wide` nor `preset`. C3/8 stays on vctrl in every state and C2 gives up as much.
 
-The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is vctrl (tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). Between samples vctrl is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on vctrl in the wide state, as the transistor follower does.
+The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is the junction of R and R2a (`mid`, tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). `mid` carries no capacitor, so the filter gives it from cp, the C1 node and, in the trim, the follower output, through their conductances. Between samples the input is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on `mid` in the wide state, as the transistor follower does.
 
 ## Time steps
 
@@ -138,19 +138,19 @@ A time that was not reached reads `nan` in the CSV files.
 
 ## Results on the example file
 
-These figures come from the model on `tests/cases/model_example.txt` (synthetic, no corner, with the first loop's filter values and ring gain), with the follower on vctrl.
+These figures come from the model on `tests/cases/model_example.txt` (synthetic, no corner, with the first loop's ring gain and filter values and a follower offset of 0.5 mV), with the follower on `mid`.
 
 | Figure | Value | Command |
 |---|---|---|
 | Lock cycle, switch cycle | 19, 19 | `+scenario=step` |
-| Control-voltage step at the switch | 0.42 mV | `+scenario=step` |
-| Phase error at cycles 20, 30, 40 | −20.9, −16.0, −7.9 ps | `+scenario=step` |
-| Cycle from which the error stays within 20 ps | 26 | `make model-check` (150 cycles) |
+| Control-voltage step at the switch | 0.78 mV | `+scenario=step` |
+| Phase error at cycles 20, 30, 40 | −22.1, −34.3, −26.2 ps | `+scenario=step` |
+| Cycle from which the error stays within 20 ps | 47 | `make model-check` (150 cycles) |
 | Release to STATUS.calibrated | 209.7 µs | `+scenario=calibrate` |
-| Largest relock of the 210 changes | 0.43 µs | `+scenario=changes` |
-| CPU time: step, calibrate, changes | 0.01, 4.1, 18.0 s | each scenario above, one core |
+| Largest relock of the 210 changes | 0.40 µs | `+scenario=changes` |
+| CPU time: step, calibrate, changes | 0.01, 4.3, 22.0 s | each scenario above, one core |
 
-The example file gives the follower an offset of 0.5 mV, which alone moves the held C1 by 0.44 mV. With the follower on the C1 node instead of vctrl, the same step on the first loop's design gave a switch step of 1.2 mV and −63 ps at cycle 40: in the tail of the wide transient the C1 node sits above its final value by the proportional drop, so the held 8/9 of C1 joins too high, while the mean of vctrl is already close to the final value.
+The example file gives the follower an offset of 0.5 mV, which alone moves the held C1 by 0.44 mV. The follower's input was chosen with this scenario. With the follower on the C1 node, the step on the first loop's design gave a switch step of 1.2 mV and −63 ps at cycle 40, because in the tail of the wide transient the C1 node sits above its final value by the tripled proportional drop. With the follower on vctrl the held C1 joins at the mean of vctrl, which carries the whole proportional correction into the integrator, and the phase overshoots by a margin that moves with the corner (+25 ps at fast on the fitted set). `mid`, two thirds of the way from C1 to cp, keeps the mean of vctrl across the switch, and with the 352-fin C1 hold switch the error over the last 10 of 40 cycles stays within 10 ps at tt and fast, and within 16 ps for loop gains from 0.9 to 1.25 of nominal (sets fitted for the loop bench at tt and fast).
 
 ## Using the model as a plant
 
