@@ -317,7 +317,15 @@ def test_filter_switch_deck_exposes_the_far_node_of_the_bypass(tmp_path):
     condition.netlist = netlist
     deck = fit.filter_switch_deck(condition, "filter switch")
     assert ".subckt filter_probe cp vctrl c1 hold wide preset trim vdd vss wide_mid R=1.8k" in deck
-    assert "Xfilter cp vctrl c1 hold wide preset trim vdd 0 far filter_probe" in deck
+    assert "Xfilter cp vctrl c1 hold wide preset trim vdd 0 wide_mid filter_probe" in deck
+    assert "Vfar wide_mid 0" in deck
+
+    # the far node as a port, c1 inside
+    netlist.write_text(NETLIST.replace("c1 hold", "mid hold").replace("wide_mid", "mid"))
+    deck = fit.filter_switch_deck(condition, "filter switch")
+    assert ".subckt filter_probe cp vctrl mid hold wide preset trim vdd vss c1 R=1.8k" in deck
+    assert "Xfilter cp vctrl mid hold wide preset trim vdd 0 c1 filter_probe" in deck
+    assert "Vfar mid 0" in deck and "Vc1 c1 0" in deck
     netlist.write_text(NETLIST.replace("Nbypass", "Nswitch"))
     with pytest.raises(FitError):
         fit.filter_switch_deck(condition, "filter switch")
