@@ -8,8 +8,8 @@ ifndef LOGIC_SOURCES
 include $(MODEL_ROOT)/rtl/logic.mk
 endif
 
-MODEL_SOURCES := $(addprefix $(MODEL_ROOT)/model/, model_pkg.sv pfd_model.sv pump_model.sv \
-	filter_model.sv follower_model.sv ring_model.sv ingra_model.sv model_harness.sv)
+MODEL_SOURCES := $(addprefix $(MODEL_ROOT)/model/, model_pkg.sv bench_pkg.sv pfd_model.sv pump_model.sv \
+	filter_model.sv follower_model.sv ring_model.sv ingra_model.sv plant_driver.sv model_harness.sv)
 MODEL_BINARY  := $(MODEL_BUILD)/ingra_model
 MODEL_EXAMPLE := $(MODEL_ROOT)/tests/cases/model_example.txt
 MODEL_JOBS    ?= 4

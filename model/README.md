@@ -10,8 +10,11 @@ The loop model is SystemVerilog with real numbers, one module a block, and runs 
 | `filter_model` | `filter_model.sv` | Switchable loop filter with its switches |
 | `follower_model` | `follower_model.sv` | Class AB follower on the held capacitors |
 | `ingra_model` | `ingra_model.sv` | The blocks above with `ingra_logic`, unchanged |
+| `plant_driver` | `plant_driver.sv` | `ingra_model` with the reference, reset, straps, bus access and cycle records, for both tops |
 | `model_harness` | `model_harness.sv` | Top of the build: parameter files, scenarios, results |
+| `logic_bench` | `logic_bench.sv` | Top of the logic bench: cases and checks |
 | (package) | `model_pkg.sv` | Parameter set, file reader, tables and the filter step |
+| (package) | `bench_pkg.sv` | Reference period, settling window and the ratio circuit of both tops |
 
 ## Blocks
 
@@ -177,6 +180,8 @@ plant.follower.preset_all(0.35);
 ```
 
 `make_active` may be called again during a run to move every block to another set, as the drift case does. Build with `--timing --timescale 1s/1fs`, since every time and delay in the model is in seconds.
+
+The harness and the logic bench do this through `plant_driver`, which they instantiate as `plant`. It holds `ingra_model` (as `plant.model`) and its signals, and provides the reference clock, the override and reset sequence of the phase step, the bus tasks and a record of every reference cycle (the fb edge nearest the reference edge, vctrl and its integral, `locked` and `wide`). A top calls these through the instance, for example `plant.write_register(ADDRESS_RATIO, 8'd20)`, and keeps its own scenarios and checks.
 
 ## Logic bench
 
