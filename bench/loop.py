@@ -248,6 +248,8 @@ def loop_deck(setup, band, code, control, first_rise, release, stop, title):
               ".control",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
               f"wrdata {title}.txt v(ref) v(fb) v(vctrl) v(locked) v(wide) v(near) i(vsupply)",
+              f"wrdata {title}-filter.txt v(xpll.cp) v(xpll.mid) v(xpll.hold) v(xpll.xfilter.c1) "
+              "v(xpll.xfilter.zero_held)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
