@@ -1,49 +1,71 @@
 # INGRA
 
-INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It multiplies a 250 MHz reference by N = 14 to 28 to give 3.5 to 7.0 GHz, and a duty-cycle corrector drives the clock spine. The loop filter changes structure between acquisition (about 12 MHz) and lock (about 4 MHz), with the idle capacitors held at the control voltage by a class AB follower, so that the switch from one filter to the other leaves the loop where it was. It is a pre-layout design: every analog block is a hand-written SPICE subcircuit for ngspice 45, and the logic is synthesisable SystemVerilog that runs inside ngspice through Verilator.
+INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It multiplies a 250 MHz reference by N = 14 to 28 to give 3.5 to 7.0 GHz, and a duty-cycle corrector drives the clock spine. At start-up the logic searches the ring's band and trims the pump current for every ratio, so that the loop gain stays put over process, supply and temperature and a ratio change relocks from stored codes. The loop filter changes structure between acquisition (about 12 MHz) and lock (about 4 MHz). A class AB follower holds the idle capacitors at the junction of the filter's two resistors, so that the switch from one filter to the other leaves the control voltage where it was. It is a pre-layout design: every analog block is a hand-written SPICE subcircuit for ngspice 45, the logic is synthesisable SystemVerilog that runs inside ngspice through Verilator, and a SystemVerilog real-number model of the loop, fitted to short transistor benches at each corner, carries the long runs.
 
 ```
  ref ──► PFD ──up/dn──► pump ──cp──► filter ──vctrl──► ring ──► buffer ──┬──► corrector ──► spine (20 fF)
           ▲   near       ▲ dac         ▲   ▲ hold         ▲ band         │
-          │ fb           │             │   └── follower ◄─┘ (vctrl/tap)  │
+          │ fb           │             │   └─ follower ◄─ mid / tap      │
           └── counter ◄── prescaler ◄──┼─────────────────────────────────┘
                  ▲ P,S                 │ wide, preset, trim
  bias ──► pump, follower, corrector    │
- logic: lock detector, filter-state control, registers (SystemVerilog)
+ logic: sequencer, band search, pump trim, lock detector, registers (SystemVerilog)
 ```
 
 ## Results
 
-All figures come from schematic simulations (ngspice 45, BSIM-CMG), run on 2026-12-20. The vco bench ran as `make tuning` at the typical corner and as `python3 bench/vco.py --corner slow` and `--corner fast`. The loop bench ran as `make lock` at the typical corner, which is also the run plotted in `doc/lock_transient.png`, and as `python3 bench/loop.py --corner slow` and `--corner fast`. The name in parentheses is the specification's row.
+The figures below were run on 2026-12-20 with the commands named in the last column, outside sign-off, on the sources of this release. "Schematic" figures come from ngspice on the transistor netlists; "model" figures come from the loop model fitted at that corner by the same bench. The name in parentheses is the specification's row.
 
-| Figure | Limit | tt | slow | fast | Bench |
+| Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, any band, 0.25 to 0.45 V (range_low) | at most 3.5 GHz | 2.08 GHz | 1.40 GHz | 3.19 GHz | vco |
-| Highest frequency, any band, 0.25 to 0.45 V (range_high) | at least 7.0 GHz | 12.31 GHz | 8.65 GHz | 17.11 GHz | vco |
-| Fewest bands reaching any frequency from 3.5 to 7.0 GHz (band_cover) | at least 2 | 5 | 3 | 4 | vco |
-| Wrong feedback periods at ratios 28, 27 and 15, ring at its top (divider_top) | 0 | 0 at 12.78 GHz | 0 at 8.74 GHz | 0 at 18.22 GHz | vco |
-| Local ring gain over its secant, 0.25 to 0.45 V | | 1.17 | 1.18 | 1.17 | vco |
-| Lock cycle, ratio 28, 200 ps phase step (lock_typical, lock_corners) | at most 25 | 19 | 19 | 19 | loop |
-| Control-voltage step at the filter switch (switch_step) | at most 15 mV | 0.21 mV | 0.38 mV | 0.25 mV | loop |
-| Supply power at 7 GHz, all blocks (power) | at most 15 mW, tt | 0.98 mW | 0.72 mW | 1.37 mW | loop |
-| Cycle from which the phase error stays within 20 ps | | 19 | 42 | 48 | loop |
-| Phase error, mean of the last 10 cycles | | −0.3 ps | −1.7 ps | −0.8 ps | loop |
-| CPU time of the 150-cycle loop run | | 39.7 min | 37.3 min | 39.9 min | loop |
+| Lowest frequency, any band, 0.25 to 0.45 V (range_low) | at most 3.5 GHz | 2.20 GHz | 1.65 GHz | 3.08 GHz | schematic, vco bench |
+| Highest frequency, any band, 0.25 to 0.45 V (range_high) | at least 7.0 GHz | 10.04 GHz | 7.83 GHz | 12.70 GHz | schematic, vco bench |
+| Fewest bands reaching any frequency from 3.5 to 7.0 GHz (band_cover) | at least 2 | 10 | 3 | 7 | schematic, vco bench |
+| Wrong feedback periods at ratios 28, 27, 15, ring at its top (divider_top) | 0 | 0 at 10.91 GHz | 0 at 8.01 GHz | 0 at 14.55 GHz | schematic, vco bench |
+| Largest band step within 3.5 to 7.0 GHz | | 5.1% | 5.8% | 4.3% | schematic, vco bench |
+| Lock cycle, ratio 28, 200 ps phase step (lock_typical, lock_corners) | at most 25 | 19 | 19 | 19 | schematic, loop bench |
+| Cycles at the end within 20 ps (settled) | at least 10 | 22 | 0 | 22 | schematic, loop bench |
+| Control-voltage step at the filter switch (switch_step) | at most 15 mV | 0.21 mV | 0.57 mV | 0.08 mV | schematic, loop bench |
+| Supply power at 7 GHz, all blocks (power) | at most 15 mW, tt | 1.23 mW | 0.97 mW | 1.85 mW | schematic, loop bench |
+| Model against transistors after the step (agreement) | at most 20% | 5.9% | 18.6% | 3.3% | schematic and model, loop bench |
+| Phase margin, acquisition, every ratio and drift case (margin_wide) | at least 40° | 46.8° | 45.2° | 46.6° | model, model bench |
+| Phase margin, lock, every ratio and drift case (margin_lock) | at least 40° | 44.9° | 40.5° | 47.9° | model, model bench |
+| Worst relock of the 210 ratio changes (relock) | at most 3 µs | 0.29 µs | 0.59 µs | 0.33 µs | model, model bench |
+| Lowest and highest locked vctrl after calibration (control_low, control_high) | 0.25 to 0.45 V | 0.343 to 0.358 V | 0.324 to 0.386 V | 0.293 to 0.371 V | model, model bench |
+| Locked vctrl after calibration at the other extreme (drift_low, drift_high) | 0.25 to 0.45 V | 0.306 to 0.395 V | 0.303 to 0.399 V | 0.290 to 0.401 V | model, model bench |
+| Locked bandwidth, ratio farthest from 4 MHz (bandwidth, stretch) | 3.2 to 4.8 MHz | 4.16 MHz | 3.82 MHz | 3.39 MHz | model, model bench |
+| Failed checks of the logic bench (logic_bench) | 0 | 0 | | | model, logic bench |
+| Unknown outputs from the assertion of reset (logic_reset) | 0 | 0 | | | RTL in Icarus, logic bench |
 
-The 150-cycle loop run takes 32 to 40 CPU minutes a corner (32.2, 31.5 and 33.6 minutes at tt, slow and fast in the sign-off run of `.ci/run` on 2026-12-20). Above 30 minutes a corner the specification asks for its two-run form instead, a settling run with a behavioural oscillator and dividers fitted at the corner and ten reference cycles on transistors started in lock. That form is not built yet and is on the pending list.
+The commands were `python3 bench/vco.py --corner C` for the vco bench, `python3 bench/loop.py model --corner C` for the model bench, `python3 bench/loop.py loop --corner C` for the loop bench, and `python3 bench/logic.py` for the logic bench. The loop bench starts the transistor run from the band and DAC code that calibration on the fitted model gives for ratio 28: band 3 and code 17 at tt, band 0 and code 21 at slow, band 12 and code 16 at fast. The tt run is the one plotted in `doc/lock_transient.png`, with the model's phase error beside it.
 
-The pending list `signoff/pending` names every row that is not met yet and every part that is not built yet, with the reason.
+At the slow corner the loop does not settle within the 40 cycles. The held 8/9 of C1 trails the follower's input by 15 to 20 ns there, because the follower drives 150 pF with 8.2 µA of bias, and the switch to lock then throws the phase to −51 ps. The row settled is listed in `signoff/pending` with this figure.
+
+CPU minutes of each bench on this machine, with other runs sharing its cores: vco bench 7.4, 8.6 and 6.3 (tt, slow, fast); model bench 4.0, 3.6 and 3.0; loop bench 30.4, 27.8 and 32.6, of which the 40-cycle transistor run took 25.1, 22.4 and 26.9; logic bench 2.1 once. The pending list `signoff/pending` names every row that is not met yet and every part that is not built yet, with the reason.
 
 ## Use
 
 You need ngspice 45 with OSDI and XSPICE, Verilator 5, Icarus Verilog 13, Python 3.11 and the ASAP7 kit under `$PDK_ROOT`. The project also needs the sign-off command `signoff`, which judges every row of the specification at the typical, slow and fast corners. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make lock     # typical loop run on transistors, writes doc/lock_transient.png
-make test     # what CI runs: logic library, Python and logic tests, then signoff run
+make test     # what CI runs: logic library and model, Python and logic tests, then signoff run
+make lock     # typical loop run on transistors against the model, writes doc/lock_transient.png
 ```
 
-Other targets run one bench at one corner while you design: `make tuning` (every band at five control voltages, writes `doc/tuning_curves.png`), `make vco CORNER=slow`, `make loop CORNER=fast`, `make blocks CORNER=tt` (every block bench under `bench/blocks/`), and `make bringup`, which closes the loop on behavioural stand-ins and then swaps in one transistor block at a time. `.ci/run` installs the Python and system packages, runs `make test`, and prints the pending list and its own time.
+Other targets run one bench at one corner while you design:
+
+| Target | What it runs |
+|---|---|
+| `make tuning` | every band at five control voltages at tt, writes `doc/tuning_curves.png` |
+| `make vco CORNER=slow` | the vco bench |
+| `make model-bench CORNER=fast` | the model bench: fit at the corner and its extremes, calibration, ratio changes, drift cases |
+| `make loop CORNER=slow` | the loop bench |
+| `make model-cases` | fits tt, slow and fast and writes the parameter files in `tests/cases/` for the logic bench |
+| `make logic-bench` | the logic bench on those files and the reset test |
+| `make model-check` | the model's phase step on `tests/cases/model_example.txt` |
+| `make blocks CORNER=tt` | every block bench under `bench/blocks/` |
+
+`.ci/run` installs the Python and system packages, runs `make test`, and prints the pending list and its own time.
 
 ## Layout
 
@@ -51,8 +73,9 @@ Other targets run one bench at one corner while you design: `make tuning` (every
 |---|---|
 | `spice/` | One subcircuit a block, and `pll.sp`, which wires them |
 | `rtl/` | Loop logic and its ngspice co-simulation wrapper |
-| `tb/` | Lock detector testbench, reset test and co-simulation check |
-| `bench/` | The signoff benches `vco.py` and `loop.py`, the measurement module `bench/ingra/`, block benches and bring-up stand-ins |
-| `tests/` | Tests of the measurement module, with their inputs in `tests/cases/` |
+| `model/` | Loop model (one module a block), its bench tops and the loop equations `loop.py` |
+| `tb/` | Icarus testbenches of the logic: lock detector, sequencer, reset test, co-simulation check |
+| `bench/` | The sign-off benches `vco.py`, `loop.py` and `logic.py`, the fit `fit.py`, the shared module `bench/ingra/`, and block benches |
+| `tests/` | Tests of the shared module and the fit, with their inputs and the fitted parameter files in `tests/cases/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review table, failure notes and plots |

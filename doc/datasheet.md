@@ -1,8 +1,8 @@
 # INGRA datasheet
 
-INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It multiplies a 250 MHz reference by N = 14 to 28 and delivers 3.5 to 7.0 GHz to a clock spine through a duty-cycle corrector. The ring oscillator is tuned coarsely by a 5-bit band array and finely by the control voltage, so that the loop always works in the middle of the control range, where the ring gain is nearly constant. The loop filter is second order with a tripled resistor during acquisition and third order in lock, and a class AB follower holds the idle capacitors at the control voltage, so that the change of filter leaves the loop where it was.
+INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It multiplies a 250 MHz reference by N = 14 to 28 and delivers 3.5 to 7.0 GHz to a clock spine through a duty-cycle corrector. The ring oscillator is tuned coarsely by a 5-bit band array and finely by the control voltage. At start-up the logic picks, for every ratio, the band whose frequency at mid-supply is nearest the target, and trims the pump current so that the loop gain ICP·R·KV/N is the same at every ratio and corner. A ratio change then relocks from the stored codes in well under a microsecond. The loop filter is second order with a tripled resistor during acquisition and third order in lock, and a class AB follower holds the idle capacitors at the junction of the two resistors, so that the change of filter leaves the control voltage where it was.
 
-This is a pre-layout design. Every figure below comes from a schematic simulation in ngspice 45 with the kit's BSIM-CMG models, an estimated load of 0.15 fF on every local net, and the corner's spread of resistors and capacitors. No figure comes from the loop model yet, because the model is not built.
+This is a pre-layout design. Each figure below says whether it comes from a schematic simulation in ngspice 45 with the kit's BSIM-CMG models (an estimated load of 0.15 fF on every local net and the corner's spread of resistors and capacitors) or from the SystemVerilog loop model, whose block parameters are fitted to short schematic benches at the same corner.
 
 ## Operating conditions
 
@@ -23,7 +23,7 @@ The analog core is `.subckt pll` in `spice/pll.sp`. The loop logic (`rtl/`) driv
 | Pin | Direction | Function |
 |---|---|---|
 | `ref` | in | 250 MHz reference |
-| `fb` | out | Divided feedback clock, to the logic's lock detector |
+| `fb` | out | Divided feedback clock, to the logic's lock detector and counters |
 | `near` | out | PFD flag, high when the last reference and feedback edges were close |
 | `vctrl` | out | Control voltage, for observation only |
 | `spine` | out | Corrected clock to the spine |
@@ -32,49 +32,47 @@ The analog core is `.subckt pll` in `spice/pll.sp`. The loop logic (`rtl/`) driv
 | `p3` to `p0`, `s0` | in | Divider setting, N = 2P + S |
 | `m1`, `m0` | in | PFD mode: 00 off, 01 normal, 10 up held, 11 down held |
 | `wide`, `preset`, `trim` | in | Filter state |
-| `tap1`, `tap0` | in | Follower input: 00 vctrl, 01 3/7, 10 1/2, 11 4/7 of the supply |
+| `tap1`, `tap0` | in | Follower input: 00 the junction of R and R2a, 01 3/7, 10 1/2, 11 4/7 of the supply |
 | `vdd`, `vss` | supply | 0.7 V and ground |
 
-The logic's ports, states and registers are listed in `rtl/README.md`.
+The logic's ports, states, registers and timing are listed in `rtl/README.md`.
 
 ## Use
 
-Hold `rst_n` low over at least one falling reference edge with the straps set, and release it away from a falling edge. With the override strap set, the logic enters Acquire at once with the strapped RATIO, BAND and DAC codes in the wide filter, and declares lock after two equal 8-cycle windows with `near` high. The filter then changes to the lock state. A write to RATIO, BAND or DAC returns the loop to Acquire. The start-up sequencer, which chooses the band and trims the pump by itself, is not built yet, so today you must strap a band whose frequency at 0.35 V is near the target.
+Hold `rst_n` low over at least one falling reference edge with the straps set, and release it away from a falling edge. Every output of the logic is defined from the moment reset is asserted.
+
+After release the logic waits 2 µs for the bias, then calibrates ratios 14 to 28 in turn. For each ratio it holds the control voltage at half the supply, finds the band by a binary search over 256-cycle counts of `fb` and keeps the neighbouring band if its count is nearer 256, and then trims the pump: it holds the pump up and then down at code 8 with the C1 side of R at half the supply, counts `fb` over 1024 cycles each way, and stores the code that brings the difference to its typical value. A whole pass takes 209.7 µs at tt (model). STATUS.calibrated then rises, and the loop acquires the ratio in RATIO: it loads the stored codes, presets the control voltage for 100 ns, releases into the wide filter and switches to the lock filter when the detector declares lock.
+
+Write RATIO to change the frequency. The loop relocks from the stored codes. A ratio that no band reaches, or that does not lock within 4 µs and again after one band re-search, is marked failed: STATUS.failed is set and the pump is held off until you write another ratio. Write CTRL.recalibrate after a large change of supply or temperature if you want the codes taken again, and clear CTRL.enable to stop the loop.
+
+With the override strap set, the logic enters Acquire at once with the strapped RATIO, BAND and DAC codes in the wide filter, with no wait and no preset. This is the bring-up path and the way the transistor loop run starts.
 
 ## Performance
 
-The loop and oscillator figures come from the two sign-off benches at each corner, and are the ones in the README's results table (vco bench as `make tuning` and `python3 bench/vco.py --corner slow|fast`, loop bench as `make lock` and `python3 bench/loop.py --corner slow|fast`, schematic, 2026-12-20). The block figures come from the block benches at the typical corner, run as `bench/blockrun bench/blocks/BLOCK.sp tt` on the same day, also schematic.
+The rows of the specification, with their runs, are in the results table of `README.md`. The figures below add what a user of the clock generator needs beyond them. All were run on 2026-12-20.
 
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Ring range, 0.25 to 0.45 V, all bands | 2.08 to 12.31 GHz | 1.40 to 8.65 GHz | 3.19 to 17.11 GHz | vco bench |
-| Fewest bands reaching any output frequency | 5 | 3 | 4 | vco bench |
-| Divider top frequency tested, no wrong period | 12.78 GHz | 8.74 GHz | 18.22 GHz | vco bench |
-| Lock cycle after a 200 ps phase step, ratio 28 | 19 | 19 | 19 | loop bench |
-| Control-voltage step at the filter switch | 0.21 mV | 0.38 mV | 0.25 mV | loop bench |
-| Supply power at 7 GHz | 0.98 mW | 0.72 mW | 1.37 mW | loop bench |
-| Ring gain at 7 GHz (band 6) | 12.0 GHz/V | | | ring block bench |
-| Ring power at 7 GHz | 0.66 mW | | | ring block bench |
-| Largest and smallest band step | 9.3%, 2.5% | | | ring block bench |
-| Band 6 drift at 0.35 V: −40 °C, 125 °C | +6.4%, −4.2% | | | ring block bench |
-| Band 6 drift at 0.35 V: 0.665 V, 0.735 V | −5.6%, +4.8% | | | ring block bench |
-| Pump current at codes 0, 16 and 31 | 5.0, 35.5, 63.8 µA | | | pump block bench |
-| Pump up/down mismatch, nominal and worst of the seeds | 2.0%, 9.6% | | | pump block bench |
-| PFD reset pulse, up and down | 25.9, 26.3 ps | | | PFD block bench |
-| Static phase error at DAC codes 0 and 31, no mismatch | 12.8, 4.2 ps | | | PFD block bench |
-| `near` window, feedback early and late | −116, +44 ps | | | PFD block bench |
-| Bias current per output | 10.08 µA | | | bias block bench |
-| Filter leakage, lock and wide states | 0.97, 1.74 nA | | | filter block bench |
-| Spine duty, worst of 3.5 and 7 GHz with 40 and 60% input | 50% ± 0.10% | | | corrector block bench |
-| Corrector power at 7 GHz | 0.13 mW | | | corrector block bench |
+| Ring range, 0.25 to 0.45 V, all bands | 2.20 to 10.04 GHz | 1.65 to 7.83 GHz | 3.08 to 12.70 GHz | schematic, `python3 bench/vco.py --corner C` |
+| Largest band step within 3.5 to 7.0 GHz | 5.1% | 5.8% | 4.3% | schematic, same runs |
+| Ring gain at 5.25 GHz | 16.1 GHz/V | | | schematic, ring block bench (`bench/blockrun bench/blocks/ring.sp tt`) |
+| Tuning room from the tap, worst band and tap, up and down | 22.3%, 25.8% | 18.4%, 23.0% | 24.9%, 27.8% | schematic, ring block bench at each corner |
+| Ring drift at 0.35 V: −40 °C, 125 °C, 0.665 V, 0.735 V | +3.3%, −0.6%, −3.0%, +2.8% | | | schematic, ring block bench at tt moved by CORNER_TEMP and CORNER_VDD |
+| Ring power at 7 GHz | 0.92 mW | 0.70 mW | 1.37 mW | schematic, ring block bench |
+| Bias current times R, −40 to 125 °C, largest over smallest | 1.0076 | 1.0084 | 1.0080 | schematic, `bench/blockrun bench/blocks/bias.sp C` |
+| Pump unit current Iu | 1.90 µA | 1.62 µA | 2.38 µA | schematic, fit of the model bench |
+| PFD reset pulse | 25.4 ps | 33.2 ps | 20.6 ps | schematic, fit of the model bench |
+| `near` window, feedback early and late | 114, 42 ps | 158, 62 ps | 90, 30 ps | schematic, fit of the model bench |
+| Supply power at 7 GHz, all blocks | 1.23 mW | 0.97 mW | 1.85 mW | schematic, loop bench |
+| Calibration of all 15 ratios | 209.7 µs | 216.1 µs | 209.7 µs | model, model bench |
+| Crossover and margin in lock, ratios 14 to 28 after trim | 3.96 to 4.16 MHz, 48.2 to 48.7° | | | model, model bench at tt (loop equations) |
 
-No figure of this release comes from the loop model, and jitter has not been estimated.
+The loop filter is R = 1.0 kΩ, C1 = 140 pF, C2 = 12.4 pF, R3 = 5 kΩ and C3 = 0.8 pF in lock, with R2a = 2.0 kΩ added and C1 and C2 cut to a ninth in acquisition, scaled from the ring gain at 5.25 GHz with ICP = 35 µA at N = 21.
 
 ## Limits of this release
 
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`. The ones that a user notices first:
 
-- There is no automatic band search or pump trim, so the codes come from the straps or the registers.
-- Phase margin, relock time and bandwidth come from the loop model, which is not built.
-- Jitter is not estimated yet.
-- A band chosen at one temperature can leave too little tuning room after a large temperature change (design review, second review, case 3).
+- At the slow corner the phase error after the switch to the lock filter settles too slowly for the 40-cycle run (−51 ps at its end, schematic). The follower is too slow there for the larger held load.
+- The static phase error with mismatch, the duty error at the spine and the jitter have no sign-off bench yet.
+- The logic has not been through the place-and-route flow yet.
