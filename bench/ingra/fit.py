@@ -251,8 +251,10 @@ def ring_deck(condition, plan, title):
     rises 1.5% over that time. At each pause the deck counts the rising edges
     since the point began and runs on until it has enough, then reads the mean
     of the first PERIODS full periods, moves the control voltage or the band and
-    runs on. A band change waits BAND_SETTLE for the plates of the bits just
-    turned off.
+    runs on. A rise is counted only when both of its samples lie after the
+    point began, as meas with td counts it; a rise that straddled the start was
+    once counted here and not by meas, and the point ended one edge short. A
+    band change waits BAND_SETTLE for the plates of the bits just turned off.
     """
     half = condition.vdd / 2
     needed = SETTLE_EDGES + PERIODS + 1
@@ -273,7 +275,7 @@ def ring_deck(condition, plan, title):
                   "  if $done = 0",
                   f"    let above = v(div) gt {half:g}",
                   "    let last = length(above) - 1",
-                  "    let rises = (above[1,last] gt above[0,last-1]) * (time[1,last] gt from)",
+                  "    let rises = (above[1,last] gt above[0,last-1]) * (time[0,last-1] gt from)",
                   "    let count = mean(rises) * length(rises)",
                   f"    if count ge {needed}",
                   "      set done = 1",

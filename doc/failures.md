@@ -62,7 +62,13 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Follower offset of 3.3 to 7 mV at slow.** Drain-voltage mismatch in the load mirrors as the pMOS pair fades at 0.45 V. 96-fin stacked loads with a weak-inversion pMOS reference give 0.56 mV.
 
-**Follower ramp lag with the rescaled filter.** Once C1 grew to 77 pF, the follower's held load grew to 75 pF in acquisition and 85 pF in preset. It stays stable (1.2 dB peaking) and settles a preset within 91 ns at slow, but its lag on a 1 mV/ns ramp rose to 4.5 mV at slow, above the 3 mV aim. Not fixed yet. The loop moves much more slowly than that at the filter switch.
+**Follower ramp lag with the rescaled filter.** Once C1 grew to 77 pF, the follower's held load grew to 75 pF in acquisition and 85 pF in preset, and its lag on a 1 mV/ns ramp rose to 4.5 mV at slow. After the second rescale (C1 140 pF) and with 8.2 µA of bias at slow, the held C1 trailed the follower's input by 15 to 20 ns there, and the 40-cycle loop run at slow ended at −51 ps (`python3 bench/loop.py loop --corner slow`, schematic). The 352-fin hold switch and the held C1 alone have 10.8 ns at slow, so no follower that only makes its output equal its input could be fast enough. The follower now feeds its pairs back through an RC copy of the switch and the held C1 (3 kΩ and 2.27 pF, a quarter kept at high frequency), so that the held C1 follows the input. With slvt output devices of 160 and 112 fins and 60 µA in the pairs, the bandwidth to the held C1 is at least 24.8 MHz at slow (6.9 MHz before) and the lag of a ramp at most 5.7 ns (follower block bench, schematic, every corner).
+
+**Follower margin in the lock state.** With the switch copy in the feedback and 5 to 8 pF on the output, the unloaded follower had 46 to 48° and 2 dB of peaking at fast. 12 pF on the output gives at least 53.9°.
+
+**Follower offset from drain-voltage mismatch.** The pairs' drains differed by up to 10 mV from their mirror diodes, and the pairs ran short of drain headroom at the ends of the range (0.57 mV at slow). Self-cascode mirrors with lvt or rvt rail devices made it worse. slvt outputs, stacked slvt mirrors sized so that their diodes sit near the output gates, and 192-fin pairs give 0.023 mV at tt, slow and fast. At slow −40 °C and at fast 0.665 V the pMOS tail runs out of headroom at 0.45 V and the offset reaches 0.13 to 0.14 mV. Not fixed.
+
+**Follower noise from its input switches.** The wider bandwidth raised the noise on the held C1 to 141 µV rms at slow, most of it from the two 2-fin input switches (about 12 kΩ). 8-fin switches bring it to 85 µV.
 
 ## Filter
 
