@@ -124,6 +124,8 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Ring read short after a start from rest.** A band-0 ring reads up to 1.6% fast over its first 1.2 ns, while the plates of the off band switches charge. The fit waits 1.2 ns before its first point and 0.5 ns after each band change.
 
+**Fit stopped on a ring point with doubled wires.** In `signoff run`, the model bench at fast with wire_cap 3e-16 stopped in the ring fit of the hot condition: band 31 at 0.4 V had three rises counted, but meas found only two, and the fit aborted. The deck counted a rise whose earlier sample lay before the point began, which meas with td does not count. A rise now counts only when both of its samples follow the start, and that bench gave its figures (pm_lock 47.7°, `python3 bench/loop.py model` with signoff's environment at fast and wire_cap 3e-16, model).
+
 **Pump operating point failed at fast with the new bias.** Newton found neither state of the bias. The fit runs the pump and bias 10 ns from rest and uses the end point as a `.nodeset`.
 
 **`alter` on a PWL source does nothing.** After the ring fixture switched vctrl to a PWL source, the fit read one period at every control voltage. The fit uses its own fixture with DC sources.
