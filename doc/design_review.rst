@@ -111,7 +111,7 @@ The plan was revised after the first loop had been built and measured, and read 
    * - 11
      - The step budget at the filter switch was 30 times what a settled phase allows. Each millivolt throws the phase 55 to 63 ps off, and the first loop's runs wandered to −22 ps (slow) and +29 ps (fast) after the switch.
      - Serious
-     - Step budget of 0.25 mV at every corner and a 40-cycle run. The plan moved the follower to the C1 node. That was built and measured, and it made the switch worse (tt: 0.68 mV and −40 ps at cycle 40 on transistors), because late in the wide transient the C1 node sits above its final value by the proportional drop. On vctrl it overshoots by a margin that moves with the corner (+30 ps at fast). The follower now takes its input from the junction of R and R2a, whose mean keeps the mean of vctrl across the switch, with a 352-fin C1 hold switch. The loop run starts from the codes that calibration on the fitted model gives, so its loop gain is the trimmed one at every corner.
+     - Step budget of 0.25 mV at every corner and a 40-cycle run. The plan moved the follower to the C1 node. That was built and measured, and it made the switch worse (tt: 0.68 mV and −40 ps at cycle 40 on transistors), because late in the wide transient the C1 node sits above its final value by the proportional drop. On vctrl it overshoots by a margin that moves with the corner (+30 ps at fast). The follower now takes its input from the junction of R and R2a, whose mean keeps the mean of vctrl across the switch, with a 352-fin C1 hold switch. At slow the held C1 then still trailed the follower's input by 15 to 20 ns and the run ended at −51 ps, so the follower feeds its pairs back through an RC copy of the hold switch and the held C1, which makes the held C1 itself follow the input (at least 24.8 MHz to the held C1 at slow). The loop run starts from the codes that calibration on the fitted model gives, so its loop gain is the trimmed one at every corner. Loop bench on 2026-12-20 and 21 (schematic): steps of 0.05, 0.09 and 0.12 mV and 21, 32 and 22 cycles within 20 ps at tt, slow and fast.
      - Rows switch_step and settled (loop bench, every corner). Loop model step scenario.
    * - 12
      - The search tap is half the supply. Calibrated at 0.735 V it sits at 0.3675 V, and a band with 15% each side of 0.35 V locks at 0.470 V once the supply falls to 0.665 V.

@@ -14,7 +14,7 @@ INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It mu
 
 ## Results
 
-The figures below were run on 2026-12-20 with the commands named in the last column, outside sign-off, on the sources of this release. "Schematic" figures come from ngspice on the transistor netlists; "model" figures come from the loop model fitted at that corner by the same bench. The name in parentheses is the specification's row.
+The figures below were run on 2026-12-20 and 2026-12-21 with the commands named in the last column, outside sign-off, on the sources of this release. "Schematic" figures come from ngspice on the transistor netlists; "model" figures come from the loop model fitted at that corner by the same bench. The name in parentheses is the specification's row.
 
 | Figure | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -24,14 +24,14 @@ The figures below were run on 2026-12-20 with the commands named in the last col
 | Wrong feedback periods at ratios 28, 27, 15, ring at its top (divider_top) | 0 | 0 at 10.91 GHz | 0 at 8.01 GHz | 0 at 14.55 GHz | schematic, vco bench |
 | Largest band step within 3.5 to 7.0 GHz | | 5.1% | 5.8% | 4.3% | schematic, vco bench |
 | Lock cycle, ratio 28, 200 ps phase step (lock_typical, lock_corners) | at most 25 | 19 | 19 | 19 | schematic, loop bench |
-| Cycles at the end within 20 ps (settled) | at least 10 | 22 | 0 | 22 | schematic, loop bench |
-| Control-voltage step at the filter switch (switch_step) | at most 15 mV | 0.21 mV | 0.57 mV | 0.08 mV | schematic, loop bench |
-| Supply power at 7 GHz, all blocks (power) | at most 15 mW, tt | 1.23 mW | 0.97 mW | 1.85 mW | schematic, loop bench |
-| Model against transistors after the step (agreement) | at most 20% | 5.9% | 18.6% | 3.3% | schematic and model, loop bench |
+| Cycles at the end within 20 ps (settled) | at least 10 | 21 | 32 | 22 | schematic, loop bench |
+| Control-voltage step at the filter switch (switch_step) | at most 15 mV | 0.05 mV | 0.09 mV | 0.12 mV | schematic, loop bench |
+| Supply power at 7 GHz, all blocks (power) | at most 15 mW, tt | 1.35 mW | 1.07 mW | 2.01 mW | schematic, loop bench |
+| Model against transistors after the step (agreement) | at most 20% | 5.6% | 15.3% | 2.5% | schematic and model, loop bench |
 | Phase margin, acquisition, every ratio and drift case (margin_wide) | at least 40° | 46.8° | 45.2° | 46.6° | model, model bench |
 | Phase margin, lock, every ratio and drift case (margin_lock) | at least 40° | 44.9° | 40.5° | 47.9° | model, model bench |
-| Worst relock of the 210 ratio changes (relock) | at most 3 µs | 0.29 µs | 0.59 µs | 0.33 µs | model, model bench |
-| Lowest and highest locked vctrl after calibration (control_low, control_high) | 0.25 to 0.45 V | 0.343 to 0.358 V | 0.324 to 0.386 V | 0.293 to 0.371 V | model, model bench |
+| Worst relock of the 210 ratio changes (relock) | at most 3 µs | 0.27 µs | 0.36 µs | 0.33 µs | model, model bench |
+| Lowest and highest locked vctrl after calibration (control_low, control_high) | 0.25 to 0.45 V | 0.345 to 0.358 V | 0.324 to 0.386 V | 0.293 to 0.371 V | model, model bench |
 | Locked vctrl after calibration at the other extreme (drift_low, drift_high) | 0.25 to 0.45 V | 0.306 to 0.395 V | 0.303 to 0.399 V | 0.290 to 0.401 V | model, model bench |
 | Locked bandwidth, ratio farthest from 4 MHz (bandwidth, stretch) | 3.2 to 4.8 MHz | 4.16 MHz | 3.82 MHz | 3.39 MHz | model, model bench |
 | Failed checks of the logic bench (logic_bench) | 0 | 0 | | | model, logic bench |
@@ -39,9 +39,9 @@ The figures below were run on 2026-12-20 with the commands named in the last col
 
 The commands were `python3 bench/vco.py --corner C` for the vco bench, `python3 bench/loop.py model --corner C` for the model bench, `python3 bench/loop.py loop --corner C` for the loop bench, and `python3 bench/logic.py` for the logic bench. The loop bench starts the transistor run from the band and DAC code that calibration on the fitted model gives for ratio 28: band 3 and code 17 at tt, band 0 and code 21 at slow, band 12 and code 16 at fast. The tt run is the one plotted in `doc/lock_transient.png`, with the model's phase error beside it.
 
-At the slow corner the loop does not settle within the 40 cycles. The held 8/9 of C1 trails the follower's input by 15 to 20 ns there, because the follower drives 150 pF with 8.2 µA of bias, and the switch to lock then throws the phase to −51 ps. The row settled is listed in `signoff/pending` with this figure.
+The phase error at cycle 40 is 6.5 ps at tt, 14.3 ps at slow and 10.4 ps at fast. The follower drives the held C1 through an RC copy of its hold switch, so the held 8/9 of C1 follows the junction of R and R2a closely enough at slow that the switch moves vctrl by 0.09 mV there (0.57 mV and −51 ps at cycle 40 with the earlier follower).
 
-CPU minutes of each bench on this machine, with other runs sharing its cores: vco bench 7.4, 8.6 and 6.3 (tt, slow, fast); model bench 4.0, 3.6 and 3.0; loop bench 30.4, 27.8 and 32.6, of which the 40-cycle transistor run took 25.1, 22.4 and 26.9; logic bench 2.1 once. The pending list `signoff/pending` names every row that is not met yet and every part that is not built yet, with the reason.
+CPU minutes of each bench on this machine, with other runs sharing its cores: vco bench 7.4, 8.6 and 6.3 (tt, slow, fast); model bench 3.9, 3.7 and 2.9; loop bench 28.3, 28.1 and 31.0, of which the 40-cycle transistor run took 23.2, 22.9 and 25.7; logic bench 2.0 once. The pending list `signoff/pending` names every row that is not met yet and every part that is not built yet, with the reason.
 
 ## Use
 

@@ -49,7 +49,7 @@ With the override strap set, the logic enters Acquire at once with the strapped 
 
 ## Performance
 
-The rows of the specification, with their runs, are in the results table of `README.md`. The figures below add what a user of the clock generator needs beyond them. All were run on 2026-12-20.
+The rows of the specification, with their runs, are in the results table of `README.md`. The figures below add what a user of the clock generator needs beyond them. All were run on 2026-12-20 and 2026-12-21.
 
 | Parameter | tt | slow | fast | Source |
 |---|---|---|---|---|
@@ -63,9 +63,9 @@ The rows of the specification, with their runs, are in the results table of `REA
 | Pump unit current Iu | 1.90 µA | 1.62 µA | 2.38 µA | schematic, fit of the model bench |
 | PFD reset pulse | 25.4 ps | 33.2 ps | 20.6 ps | schematic, fit of the model bench |
 | `near` window, feedback early and late | 114, 42 ps | 158, 62 ps | 90, 30 ps | schematic, fit of the model bench |
-| Supply power at 7 GHz, all blocks | 1.23 mW | 0.97 mW | 1.85 mW | schematic, loop bench |
+| Supply power at 7 GHz, all blocks | 1.35 mW | 1.07 mW | 2.01 mW | schematic, loop bench |
 | Calibration of all 15 ratios | 209.7 µs | 216.1 µs | 209.7 µs | model, model bench |
-| Crossover and margin in lock, ratios 14 to 28 after trim | 3.96 to 4.16 MHz, 48.2 to 48.7° | | | model, model bench at tt (loop equations) |
+| Crossover and margin in lock, ratios 14 to 28 after trim | 3.96 to 4.17 MHz, 48.1 to 48.7° | | | model, model bench at tt (loop equations) |
 
 The loop filter is R = 1.0 kΩ, C1 = 140 pF, C2 = 12.4 pF, R3 = 5 kΩ and C3 = 0.8 pF in lock, with R2a = 2.0 kΩ added and C1 and C2 cut to a ninth in acquisition, scaled from the ring gain at 5.25 GHz with ICP = 35 µA at N = 21.
 
@@ -73,6 +73,6 @@ The loop filter is R = 1.0 kΩ, C1 = 140 pF, C2 = 12.4 pF, R3 = 5 kΩ and C3 = 0
 
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`. The ones that a user notices first:
 
-- At the slow corner the phase error after the switch to the lock filter settles too slowly for the 40-cycle run (−51 ps at its end, schematic). The follower is too slow there for the larger held load.
+- The follower's offset reaches 0.13 to 0.14 mV at slow −40 °C and at fast 0.665 V, where its pMOS tail runs short of headroom at 0.45 V (follower block bench, schematic); at the three corners it is at most 0.023 mV.
 - The static phase error with mismatch, the duty error at the spine and the jitter have no sign-off bench yet.
 - The logic has not been through the place-and-route flow yet.

@@ -234,7 +234,7 @@ The slip and far cases leave their ratios marked failed, with the band of the fo
 
 ### Results on the fitted sets
 
-These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-20. The run took 2.05 CPU minutes (48 s of wall time, the three sets at once), builds included.
+These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-20 (refitted after the follower rework). The run took 1.98 CPU minutes (49 s of wall time, the three sets at once), builds included.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
