@@ -35,8 +35,9 @@ Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=22 $ as the nMOS
 * The follower holds them at the mean of mid, two thirds of the way from C1 to
 * cp. Late in the wide transient C1 sits above its final value by the tripled
 * proportional drop and cp below it, and C1 joined at mid keeps the mean of
-* vctrl across the switch. The C1 hold switch keeps the held C1 within 6 ns of
-* it, so the join hardly depends on the corner.
+* vctrl across the switch. The C1 hold switch alone would leave the held C1
+* 6 ns behind hold; the follower feeds back through a copy of this switch and
+* the held C1, so the held C1 itself follows mid at every corner.
 Nzero_hold_n zero_held held_n hold vss nmos_rvt l=20n nfin=352 $ 47 ohm on 124 pF, 6 ns behind the follower
 Nzero_hold_p zero_held held_p hold vdd pmos_rvt l=20n nfin=352 $ as the nMOS
 Nshunt_hold_n shunt_held held_n hold vss nmos_rvt l=20n nfin=22 $ 1 kohm on 11 pF
