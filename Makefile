@@ -2,12 +2,14 @@
 
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 4
 BLOCKS := ring buffer prescaler counter pfd pump bias filter follower corrector
 
 include rtl/logic.mk
 include model/model.mk
 
-.PHONY: all test test-python signoff lock tuning vco loop model-bench model-cases blocks
+.PHONY: all test test-python signoff lock tuning vco loop model-bench pump duty model-cases blocks \
+	wires crossings
 
 all: logic model
 
@@ -37,6 +39,20 @@ loop: logic model
 
 model-bench: model
 	$(PYTHON) bench/loop.py model --corner $(CORNER)
+
+pump:
+	$(PYTHON) bench/pump.py --corner $(CORNER)
+
+duty:
+	$(PYTHON) bench/duty.py --corner $(CORNER)
+
+# Run the vco, model and duty benches with every wire load doubled, and write doc/wires.md
+wires: model
+	$(PYTHON) bench/wires.py --jobs $(JOBS)
+
+# Run the block, vco and model benches at the crossings, and write doc/crossings.md
+crossings: model
+	$(PYTHON) bench/crossings.py --jobs $(JOBS)
 
 # Fit the model at the three corners for the logic bench
 model-cases:

@@ -12,7 +12,7 @@ import time as clock
 
 import numpy as np
 
-from ingra import fit, measure, oscillator
+from ingra import fit, measure, netlist, oscillator
 from ingra.deck import ROOT, Setup, SimulationError, log
 
 CELLS = ["ring", "buffer", "prescaler", "counter", "pfd", "pump", "bias", "filter", "follower", "corrector"]
@@ -167,15 +167,10 @@ def filter_nodes(setup):
     preset, because the dynamic dividers and the logic bridges keep the
     operating point from converging.
     """
-    text = setup.netlist.read_text()
-    found = re.search(r"^\.subckt\s+filter\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not found:
-        raise measure.MeasureError(f"no filter subcircuit in {setup.netlist}")
-    nodes = set()
-    for line in found.group(1).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0][0] in "Cc" and not fields[0].lower().startswith("cw_"):
-            nodes.update(node for node in fields[1:3] if node != "vss")
+    try:
+        nodes = netlist.capacitor_nodes(setup.netlist.read_text(), "filter")
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{setup.netlist}: {error}") from error
     if not {"cp", "vctrl"} <= nodes:
         raise measure.MeasureError("the filter has no capacitor on cp or vctrl")
     return sorted(PORTS.get(node, f"xpll.xfilter.{node}") for node in nodes | {"hold"})

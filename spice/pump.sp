@@ -46,11 +46,11 @@ Ndnon cp dn yn vss nmos_slvt l=20n nfin=12   $ down current 1% low at 0.25 V on 
 Ndnoff dump dnb yn vss nmos_slvt l=20n nfin=12   $ same as the output switch
 
 * dump follower
-Ntail tail iref vss vss nmos_lvt l=40n nfin=27   $ 4.7 uA, above the static up and down difference
-Ninp fold cp tail vss nmos_slvt l=40n nfin=32   $ works down to 0.25 V on cp, offset 1.8 mV sigma
-Ninn dump dump tail vss nmos_slvt l=40n nfin=32   $ matched to the other input
-Nloadd fold fold vdd vdd pmos_lvt l=40n nfin=16   $ holds fold near 0.4 V, so the inputs see similar drains
-Nloado dump fold vdd vdd pmos_lvt l=40n nfin=16   $ mirror of the load
+Ntail tail iref vss vss nmos_lvt l=40n nfin=108   $ 19 uA, its gain holds dump within 25 mV of cp against the idle up and down difference at code 31
+Ninp fold cp tail vss nmos_slvt l=40n nfin=128   $ works down to 0.25 V on cp at the tail density, offset 0.9 mV sigma
+Ninn dump dump tail vss nmos_slvt l=40n nfin=128   $ matched to the other input
+Nloadd fold fold vdd vdd pmos_lvt l=40n nfin=64   $ holds fold near 0.4 V, so the inputs see similar drains
+Nloado dump fold vdd vdd pmos_lvt l=40n nfin=64   $ mirror of the load
 Cdump dump vss {50f*cap_scale}   $ holds dump through the pump pulses
 
 * wire loads

@@ -6,6 +6,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "ingra.limits.toml"
 MODELS = "$PDK_ROOT/asap7/models/ngspice/7nm_{}.pm"
+PARAMS = ("res_scale", "cap_scale", "wire_cap", "vt_sigma_fin")
 
 
 def corners():
@@ -14,15 +15,16 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
-def header(name, wire_cap=None, temp=None, vdd=None):
-    """Header of one corner; temp and vdd move it to another temperature or supply."""
+def header(name, wire_cap=None, temp=None, vdd=None, res_scale=None, cap_scale=None):
+    """Header of one corner; the other arguments move it to another temperature, supply or passive spread."""
     table = corners()
     if name not in table:
         raise SystemExit(f"unknown corner {name!r}; corners are {', '.join(table)}")
     corner = table[name]
     params = dict(corner["params"])
-    if wire_cap is not None:
-        params["wire_cap"] = wire_cap
+    for key, value in (("wire_cap", wire_cap), ("res_scale", res_scale), ("cap_scale", cap_scale)):
+        if value is not None:
+            params[key] = value
     pdk = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk"))
     lines = [
         f"* {name}",
@@ -36,6 +38,6 @@ def header(name, wire_cap=None, temp=None, vdd=None):
 
 if __name__ == "__main__":
     import os
-    temp = os.environ.get("CORNER_TEMP") or None
-    vdd = os.environ.get("CORNER_VDD") or None
-    print(header(sys.argv[1], temp=temp, vdd=vdd), end="")
+    moved = {key: os.environ.get(f"CORNER_{key.upper()}") or None
+             for key in ("temp", "vdd", "res_scale", "cap_scale")}
+    print(header(sys.argv[1], **moved), end="")

@@ -32,6 +32,8 @@ class Setup:
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
             self.corner = os.environ["SIGNOFF_CORNER"]
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.params = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in corner.PARAMS}
         else:
             self.corner = corner_name or "tt"
             self.folder = ROOT / "build" / "benches" / f"{name}-{self.corner}"
@@ -41,7 +43,10 @@ class Setup:
             self.netlist = self.folder / "cells.spice"
             sources = [ROOT / "spice" / f"{cell}.sp" for cell in cells]
             self.netlist.write_text("\n".join(source.read_text() for source in sources))
-            self.vdd = corner.corners()[self.corner]["vdd"]
+            table = corner.corners()[self.corner]
+            self.vdd = table["vdd"]
+            self.temp = table["temp"]
+            self.params = dict(table["params"])
         self.folder.mkdir(parents=True, exist_ok=True)
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         (self.folder / ".spiceinit").write_text(

@@ -244,3 +244,202 @@ def band_step(table, f_low, f_high):
     if largest is None:
         raise MeasureError(f"no adjacent codes at one control voltage within {f_low:g} to {f_high:g} Hz")
     return largest
+
+
+def duty_cycle(time, value, level, start, stop):
+    """Share of time above level over the whole periods between start and stop.
+
+    A period runs from one interpolated rising crossing to the next and must
+    hold exactly one falling crossing. Periods more than 20% from their median
+    mean a glitch or a lost edge, and raise.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not a number")
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasureError(f"no whole period between {start:g} and {stop:g} s")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1 or np.any(np.searchsorted(rises, falls) != np.arange(1, rises.size)):
+        raise MeasureError(f"a period between {start:g} and {stop:g} s has no single falling crossing")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.2):
+        raise MeasureError(f"irregular periods between {start:g} and {stop:g} s")
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
+def duty_track(time, value, level, start, stop, width, stuck=None):
+    """Duty of each window of width from start to stop, as (window ends, duties).
+
+    A window without a whole period raises, or reads stuck when one is given,
+    as a clock that has not started yet does.
+    """
+    if not width > 0:
+        raise MeasureError("the window width must be positive")
+    count = int((stop - start) / width + 1e-9)
+    if count < 1:
+        raise MeasureError(f"no window of {width:g} s fits between {start:g} and {stop:g} s")
+    ends = start + width * np.arange(1, count + 1)
+    duties = []
+    for end in ends:
+        try:
+            duties.append(duty_cycle(time, value, level, end - width, end))
+        except MeasureError:
+            if stuck is None:
+                raise
+            duties.append(stuck)
+    return ends, np.array(duties)
+
+
+def settled(readings, tolerance, count=2):
+    """True when each of the last count readings is within tolerance of the one before.
+
+    Three readings rather than two keep a loop that rings from passing at
+    the turning point of a swing.
+    """
+    readings = np.asarray(readings, dtype=float)
+    if count < 2 or readings.size < count:
+        raise MeasureError(f"a settled check needs {max(count, 2)} readings")
+    last = readings[-count:]
+    if not np.all(np.isfinite(last)):
+        raise MeasureError("a reading is not a number")
+    return bool(np.all(np.abs(np.diff(last)) <= tolerance))
+
+
+def settle_time(ends, readings, final, band, start):
+    """Time from start to the end of the last window outside band around final; 0 if none is outside.
+
+    ends and readings are the windows of duty_track. A track whose last
+    window is outside the band has not settled and raises.
+    """
+    ends = np.asarray(ends, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    if ends.shape != readings.shape or ends.size == 0:
+        raise MeasureError("window ends and readings differ in length")
+    position = held_from(np.isfinite(readings) & (np.abs(readings - final) <= band), none=0)
+    if position == 0:
+        raise MeasureError(f"the last window is more than {band:g} from {final:g}")
+    return 0.0 if position == 1 else float(ends[position - 2] - start)
+
+
+def worst_deviation(values, target):
+    """Index and signed deviation of the value farthest from target."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not a number")
+    index = int(np.argmax(np.abs(values - target)))
+    return index, float(values[index] - target)
+
+
+def window_charges(time, current, starts, width):
+    """Charge of current over each window from start to start + width.
+
+    Each window end moves to the nearest sample, and the samples between are
+    summed by the trapezoidal rule. A capacitor held by an ideal source rings
+    from step to step under trapezoidal integration; the rule that the
+    simulator used gives that ringing no net charge between two of its
+    samples, where an interpolated window end would pick up part of a swing.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasureError("charges need two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current)) and np.all(np.isfinite(starts))):
+        raise MeasureError("a time or current is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not width > 0 or starts.size == 0:
+        raise MeasureError("charges need windows of positive width")
+    charges = []
+    for start in starts:
+        if start < time[0] or start + width > time[-1]:
+            raise MeasureError(f"window {start:g} to {start + width:g} s is outside the run")
+        first = int(np.argmin(np.abs(time - start)))
+        last = int(np.argmin(np.abs(time - start - width)))
+        if last - first < 2:
+            raise MeasureError(f"window from {start:g} s holds fewer than three samples")
+        inside = slice(first, last + 1)
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return np.array(charges)
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the charge crosses zero, interpolated between the two offsets that bracket it.
+
+    The pairs may come in any order. The charge must rise with the offset, as
+    a later feedback edge pumps more up; anything else raises. Returns None
+    when zero lies outside the offsets.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasureError("a zero crossing needs two or more (offset, charge) pairs")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or charge is not a number")
+    rank = np.argsort(offsets)
+    offsets, charges = offsets[rank], charges[rank]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two charges at one offset")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the charge does not rise with the offset")
+    if charges[0] > 0 or charges[-1] < 0:
+        return None
+    upper = int(np.searchsorted(charges, 0.0))
+    if charges[upper] == 0:
+        return float(offsets[upper])
+    lower = upper - 1
+    share = -charges[lower] / (charges[upper] - charges[lower])
+    return float(offsets[lower] + share * (offsets[upper] - offsets[lower]))
+
+
+def tone_amplitude(time, value, frequency, start, cycles, points=400):
+    """Peak amplitude of the component at frequency over whole cycles from start.
+
+    A straight line is fitted together with the tone, so a slow drift of the
+    waveform does not leak into it. The fit is weighted by a Hann window, so a
+    strong ripple at an unrelated high frequency, as from the ring, leaks
+    little into it. The waveform is resampled on a uniform grid of points a
+    cycle first.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("a tone needs two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not frequency > 0 or int(cycles) != cycles or cycles < 1:
+        raise MeasureError("a tone needs a positive frequency and a whole number of cycles")
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    count = int(cycles) * points
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    sampled = np.interp(grid, time, value)
+    phase = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.ones(count), grid - start, np.cos(phase), np.sin(phase)])
+    root_hann = np.sin(np.pi * (np.arange(count) + 0.5) / count)
+    solution = np.linalg.lstsq(root_hann[:, None] * basis, root_hann * sampled, rcond=None)[0]
+    return float(np.hypot(solution[2], solution[3]))
+
+
+def spur_dbc(amplitude, gain, reference):
+    """Reference spur in dBc from the control ripple at the reference frequency and the ring gain.
+
+    Narrow-band FM: a ripple of peak amplitude A moves the ring by A times
+    the gain, and each sideband is half the modulation index.
+    """
+    if not (np.isfinite(amplitude) and amplitude > 0):
+        raise MeasureError(f"ripple amplitude {amplitude} V gives no spur")
+    if not (np.isfinite(gain) and gain > 0 and np.isfinite(reference) and reference > 0):
+        raise MeasureError("the ring gain and the reference frequency must be positive")
+    return float(20 * np.log10(amplitude * gain / (2 * reference)))

@@ -1,0 +1,558 @@
+#!/usr/bin/env python3
+"""INGRA pump bench: static phase error of the locked detector, pump and filter, and the reference spur."""
+import argparse
+import resource
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from ingra import fit, measure, netlist, oscillator
+from ingra.deck import Setup, SimulationError, log
+
+CELLS = ["pfd", "pump", "bias", "filter", "follower", "ring", "buffer", "prescaler", "counter"]
+INSTANCES = {"xpfd": "pfd", "xpump": "pump", "xbias": "bias", "xfilter": "filter", "xfollower": "follower"}
+
+# cases
+CONTROLS = (0.25, 0.35, 0.45)
+CODES = (0, 31)
+SEEDS = tuple(range(1, 11))
+
+# timing of a case
+PERIOD = 4e-9
+EDGE = 20e-12
+STEP = 25e-12
+WIDEN = 3
+OPENS = 1e-9
+QUIET = 0.5e-9
+LEAD_CYCLES = 1
+TAIL = 0.2e-9
+PAUSE_DELAY = 50e-12
+
+# steps and checks
+MAX_STEP = 50e-12
+CHARGE_TOLERANCE = 1e-18
+OFFSET_TOLERANCE = 2e-12
+SETTLE_TOLERANCE = 0.25e-12
+MEMORY_TOLERANCE = 0.5e-12
+# ngspice reports a pause on a stop condition as a failed convergence, so the
+# bench accepts that line only right after the note of the condition.
+PAUSE_NOTES = ("doanalyses: pause requested", "simulation interrupted", "tran simulation interrupted",
+               "doanalyses: too many iterations without convergence")
+PAUSE_CAUSE = "condition met: stop"
+STATIC = {"m0": 1, "m1": 0, "wide": 0, "preset": 0, "trim": 0, "tap0": 0, "tap1": 0}
+
+# spur at the lock point
+RATIO = 28
+BAND_CONTROL = 0.35
+BAND_CONTROLS = [0.25, 0.35, 0.45]
+KV_SPAN = 0.02
+SPUR_CODE = 31
+SPUR_SETTLE = 1
+SPUR_CYCLES = 2
+SPUR_STEP = 2.5e-12
+RING_TOLERANCE = 0.03
+
+
+@dataclass
+class Case:
+    """One seed and code at one control voltage; an offset of None is chosen in the run, STEP early or late."""
+    control: float
+    code: int
+    seed: int
+    offsets: tuple = (0.0, None)
+    rises: list = field(default_factory=list)
+
+
+@dataclass
+class Result:
+    case: Case
+    offsets: np.ndarray
+    charges: np.ndarray
+    quiet: float
+    zero: float | None
+    drift: float = 0.0
+    memory: float = 0.0
+
+
+def code_bits(code):
+    return [(code >> k) & 1 for k in range(5)]
+
+
+def order(control, seeds=SEEDS, codes=CODES):
+    """Cases of one control voltage, seed by seed, each seed through every code."""
+    return [Case(control, code, seed) for seed in seeds for code in codes]
+
+
+def timeline(case):
+    """Place the lead cycles and the case's cycles in its transient; return the stop time."""
+    first = LEAD_CYCLES * PERIOD + OPENS
+    case.rises = [first + k * PERIOD for k in range(len(case.offsets))]
+    return first - OPENS + len(case.offsets) * PERIOD + TAIL
+
+
+def edge_waves(setup, case):
+    """PWL points of the reference and of the feedback with its open offsets early and late.
+
+    The lead cycles take the case's first offset.
+    """
+    vdd = setup.vdd
+    cycles = [(OPENS + k * PERIOD, case.offsets[0]) for k in range(LEAD_CYCLES)]
+    cycles += list(zip(case.rises, case.offsets))
+    reference = [(0.0, 0.0)]
+    early, late = [(0.0, 0.0)], [(0.0, 0.0)]
+    for rise, offset in cycles:
+        fall = rise + PERIOD / 2
+        # A corner at each window end puts a time point there, so that a window
+        # integral needs no interpolation in the ringing of the held nodes.
+        reference += [(rise - OPENS, 0.0), (rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0),
+                      (rise - OPENS + PERIOD, 0.0)]
+        # Both inputs fall together: only rising edges set the detector, and a shared edge costs fewer steps.
+        for wave, shift in ((early, -STEP), (late, STEP)):
+            moved = shift if offset is None else offset
+            wave += [(rise + moved, 0.0), (rise + moved + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return reference, early, late
+
+
+def stamp(time):
+    """A time as every deck line writes it, so that a window end meets its PWL corner exactly."""
+    return f"{time:.9e}"
+
+
+def pwl(points):
+    """A PWL source value from (time, level) points, repeated points dropped."""
+    kept = []
+    for time, level in points:
+        time = float(stamp(time))
+        if kept and time < kept[-1][0]:
+            raise measure.MeasureError(f"PWL time runs back at {time:g} s")
+        if not kept or (time, level) != kept[-1]:
+            kept.append((time, level))
+    return "pwl(" + " ".join(f"{stamp(time)} {level:g}" for time, level in kept) + ")"
+
+
+def filter_nodes(setup):
+    """Nodes of the loop filter's own capacitors, as the deck names them, and the sources that hold them."""
+    try:
+        nodes = netlist.capacitor_nodes(setup.netlist.read_text(), "filter")
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{setup.netlist}: {error}") from error
+    if not {"cp", "vctrl"} <= nodes:
+        raise measure.MeasureError("the filter has no capacitor on cp or vctrl")
+    return {("" if node in ("cp", "vctrl") else "xfilter.") + node: f"vheld_{node}" for node in sorted(nodes)}
+
+
+def detector_lines(setup, reference, early, late, code):
+    """Sources, the five cells and their loads, with the feedback early or late as the choice node says."""
+    lines = ["Vsupply vdd 0 {vdd}",
+             "",
+             "* reference, and feedback early or late as the choice says, through a source resistance",
+             f"Vref ref_source 0 {pwl(reference)}",
+             "Rref ref_source ref 1k",
+             f"Vearly early 0 {pwl(early)}",
+             f"Vlate late 0 {pwl(late)}",
+             "Vchoice choice 0 0",
+             "Bfb fb_source 0 v = v(early) + v(choice) * (v(late) - v(early))",
+             "Rfb fb_source fb 1k",
+             "",
+             "* normal mode, lock filter, follower on mid"]
+    lines += [f"V{name} {name} 0 {{{level}*vdd}}" for name, level in STATIC.items()]
+    lines += [f"Vd{k} d{k} 0 {bit * setup.vdd:g}" for k, bit in enumerate(code_bits(code))]
+    lines += ["",
+              "Xpfd ref fb m0 m1 up upb dn dnb near vdd 0 pfd",
+              "Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xfilter cp vctrl mid hold wide preset trim vdd 0 filter",
+              "Xfollower mid tap0 tap1 hold ifollow vdd 0 follower",
+              "Xbias ipump ifollow icorr vdd 0 bias",
+              "Ncorrector_input icorr icorr 0 0 nmos_lvt l=20n nfin=4 $ copy of the corrector Nbias diode",
+              "Cnear_load near 0 {0.5f*cap_scale} $ logic input on near"]
+    nets = ["ref_source", "ref", "early", "late", "choice", "fb_source", "fb", *STATIC,
+            *(f"d{k}" for k in range(5)), "up", "upb", "dn", "dnb", "near", "cp", "mid", "vctrl", "hold",
+            "ipump", "ifollow", "icorr"]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
+    return lines
+
+
+def locked_circuit(setup, control, code, waves, held):
+    """Detector, pump, bias, filter and follower in the locked state, every filter capacitor held.
+
+    waves holds the PWL points of the reference and the early and late
+    feedback.
+    """
+    reference, early, late = waves
+    lines = [setup.includes(), f".option method=trap chgtol={CHARGE_TOLERANCE:g}"]
+    lines += detector_lines(setup, reference, early, late, code)
+    # A held capacitor left free would carry each disturbance, as the follower
+    # moving at a seed change, into the count for tens of nanoseconds.
+    lines += ["", "* hold every filter capacitor at the control voltage, so that its source takes the charge"]
+    lines += [f"{source} {node} 0 {control:g}" for node, source in held.items()]
+    return "\n".join(lines) + "\n"
+
+
+class RestRun:
+    """The run folder, run names and simulate of a setup, as fit.nodeset takes them from a fit condition."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.folder = setup.folder
+
+    def stem(self, block):
+        return block
+
+    def simulate(self, block, text):
+        return self.setup.simulate(block, text)
+
+
+def start_point(setup, control, code, seed):
+    """Node voltages of the locked circuit run from rest with quiet inputs, as a .nodeset line.
+
+    The operating point of a run then starts from the settled bias and
+    follower; without it Newton lost the point at the slow corner.
+    """
+    flat = [(0.0, 0.0), (1.0, 0.0)]
+    held = filter_nodes(setup)
+    circuit = f"pump bench rest at {control:g} V\n" + locked_circuit(setup, control, code, (flat,) * 3, held)
+    settle = netlist.alter_lines(netlist.offsets(devices(setup), setup.params["vt_sigma_fin"], seed))
+    settle.append(f"tran {fit.SETTLE_STEP:g} {fit.SETTLE_TIME:.4e} 0 {fit.SETTLE_STEP:g} uic")
+    return fit.nodeset(RestRun(setup), f"rest-{control:g}-{code}", circuit, "\n".join(settle))
+
+
+def devices(setup):
+    try:
+        return netlist.instance_devices(setup.netlist.read_text(), INSTANCES)
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{setup.netlist}: {error}") from error
+
+
+def pause(moment, latest, what, started, stop):
+    """Nutmeg lines that run on to moment and stop there, or fail if the pause comes after latest."""
+    lines = [f"stop when time > {stamp(moment)}",
+             "resume" if started else f"tran 1p {stamp(stop)} 0 {MAX_STEP:g}",
+             "delete all",
+             "let now = time[length(time)-1]",
+             f"if now gt {stamp(latest)}",
+             f"  echo \"error: {what} paused late at $&now s\"",
+             "end"]
+    return lines
+
+
+def run_deck(setup, control, cases, stem):
+    """One transient for each case, all in one ngspice run.
+
+    Each transient starts from an operating point with the case's code and
+    threshold offsets, so the filter, the follower, the bias and the pump
+    mirrors begin settled. A code change within a transient took 40 ns to
+    settle at the fast corner, and new offsets set at a pause of a running
+    transient left Newton unable to find the next point. A transient pauses
+    after the first cycle of a case whose second offset is open, to take the
+    side on which the charge crosses zero. The cases share one timeline.
+    """
+    stops = [timeline(case) for case in cases]
+    if any(case.offsets != cases[0].offsets for case in cases):
+        raise measure.MeasureError(f"{stem}: the cases of one run need the same offsets")
+    every = devices(setup)
+    held = filter_nodes(setup)
+    currents = " ".join(f"i({source})" for source in held.values())
+    lines = [f"pump bench {stem}, filter held at {control:g} V",
+             locked_circuit(setup, control, cases[0].code, edge_waves(setup, cases[0]), held).rstrip(),
+             start_point(setup, control, cases[0].code, cases[0].seed),
+             ".control",
+             f"save v(ref) v(fb) {currents}"]
+    previous = None
+    for index, (case, stop) in enumerate(zip(cases, stops)):
+        lines += ["", f"* seed {case.seed}, code {case.code}"]
+        if previous is None or case.seed != previous.seed:
+            lines += netlist.alter_lines(netlist.offsets(every, setup.params["vt_sigma_fin"], case.seed))
+        lines += [f"alter vd{k} dc = {bit * setup.vdd:g}" for k, bit in enumerate(code_bits(case.code))]
+        started = False
+        for position, offset in enumerate(case.offsets):
+            if offset is not None:
+                continue
+            if position == 0:
+                raise measure.MeasureError("the first offset of a case must be set")
+            opens = case.rises[position - 1] - OPENS
+            moment = opens + PERIOD + PAUSE_DELAY
+            lines += pause(moment, case.rises[position] - 2 * STEP, f"seed {case.seed}, code {case.code}",
+                           started, stop)
+            started = True
+            # Read the charge as a mean current: meas integ misread one window after a pause.
+            lines.append("* the sign of the last cycle's charge gives the side of zero")
+            lines += [f"meas tran current_{k} avg i({source}) from={stamp(opens)} to={stamp(opens + PERIOD)}"
+                      for k, source in enumerate(held.values())]
+            lines += ["if " + " + ".join(f"current_{k}" for k in range(len(held))) + " gt 0",
+                      "  alter vchoice dc = 0",
+                      "else",
+                      "  alter vchoice dc = 1",
+                      "end"]
+        lines.append("resume" if started else f"tran 1p {stamp(stop)} 0 {MAX_STEP:g}")
+        lines += [f"wrdata {stem}-{index}.txt v(ref) v(fb) {currents}", "destroy all"]
+        previous = case
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", sum(stops)
+
+
+def simulate(setup, stem, text):
+    """Run a deck that pauses on stop conditions, refusing a convergence note that no pause explains."""
+    output = setup.simulate(stem, text, benign=PAUSE_NOTES)
+    lines = [line.strip().lower() for line in output.splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        if line == PAUSE_NOTES[-1] and (index == 0 or PAUSE_CAUSE not in lines[index - 1]):
+            raise SimulationError(f"{stem}: convergence failed outside a pause")
+    return output
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def edge_offsets(time, signals, level, case):
+    """Feedback edge minus reference edge at the detector inputs, one a cycle of the case."""
+    references = measure.crossings(time, signals["ref"], level)
+    feedbacks = measure.crossings(time, signals["fb"], level)
+    found = []
+    for rise, planned in zip(case.rises, case.offsets):
+        reference = references[(references > rise) & (references < rise + PERIOD / 4)]
+        if reference.size != 1:
+            raise measure.MeasureError(f"cycle at {rise * 1e9:.3f} ns has {reference.size} reference edges")
+        feedback = feedbacks[np.abs(feedbacks - reference[0]) < PERIOD / 8]
+        if feedback.size != 1:
+            raise measure.MeasureError(f"cycle at {rise * 1e9:.3f} ns has {feedback.size} feedback edges")
+        offset = feedback[0] - reference[0]
+        candidates = (-STEP, STEP) if planned is None else (planned,)
+        if min(abs(offset - candidate) for candidate in candidates) > OFFSET_TOLERANCE:
+            raise measure.MeasureError(f"cycle at {rise * 1e9:.3f} ns: edges {offset * 1e12:.2f} ps apart, "
+                                       f"planned {', '.join(f'{c * 1e12:.0f}' for c in candidates)} ps")
+        found.append(offset)
+    return np.array(found)
+
+
+def analyse(setup, stem, cases):
+    """Offsets, charges, quiet current and zero-charge offset of every case of a run.
+
+    The quiet current is the current into the filter at the operating point,
+    read over the two halves of the time before the first edge, which must
+    agree within SETTLE_TOLERANCE of phase over a cycle at the case's pump
+    current. The lead cycle and the first measured cycle have the same
+    offset, and their charges must agree within MEMORY_TOLERANCE, or the
+    charge of a single cycle would not be that of the locked loop, whose
+    every cycle is alike. phase_cases refuses a case that fails either.
+    """
+    held = filter_nodes(setup)
+    results = []
+    for index, case in enumerate(cases):
+        time, signals = measure.read_wrdata(setup.folder / f"{stem}-{index}.txt", ["ref", "fb", *held])
+        current = sum(signals[node] for node in held)
+        offsets = edge_offsets(time, signals, setup.vdd / 2, case)
+        charges = measure.window_charges(time, current, np.array(case.rises) - OPENS, PERIOD)
+        zero = measure.zero_offset(offsets, charges)
+
+        # check that the operating point is steady and that a cycle leaves no memory
+        slope = np.diff(charges)[0] / np.diff(offsets)[0]
+        before, quiet = measure.window_charges(time, current, [0.0, OPENS / 2], OPENS / 2) / (OPENS / 2)
+        drift = abs(quiet - before) * PERIOD / slope
+        lead = measure.window_charges(time, current, [case.rises[0] - OPENS - PERIOD], PERIOD)[0]
+        memory = abs(charges[0] - lead) / slope
+        results.append(Result(case, offsets, charges, quiet, zero, drift, memory))
+    return results
+
+
+def run(setup, control, cases, stem):
+    text, simulated = run_deck(setup, control, cases, stem)
+    begun = cpu_seconds()
+    simulate(setup, stem, text)
+    log(f"{stem}: {len(cases)} cases, {simulated * 1e9:.0f} ns in {cpu_seconds() - begun:.0f} CPU s")
+    return analyse(setup, stem, cases), simulated
+
+
+def widened(result):
+    """The case again, with both offsets beyond the side where its charge kept its sign."""
+    case = result.case
+    if np.all(result.charges > 0):
+        low = min(result.offsets)
+        offsets = (low - (WIDEN - 1) * STEP, low)
+    else:
+        high = max(result.offsets)
+        offsets = (high, high + (WIDEN - 1) * STEP)
+    return Case(case.control, case.code, case.seed, tuple(round(offset * 1e12) * 1e-12 for offset in offsets))
+
+
+def describe(result):
+    case = result.case
+    pairs = ", ".join(f"{charge * 1e18:.1f} aC at {offset * 1e12:+.2f} ps"
+                      for offset, charge in zip(result.offsets, result.charges))
+    zero = "not bracketed" if result.zero is None else f"{result.zero * 1e12:+.2f} ps"
+    return (f"cp {case.control:.2f} V, code {case.code:2d}, seed {case.seed:2d}: zero charge {zero} "
+            f"({pairs}), quiet {result.quiet * 1e9:+.3f} nA, drift {result.drift * 1e12:.2f} ps, "
+            f"after the lead cycle {result.memory * 1e12:.2f} ps")
+
+
+def phase_cases(setup):
+    """Every case at every control voltage, with the unbracketed ones run again once with wider offsets."""
+    log("offsets are feedback edge minus reference edge, positive when the feedback is late")
+    results, simulated = [], 0.0
+    for control in CONTROLS:
+        for code in CODES:
+            found, stop = run(setup, control, [case for case in order(control) if case.code == code],
+                              f"cases-{control:g}-{code}")
+            results += found
+            simulated += stop
+
+    # run the unbracketed cases again, once
+    again = [index for index, result in enumerate(results) if result.zero is None]
+    for index in again:
+        case = widened(results[index])
+        found, stop = run(setup, case.control, [case], f"wide-{case.control:g}-{case.code}-{case.seed}")
+        simulated += stop
+        results[index] = found[0]
+    for result in results:
+        log(describe(result))
+    missed = [result for result in results if result.zero is None]
+    if missed:
+        raise measure.MeasureError(f"{len(missed)} cases have no zero charge within "
+                                   f"{WIDEN * STEP * 1e12:.0f} ps: " + "; ".join(describe(r) for r in missed))
+    unsteady = [result for result in results
+                if result.drift > SETTLE_TOLERANCE or result.memory > MEMORY_TOLERANCE]
+    if unsteady:
+        raise measure.MeasureError(f"{len(unsteady)} cases drift at the operating point or change from the lead "
+                                   "cycle to the next: " + "; ".join(describe(r) for r in unsteady))
+    return results, simulated, len(again)
+
+
+def lock_point(setup):
+    """Band whose control voltage for ratio 28 lies nearest mid range, that voltage, and the ring gain there.
+
+    The fastest band gives a first guess of the code from the band law of the
+    vco sweep; the codes around it are swept over the control range.
+    """
+    target = RATIO / PERIOD
+    top, _ = oscillator.band_curve(setup, 0, [BAND_CONTROL])
+    guess = round((top[0][1] / target - 1) / oscillator.CODE_SLOPE)
+    bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 31] or [0]
+    swept = oscillator.sweep(setup, bands, BAND_CONTROLS, stem="lock-bands")
+    controls = {}
+    for band, (curve, _) in swept.items():
+        try:
+            controls[band] = measure.solve_control(curve, target)
+        except measure.MeasureError:
+            continue
+    if not controls:
+        raise measure.MeasureError(f"bands {bands} do not reach {target / 1e9:g} GHz from 0.25 to 0.45 V")
+    band = min(controls, key=lambda code: abs(controls[code] - BAND_CONTROL))
+    control = controls[band]
+    around, _ = oscillator.band_curve(setup, band, [control - KV_SPAN, control + KV_SPAN])
+    gain = (around[1][1] - around[0][1]) / (around[1][0] - around[0][0])
+    log(f"lock point: band {band} at {control:.4f} V, ring gain {gain / 1e9:.2f} GHz/V")
+    return band, control, gain
+
+
+def spur_case(results, control):
+    """Seed of the largest offset at the spur code, and its zero-charge offset at control, interpolated."""
+    at_code = [result for result in results if result.case.code == SPUR_CODE]
+    index, _ = measure.worst_deviation([result.zero for result in at_code], 0.0)
+    seed = at_code[index].case.seed
+    points = sorted((r.case.control, r.zero) for r in at_code if r.case.seed == seed)
+    offset = float(np.interp(control, [v for v, _ in points], [z for _, z in points]))
+    return seed, offset
+
+
+def spur_deck(setup, band, control, seed, offset):
+    """The locked detector and pump on the free filter, the ring on vctrl with its loads, offsets of seed."""
+    vdd = setup.vdd
+    cycles = SPUR_SETTLE + SPUR_CYCLES
+    stop = cycles * PERIOD + TAIL
+    reference, feedback = [(0.0, 0.0)], [(0.0, 0.0)]
+    for k in range(cycles + 1):
+        rise = OPENS + k * PERIOD
+        fall = rise + PERIOD / 2
+        reference += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+        feedback += [(rise + offset, 0.0), (rise + offset + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    presets = [f"v({node})={control:.5f}" for node in [*filter_nodes(setup), "mid", "hold"]]
+    presets.append(oscillator.preset(setup, "xring"))
+    lines = [f"pump bench spur, band {band}, seed {seed}", setup.includes(), ".option method=trap"]
+    lines += detector_lines(setup, reference, feedback, feedback, SPUR_CODE)
+    lines += ["",
+              "* ring on vctrl, loaded as in the vco bench"]
+    lines += [f"Vb{k} b{k} 0 {bit * vdd:g}" for k, bit in enumerate(oscillator.bits(band, 5))]
+    lines += ["Xring vctrl b0 b1 b2 b3 b4 ring_out vdd 0 ring",
+              "Xbuffer ring_out div dcc vdd 0 buffer",
+              "Cdcc_load dcc 0 {1f*cap_scale} $ corrector input",
+              "Xprescaler div mc prescaled vdd 0 prescaler",
+              "Vmc mc 0 0",
+              "Cprescaled_load prescaled 0 {0.5f*cap_scale} $ counter clock input"]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in
+              [*(f"b{k}" for k in range(5)), "ring_out", "div", "dcc", "mc", "prescaled"]]
+    lines += ["", "* preset the filter at the lock point and start the ring", ".ic " + " ".join(presets),
+              start_point(setup, control, SPUR_CODE, seed), ".control"]
+    lines += netlist.alter_lines(netlist.offsets(devices(setup), setup.params["vt_sigma_fin"], seed))
+    lines += [f"tran 1p {stop:.6e} 0 {SPUR_STEP:g}",
+              "wrdata spur.txt v(vctrl) v(ring_out) v(ref) v(fb)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spur(setup, results):
+    """Reference spur from the 250 MHz ripple of vctrl at the lock point and the ring gain there."""
+    band, control, gain = lock_point(setup)
+    seed, offset = spur_case(results, control)
+    log(f"spur run: code {SPUR_CODE}, seed {seed}, feedback {offset * 1e12:+.2f} ps")
+    setup.simulate("spur", spur_deck(setup, band, control, seed, offset))
+    time, signals = measure.read_wrdata(setup.folder / "spur.txt", ["vctrl", "ring", "ref", "fb"])
+    start = SPUR_SETTLE * PERIOD
+    edges = measure.crossings(time, signals["ring"], setup.vdd / 2)
+    ring = measure.frequency(edges[edges > start], first=0)
+    if abs(ring * PERIOD / RATIO - 1) > RING_TOLERANCE:
+        raise measure.MeasureError(f"the ring runs at {ring / 1e9:.3f} GHz in the spur run")
+    amplitude = measure.tone_amplitude(time, signals["vctrl"], 1 / PERIOD, start, SPUR_CYCLES)
+    found = {"spur_dbc": measure.spur_dbc(amplitude, gain, 1 / PERIOD),
+             "ripple_uv": amplitude * 1e6, "kv_ghz_v": gain / 1e9, "spur_band": band,
+             "spur_control_v": control, "spur_seed": seed, "spur_offset_ps": offset * 1e12,
+             "spur_ring_ghz": ring / 1e9}
+    log(f"spur: ripple {amplitude * 1e6:.3f} uV at 250 MHz, ring {ring / 1e9:.3f} GHz, {found['spur_dbc']:.1f} dBc")
+    return found
+
+
+def summary(results):
+    """Figures of the phase cases: the worst offset and its case, pump currents and leakage."""
+    zeros = [result.zero for result in results]
+    index, worst = measure.worst_deviation(zeros, 0.0)
+    slopes = {code: [abs(np.diff(r.charges)[0] / np.diff(r.offsets)[0]) for r in results if r.case.code == code]
+              for code in CODES}
+    _, leak = measure.worst_deviation([result.quiet for result in results], 0.0)
+    case = results[index].case
+    return {"phase_error_ps": abs(worst) * 1e12,
+            "worst_offset_ps": worst * 1e12,
+            "worst_seed": case.seed,
+            "worst_code": case.code,
+            "worst_control_v": case.control,
+            "seeds": len({r.case.seed for r in results}),
+            "cases": len(results),
+            **{f"icp_code{code}_ua": float(np.mean(values)) * 1e6 for code, values in slopes.items()},
+            "leak_na": leak * 1e9}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", help="development corner when run outside signoff")
+    args = parser.parse_args()
+    setup = Setup("pump", CELLS, args.corner)
+    begun = cpu_seconds()
+    try:
+        # find every case's zero-charge offset, then the spur at the lock point
+        results, simulated, widened_cases = phase_cases(setup)
+        found = summary(results)
+        cases_cpu = cpu_seconds() - begun
+        found.update(spur(setup, results))
+    except (SimulationError, measure.MeasureError, fit.FitError) as error:
+        log(f"pump bench failed: {error}")
+        return 1
+    found["widened_cases"] = widened_cases
+    found["simulated_ns"] = simulated * 1e9
+    found["cases_cpu_s"] = cases_cpu
+    found["spur_cpu_s"] = cpu_seconds() - begun - cases_cpu
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
