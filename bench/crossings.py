@@ -2,7 +2,6 @@
 """Crossing runs: each block's shortest bench, the vco bench and the model bench off the three corners."""
 import argparse
 import concurrent.futures
-import datetime
 import os
 import re
 import subprocess
@@ -26,13 +25,16 @@ CROSSINGS = [
 # The vco bench is the dividers' shortest bench and the duty bench the corrector's.
 SIM_BENCHES = ["vco", "model", "duty"]
 
+# block benches left out of this command, with the reason
+LEFT_OUT = {"pfd": "its block bench takes about 35 CPU minutes a crossing, and it is not run here; its reset pulse "
+                   "and modes at the crossings are not recorded by this command"}
+
 # Block budgets from the architecture (Blocks and Budgets): figure, least, most. The filter
 # bench switches with up to 3 mV of follower offset, so its step is held to the specification's.
 BUDGETS = {
     "bias": [("cold_to_25c_ratio", 0.9, 1.1), ("hot_to_25c_ratio", 0.9, 1.1)],
     "filter": [("switch_step_mv", -15, 15)],
     "follower": [("offset_max_mv", None, 0.1)],
-    "pfd": [("reset_up_ps", 20, 35), ("reset_dn_ps", 20, 35), ("mode_errors", None, 0)],
     "pump": [("mismatch_seeds_pct", -10, 10)],
     "ring": [("failures", None, 0), ("cover", 2, None)],
 }
@@ -98,8 +100,6 @@ def bound(least, most):
 
 
 def report(blocks, reused, rows, path):
-    head = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip() or "unknown"
     lines = [
         "# Crossings",
         "",
@@ -111,7 +111,7 @@ def report(blocks, reused, rows, path):
         "the model bench (model fitted at the same point) and the duty bench (schematic, the corrector's",
         "shortest bench) run through `signoff sim` at the nominal wire load. Misses are listed, not hidden.",
         "",
-        f"Run of {datetime.date.today().isoformat()} at commit {head}.",
+        sweeps.describe(),
         "",
         "| Crossing | Conditions |",
         "|---|---|",
@@ -136,10 +136,17 @@ def report(blocks, reused, rows, path):
                     missed = (least is not None and value < least) or (most is not None and value > most)
                     cells.append(f"{value:.4g}" + (" (missed)" if missed else ""))
             lines.append(f"| {block} | {name} | {bound(least, most)} | " + " | ".join(cells) + " |")
-    if reused:
+    blocks_kept = [(crossing, block) for crossing, block in sorted(reused) if block in BUDGETS]
+    if blocks_kept:
         lines += ["", "These block runs were kept from an earlier run of this command, because the deck, cells,",
                   "header and clean log in their run folders are exactly those of this run: "
-                  + ", ".join(f"{block} at {crossing}" for crossing, block in sorted(reused)) + "."]
+                  + ", ".join(f"{block} at {crossing}" for crossing, block in blocks_kept) + "."]
+    sims_kept = [crossing for crossing, block in sorted(reused) if block not in BUDGETS]
+    if sims_kept:
+        lines += ["", "The vco, model and duty rows at " + ", ".join(sims_kept) + " were kept from an earlier",
+                  "`signoff sim` call of this command that ran to its end. Their sources were not compared again."]
+    lines += ["", "Left out of this command:", ""]
+    lines += [f"- {block}: {reason}." for block, reason in LEFT_OUT.items()]
     faults = [(crossing, block, fault) for (crossing, block), (_, fault) in sorted(blocks.items()) if fault]
     if faults:
         lines += ["", "Block benches that did not run to the end:", ""]
@@ -163,14 +170,19 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.md"))
     parser.add_argument("--blocks-only", action="store_true", help="run the block benches and write nothing")
     parser.add_argument("--reuse", action="store_true",
-                        help="keep a block run whose deck, cells, header and clean log are those of now")
+                        help="keep a block run whose deck, cells, header and clean log are those of now, "
+                             "and a signoff sim call that ran to its end")
     args = parser.parse_args()
 
     # run the vco, model and duty benches, one wire load so that the doubled-wire rows share the run
     def simulate(crossing, corner, settings):
+        out = ROOT / "build" / "crossings" / crossing / "sim"
+        kept = sweeps.earlier(out) if args.reuse else None
+        if kept:
+            reused_runs.append((crossing, "vco, model and duty"))
+            return kept[0]
         moved = dict(settings, wire_cap="1.5e-16")
-        table, _ = sweeps.simulate(SIM_BENCHES, [corner], moved,
-                                   ROOT / "build" / "crossings" / crossing / "sim", 2)
+        table, _ = sweeps.simulate(SIM_BENCHES, [corner], moved, out, 2)
         return table
 
     # start the longest runs first, the block benches and the signoff sim calls side by side
@@ -192,7 +204,7 @@ def main():
                     failed = error
                     log(f"signoff sim at {crossing} failed: {error}")
                     continue
-                missed = [row["Row"] for row in rows[crossing] if row["Status"] != "met"]
+                missed = [row["Row"] for row in rows[crossing] if not row["Status"].startswith("met")]
                 log(f"vco, model and duty at {crossing}: "
                     + (", ".join(missed) + " not met" if missed else "every row met"))
                 continue

@@ -78,7 +78,7 @@ def pulse(setup, case, delay):
 def prescaler_load(setup):
     """The prescaler's clock-input devices on div, each with its channel on its own rail.
 
-    The whole prescaler takes half as long again for the same spine duty
+    The whole prescaler adds run time and leaves the spine duty where it is
     (0.0002% apart at 7 GHz, tt), so div sees only the gates it drives. The
     devices come from the cells under test when they hold the prescaler.
     """

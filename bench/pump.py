@@ -182,8 +182,8 @@ def locked_circuit(setup, control, code, waves, held):
     reference, early, late = waves
     lines = [setup.includes(), f".option method=trap chgtol={CHARGE_TOLERANCE:g}"]
     lines += detector_lines(setup, reference, early, late, code)
-    # A held capacitor left free would carry each disturbance, as the follower
-    # moving at a seed change, into the count for tens of nanoseconds.
+    # A free filter capacitor would carry any disturbance into the count for
+    # tens of nanoseconds, through the switches that join it.
     lines += ["", "* hold every filter capacitor at the control voltage, so that its source takes the charge"]
     lines += [f"{source} {node} 0 {control:g}" for node, source in held.items()]
     return "\n".join(lines) + "\n"
@@ -457,7 +457,11 @@ def spur_case(results, control):
 
 
 def spur_deck(setup, band, control, seed, offset):
-    """The locked detector and pump on the free filter, the ring on vctrl with its loads, offsets of seed."""
+    """The locked detector and pump on the free filter, with the ring on vctrl and its loads.
+
+    The five cells take the threshold offsets of seed. The ring and its loads
+    are nominal, as on the runs that give the ring gain.
+    """
     vdd = setup.vdd
     cycles = SPUR_SETTLE + SPUR_CYCLES
     stop = cycles * PERIOD + TAIL

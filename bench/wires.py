@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Doubled wire loads: the vco, model and duty benches at 1x and 2x wire_cap at every corner."""
 import argparse
-import datetime
-import subprocess
 import sys
 import tomllib
 
@@ -33,8 +31,6 @@ def limits():
 
 def report(values, path):
     bounds = limits()
-    head = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                          capture_output=True, text=True).stdout.strip() or "unknown"
     lines = [
         "# Doubled wire loads",
         "",
@@ -46,7 +42,7 @@ def report(values, path):
         "figure is the worst that its bench gives at that corner, run through `signoff sim` with",
         "`--at wire_cap=...`.",
         "",
-        f"Run of {datetime.date.today().isoformat()} at commit {head}.",
+        sweeps.describe(),
         "",
         "| Figure | Source | Limit | Corner | 1x (0.15 fF) | 2x (0.30 fF) | Change |",
         "|---|---|---|---|---|---|---|",

@@ -54,7 +54,7 @@ Findings on the plan
      - Static phase error reached 25 to 27 ps at the slow corner with a 60 ps reset, and about 45 ps at the slow corner with ten seeds on small pump sources.
      - Serious
      - Reset delay 20 to 35 ps at every corner with no dead zone at code 31. Up/down mismatch below 10% over the control range at 0.665 V, ten seeds included. Low-leakage filter switches.
-     - Row phase_error with ten seeds at every corner (pump bench, later). Block benches of the PFD and pump (now, outside CI).
+     - Row phase_error with ten seeds at every corner (pump bench, now): 15.0, 15.9 and 13.8 ps at tt, slow and fast, leakage over the whole reference period included. Block benches of the PFD and pump (now, outside CI).
    * - 9
      - The jitter budget left out the noise of R3 (1.75 ps at 10 kΩ) and let the ring run at 0.1 mW, which alone gives 5.9 ps.
      - Serious

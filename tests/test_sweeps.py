@@ -9,7 +9,7 @@ margin_lock,fast wire_cap=3e-16,47.7,deg,configured
 """
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| margin_lock | at least 40 | 40.64 | deg | slow wire_cap=3e-16 | 40.64 | 47.7 | met |
+| margin_lock | at least 40 | 40.64 | deg | slow wire_cap=3e-16 | 40.64 | 47.7 | met on the schematic |
 | range_low | at most 3.5 | 3.6 | GHz | slow temp=-40.0 | 2.1 | 3.6 | missed |
 """
 
@@ -39,7 +39,7 @@ def test_garbled_values_fail(tmp_path, text):
 
 
 @pytest.mark.parametrize("text", ["", TABLE.replace("| Status |", "| State |", 1),
-                                  TABLE.replace("| met |", "|", 1), TABLE.splitlines()[0]])
+                                  TABLE.replace("| met on the schematic |", "|", 1), TABLE.splitlines()[0]])
 def test_garbled_table_fails(tmp_path, text):
     path = tmp_path / "table.md"
     path.write_text(text)

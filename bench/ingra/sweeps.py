@@ -1,5 +1,6 @@
 """Runs of the benches off the three corners through `signoff sim`, and the tables it leaves."""
 import csv
+import datetime
 import subprocess
 from pathlib import Path
 
@@ -23,9 +24,28 @@ def simulate(benches, corners, settings, out, jobs):
     out.mkdir(parents=True, exist_ok=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+    # Exit 1 means that a row was missed there, which the tables record.
+    if result.returncode not in (0, 1) or "Not a sign-off." not in result.stdout:
         raise SweepError(f"signoff sim exit {result.returncode}, see {out.parent / out.name}.log")
     return read_table(out / "spec" / "table.md"), read_values(out / "spec" / "values.csv")
+
+
+def earlier(out):
+    """Tables of an earlier call that ran to its end in out, or None."""
+    try:
+        finished = "Not a sign-off." in (out.parent / f"{out.name}.log").read_text()
+    except OSError:
+        return None
+    if not finished:
+        return None
+    return read_table(out / "spec" / "table.md"), read_values(out / "spec" / "values.csv")
+
+
+def describe():
+    """The run's date and commit, for the head of a generated report."""
+    head = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                          capture_output=True, text=True).stdout.strip() or "unknown"
+    return f"Run of {datetime.date.today().isoformat()} at commit {head}."
 
 
 def read_values(path):

@@ -64,6 +64,12 @@ The rows of the specification, with their runs, are in the results table of `REA
 | PFD reset pulse | 25.4 ps | 33.2 ps | 20.6 ps | schematic, fit of the model bench |
 | `near` window, feedback early and late | 114, 42 ps | 158, 62 ps | 90, 30 ps | schematic, fit of the model bench |
 | Supply power at 7 GHz, all blocks | 1.35 mW | 1.07 mW | 2.01 mW | schematic, loop bench |
+| Static phase error, worst of ten seeds, codes 0 and 31, 0.25 to 0.45 V | 15.0 ps | 15.9 ps | 13.8 ps | schematic, `python3 bench/pump.py --corner C` |
+| Pump current at code 0 and code 31 | 5.09, 64.8 µA | 4.73, 55.3 µA | 6.33, 81.2 µA | schematic, same runs |
+| Reference spur at the ring output, upper bound | −97 dBc | −107 dBc | −91 dBc | schematic, same runs |
+| Spine duty, worst of ten seeds, 3.5 and 7 GHz, input 40 and 60% | 49.15% | 49.19% | 49.16% | schematic, `python3 bench/duty.py --corner C` |
+| Corrector settling after an input duty step, to 0.5% | 8.6 ns | 16.3 ns | 5.1 ns | schematic, same runs |
+| Corrector supply power at 7 GHz | 125 µW | 109 µW | 143 µW | schematic, same runs |
 | Calibration of all 15 ratios | 209.7 µs | 216.1 µs | 209.7 µs | model, model bench |
 | Crossover and margin in lock, ratios 14 to 28 after trim | 3.96 to 4.17 MHz, 48.1 to 48.7° | | | model, model bench at tt (loop equations) |
 
@@ -74,5 +80,7 @@ The loop filter is R = 1.0 kΩ, C1 = 140 pF, C2 = 12.4 pF, R3 = 5 kΩ and C3 = 0
 The rows of the specification that are not met yet, and the parts that are not built yet, are listed with their reasons in `signoff/pending`. The ones that a user notices first:
 
 - The follower's offset reaches 0.13 to 0.14 mV at slow −40 °C and at fast 0.665 V, where its pMOS tail runs short of headroom at 0.45 V (follower block bench, schematic); at the three corners it is at most 0.023 mV.
-- The static phase error with mismatch, the duty error at the spine and the jitter have no sign-off bench yet.
+- At slow and cold (ss, 0.665 V, −40 °C) the locked phase margin is 39.4° (model, `make crossings`), below 40°. The three corners hold 40.5° or more.
+- At fast with resistors +20% and capacitors +10% the duty bench stops on its settling check, and at slow with resistors −20% and capacitors −10% the duty error is 2.10% (schematic, `make crossings`).
+- The jitter has no sign-off bench yet.
 - The logic has not been through the place-and-route flow yet.

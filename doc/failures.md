@@ -44,6 +44,8 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Floating nodes at −40 °C.** With static inputs, the flip-flop outputs and `near` floated and the operating point gave NaN. Weak keepers hold them.
 
+**Dump follower saturated at code 31.** In the pump bench at fast, code 31, 0.25 V, seed 1, the 4.7 µA dump follower could not take the idle difference of the up and down currents, so the dump node sat 274 mV above cp and took about 8 cycles to recover after each pulse. The steady zero-charge offset was about −27.5 ps. The follower is four times wider at the same current density (19 µA tail), which holds dump within 23 mV of cp in every case, and that case is now −5.8 ps.
+
 ## Bias and follower
 
 **Bias current 45% high with 25% supply sensitivity.** A start-up pull-up of grounded-gate pMOS sourced more than the sense device could sink, so the kick device stayed on. The pull-up gates are on the nMOS gate line, and a 16-fin sense device turns the kick off.
@@ -129,6 +131,22 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **Pump operating point failed at fast with the new bias.** Newton found neither state of the bias. The fit runs the pump and bias 10 ns from rest and uses the end point as a `.nodeset`.
 
 **`alter` on a PWL source does nothing.** After the ring fixture switched vctrl to a PWL source, the fit read one period at every control voltage. The fit uses its own fixture with DC sources.
+
+**Pump bench aborted at larger steps.** ngspice stopped at the first detector edge whenever the step limit was above 5 ps, because the wire capacitors fall below the default `chgtol` and nothing else shortened the step into the edge. With `chgtol=1e-18` the bench runs with steps up to 50 ps and agrees with a 20 ps reference within 0.13 ps.
+
+**Held C1 disturbed after a preset from rest.** Presetting the filter with `.ic` and starting from rest left the 124 pF held C1 sharing charge with uncharged device capacitance, and it drained through the switches for over 100 ns at slow. The pump bench starts each case from an operating point, with a `.nodeset` from a short run from rest, and holds every filter capacitor node by a source whose current is counted.
+
+**Seed changes inside a transient.** Altering `delvtrand` at a pause aborted at fast just after the resume, and a DAC code change took about 40 ns to settle there. Each pump case has its own transient.
+
+**Window charge read from a ringing source.** A source that holds a capacitor makes its current change sign every trapezoidal step, so a window end interpolated between steps picks up a false charge. The pump bench puts a PWL corner at every window end and integrates on the samples.
+
+**A pause read as a failed convergence.** ngspice reports the first `stop` and `resume` of a transient as "too many iterations without convergence", although the run is the same as without the pause. The pump and duty benches accept that line only as the note of a pause and check the pause times themselves.
+
+**Duty windows off by rounding.** `$&` prints six digits, so stop times and measure windows came out up to 1 ps off at a few hundred nanoseconds, which moved a window mean by 0.6 mV. The duty bench passes the window ends to `meas` by vector name, and takes the mean as `meas integ` over the window length, because `meas avg` on an uneven time grid read 0.5 mV low.
+
+**Long PWL clocks.** ngspice scans the whole PWL source at every time point, and 24,000 points cost 26 s over 1.2 µs. The duty bench's clock is a pulse source altered in flight.
+
+**Duty read before it settled.** Two successive windows that agreed passed at the turning points of the ringing 7 GHz response, up to 2.7% off, and 0.57 ns windows passed on plateaus at slow (48.56% against 49.1% settled). The duty bench needs three 0.857 ns windows within 0.1%.
 
 **Control variables shadowed by node names.** In the ring block bench, variables named `b1` to `b4` became the band-bit node vectors after a transient, so vctrl seemed not to step. They were renamed.
 
