@@ -9,7 +9,7 @@ include rtl/logic.mk
 include model/model.mk
 
 .PHONY: all test test-python signoff lock tuning vco loop model-bench pump duty model-cases blocks \
-	wires crossings
+	wires crossings jitter flow datasheet
 
 all: logic model
 
@@ -45,6 +45,18 @@ pump:
 
 duty:
 	$(PYTHON) bench/duty.py --corner $(CORNER)
+
+# Estimate the locked jitter at 7 GHz and plot the phase noise by source
+jitter:
+	$(PYTHON) bench/jitter.py --corner tt --plot doc/phase_noise.png
+
+# Take the logic through the stock OpenROAD flow and print its slack and violations
+flow:
+	$(PYTHON) bench/flow.py
+
+# Write the datasheet's tables from the last signoff run, naming it in RUN
+datasheet:
+	$(PYTHON) bench/datasheet.py --run "$(RUN)"
 
 # Run the vco, model and duty benches with every wire load doubled, and write doc/wires.md
 wires: model

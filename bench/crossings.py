@@ -25,13 +25,10 @@ CROSSINGS = [
 # The vco bench is the dividers' shortest bench and the duty bench the corrector's.
 SIM_BENCHES = ["vco", "model", "duty"]
 
-# block benches left out of this command, with the reason
-LEFT_OUT = {"pfd": "its block bench takes about 35 CPU minutes a crossing, and it is not run here; its reset pulse "
-                   "and modes at the crossings are not recorded by this command"}
-
 # Block budgets from the architecture (Blocks and Budgets): figure, least, most. The filter
 # bench switches with up to 3 mV of follower offset, so its step is held to the specification's.
 BUDGETS = {
+    "pfd": [("reset_up_ps", 20, 35), ("reset_dn_ps", 20, 35), ("mode_errors", None, 0)],
     "bias": [("cold_to_25c_ratio", 0.9, 1.1), ("hot_to_25c_ratio", 0.9, 1.1)],
     "filter": [("switch_step_mv", -15, 15)],
     "follower": [("offset_max_mv", None, 0.1)],
@@ -145,8 +142,6 @@ def report(blocks, reused, rows, path):
     if sims_kept:
         lines += ["", "The vco, model and duty rows at " + ", ".join(sims_kept) + " were kept from an earlier",
                   "`signoff sim` call of this command that ran to its end. Their sources were not compared again."]
-    lines += ["", "Left out of this command:", ""]
-    lines += [f"- {block}: {reason}." for block, reason in LEFT_OUT.items()]
     faults = [(crossing, block, fault) for (crossing, block), (_, fault) in sorted(blocks.items()) if fault]
     if faults:
         lines += ["", "Block benches that did not run to the end:", ""]

@@ -131,9 +131,13 @@ def settle_lines(number, hold):
                   f"  let window_stop = now - {(2 - index) * WINDOW:.9e}",
                   "  meas tran area integ v(spine) from=window_start to=window_stop > /dev/null",
                   f"  let {name} = area/{WINDOW:.9e}"]
+    # A spine that has not started yet is quiet too, so the wait also needs a
+    # mean off the rails, as a clock that runs has.
     lines += ["  if abs(second - first) le tolerance",
               "    if abs(third - second) le tolerance",
-              "      let quiet = 1",
+              "      if abs(third - rail_middle) lt rail_margin",
+              "        let quiet = 1",
+              "      end",
               "    end",
               "  end",
               f"  if extra ge {EXTENSIONS}",
@@ -182,7 +186,9 @@ def deck(setup, cases, max_step):
     # start on the first seed, paused at once so that every case resumes
     lines += [".control", "set numdgt=12",
               "save v(spine) v(dcc) v(in) i(vcorrector)",
-              f"let tolerance = {WAIT_TOLERANCE * setup.vdd:.6e}"]
+              f"let tolerance = {WAIT_TOLERANCE * setup.vdd:.6e}",
+              f"let rail_middle = {setup.vdd / 2:.6e}",
+              f"let rail_margin = {0.4 * setup.vdd:.6e}"]
     lines += netlist.alter_lines(netlist.offsets(devices, sigma, cases[0].seed))
     lines += ["stop when time > 1e-12",
               f"tran 1p {longest:.6e} 0 {max_step:g} uic",
@@ -228,10 +234,18 @@ def read_case(setup, case, time, signals, start, stop):
     if abs(source - case.duty) > SOURCE_TOLERANCE:
         raise measure.MeasureError(f"{case}: the source reads {source * 100:.3f}%")
     ends, track = measure.duty_track(time, signals["spine"], half, start, stop, WINDOW, stuck=np.nan)
-    return {"spine": spine[-1], "windows": spine, "settled": measure.settled(spine, TOLERANCE, count=3),
+    settled = measure.settled(spine, TOLERANCE, count=3)
+
+    # A case whose last window on the start-aligned grid is outside the band
+    # has not settled either. It stays in as a miss, so the cases after it are still read.
+    try:
+        settle = measure.settle_time(ends, track, spine[-1], SETTLE_BAND, start)
+    except measure.MeasureError:
+        settled, settle = False, float("nan")
+    return {"spine": spine[-1], "windows": spine, "settled": settled,
             "buffer": measure.duty_cycle(time, signals["dcc"], half, stop - WINDOW, stop),
             "power": measure.mean_power(time, signals["supply"], setup.vdd, stop - WINDOW, stop),
-            "settle": measure.settle_time(ends, track, spine[-1], SETTLE_BAND, start)}
+            "settle": settle}
 
 
 def main():

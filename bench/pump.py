@@ -44,9 +44,6 @@ STATIC = {"m0": 1, "m1": 0, "wide": 0, "preset": 0, "trim": 0, "tap0": 0, "tap1"
 
 # spur at the lock point
 RATIO = 28
-BAND_CONTROL = 0.35
-BAND_CONTROLS = [0.25, 0.35, 0.45]
-KV_SPAN = 0.02
 SPUR_CODE = 31
 SPUR_SETTLE = 1
 SPUR_CYCLES = 2
@@ -419,33 +416,6 @@ def phase_cases(setup):
     return results, simulated, len(again)
 
 
-def lock_point(setup):
-    """Band whose control voltage for ratio 28 lies nearest mid range, that voltage, and the ring gain there.
-
-    The fastest band gives a first guess of the code from the band law of the
-    vco sweep; the codes around it are swept over the control range.
-    """
-    target = RATIO / PERIOD
-    top, _ = oscillator.band_curve(setup, 0, [BAND_CONTROL])
-    guess = round((top[0][1] / target - 1) / oscillator.CODE_SLOPE)
-    bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 31] or [0]
-    swept = oscillator.sweep(setup, bands, BAND_CONTROLS, stem="lock-bands")
-    controls = {}
-    for band, (curve, _) in swept.items():
-        try:
-            controls[band] = measure.solve_control(curve, target)
-        except measure.MeasureError:
-            continue
-    if not controls:
-        raise measure.MeasureError(f"bands {bands} do not reach {target / 1e9:g} GHz from 0.25 to 0.45 V")
-    band = min(controls, key=lambda code: abs(controls[code] - BAND_CONTROL))
-    control = controls[band]
-    around, _ = oscillator.band_curve(setup, band, [control - KV_SPAN, control + KV_SPAN])
-    gain = (around[1][1] - around[0][1]) / (around[1][0] - around[0][0])
-    log(f"lock point: band {band} at {control:.4f} V, ring gain {gain / 1e9:.2f} GHz/V")
-    return band, control, gain
-
-
 def spur_case(results, control):
     """Seed of the largest offset at the spur code, and its zero-charge offset at control, interpolated."""
     at_code = [result for result in results if result.case.code == SPUR_CODE]
@@ -496,7 +466,7 @@ def spur_deck(setup, band, control, seed, offset):
 
 def spur(setup, results):
     """Reference spur from the 250 MHz ripple of vctrl at the lock point and the ring gain there."""
-    band, control, gain = lock_point(setup)
+    band, control, gain = oscillator.lock_point(setup, RATIO / PERIOD)
     seed, offset = spur_case(results, control)
     log(f"spur run: code {SPUR_CODE}, seed {seed}, feedback {offset * 1e12:+.2f} ps")
     setup.simulate("spur", spur_deck(setup, band, control, seed, offset))

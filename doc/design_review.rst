@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The reviewers had only the requirements and the plan, worked each case through step by step, and reported only faults they could show. Every finding below is fixed in the plan. The last column says whether the test or run that covers it exists in this repository now, or comes with a later part.
+The plan was reviewed before any circuit was drawn. The reviewers had only the requirements and the plan, worked each case through step by step, and reported only faults they could show. Every finding below is fixed in the plan. The last column names the test or run in this repository that covers it.
 
 Findings on the plan
 --------------------
@@ -19,7 +19,7 @@ Findings on the plan
      - The transistor loop run entered through the start-up sequence. The 2 µs bias wait and a 100 ns preset put the release after cycle 25, so the run could never lock in time, and the preset turned the phase step into a frequency step.
      - Serious
      - Override set at reset enters Acquire directly, released into the wide filter with the register codes, with no wait and no preset. The first detector window opens at the first falling reference edge, so lock is due in cycle 19.
-     - Rows lock_typical and lock_corners (loop bench, now). Override entry case in the lock detector testbench (now) and the logic bench case ``override_entry`` (now).
+     - Rows lock_typical and lock_corners (loop bench). Override entry case in the lock detector testbench and the logic bench case ``override_entry``.
    * - 2
      - Lock margin at the slow corner fell to 37.6 to 39.6°. The trim saw only the ring gain, while ICP·R from the beta multiplier rises 1.33 times at 125 °C, the taps move with the supply, and the DAC step at code 7 was 10%.
      - Serious
@@ -29,7 +29,7 @@ Findings on the plan
      - An acquisition overshoot at the slow corner drives the ring to 8.8 to 9.1 GHz, above the planned 8 GHz divider limit. Dropped counts make the PFD pump up further and the loop latches at the top.
      - Serious
      - The prescaler and the first counter stage divide correctly at the ring's top frequency (band 0, control voltage at the pump's upper limit) at every corner. The model carries the measured divider limit.
-     - Row divider_top (vco bench, now, at ratios 28, 27 and 15). The model carries the measured divider limit in every ratio change of the model bench (now).
+     - Row divider_top (vco bench, at ratios 28, 27 and 15). The model carries the measured divider limit in every ratio change of the model bench.
    * - 4
      - The band search ended on the last code above target, so lock sat up to a full band step below mid-range: 0.235 V at the slow corner, 0.448 V at the fast one, where the local ring gain is 2 to 3 times the measured secant.
      - Serious
@@ -39,7 +39,7 @@ Findings on the plan
      - A band span of 2.4 to 10 GHz at typical leaves 6.47 to 7.0 GHz on code 0 alone at the slow corner.
      - Serious
      - Span at least 2.3 to 11.5 GHz at typical, and each band tunes more than twice the largest step over 0.25 to 0.45 V at every corner.
-     - Row band_cover at every corner and the stretch row band_cover_wires2x (vco bench, now).
+     - Row band_cover at every corner and the stretch row band_cover_wires2x (vco bench).
    * - 6
      - The lock detector declared lock on a loop 3% off frequency. Two 8-cycle windows are often equal at that error, and lock came at the same time whatever the phase error, up to 0.75 ns at the filter switch.
      - Serious
@@ -54,17 +54,17 @@ Findings on the plan
      - Static phase error reached 25 to 27 ps at the slow corner with a 60 ps reset, and about 45 ps at the slow corner with ten seeds on small pump sources.
      - Serious
      - Reset delay 20 to 35 ps at every corner with no dead zone at code 31. Up/down mismatch below 10% over the control range at 0.665 V, ten seeds included. Low-leakage filter switches.
-     - Row phase_error with ten seeds at every corner (pump bench, now): 15.0, 15.9 and 13.8 ps at tt, slow and fast, leakage over the whole reference period included. Block benches of the PFD and pump (now, outside CI).
+     - Row phase_error with ten seeds at every corner (pump bench): 15.0, 15.9 and 13.8 ps at tt, slow and fast, leakage over the whole reference period included. Block benches of the PFD and pump (outside CI).
    * - 9
      - The jitter budget left out the noise of R3 (1.75 ps at 10 kΩ) and let the ring run at 0.1 mW, which alone gives 5.9 ps.
      - Serious
      - Ring at least 0.5 mW at 7 GHz, budgeted at −160 dBc/Hz figure of merit. R3 5 kΩ with C3 0.8 pF. Budget 3.0 ps.
-     - Row jitter and the phase-noise-by-source plot (jitter bench, later). Ring power in the ring's block bench (now, outside CI).
+     - Row jitter (jitter bench, typical): 3.79 ps estimated, of which R3 gives 3.27 ps, and the phase noise by source in ``doc/phase_noise.png`` (``make jitter``). Ring power in the ring's block bench (outside CI) and in the jitter bench (0.92 mW at 7 GHz, figure of merit −161.8 dB).
    * - 10
      - CI time. The pump bench ran the ring in 60 seeded cases (25 minutes a corner), which with the loop run and the fault reruns passed 30 minutes on 8 cores.
      - Moderate
      - The ring joins the pump bench for the spur case only. The loop bench's cost is measured at the typical corner first.
-     - CI time printed by ``.ci/run`` (now).
+     - CPU time printed by ``.ci/run``. The spur case is the only one with the ring in the pump bench.
 
 The reviewers also checked the frequency plan, relock within 3 µs when the divider works, the control-voltage step at the filter switch, pump compliance with moderate device sizes and the power budget, and found them sound.
 
@@ -137,5 +137,5 @@ The plan was revised after the first loop had been built and measured, and read 
      - The CI budget had no margin: 242 to 254 CPU minutes against 250.
      - Moderate
      - The vco bench runs its bands in one deck (about 7 CPU minutes a corner, against 16 before on the same machine), the loop run is 40 cycles, and the model bench fits in about 4.
-     - CPU time printed by ``.ci/run`` and each bench's CPU minutes in the closing notes.
+     - CPU time printed by ``.ci/run`` and each bench's CPU minutes in the README. The circuit faults rerun the model and duty benches, the logic fault the logic bench and the layout fault the flow bench.
 

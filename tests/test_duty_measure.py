@@ -145,3 +145,44 @@ def test_worst_deviation_in_both_orders():
         measure.worst_deviation([], 0.5)
     with pytest.raises(MeasureError):
         measure.worst_deviation([0.5, np.nan], 0.5)
+
+
+# a case of the duty bench that rings on to the end of its wait
+def wobbling_clock(frequency, duty_of, stop, step=0.5e-12):
+    """Clock whose duty is set period by period from duty_of(start of the period)."""
+    period = 1 / frequency
+    time = np.arange(0.0, stop, step)
+    phase = np.mod(time, period)
+    duty = duty_of(np.floor(time / period) * period)
+    rise = np.clip(phase / EDGE, 0, 1)
+    fall = np.clip((phase - duty * period) / EDGE, 0, 1)
+    return time, VDD * (rise - fall)
+
+
+def bench_case(spine_duty):
+    duty = pytest.importorskip("duty")
+    # the wait ends half a window off the grid of windows from the start
+    stop = 30.5 * duty.WINDOW
+    end = stop + 0.1e-9
+    time, spine = wobbling_clock(7e9, spine_duty, end)
+    signals = {"spine": spine,
+               "in": wobbling_clock(7e9, lambda start: np.full_like(start, 0.6), end)[1],
+               "dcc": wobbling_clock(7e9, lambda start: np.full_like(start, 0.4), end)[1],
+               "supply": np.full_like(time, -1e-4)}
+    setup = type("Setup", (), {"vdd": VDD})()
+    case = duty.Case(7e9, 0.6, 4, "seed")
+    return duty.read_case(setup, case, time, signals, 0.0, stop)
+
+
+def test_bench_keeps_a_ringing_case_as_a_miss():
+    # a 3.2 ns limit cycle of 7% swing, as the corrector showed at fast with slow passives
+    found = bench_case(lambda start: 0.5 + 0.07 * np.sin(2 * np.pi * start / 3.2e-9))
+    assert not found["settled"]
+    assert np.isnan(found["settle"])
+
+
+def test_bench_reads_a_settled_case():
+    found = bench_case(lambda start: 0.5 + 0.04 * np.exp(-start / 2e-9))
+    assert found["settled"]
+    assert found["spine"] == pytest.approx(0.5, abs=1e-4)
+    assert 0 < found["settle"] < 10e-9

@@ -201,3 +201,32 @@ def band_curve(setup, band, controls):
     which spares the operating point of the dynamic prescaler.
     """
     return sweep(setup, [band], controls, stem=f"band{band}")[band]
+
+
+def lock_point(setup, target, centre=0.35, controls=(0.25, 0.35, 0.45), span=0.02):
+    """Band whose control voltage for target lies nearest centre, that voltage, and the ring gain there.
+
+    The fastest band gives a first guess of the code from the band law of the
+    vco sweep; the codes around it are swept over the control range.
+    """
+    top, _ = band_curve(setup, 0, [centre])
+    guess = round((top[0][1] / target - 1) / CODE_SLOPE)
+    bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 31] or [0]
+    swept = sweep(setup, bands, list(controls), stem="lock-bands")
+    found = {}
+    for band, (curve, _) in swept.items():
+        try:
+            found[band] = measure.solve_control(curve, target)
+        except measure.MeasureError:
+            continue
+    if not found:
+        raise measure.MeasureError(f"bands {bands} do not reach {target / 1e9:g} GHz from "
+                                   f"{controls[0]:g} to {controls[-1]:g} V")
+    band = min(found, key=lambda code: abs(found[code] - centre))
+    control = found[band]
+    around, _ = band_curve(setup, band, [control - span, control + span])
+    gain = (around[1][1] - around[0][1]) / (around[1][0] - around[0][0])
+    if not gain > 0:
+        raise measure.MeasureError(f"band {band} does not rise with vctrl at {control:.4f} V")
+    log(f"lock point: band {band} at {control:.4f} V, ring gain {gain / 1e9:.2f} GHz/V")
+    return band, control, gain

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""INGRA logic flow bench."""
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "flow" / "run.sh"
+STAGE = ("asap7", "ingra_logic", "base")
+CORNERS = ("slow", "fast")
+
+SLACK = re.compile(r"^(setup|hold)_(\w+)_ns = (\S+)$", re.MULTILINE)
+VIOLATIONS = re.compile(r"Number of violations = (\S+?)\.?$", re.MULTILINE)
+DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
+AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.$", re.MULTILINE)
+USAGE_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+(\S+)\s*$")
+PHYSICAL = ("Fill cell", "Tap cell")
+
+
+class FlowReportError(RuntimeError):
+    """A flow report that is missing, incomplete or unreadable."""
+
+
+def log(message):
+    print(f"[flow] {message}", file=sys.stderr, flush=True)
+
+
+def number(text, what):
+    try:
+        return float(text)
+    except ValueError as error:
+        raise FlowReportError(f"{what}: '{text}' is not a number") from error
+
+
+def corner_slacks(text):
+    """Worst slack of each check and corner from 7_corners.rpt, in ns."""
+    slacks = {}
+    for check, corner, value in SLACK.findall(text):
+        slacks[(check, corner)] = number(value, f"{check} slack at {corner}")
+    for line in text.splitlines():
+        if line.strip() and not SLACK.match(line):
+            raise FlowReportError(f"corner report: unread line '{line.strip()}'")
+    return slacks
+
+
+def worst_slack(slacks, check, corners=CORNERS):
+    """Worst slack of one check over the corners; a missing corner raises."""
+    missing = [corner for corner in corners if (check, corner) not in slacks]
+    if missing:
+        raise FlowReportError(f"no {check} slack for {', '.join(missing)}")
+    return min(slacks[(check, corner)] for corner in corners)
+
+
+def route_violations(route_log, drc_report):
+    """Violations left by the detailed router: the last count of its log, checked against its DRC report."""
+    counts = VIOLATIONS.findall(route_log)
+    if not counts:
+        raise FlowReportError("the route log holds no violation count")
+    count = number(counts[-1], "violations in the route log")
+    if count != int(count) or count < 0:
+        raise FlowReportError(f"violations in the route log: {counts[-1]} is not a count")
+    listed = len(DRC_ENTRY.findall(drc_report))
+    if listed != count:
+        raise FlowReportError(f"the route log ends at {int(count)} violations, its DRC report lists {listed}")
+    return int(count)
+
+
+def design_area(report_log):
+    """Cell area in um2 and utilisation in percent from the final report's log."""
+    found = AREA.findall(report_log)
+    if not found:
+        raise FlowReportError("the final report holds no design area")
+    area, utilisation = found[-1]
+    return number(area, "design area"), number(utilisation, "utilisation")
+
+
+def cell_usage(report_log):
+    """Count of each cell type in the last table of report_cell_usage."""
+    start = report_log.rfind("Cell type report:")
+    if start < 0:
+        raise FlowReportError("the final report holds no cell usage")
+    usage = {}
+    for line in report_log[start:].splitlines()[1:]:
+        match = USAGE_ROW.match(line)
+        if not match:
+            break
+        usage[match.group(1)] = int(match.group(2))
+    if "Total" not in usage:
+        raise FlowReportError("the cell usage table has no total")
+    return usage
+
+
+def cell_count(usage):
+    """Cells that carry logic or clock: the total without fill and tap cells."""
+    return usage["Total"] - sum(usage.get(kind, 0) for kind in PHYSICAL)
+
+
+def registers(usage):
+    if "Sequential cell" not in usage:
+        raise FlowReportError("the cell usage table has no sequential cells")
+    return usage["Sequential cell"]
+
+
+def read(path):
+    if not path.is_file():
+        raise FlowReportError(f"{path} is missing")
+    return path.read_text(errors="replace")
+
+
+def run_flow(folder):
+    """Run the flow script from scratch in folder, echoing its stages; return the exit status."""
+    if folder == ROOT or folder in ROOT.parents:
+        raise SystemExit(f"[flow] {folder} holds the project, so it can't be a run folder")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    log(f"running {SCRIPT.relative_to(ROOT)} in {folder}")
+    with open(folder / "flow.log", "w") as record:
+        process = subprocess.Popen([str(SCRIPT), str(folder)], cwd=ROOT, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            record.write(line)
+            if line.startswith("Running ") or "Elapsed time" in line:
+                log(line.rstrip())
+        return process.wait()
+
+
+def figures(folder):
+    """Every figure of a finished run folder."""
+    reports = folder.joinpath("reports", *STAGE)
+    logs = folder.joinpath("logs", *STAGE)
+    slacks = corner_slacks(read(reports / "7_corners.rpt"))
+    final = read(logs / "6_report.log")
+    area, utilisation = design_area(final)
+    usage = cell_usage(final)
+    found = {
+        "setup_slack_ns": worst_slack(slacks, "setup"),
+        "hold_slack_ns": worst_slack(slacks, "hold"),
+        "route_violations": route_violations(read(logs / "5_2_route.log"), read(reports / "5_route_drc.rpt")),
+        "cells": cell_count(usage),
+        "registers": registers(usage),
+        "area_um2": area,
+        "utilisation_pct": utilisation,
+    }
+    for corner in CORNERS:
+        for check in ("setup", "hold"):
+            found[f"{check}_slack_{corner}_ns"] = slacks[(check, corner)]
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", type=Path, help="run folder (default: $SIGNOFF_DIR/flow or build/flow)")
+    args = parser.parse_args()
+    if args.folder:
+        folder = args.folder.resolve()
+    elif "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "flow"
+    else:
+        folder = ROOT / "build" / "flow"
+
+    # run the flow
+    status = run_flow(folder)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (cpu.ru_utime + cpu.ru_stime) / 60
+    log(f"{minutes:.2f} CPU minutes in the flow")
+    if status != 0:
+        for line in (folder / "flow.log").read_text(errors="replace").splitlines()[-15:]:
+            log(f"  {line}")
+        log(f"the flow failed (exit {status}), see {folder / 'flow.log'}")
+        return 1
+
+    # read its reports
+    try:
+        found = figures(folder)
+    except FlowReportError as error:
+        log(f"unreadable flow report: {error}")
+        return 1
+    found["cpu_minutes"] = minutes
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

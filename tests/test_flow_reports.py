@@ -1,0 +1,124 @@
+"""Tests of the flow report reading."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+import flow
+from flow import FlowReportError
+
+CASES = Path(__file__).parent / "cases" / "flow"
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+def test_corner_slacks_reads_every_check_and_corner():
+    slacks = flow.corner_slacks(text("corners_slow_worse.rpt"))
+    assert slacks == {("setup", "slow"): 0.1836, ("hold", "slow"): 0.0624,
+                      ("setup", "fast"): 0.6072, ("hold", "fast"): 0.0183}
+
+
+def test_worst_slack_takes_the_slow_corner_when_it_is_worse():
+    slacks = flow.corner_slacks(text("corners_slow_worse.rpt"))
+    assert flow.worst_slack(slacks, "setup") == 0.1836
+    assert flow.worst_slack(slacks, "hold") == 0.0183
+
+
+def test_worst_slack_takes_the_fast_corner_when_it_is_worse():
+    slacks = flow.corner_slacks(text("corners_fast_worse.rpt"))
+    assert flow.worst_slack(slacks, "setup") == -0.0310
+    assert flow.worst_slack(slacks, "hold") == -0.0045
+
+
+def test_worst_slack_does_not_depend_on_the_corner_order():
+    slacks = flow.corner_slacks(text("corners_fast_worse.rpt"))
+    assert flow.worst_slack(slacks, "setup", ("fast", "slow")) == flow.worst_slack(slacks, "setup")
+
+
+def test_a_missing_corner_raises():
+    slacks = flow.corner_slacks(text("corners_no_fast_hold.rpt"))
+    with pytest.raises(FlowReportError):
+        flow.worst_slack(slacks, "hold")
+
+
+@pytest.mark.parametrize("name", ["corners_garbled.rpt", "corners_stray_line.rpt"])
+def test_a_garbled_corner_report_raises(name):
+    with pytest.raises(FlowReportError):
+        flow.corner_slacks(text(name))
+
+
+def test_an_empty_corner_report_gives_no_slack():
+    with pytest.raises(FlowReportError):
+        flow.worst_slack(flow.corner_slacks(""), "setup")
+
+
+def test_route_violations_reads_the_last_iteration():
+    assert flow.route_violations(text("route_clean.log"), "") == 0
+
+
+def test_route_violations_left_agree_with_the_drc_report():
+    assert flow.route_violations(text("route_left.log"), text("route_left_drc.rpt")) == 2
+
+
+def test_route_violations_that_disagree_with_the_drc_report_raise():
+    with pytest.raises(FlowReportError):
+        flow.route_violations(text("route_clean.log"), text("route_left_drc.rpt"))
+
+
+def test_a_route_log_without_a_count_raises():
+    with pytest.raises(FlowReportError):
+        flow.route_violations(text("route_no_count.log"), "")
+
+
+def test_area_and_cells_from_the_final_report():
+    report = text("final_report.log")
+    assert flow.design_area(report) == (470.0, 46.0)
+    usage = flow.cell_usage(report)
+    assert usage["Sequential cell"] == 393
+    assert flow.cell_count(usage) == 9864 - 5545 - 296
+
+
+def test_a_final_report_without_area_raises():
+    with pytest.raises(FlowReportError):
+        flow.design_area(text("final_report_no_area.log"))
+
+
+def test_a_final_report_without_cell_usage_raises():
+    with pytest.raises(FlowReportError):
+        flow.cell_usage("Design area 470 um^2 46% utilization.\n")
+
+
+def make_run(folder, corners="corners_slow_worse.rpt"):
+    """Lay out a finished run folder from the case files."""
+    reports = folder.joinpath("reports", *flow.STAGE)
+    logs = folder.joinpath("logs", *flow.STAGE)
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    shutil.copy(CASES / corners, reports / "7_corners.rpt")
+    shutil.copy(CASES / "route_clean.log", logs / "5_2_route.log")
+    (reports / "5_route_drc.rpt").write_text("")
+    shutil.copy(CASES / "final_report.log", logs / "6_report.log")
+    return reports, logs
+
+
+def test_figures_of_a_finished_run(tmp_path):
+    make_run(tmp_path, "corners_fast_worse.rpt")
+    found = flow.figures(tmp_path)
+    assert found["setup_slack_ns"] == -0.0310
+    assert found["hold_slack_ns"] == -0.0045
+    assert found["route_violations"] == 0
+    assert found["cells"] == 4023
+    assert found["area_um2"] == 470.0
+    assert found["hold_slack_slow_ns"] == -0.0045
+
+
+@pytest.mark.parametrize("missing", ["7_corners.rpt", "5_route_drc.rpt", "5_2_route.log", "6_report.log"])
+def test_a_missing_report_raises(tmp_path, missing):
+    reports, logs = make_run(tmp_path)
+    for folder in (reports, logs):
+        if (folder / missing).exists():
+            (folder / missing).unlink()
+    with pytest.raises(FlowReportError):
+        flow.figures(tmp_path)

@@ -14,45 +14,40 @@ INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It mu
 
 ## Results
 
-The figures below were run on 2026-12-20 and 2026-12-21 with the commands named in the last column, on the sources of this release. The loop bench rows come from the `signoff run` of `.ci/run` on 2026-12-21, after the pump's dump follower was widened; the others from development runs outside sign-off, which that `signoff run` repeated within the printed digits. "Schematic" figures come from ngspice on the transistor netlists; "model" figures come from the loop model fitted at that corner by the same bench. The name in parentheses is the specification's row.
+The datasheet `doc/datasheet.md` lists every row of the specification in one table per corner, with its limit, its figure, the bench that made it and whether it comes from the schematic, the model or the routed logic. `make datasheet` writes those tables (`bench/datasheet.py`) from the values of the last `signoff run`, and the committed ones name the run they come from. "Schematic" figures come from ngspice on the transistor netlists, "model" figures from the loop model fitted at that corner by the same bench, and the jitter is an estimate from schematic noise and sensitivities shaped by the loop equations.
 
-| Figure | Limit | tt | slow | fast | Source |
-|---|---|---|---|---|---|
-| Lowest frequency, any band, 0.25 to 0.45 V (range_low) | at most 3.5 GHz | 2.20 GHz | 1.65 GHz | 3.08 GHz | schematic, vco bench |
-| Highest frequency, any band, 0.25 to 0.45 V (range_high) | at least 7.0 GHz | 10.04 GHz | 7.83 GHz | 12.70 GHz | schematic, vco bench |
-| Fewest bands reaching any frequency from 3.5 to 7.0 GHz (band_cover) | at least 2 | 10 | 3 | 7 | schematic, vco bench |
-| Wrong feedback periods at ratios 28, 27, 15, ring at its top (divider_top) | 0 | 0 at 10.91 GHz | 0 at 8.01 GHz | 0 at 14.55 GHz | schematic, vco bench |
-| Largest band step within 3.5 to 7.0 GHz | | 5.1% | 5.8% | 4.3% | schematic, vco bench |
-| Lock cycle, ratio 28, 200 ps phase step (lock_typical, lock_corners) | at most 25 | 19 | 19 | 19 | schematic, loop bench |
-| Cycles at the end within 20 ps (settled) | at least 10 | 21 | 25 | 22 | schematic, loop bench |
-| Control-voltage step at the filter switch (switch_step) | at most 15 mV | 0.05 mV | 0.08 mV | 0.13 mV | schematic, loop bench |
-| Supply power at 7 GHz, all blocks (power) | at most 15 mW, tt | 1.36 mW | | | schematic, loop bench |
-| Model against transistors after the step (agreement) | at most 20% | 5.9% | 15.4% | 2.1% | schematic and model, loop bench |
-| Phase margin, acquisition, every ratio and drift case (margin_wide) | at least 40° | 46.8° | 45.2° | 46.6° | model, model bench |
-| Phase margin, lock, every ratio and drift case (margin_lock) | at least 40° | 44.9° | 40.5° | 47.9° | model, model bench |
-| Worst relock of the 210 ratio changes (relock) | at most 3 µs | 0.27 µs | 0.36 µs | 0.33 µs | model, model bench |
-| Lowest and highest locked vctrl after calibration (control_low, control_high) | 0.25 to 0.45 V | 0.345 to 0.358 V | 0.324 to 0.386 V | 0.293 to 0.371 V | model, model bench |
-| Locked vctrl after calibration at the other extreme (drift_low, drift_high) | 0.25 to 0.45 V | 0.306 to 0.395 V | 0.303 to 0.399 V | 0.290 to 0.401 V | model, model bench |
-| Locked bandwidth, ratio farthest from 4 MHz (bandwidth, stretch) | 3.2 to 4.8 MHz | 4.16 MHz | 3.82 MHz | 3.39 MHz | model, model bench |
-| Static phase error, untrimmed, ten seeds, codes 0 and 31, 0.25 to 0.45 V (phase_error) | at most 25 ps | 15.0 ps | 15.9 ps | 13.8 ps | schematic, pump bench |
-| Reference spur at the ring output (spur, stretch) | at most −35 dBc | −97 dBc | −107 dBc | −91 dBc | schematic, pump bench |
-| Duty error at the spine, 3.5 and 7 GHz, input 40 and 60%, ten seeds (duty) | at most 3% | 0.85% | 0.81% | 0.84% | schematic, duty bench |
-| Failed checks of the logic bench (logic_bench) | 0 | 0 | | | model, logic bench |
-| Unknown outputs from the assertion of reset (logic_reset) | 0 | 0 | | | RTL in Icarus, logic bench |
+| Plot | Made by |
+|---|---|
+| `doc/tuning_curves.png`: every band at five control voltages, tt | `make tuning` |
+| `doc/lock_transient.png`: phase error of the typical loop run on transistors, with the model beside it | `make lock` |
+| `doc/phase_noise.png`: locked phase noise at 7 GHz by source, tt, estimate | `make jitter` |
 
-The commands were `python3 bench/pump.py --corner C` for the pump bench, `python3 bench/duty.py --corner C` for the duty bench, `python3 bench/vco.py --corner C` for the vco bench, `python3 bench/loop.py model --corner C` for the model bench, `python3 bench/loop.py loop --corner C` for the loop bench, and `python3 bench/logic.py` for the logic bench. The loop bench starts the transistor run from the band and DAC code that calibration on the fitted model gives for ratio 28: band 3 and code 17 at tt, band 0 and code 21 at slow, band 12 and code 16 at fast. The tt run is the one plotted in `doc/lock_transient.png`, with the model's phase error beside it.
+The loop bench starts the transistor run from the band and DAC code that calibration on the fitted model gives for ratio 28 (band 3 and code 17 at tt, band 0 and code 21 at slow, band 12 and code 16 at fast). The phase error at cycle 40 is 7.2 ps at tt, 14.1 ps at slow and 11.5 ps at fast. The follower drives the held C1 through an RC copy of its hold switch, so the held 8/9 of C1 follows the junction of R and R2a closely enough at slow that the switch moves vctrl by 0.08 mV there.
 
-The pump bench holds every filter capacitor at the control voltage and finds, for each seed, code and control voltage, the feedback offset at which the charge into the filter over a whole reference period is zero, so that the leakage of the pump and filter counts (at 125 °C at the slow corner). The worst case is code 0 at 0.25 V at every corner, with the feedback early. The spur case puts the ring on the free filter at the lock point near 7 GHz, with the worst code-31 seed. Its ripple at 250 MHz is 0.15 to 0.65 µV, which is at the numerical floor of the run, so the spur figure is an upper bound from a noiseless simulation. The duty bench walks the ten seeds through each frequency and input duty in one transient and reads the duty only after three successive windows agree within 0.1%. The worst corrector settling after an input duty step is 8.6 ns at tt, 16.3 ns at slow and 5.1 ns at fast.
+The pump bench holds every filter capacitor at the control voltage and finds, for each seed, code and control voltage, the feedback offset at which the charge into the filter over a whole reference period is zero, so that the leakage of the pump and filter counts (at 125 °C at the slow corner). The worst case is code 0 at 0.25 V at every corner, with the feedback early. The spur case puts the ring on the free filter at the lock point near 7 GHz, with the worst code-31 seed. Its ripple at 250 MHz is 0.15 to 0.65 µV, which is at the numerical floor of the run, so the spur figure is an upper bound from a noiseless simulation. The duty bench walks the ten seeds through each frequency and input duty in one transient and reads the duty only after three successive windows agree within 0.1%.
 
-The phase error at cycle 40 is 7.2 ps at tt, 14.1 ps at slow and 11.5 ps at fast. The follower drives the held C1 through an RC copy of its hold switch, so the held 8/9 of C1 follows the junction of R and R2a closely enough at slow that the switch moves vctrl by 0.08 mV there (0.57 mV and −51 ps at cycle 40 with the earlier follower).
+The jitter bench finds the lock point near 7 GHz at tt, takes the ring's impulse sensitivity from 24 charge kicks of 0.5 fC in one transient, and the noise of the ring devices from `.noise` with the ring held at 16 points of its cycle. It adds the pump's noise over its reset pulse and the noise of the filter resistors from `.noise` at the lock point, and shapes each by the loop's transfer functions at the trimmed code (`model/loop.py`). The estimate is 3.79 ps from 10 kHz to 100 MHz, of which R3 gives 3.27 ps, the ring 1.40 ps and the pump 0.23 ps. The kit's model cards carry no flicker parameters, so the ring's flicker noise is the BSIM-CMG default and not calibrated to the kit. The reference, the dividers, the PFD's timing noise and the supply are left out of the estimate.
 
-CPU minutes of each bench on this machine, with other runs sharing its cores: pump bench 13.5, 11.3 and 14.8 (tt, slow, fast); duty bench 5.2, 6.3 to 7.3 and 4.7 to 4.8; vco bench 7.4, 8.6 and 6.3 (tt, slow, fast); model bench 3.9, 3.7 and 2.9; loop bench 28.3, 28.1 and 31.0, of which the 40-cycle transistor run took 23.2, 22.9 and 25.7; logic bench 2.0 once. The pending list `signoff/pending` names every row that is not met yet and every part that is not built yet, with the reason.
+The loop logic goes through the stock OpenROAD flow on the asap7 platform by one script, `flow/run.sh` (`make flow`, or the flow bench). It is synthesised at the slow corner and repaired against the slow and fast corners, and `flow/constraint.sdc` (in ps) sets a 5% derate, the 4 ns reference with every register on its falling edge, and `fb` at 900 ps, faster than the 1.04 GHz that the ring's top at the fast corner gives at ratio 14. In the flow bench's run of 2026-12-21 the routed logic has 4021 cells, of which 393 are registers, on 469 µm² at 46% utilisation, and 0 violations after detailed routing. Its worst slack, timed on the final layout with its extracted parasitics, is 0.207 ns for setup (slow) and 0.018 ns for hold (fast). The flow's `make lvs` fails as installed, so the script stops at the flow's finish step and the layout is not compared with the netlist. Nothing that the flow writes is committed.
+
+## Faults
+
+Four planted faults in `tests/faults/` check that the sign-off catches the slips a designer could make. `signoff run` applies each patch to a copy of the project and reruns the row named.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `pole_capacitor_typed.patch` | C3 of the filter typed as 1.8 pF, which moves the third pole to 18 MHz | margin_lock, model bench (36.5° at tt) |
+| `divider_resistor_unscaled.patch` | the lower resistor of the corrector's mid-supply divider without the corner's spread | duty, duty bench (7.2% at fast) |
+| `trim_counts_swapped.patch` | the trim takes the down count from the up count, so every trim is out of range | logic_bench, logic bench (1005 failed checks) |
+| `flow_router_stopped_early.patch` | the detailed router stopped after its third iteration to shorten the flow | route, flow bench (16 violations). It runs with `signoff run --release` only, because each flow run costs about 30 CPU minutes. |
+
+CPU minutes of each bench on this machine, from development runs with other runs sharing its cores: vco bench 7.4, 8.6 and 6.3 (tt, slow, fast); model bench 3.9, 3.7 and 2.9; loop bench 28.3, 28.1 and 31.0, of which the 40-cycle transistor run took 23.2, 22.9 and 25.7; pump bench 12.1, 11.7 and 15.3; duty bench 4.5 to 7.3 a corner; jitter bench 3.6 at tt; logic bench 2.0 and flow bench 30.8, once each. The doubled-wire rows run the vco and model benches again at every corner and the duty bench at tt, and each fault reruns its row at every corner that the row names. The pending list `signoff/pending` names every figure that is not met yet, with the reason.
 
 ## Wire loads and crossings
 
 Nothing analog is drawn, so the layout margin is judged by doubling the estimated load of every local net from 0.15 to 0.30 fF. `make wires` writes `doc/wires.md` from the vco, model and duty benches run through `signoff sim` at both loads and every corner (run of 2026-12-21, 117 CPU minutes). With every wire load doubled, the highest frequency falls by 0.09 to 0.12 GHz (7.74 GHz at slow, schematic), the band cover stays at 10, 3 and 7, the phase margins move by less than 0.1° (lock 40.6° at slow, model) and the duty error stays at or below 0.81% (schematic).
 
-`make crossings` writes `doc/crossings.md` from the block benches and the vco, model and duty benches at the four crossings that the specification's ranges allow: slow and cold, fast and hot at 0.665 V, and each process corner with the passives at the other end. It records the misses against the block budgets of the architecture as well as the rows. In its run of 2026-12-21, every row of the vco bench holds at every crossing (schematic). The locked phase margin falls to 39.4° at slow and cold (model), below the 40° of the specification. The duty error reaches 2.10% at slow with the passives at the fast end (schematic), and the duty bench stops at fast with the passives at the slow end, because its settling check fails. The follower's offset (0.13 mV) and the pump's seeded mismatch (12.4%) exceed their block budgets at two crossings each. These cases are listed in `signoff/pending`, and the PFD block bench is not run at the crossings.
+`make crossings` writes `doc/crossings.md` from the block benches and the vco, model and duty benches at the four crossings that the specification's ranges allow: slow and cold, fast and hot at 0.665 V, and each process corner with the passives at the other end. It records the misses against the block budgets of the architecture as well as the rows. In its run of 2026-12-21, every row of the vco bench holds at every crossing (schematic). The locked phase margin falls to 39.4° at slow and cold (model), below the 40° of the specification. The duty error reaches 2.10% at slow with the passives at the fast end (schematic), and the duty bench stops at fast with the passives at the slow end, because its settling check fails. At that crossing the corrector's loop rings at about 300 MHz for one seed at 7 GHz, because the bias gives the corrector only about 8 µA there and its second starved stage no longer reaches the rails (schematic, diagnosed in development copies of the duty deck). The follower's offset (0.13 mV) and the pump's seeded mismatch (12.4%) exceed their block budgets at two crossings each. The PFD's reset pulse stays within 21.0 to 34.5 ps and its modes work at every crossing (PFD block bench, run of 2026-12-21). The misses are listed in `signoff/pending`.
 
 ## Use
 
@@ -79,6 +74,9 @@ Other targets run one bench at one corner while you design:
 | `make wires` | the vco, model and duty benches at every corner with 0.15 and 0.30 fF on every local net, writes `doc/wires.md` |
 | `make crossings` | the block, vco, model and duty benches at the crossings, writes `doc/crossings.md` |
 | `make blocks CORNER=tt` | every block bench under `bench/blocks/` |
+| `make jitter` | the jitter bench at tt, writes `doc/phase_noise.png` |
+| `make flow` | the logic through the stock OpenROAD flow, and its slack and routing figures |
+| `make datasheet RUN="..."` | the datasheet's tables from the last `signoff run`, naming the run |
 
 `.ci/run` installs the Python and system packages, runs `make test`, and prints the pending list and its own time.
 
@@ -90,7 +88,8 @@ Other targets run one bench at one corner while you design:
 | `rtl/` | Loop logic and its ngspice co-simulation wrapper |
 | `model/` | Loop model (one module a block), its bench tops and the loop equations `loop.py` |
 | `tb/` | Icarus testbenches of the logic: lock detector, sequencer, reset test, co-simulation check |
-| `bench/` | The sign-off benches `vco.py`, `loop.py`, `pump.py`, `duty.py` and `logic.py`, the fit `fit.py`, the wire-load and crossing runs `wires.py` and `crossings.py`, the shared module `bench/ingra/`, and block benches |
-| `tests/` | Tests of the shared module and the fit, with their inputs and the fitted parameter files in `tests/cases/` |
+| `bench/` | The sign-off benches `vco.py`, `loop.py`, `pump.py`, `duty.py`, `jitter.py`, `logic.py` and `flow.py`, the fit `fit.py`, the wire-load and crossing runs `wires.py` and `crossings.py`, the datasheet tables `datasheet.py`, the shared module `bench/ingra/`, and block benches |
+| `flow/` | The script, configuration and constraints that take the logic through the stock OpenROAD flow |
+| `tests/` | Tests of the shared module, the fit and the report readers, with their inputs and the fitted parameter files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review table, failure notes and plots |

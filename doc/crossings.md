@@ -8,7 +8,7 @@ corner's process to the other ends that the specification's ranges allow. The bl
 the model bench (model fitted at the same point) and the duty bench (schematic, the corrector's
 shortest bench) run through `signoff sim` at the nominal wire load. Misses are listed, not hidden.
 
-Run of 2026-12-21 at commit 3b59268-dirty.
+Run of 2026-12-21 at commit 33f926d-dirty.
 
 | Crossing | Conditions |
 |---|---|
@@ -28,19 +28,18 @@ with up to 3 mV of follower offset, so its step is held to the specification's 1
 | bias | hot_to_25c_ratio | 0.9 to 1.1 | 0.9998 | 1 | 0.9917 | 1.006 |
 | filter | switch_step_mv | -15 to 15 | 2.663 | -2.683 | -2.676 | 2.689 |
 | follower | offset_max_mv | at most 0.1 | 0.1335 (missed) | 0.08648 | 0.1281 (missed) | 0.02229 |
+| pfd | reset_up_ps | 20 to 35 | 28.21 | 26.14 | 33.86 | 20.97 |
+| pfd | reset_dn_ps | 20 to 35 | 28.54 | 26.59 | 34.48 | 21.08 |
+| pfd | mode_errors | at most 0 | 0 | 0 | 0 | 0 |
 | pump | mismatch_seeds_pct | -10 to 10 | 12.4 (missed) | 8.282 | 6.894 | 12.36 (missed) |
 | ring | failures | at most 0 | 0 | 0 | 0 | 0 |
 | ring | cover | at least 2 | 5 | 9 | 4 | 12 |
 
 These block runs were kept from an earlier run of this command, because the deck, cells,
-header and clean log in their run folders are exactly those of this run: bias at fast_hot_low, filter at fast_hot_low, follower at fast_hot_low, pump at fast_hot_low, ring at fast_hot_low, bias at fast_passives_slow, filter at fast_passives_slow, follower at fast_passives_slow, pump at fast_passives_slow, ring at fast_passives_slow, bias at slow_cold, filter at slow_cold, follower at slow_cold, pump at slow_cold, ring at slow_cold, bias at slow_passives_fast, filter at slow_passives_fast, follower at slow_passives_fast, pump at slow_passives_fast, ring at slow_passives_fast.
+header and clean log in their run folders are exactly those of this run: bias at fast_hot_low, filter at fast_hot_low, follower at fast_hot_low, pfd at fast_hot_low, pump at fast_hot_low, ring at fast_hot_low, bias at fast_passives_slow, filter at fast_passives_slow, follower at fast_passives_slow, pfd at fast_passives_slow, pump at fast_passives_slow, ring at fast_passives_slow, bias at slow_cold, filter at slow_cold, follower at slow_cold, pfd at slow_cold, pump at slow_cold, ring at slow_cold, bias at slow_passives_fast, filter at slow_passives_fast, follower at slow_passives_fast, pfd at slow_passives_fast, pump at slow_passives_fast, ring at slow_passives_fast.
 
 The vco, model and duty rows at fast_hot_low, fast_passives_slow, slow_cold, slow_passives_fast were kept from an earlier
 `signoff sim` call of this command that ran to its end. Their sources were not compared again.
-
-Left out of this command:
-
-- pfd: its block bench takes about 35 CPU minutes a crossing, and it is not run here; its reset pulse and modes at the crossings are not recorded by this command.
 
 ## Rows of the vco, model and duty benches
 

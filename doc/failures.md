@@ -94,6 +94,12 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Amplifier offset of 4.4 mV.** Mostly the load mirror. 10 kΩ source degeneration with an lvt input pair gives 3.2 mV sigma, 0.44 to 0.49% of duty.
 
+**Limit cycle at fast with slow passives, not mended.** At ff, −40 °C, resistors +20% and capacitors +10% (`make crossings`), seed 4 at 7 GHz and input 60% swings between 41 and 60% duty at about 300 MHz and never settles, and the same seed at input 40% rings down only slowly. The bias current follows 1/res_scale, so the starved stages get about 8 µA there, the second stage no longer reaches the rails in a 7 GHz half period, and each edge remembers the one before. The duty gain rises to about 18 V/V, which puts the loop's crossover above the 170 MHz sensor pole (loop gain 1.0 at 0° measured at 292 MHz, schematic). A 6-fin steering tail (15 µA) settles the case, but it uses up the correction range at ss with resistors −20% and capacitors −10%, where one case then fails to settle and the 3.5 GHz cases read 45.4 to 46.7%. It was withdrawn, and the case is listed as unmet. Biasing the steering current apart from the resistor spread is the likely mend.
+
+**Duty bench stopped at the first unsettled case.** A case whose last window lay outside the settling band raised an error inside the reading, which ended the bench with a message that named no case. Such a case is now kept as a miss and logged as not settled, and the bench still exits 1.
+
+**A stuck spine counted as settled.** The wait loop took a spine that had not started to switch as quiet, and stopped a 7 GHz power-up after 5 ns. It now needs the window mean within 0.4 of the supply of mid-supply as well.
+
 ## Logic
 
 **State assignment rejected by Icarus.** The next-state line `lock_next ? STATE_LOCKED : STATE_ACQUIRE` did not compile. Icarus needs a cast for an enum in a conditional expression. The assignment is written as if/else.
@@ -149,6 +155,16 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **Duty read before it settled.** Two successive windows that agreed passed at the turning points of the ringing 7 GHz response, up to 2.7% off, and 0.57 ns windows passed on plateaus at slow (48.56% against 49.1% settled). The duty bench needs three 0.857 ns windows within 0.1%.
 
 **Control variables shadowed by node names.** In the ring block bench, variables named `b1` to `b4` became the band-bit node vectors after a transient, so vctrl seemed not to step. They were renamed.
+
+## Noise and jitter
+
+**R3 over its share of the jitter budget.** The budget gave R and R3 together 1.4 ps, and the jitter bench at tt (`python3 bench/jitter.py --corner tt`, schematic noise in the model's loop equations) finds 3.27 ps from R3 alone and 3.79 ps in all, against 5 ps. R3's 5 kΩ puts about 9 nV/√Hz on vctrl with nothing below its 40 MHz pole to filter it, and the ring gain at the 7 GHz lock point is 20.2 GHz/V rather than the 16 GHz/V of the filter's design point. The row is met, so the filter was left as it is. R3 = 1.25 kΩ with C3 = 3.2 pF keeps the pole and would bring the total near 2.5 ps by scaling, but that was not simulated and the phase margin would have to be checked again.
+
+**Device parts of `.noise` missing.** ngspice keeps each device's part of the output noise (`onoise_<device>_1overf`) only when the sweep has a points-per-summary argument, and `wrdata` stopped on a missing vector. Every `noise` line of the bench ends with a summary count of 1.
+
+**`.noise` operating point failed with the supply as input.** The first ring `.noise` named the supply, which has no AC value, as its input, and the operating point inside `.noise` stopped with "Too many iterations without convergence". A separate `Vnoise_input` with `ac 1` serves as the input in every `.noise` of the bench, and every run converges. It was not isolated which of the changes made at the same time cured it.
+
+**Linearity of the kicks read too high.** The 1 fC kick lands about 0.4% of a period later in phase than the 0.5 fC kick beside it, because the first kick has already shifted the ring, and on the steep part of the ISF that read as 4.6% nonlinearity. Each large kick is now compared with the small-kick ISF interpolated at its own measured phase, which gives 2.9% against a 5% limit.
 
 ## Closed loop
 
