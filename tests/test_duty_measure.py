@@ -160,7 +160,8 @@ def wobbling_clock(frequency, duty_of, stop, step=0.5e-12):
 
 
 def bench_case(spine_duty):
-    duty = pytest.importorskip("duty")
+    import duty
+
     # the wait ends half a window off the grid of windows from the start
     stop = 30.5 * duty.WINDOW
     end = stop + 0.1e-9
