@@ -156,6 +156,14 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Control variables shadowed by node names.** In the ring block bench, variables named `b1` to `b4` became the band-bit node vectors after a transient, so vctrl seemed not to step. They were renamed.
 
+## Logic layout
+
+**Reset release bound that could never be met.** The bound from `rst_n` to the `fb` counter was first set to one `fb` period, 900 ps, and failed by 139 ps in the flow's timing. `set_max_delay` from a port counts the port's 1 ns input delay as well, so the bound is 1900 ps, the input delay and one `fb` period.
+
+**Planted layout fault too thin to catch.** A flow that repairs the slow corner only left a hold slack of −0.0002 ns at fast, because the logic has almost no short paths. A fault that depends on a fraction of a picosecond would fail to be caught after any small change of the flow, so the planted fault stops the detailed router early instead, which leaves 16 violations.
+
+**Flow three times its CPU budget.** The flow takes about 31 CPU minutes against the 10 that the plan allows, 20 of them in detailed routing. Area mapping gave more cells, and a lower placement density or a 25% utilisation cut the router's time by at most a sixth. Every reference-domain register is a falling-edge flop with an asynchronous reset, which the kit's library lacks, so each becomes a set-reset flop with its own clock inverter and tie cell, about a fifth of the 4021 cells. The layout fault therefore runs at release only.
+
 ## Noise and jitter
 
 **R3 over its share of the jitter budget.** The budget gave R and R3 together 1.4 ps, and the jitter bench at tt (`python3 bench/jitter.py --corner tt`, schematic noise in the model's loop equations) finds 3.27 ps from R3 alone and 3.79 ps in all, against 5 ps. R3's 5 kΩ puts about 9 nV/√Hz on vctrl with nothing below its 40 MHz pole to filter it, and the ring gain at the 7 GHz lock point is 20.2 GHz/V rather than the 16 GHz/V of the filter's design point. The row is met, so the filter was left as it is. R3 = 1.25 kΩ with C3 = 3.2 pF keeps the pole and would bring the total near 2.5 ps by scaling, but that was not simulated and the phase margin would have to be checked again.
