@@ -41,7 +41,9 @@ Four planted faults in `tests/faults/` check that the sign-off catches the slips
 | `trim_counts_swapped.patch` | the trim takes the down count from the up count, so every trim is out of range | logic_bench, logic bench (1005 failed checks) |
 | `flow_router_stopped_early.patch` | the detailed router stopped after its third iteration to shorten the flow | route, flow bench (16 violations). It runs with `signoff run --release` only, because each flow run costs about 30 CPU minutes. |
 
-CPU minutes of each bench in the `signoff run` of `.ci/run` on 2026-12-21 (commit 7691086), with up to 16 simulations sharing the 8 cores: pump bench 13.9, 12.2 and 15.1 (tt, slow, fast); loop bench's 40-cycle transistor run 32.7, 32.9 and 35.1, and its fit 1.3 to 2.4; model bench fits 2.3 to 2.9 a corner; jitter bench 4.2 at tt; logic bench 2.2 and flow bench 33.1, once each. The vco and duty benches print no CPU time. In development runs they took 6.3 to 8.6 and 4.5 to 7.3 CPU minutes a corner. The doubled-wire rows run the vco and model benches again at every corner and the duty bench at tt, and each fault reruns its row at every corner that the row names (536 s for the three faults of a normal run). The whole `.ci/run` took 68 minutes and 314 CPU minutes, above the 250 that the plan allows for one `signoff run`. The loop runs, the flow and the pump bench are the largest parts, and the layout fault (about 30 CPU minutes more) runs at release only. The pending list `signoff/pending` names every figure that is not met yet, with the reason.
+## CPU time
+
+CPU minutes of each bench in the `signoff run` of `.ci/run` on 2026-12-21 (commit 7691086), with up to 16 simulations sharing the 8 cores: pump bench 13.9, 12.2 and 15.1 (tt, slow, fast); loop bench's 40-cycle transistor run 32.7, 32.9 and 35.1, and its fit 1.3 to 2.4; model bench fits 2.3 to 2.9 a corner; jitter bench 4.2 at tt; logic bench 2.2 and flow bench 33.1, once each. The vco and duty benches print no CPU time. In development runs they took 6.3 to 8.6 and 4.5 to 7.3 CPU minutes a corner. The doubled-wire rows run the vco and model benches again at every corner and the duty bench at tt, and each fault reruns its row at every corner that the row names (536 s for the three faults of a normal run). The whole `.ci/run` took 68 minutes and 314 CPU minutes, above the 250 CPU minutes budgeted for one `signoff run`, so a machine with 2 cores would need about 160 minutes. The loop runs, the flow and the pump bench are the largest parts, and the layout fault (about 30 CPU minutes more) runs at release only. The pending list `signoff/pending` names every figure that is not met yet, with the reason.
 
 ## Wire loads and crossings
 
