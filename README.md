@@ -43,7 +43,7 @@ Four planted faults in `tests/faults/` check that the sign-off catches the slips
 
 ## CPU time
 
-CPU minutes of each bench in the `signoff run` of `.ci/run` on 2026-12-21 (commit 7691086), with up to 16 simulations sharing the 8 cores: pump bench 13.9, 12.2 and 15.1 (tt, slow, fast); loop bench's 40-cycle transistor run 32.7, 32.9 and 35.1, and its fit 1.3 to 2.4; model bench fits 2.3 to 2.9 a corner; jitter bench 4.2 at tt; logic bench 2.2 and flow bench 33.1, once each. The vco and duty benches print no CPU time. In development runs they took 6.3 to 8.6 and 4.5 to 7.3 CPU minutes a corner. The doubled-wire rows run the vco and model benches again at every corner and the duty bench at tt, and each fault reruns its row at every corner that the row names (536 s for the three faults of a normal run). The whole `.ci/run` took 68 minutes and 314 CPU minutes, builds and tests included, with its last 17 minutes shared with another run. `signoff run --release` on commit 620817e (2026-12-21), whose benches are those of that CI run,, with the layout fault as well and nothing else on the machine, took 46 minutes and 240 CPU minutes and ended SIGNOFF PASS, with every fault caught. In that run the loop's transistor runs took 20.2, 20.0 and 22.2 CPU minutes (tt, slow, fast), the pump bench 8.7, 7.8 and 9.6, the jitter bench 2.2, the logic bench 1.6 and the flow bench 26.9. The budget for one `signoff run` with its faults is 250 CPU minutes, so a machine with 2 cores needs about two hours, and the CPU time grows by a fifth to a third when more simulations than cores share a machine. The pending list `signoff/pending` names every figure that is not met yet, with the reason.
+CPU minutes of each bench in the `signoff run` of `.ci/run` on 2026-12-21 (commit 7691086), while a second `signoff run` of the same sources shared the 8 cores for nearly all of it: pump bench 13.9, 12.2 and 15.1 (tt, slow, fast); loop bench's 40-cycle transistor run 32.7, 32.9 and 35.1, and its fit 1.3 to 2.4; model bench fits 2.3 to 2.9 a corner; jitter bench 4.2 at tt; logic bench 2.2 and flow bench 33.1, once each. The vco and duty benches print no CPU time. In development runs they took 6.3 to 8.6 and 4.5 to 7.3 CPU minutes a corner. The doubled-wire rows run the vco and model benches again at every corner and the duty bench at tt, and each fault reruns its row at every corner that the row names (536 s for the three faults of a normal run). The whole `.ci/run` took 68 minutes and 314 CPU minutes, builds and tests included, on those shared cores. `signoff run --release` on commit 620817e (2026-12-21), whose benches are those of that CI run,, with the layout fault as well and nothing else on the machine, took 46 minutes and 240 CPU minutes and ended SIGNOFF PASS, with every fault caught. In that run the loop's transistor runs took 20.2, 20.0 and 22.2 CPU minutes (tt, slow, fast), the pump bench 8.7, 7.8 and 9.6, the jitter bench 2.2, the logic bench 1.6 and the flow bench 26.9. The budget for one `signoff run` with its faults is 250 CPU minutes, so a machine with 2 cores needs about two hours, and the CPU time grows by a fifth to a third when more simulations than cores share a machine. The pending list `signoff/pending` names every figure that is not met yet, with the reason.
 
 ## Wire loads and crossings
 
