@@ -71,6 +71,8 @@ module sequencer
   logic [16:0] window_offset;
   logic [8:0] window_error;
   logic window_done, too_fast;
+  logic measuring, trimming;
+  logic [TIMER_BITS-1:0] window_last;
 
   // Events that restart the detector
   logic mode_change, operating, code_write, reentry, begin_pass, timer_out;
@@ -93,6 +95,9 @@ module sequencer
   // count at the opening edge, summed one edge at a time.
   assign edge_delta    = edge_count - edge_last;
   assign window_count  = edges + {10'd0, edge_delta};
+  assign trimming      = state == STATE_TRIM_UP || state == STATE_TRIM_DOWN;
+  assign measuring     = trimming || state == STATE_SEARCH || state == STATE_RESEARCH;
+  assign window_last   = trimming ? TRIM_WINDOW : SEARCH_WINDOW;
   assign window_done   = counting && wait_timer == '0;
   assign too_fast      = window_count > TARGET;
   assign window_offset = too_fast ? {1'b0, window_count - TARGET}
@@ -212,6 +217,18 @@ module sequencer
       retried_next = 1'b0;
 
     end else begin
+      // Settle, then count fb over one window
+      // The window's close is handled by the state below.
+      if (measuring && !window_done) begin
+        if (counting || wait_timer != '0) begin
+          wait_timer_next = wait_timer - 1'b1;
+        end else begin
+          counting_next   = 1'b1;
+          wait_timer_next = window_last;
+          edges_next      = '0;
+        end
+      end
+
       case (state)
         STATE_START:
           if (wait_timer != '0) begin
@@ -226,17 +243,7 @@ module sequencer
         STATE_SEARCH, STATE_RESEARCH: begin
           if (state == STATE_SEARCH)
             ratio_in_use_next = calibrate_ratio;
-          if (!counting) begin
-            if (wait_timer == '0) begin
-              counting_next   = 1'b1;
-              wait_timer_next = SEARCH_WINDOW;
-              edges_next      = '0;
-            end else begin
-              wait_timer_next = wait_timer - 1'b1;
-            end
-          end else if (!window_done) begin
-            wait_timer_next = wait_timer - 1'b1;
-          end else begin
+          if (window_done) begin
             // Keep the count nearest the target
             if (window_error < best_error) begin
               best_band_next  = band;
@@ -282,22 +289,12 @@ module sequencer
 
         STATE_TRIM_UP, STATE_TRIM_DOWN: begin
           ratio_in_use_next = calibrate_ratio;
-          if (!counting) begin
-            if (wait_timer == '0) begin
-              counting_next   = 1'b1;
-              wait_timer_next = TRIM_WINDOW;
-              edges_next      = '0;
-            end else begin
-              wait_timer_next = wait_timer - 1'b1;
-            end
-          end else if (!window_done) begin
-            wait_timer_next = wait_timer - 1'b1;
-          end else if (state == STATE_TRIM_UP) begin
+          if (window_done && state == STATE_TRIM_UP) begin
             count_up_next   = window_count;
             counting_next   = 1'b0;
             state_next      = STATE_TRIM_DOWN;
             wait_timer_next = TRIM_WAIT;
-          end else begin
+          end else if (window_done) begin
             counting_next = 1'b0;
             divide_start  = 1'b1;
             state_next    = STATE_TRIM_STORE;
