@@ -14,6 +14,17 @@ RUNS = ROOT / "build" / "logic-bench"
 SETS = {name: ROOT / "tests" / "cases" / f"model_{name}.txt" for name in ("tt", "slow", "fast")}
 FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 CASE = re.compile(r"^case (\w+) = (pass|FAIL)")
+RESET_FIGURE = re.compile(r"^(reset_wrong|reset_unknowns) = (.*)$")
+RESET_PROGRESS = re.compile(r"^(reset test$|case |  at time zero: |  \d+ samples, |  state \d+, |\S+: \$finish called )")
+RESET_MESSAGES = 20
+
+
+class ResetTestError(RuntimeError):
+    """A reset test that failed, crashed or printed no verdict."""
+
+    def __init__(self, reason, messages):
+        super().__init__(reason)
+        self.messages = messages
 
 
 def log(message):
@@ -25,6 +36,41 @@ def make(target):
     result = subprocess.run(["make", "--no-print-directory", target], cwd=ROOT,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     return result.returncode, result.stdout
+
+
+def reset_messages(output):
+    """The reset test's own lines beyond its progress and figures, at most RESET_MESSAGES of them."""
+    lines = [line.rstrip() for line in output.splitlines()
+             if line.strip() and not RESET_PROGRESS.match(line) and not RESET_FIGURE.match(line)]
+    if len(lines) > RESET_MESSAGES:
+        lines = lines[:RESET_MESSAGES] + [f"... {len(lines) - RESET_MESSAGES} more lines"]
+    return lines
+
+
+def reset_result(status, output):
+    """Unknown output bits counted by the reset test; any failure of the test raises ResetTestError."""
+    counts, reasons = {}, []
+    for line in output.splitlines():
+        match = RESET_FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in counts:
+            reasons.append(f"{name} printed twice")
+        elif not value.isdigit():
+            reasons.append(f"{name} reads '{value}', not a count")
+        counts[name] = int(value) if value.isdigit() else None
+
+    if status != 0:
+        reasons.append(f"exit status {status}")
+    for name in ("reset_wrong", "reset_unknowns"):
+        if name not in counts:
+            reasons.append(f"no {name} line")
+        elif counts[name]:
+            reasons.append(f"{name} = {counts[name]}")
+    if reasons:
+        raise ResetTestError(", ".join(reasons), reset_messages(output))
+    return counts["reset_unknowns"]
 
 
 def run_set(name, path, results):
@@ -106,12 +152,18 @@ def main():
         failures += figures["failures"]
 
     # run the reset test in Icarus
+    # A wrong output fails the bench as an unknown one does, though only the
+    # unknowns are printed as a figure.
     log("running the reset test")
     status, output = make("test-logic-reset")
-    unknowns = re.findall(r"^reset_unknowns = (\d+)$", output, re.MULTILINE)
-    if not unknowns:
-        sys.stderr.write(output)
-        log(f"the reset test printed no reset_unknowns (exit {status})")
+    try:
+        unknowns = reset_result(status, output)
+        log("reset test passed: no output unknown or wrong in reset")
+    except ResetTestError as error:
+        unknowns = None
+        log(f"the reset test failed: {error}")
+        for line in error.messages:
+            log(f"reset test:   {line}")
         broken.append("reset test")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -120,10 +172,10 @@ def main():
         for name in sets:
             print(f"failures_{name} = {results[name][1]['failures']}")
         print(f"failures = {failures}")
-    if unknowns:
-        print(f"reset_unknowns = {unknowns[-1]}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
     if broken:
-        log(f"could not run: {', '.join(broken)}")
+        log(f"failed or could not run: {', '.join(broken)}")
         return 1
     return 0
 
