@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Datasheet figures by corner, from the values of a signoff run."""
 import argparse
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -30,6 +31,12 @@ SPECIAL = {
     "logic_reset": "RTL in Icarus, logic bench",
 }
 
+# the logic's power, printed by the flow bench, goes beside the power row
+LOGIC_POWER = re.compile(r"^logic_power_mw = (.*)$", re.MULTILINE)
+LOGIC_POWER_AFTER = "power"
+LOGIC_POWER_ABOUT = ("Power of the routed logic, typical library corner (0.70 V, 25 °C), "
+                     "clocks of the constraint, default activity of the flow")
+
 
 class DatasheetError(RuntimeError):
     """Values or limits that can't fill the tables."""
@@ -52,6 +59,23 @@ def read_pending(path):
             key, _, reason = line.partition(" ")
             found[key.split(":")[2]] = reason.strip()
     return found
+
+
+def read_logic_power(path):
+    """The routed logic's power in mW from the flow bench's log; exactly one readable figure."""
+    try:
+        found = LOGIC_POWER.findall(Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"flow bench log: {error}") from error
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} logic_power_mw lines, expected one")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise DatasheetError(f"{path}: logic_power_mw reads '{found[0]}'") from error
+    if not 0 < value < float("inf"):
+        raise DatasheetError(f"{path}: logic_power_mw is {value}")
+    return value
 
 
 def bound(row):
@@ -82,8 +106,10 @@ def corner_rows(rows, corner):
     return [row for row in rows if corner in row.get("corners", [name for name, _ in CORNERS])]
 
 
-def table(rows, values, pending, corner):
+def table(rows, values, pending, corner, logic_power=None):
+    """One corner's table; logic_power in mW, when given, follows the power row, which must be there."""
     lines = ["| Row | Figure | Limit | Value | Status | Source |", "|---|---|---|---|---|---|"]
+    placed = logic_power is None
     for row in corner_rows(rows, corner):
         name = row["name"]
         unit = row.get("unit", "")
@@ -101,13 +127,20 @@ def table(rows, values, pending, corner):
             status += " (stretch)"
         limit = f"{bound(row)} {unit}".strip()
         lines.append(f"| {name} | {row['about']} | {limit} | {shown} | {status} | {source(row)} |")
+        if name == LOGIC_POWER_AFTER and not placed:
+            lines.append(f"| logic_power | {LOGIC_POWER_ABOUT} | none | {logic_power:g} mW | not judged "
+                         f"| {SOURCES['flow']} |")
+            placed = True
+    if not placed:
+        raise DatasheetError(f"no {LOGIC_POWER_AFTER} row at {corner} to put the logic's power beside")
     return lines
 
 
-def section(rows, values, pending, run):
+def section(rows, values, pending, run, logic_power):
     lines = [BEGIN, "", f"The figures below are from {run}.", ""]
     for corner, title in CORNERS:
-        lines += [f"### {title}", ""] + table(rows, values, pending, corner) + [""]
+        power = logic_power if corner == "tt" else None
+        lines += [f"### {title}", ""] + table(rows, values, pending, corner, power) + [""]
     return lines + [END]
 
 
@@ -124,13 +157,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--values", default=str(ROOT / "build" / "signoff" / "ingra" / "spec" / "values.csv"))
     parser.add_argument("--run", required=True, help="the run that made the values, as the text names it")
+    parser.add_argument("--flow-log", help="the flow bench's log of the same run "
+                        "(default: flow/tt/command.log beside the values)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
     args = parser.parse_args()
+    flow_log = args.flow_log or Path(args.values).parent / "flow" / "tt" / "command.log"
     try:
         rows = read_limits(ROOT / "signoff" / "ingra.limits.toml")
         values = sweeps.read_values(args.values)
         pending = read_pending(ROOT / "signoff" / "pending")
-        rewrite(args.out, section(rows, values, pending, args.run))
+        logic_power = read_logic_power(flow_log)
+        rewrite(args.out, section(rows, values, pending, args.run, logic_power))
     except (DatasheetError, sweeps.SweepError, OSError, KeyError) as error:
         log(f"datasheet: {error}")
         return 1

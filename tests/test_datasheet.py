@@ -66,3 +66,45 @@ def test_pending_rows_read(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# rows\ningra:spec:jitter   the bench is not built\nflow   not built\n")
     assert datasheet.read_pending(path) == {"jitter": "the bench is not built"}
+
+
+def test_logic_power_follows_the_power_row_at_typical_only():
+    values = {("phase_error", "tt"): 15.0, ("margin_lock", "tt"): 45.0, ("spur", "tt"): -97.0,
+              ("power", "tt"): 1.36}
+    lines = datasheet.table(ROWS, values, {}, "tt", 0.464)
+    names = [line.split("|")[1].strip() for line in lines[2:]]
+    assert names == ["phase_error", "margin_lock", "power", "logic_power", "spur"]
+    found = rows_of(lines)
+    assert found["power"][3:6] == ["1.36 mW", "met", "schematic, loop bench"]
+    assert found["logic_power"][2:6] == ["none", "0.464 mW", "not judged", "routed layout of the logic, flow bench"]
+    slow = {("phase_error", "slow"): 15.0, ("margin_lock", "slow"): 45.0, ("spur", "slow"): -97.0}
+    assert "logic_power" not in rows_of(datasheet.table(ROWS, slow, {}, "slow"))
+
+
+def test_logic_power_without_a_power_row_fails():
+    values = {("phase_error", "slow"): 15.0, ("margin_lock", "slow"): 45.0, ("spur", "slow"): -97.0}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.table(ROWS, values, {}, "slow", 0.464)
+
+
+def test_logic_power_read_from_the_flow_log(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("[flow] 26.10 CPU minutes in the flow\nsetup_slack_ns = 0.2079\nlogic_power_mw = 0.4640\n"
+                    "cpu_minutes = 26.1\n")
+    assert datasheet.read_logic_power(path) == 0.464
+
+
+@pytest.mark.parametrize("text", ["setup_slack_ns = 0.2079\n", "logic_power_mw = 0.46O\n",
+                                  "logic_power_mw = 0.464\nlogic_power_mw = 0.464\n", "logic_power_mw = 0\n",
+                                  "logic_power_mw = -0.464\n", "logic_power_mw = nan\n",
+                                  "logic_power_mw = inf\n"])
+def test_a_flow_log_without_one_good_logic_power_fails(tmp_path, text):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_logic_power(path)
+
+
+def test_a_missing_flow_log_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_logic_power(tmp_path / "command.log")
