@@ -20,6 +20,13 @@ DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.$", re.MULTILINE)
 USAGE_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+(\S+)\s*$")
 PHYSICAL = ("Fill cell", "Tap cell")
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_HEADER = (re.compile(r"^Group\s+Internal\s+Switching\s+Leakage\s+Total$"),
+                re.compile(r"^Power\s+Power\s+Power\s+Power \(Watts\)$"))
+POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)%$")
+POWER_SHARES = re.compile(r"^(\S+)%\s+(\S+)%\s+(\S+)%$")
+# report_power prints three significant digits
+POWER_ROUNDING = 0.015
 
 
 class FlowReportError(RuntimeError):
@@ -106,6 +113,46 @@ def registers(usage):
     return usage["Sequential cell"]
 
 
+def power_table(text):
+    """{group: (internal, switching, leakage, total)} in W from report_power, Total included."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2 or not all(pattern.match(line) for pattern, line in zip(POWER_HEADER, lines)):
+        raise FlowReportError("power report: no report_power header in watts")
+    table = {}
+    for line in lines[2:]:
+        if set(line) == {"-"} or POWER_SHARES.match(line):
+            continue
+        match = POWER_ROW.match(line)
+        if not match:
+            raise FlowReportError(f"power report: unread line '{line}'")
+        group = match.group(1)
+        if group in table or group not in POWER_GROUPS + ("Total",):
+            raise FlowReportError(f"power report: unexpected row '{group}'")
+        table[group] = tuple(number(value, f"{group} power") for value in match.groups()[1:5])
+    missing = [group for group in POWER_GROUPS + ("Total",) if group not in table]
+    if missing:
+        raise FlowReportError(f"power report: no row for {', '.join(missing)}")
+    return table
+
+
+def close(value, parts):
+    return abs(value - sum(parts)) <= POWER_ROUNDING * max(abs(value), 1e-12)
+
+
+def logic_power(text):
+    """Total power of the routed logic in mW, checked against its groups and components."""
+    table = power_table(text)
+    for group, row in table.items():
+        if any(value < 0 for value in row) or not close(row[3], row[:3]):
+            raise FlowReportError(f"power report: {group} row does not add up")
+    for column in range(4):
+        if not close(table["Total"][column], [table[group][column] for group in POWER_GROUPS]):
+            raise FlowReportError("power report: the groups do not add up to the total")
+    if table["Total"][3] <= 0:
+        raise FlowReportError("power report: no power")
+    return table["Total"][3] * 1e3
+
+
 def read(path):
     if not path.is_file():
         raise FlowReportError(f"{path} is missing")
@@ -146,6 +193,7 @@ def figures(folder):
         "registers": registers(usage),
         "area_um2": area,
         "utilisation_pct": utilisation,
+        "logic_power_mw": logic_power(read(reports / "7_power.rpt")),
     }
     for corner in CORNERS:
         for check in ("setup", "hold"):

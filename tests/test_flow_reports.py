@@ -90,6 +90,40 @@ def test_a_final_report_without_cell_usage_raises():
         flow.cell_usage("Design area 470 um^2 46% utilization.\n")
 
 
+def test_logic_power_is_the_total_in_milliwatts():
+    assert flow.logic_power(text("power_typical.rpt")) == pytest.approx(0.464, abs=1e-9)
+
+
+def test_power_table_reads_every_group():
+    table = flow.power_table(text("power_typical.rpt"))
+    assert table["Clock"] == (9.08e-05, 7.99e-05, 3.02e-08, 1.71e-04)
+    assert table["Sequential"][2] == 7.25e-08 and table["Pad"] == (0.0, 0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("name", ["power_garbled.rpt", "power_group_doubled.rpt", "power_no_total.rpt",
+                                  "power_other_unit.rpt", "power_cut.rpt"])
+def test_a_garbled_power_report_raises(name):
+    with pytest.raises(FlowReportError):
+        flow.logic_power(text(name))
+
+
+@pytest.mark.parametrize("old, new", [
+    ("2.71e-04   1.93e-04   4.17e-07   4.64e-04", "2.71e-04   1.93e-04   4.17e-07   9.28e-04"),
+    ("1.11e-04   6.89e-06   7.25e-08   1.18e-04", "1.18e-04   6.89e-06   7.25e-08   1.11e-04"),
+    ("6.84e-05   1.06e-04   3.15e-07   1.75e-04", "6.84e-05  -1.06e-04   3.15e-07   1.75e-04"),
+])
+def test_a_power_total_that_does_not_add_up_raises(old, new):
+    report = text("power_typical.rpt")
+    assert old in report
+    with pytest.raises(FlowReportError):
+        flow.logic_power(report.replace(old, new))
+
+
+def test_an_empty_power_report_raises():
+    with pytest.raises(FlowReportError):
+        flow.logic_power("")
+
+
 def make_run(folder, corners="corners_slow_worse.rpt"):
     """Lay out a finished run folder from the case files."""
     reports = folder.joinpath("reports", *flow.STAGE)
@@ -100,6 +134,7 @@ def make_run(folder, corners="corners_slow_worse.rpt"):
     shutil.copy(CASES / "route_clean.log", logs / "5_2_route.log")
     (reports / "5_route_drc.rpt").write_text("")
     shutil.copy(CASES / "final_report.log", logs / "6_report.log")
+    shutil.copy(CASES / "power_typical.rpt", reports / "7_power.rpt")
     return reports, logs
 
 
@@ -112,9 +147,11 @@ def test_figures_of_a_finished_run(tmp_path):
     assert found["cells"] == 4023
     assert found["area_um2"] == 470.0
     assert found["hold_slack_slow_ns"] == -0.0045
+    assert found["logic_power_mw"] == pytest.approx(0.464, abs=1e-9)
 
 
-@pytest.mark.parametrize("missing", ["7_corners.rpt", "5_route_drc.rpt", "5_2_route.log", "6_report.log"])
+@pytest.mark.parametrize("missing", ["7_corners.rpt", "5_route_drc.rpt", "5_2_route.log", "6_report.log",
+                                     "7_power.rpt"])
 def test_a_missing_report_raises(tmp_path, missing):
     reports, logs = make_run(tmp_path)
     for folder in (reports, logs):
