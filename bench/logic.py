@@ -55,11 +55,12 @@ def reset_result(status, output):
         if not match:
             continue
         name, value = match.groups()
+        count = re.fullmatch(r"[0-9]+", value)
         if name in counts:
             reasons.append(f"{name} printed twice")
-        elif not value.isdigit():
+        elif not count:
             reasons.append(f"{name} reads '{value}', not a count")
-        counts[name] = int(value) if value.isdigit() else None
+        counts[name] = int(value) if count else None
 
     if status != 0:
         reasons.append(f"exit status {status}")

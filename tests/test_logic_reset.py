@@ -61,7 +61,8 @@ def test_a_crash_with_no_output_fails():
     assert "no reset_unknowns line" in str(failure(139, ""))
 
 
-@pytest.mark.parametrize("line", ["reset_unknowns = x", "reset_unknowns = -1", "reset_unknowns = 0.0"])
+@pytest.mark.parametrize("line", ["reset_unknowns = x", "reset_unknowns = -1", "reset_unknowns = 0.0",
+                                  "reset_unknowns = ²", "reset_unknowns = 1 2"])
 def test_a_garbled_count_fails(line):
     output = text("reset_pass.log").replace("reset_unknowns = 0", line)
     assert "not a count" in str(failure(0, output))
@@ -76,3 +77,8 @@ def test_a_compile_error_is_shown():
     output = "tb/reset_test.sv:12: syntax error\nmake: *** [rtl/logic.mk:49: test-logic-reset] Error 2\n"
     error = failure(2, output)
     assert error.messages[0] == "tb/reset_test.sv:12: syntax error"
+
+
+def test_a_count_left_empty_fails():
+    output = text("reset_pass.log").replace("reset_unknowns = 0", "reset_unknowns = ")
+    assert "no reset_unknowns line" in str(failure(0, output))
