@@ -28,10 +28,6 @@ SOURCE_TOLERANCE = 0.001
 PRESET = ("control", "filtered")
 SIGNALS = ["spine", "dcc", "in", "supply"]
 
-# ngspice reports the first pause of the transient as a convergence failure.
-# The deck checks instead that every pause comes at or after its own time.
-PAUSE_NOTES = ("doanalyses: pause requested", "doanalyses: too many iterations without convergence")
-
 # Each run holds one frequency and input duty and walks the seeds, so a run
 # starts with a duty or frequency step on the seed that the run before ended on.
 # Seeds go in the order of the control voltage that each one needs, lowest
@@ -262,7 +258,7 @@ def main():
         cases = walk(RUNS)
     try:
         log(f"{len(cases)} cases in one transient, steps up to {args.max_step * 1e12:g} ps")
-        output = setup.simulate("duty", deck(setup, cases, args.max_step), benign=PAUSE_NOTES)
+        output = setup.simulate_paused("duty", deck(setup, cases, args.max_step))
         starts = boundaries(output, "case_start", len(cases))
         stops = boundaries(output, "case_stop", len(cases))
         time, signals = measure.read_wrdata(setup.folder / "duty.txt", SIGNALS)

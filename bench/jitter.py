@@ -2,14 +2,13 @@
 """INGRA jitter bench: an estimate of the locked jitter at 7 GHz from the ring's impulse sensitivity and device noise."""
 import argparse
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from ingra import fit, measure, netlist, noise, oscillator
-from ingra.deck import Setup, SimulationError, figures, log
+from ingra.deck import Setup, SimulationError, cpu_seconds, figures, log
 
 CELLS = ["ring", "buffer", "prescaler", "counter", "pfd", "pump", "bias", "filter", "follower"]
 
@@ -49,11 +48,6 @@ OFFSET_START = 1e4
 OFFSET_STOP = 1e8
 OFFSET_PER_DECADE = 50
 SPOT = 1e6
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # Ring decks

@@ -1,6 +1,7 @@
 """Run folders, corner headers and ngspice runs for the command benches."""
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,9 +13,21 @@ FAILURE = re.compile(r"^\s*error|fatal|aborted|doanalyses|timestep too small|can
                      r"no such file|unknown subckt|undefined", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", re.MULTILINE)
 
+# ngspice reports a pause on a stop condition as a failed convergence, so a
+# paused run accepts that line only right after the note of the condition.
+PAUSE_NOTES = ("doanalyses: pause requested", "simulation interrupted", "tran simulation interrupted",
+               "doanalyses: too many iterations without convergence")
+PAUSE_CAUSE = "condition met: stop"
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that failed or left an error in its log."""
+
+
+def cpu_seconds():
+    """CPU time of every finished child process, ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def log(message):
@@ -55,6 +68,10 @@ class Setup:
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
 
+    def stem(self, name):
+        """File stem of a run, as a fit condition names its own."""
+        return name
+
     def simulate(self, stem, text, benign=()):
         """Write stem.sp, run it in the run folder and return its log; raise on any failure.
 
@@ -75,6 +92,20 @@ class Setup:
             line = checked[checked.rfind("\n", 0, found.start()) + 1:checked.find("\n", found.end())]
             raise SimulationError(f"{stem}: {line.strip()}")
         return output
+
+    def simulate_paused(self, stem, text):
+        """Run a deck that pauses on stop conditions, refusing a convergence note that no pause explains."""
+        output = self.simulate(stem, text, benign=PAUSE_NOTES)
+        check_pauses(stem, output)
+        return output
+
+
+def check_pauses(stem, output):
+    """Raise unless every convergence note of a log comes right after the note of a stop condition."""
+    lines = [line.strip().lower() for line in output.splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        if line == PAUSE_NOTES[-1] and (index == 0 or PAUSE_CAUSE not in lines[index - 1]):
+            raise SimulationError(f"{stem}: convergence failed outside a pause")
 
 
 def figures(output):

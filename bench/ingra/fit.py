@@ -2,14 +2,13 @@
 import importlib.util
 import math
 import re
-import resource
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from . import measure
-from .deck import ROOT, SimulationError, figures, log
+from .deck import ROOT, SimulationError, cpu_seconds, figures, log
 
 
 class FitError(RuntimeError):
@@ -909,11 +908,6 @@ def measure_follower(condition, dynamic=True):
 
 
 # Conditions and the whole fit
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
 
 class Condition:
     """A setup's corner moved to another temperature or supply, with its own header and run names."""
