@@ -4,12 +4,13 @@ import argparse
 import sys
 
 from ingra import measure, oscillator
-from ingra.deck import Setup, SimulationError, log
+from ingra.deck import Setup, SimulationError, cpu_seconds, log
 
 BANDS = range(32)
 ENDS = [0.25, 0.45]
-RATIOS = [28, 27, 15]
-PUMP_HEADROOM = 0.2
+RATIOS = [15, 27, 28]
+TOP_MARGIN = 0.95
+DIVIDER_STEPS = 50
 F_LOW, F_HIGH = 3.5e9, 7.0e9
 PERIODS = 4
 SKIP_START = 2
@@ -45,22 +46,26 @@ def plot(table, corner, path):
     figure.savefig(path)
 
 
-def divider_check(setup, control, f_least):
-    """Wrong feedback periods at each ratio with band 0 at the pump's upper limit, in one run.
+def divider_check(setup, control, f_ring):
+    """Wrong feedback periods at each ratio with band 0 at control, in one run.
 
     The straps switch from one ratio to the next in flight. The feedback
     periods after the start and the first one after each switch are not
-    counted. f_least is a frequency the ring reaches at least, which times the run.
+    counted. The run starts at the smallest ratio, whose skipped periods are
+    the shortest. f_ring is the ring's frequency there with the prescaler
+    alone, which times the run with some margin and sets the time step.
     """
+    f_least = TOP_MARGIN * f_ring
     schedule, moment = [], START
     for ratio in RATIOS:
         skip = SKIP_SWITCH if schedule else SKIP_START
         schedule.append((moment if schedule else 0.0, ratio, skip))
         moment += (skip + PERIODS + 1) * ratio / f_least
     stop = moment
+    step = min(oscillator.MAX_STEP, 1 / (DIVIDER_STEPS * f_ring))
     fixture = oscillator.fixture(setup, 0, control, [(start, ratio) for start, ratio, _ in schedule])
     deck = (f"vco dividers\n{fixture}.control\n"
-            f"tran 1p {stop:.4e} 0 {oscillator.MAX_STEP:g} uic\n"
+            f"tran 1p {stop:.4e} 0 {step:.4g} uic\n"
             f"wrdata dividers.txt v(div) v(fb)\n.endc\n.end\n")
     setup.simulate("dividers", deck)
     time, signals = measure.read_wrdata(setup.folder / "dividers.txt", ["div", "fb"])
@@ -86,7 +91,8 @@ def main():
     parser.add_argument("--corner", default="tt", help="development corner when run outside signoff")
     parser.add_argument("--plot", help="also measure every band at five control voltages and plot them here")
     args = parser.parse_args()
-    setup = Setup("vco", oscillator.CELLS, args.corner)
+    setup = Setup("vco", oscillator.CELLS + oscillator.LIMIT_CELLS, args.corner)
+    begun = cpu_seconds()
     try:
         # sweep every band, the ring alone on the buffer
         controls = oscillator.CONTROLS if args.plot else ENDS
@@ -107,7 +113,10 @@ def main():
                  for curve, _ in gain.values())
         vco_power = gain[nearest[F_HIGH]][1][oscillator.CONTROLS.index(0.35)]
 
-        errors, top = divider_check(setup, setup.vdd - PUMP_HEADROOM, f_high)
+        # dividers with band 0 where the pump stops rising, timed from the ring alone there
+        limit = oscillator.pump_limit(setup)
+        alone, _ = oscillator.sweep(setup, [0], [limit], stem="top")[0]
+        errors, top = divider_check(setup, limit, alone[0][1])
     except (SimulationError, measure.MeasureError) as error:
         log(f"vco bench failed: {error}")
         return 1
@@ -118,7 +127,9 @@ def main():
     print(f"band_step_pct = {step * 100:.3f}")
     print(f"kv_ratio = {kv:.3f}")
     print(f"top_ghz = {top / 1e9:.3f}")
+    print(f"pump_limit_v = {limit:.5f}")
     print(f"vco_power_mw = {vco_power * 1e3:.4f}")
+    print(f"cpu_s = {cpu_seconds() - begun:.0f}")
     if args.plot:
         plot(table, setup.corner, args.plot)
     return 0

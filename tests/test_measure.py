@@ -221,3 +221,48 @@ def test_settling_error_refuses_unequal_runs_and_missing_cycles():
         measure.settling_error([1e-12, np.nan], [1e-12, 2e-12], 200e-12)
     with pytest.raises(MeasureError):
         measure.settling_error([1e-12], [1e-12], 0)
+
+
+# where a charging node stops rising
+def approach(stop=600e-9, step=0.5e-9, top=0.7, start=0.45, tau=80e-9):
+    time = np.arange(0.0, stop + step / 2, step)
+    return time, top - (top - start) * np.exp(-time / tau)
+
+
+def test_last_rise_of_a_known_approach():
+    time, value = approach()
+    highest, rise = measure.last_rise(time, value, 4e-9)
+    expected = 0.25 * (np.exp(-596e-9 / 80e-9) - np.exp(-600e-9 / 80e-9))
+    assert highest == pytest.approx(value[-1], abs=1e-12)
+    assert rise == pytest.approx(expected, rel=1e-3)
+    half = time.size // 2 + 1
+    assert time[half - 1] == pytest.approx(300e-9)
+    _, earlier = measure.last_rise(time[:half], value[:half], 4e-9)
+    assert earlier / rise == pytest.approx(np.exp(300 / 80), rel=1e-3)
+
+
+def test_last_rise_takes_the_peak_wherever_it_lies():
+    time, value = approach()
+    early = value + 0.2 * np.exp(-((time - 50e-9) / 10e-9) ** 2)
+    late = value + 0.02 * np.exp(-((time - 590e-9) / 10e-9) ** 2)
+    _, plain = measure.last_rise(time, value, 4e-9)
+    highest, rise = measure.last_rise(time, early, 4e-9)
+    assert highest == pytest.approx(early.max()) and highest > value[-1] + 0.05
+    assert rise == pytest.approx(plain, rel=1e-6)
+    highest, rise = measure.last_rise(time, late, 4e-9)
+    assert highest == pytest.approx(late.max())
+    assert rise < 0
+
+
+def test_last_rise_refuses_garbled_input():
+    time, value = approach()
+    with pytest.raises(MeasureError):
+        measure.last_rise(time, value[:-1], 4e-9)
+    with pytest.raises(MeasureError):
+        measure.last_rise(time, np.where(time > 300e-9, np.nan, value), 4e-9)
+    with pytest.raises(MeasureError):
+        measure.last_rise(time[::-1], value, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.last_rise(time, value, 0.0)
+    with pytest.raises(MeasureError):
+        measure.last_rise(time, value, 1e-6)

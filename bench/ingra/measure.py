@@ -145,6 +145,25 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
 
 
+def last_rise(time, value, window):
+    """Highest value of a run and its rise over the run's last window, as (highest, rise).
+
+    A rise at or below a tolerance says that the waveform has stopped rising.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("a rise needs two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not 0 < window <= time[-1] - time[0]:
+        raise MeasureError(f"a window of {window:g} s does not fit a run of {time[-1] - time[0]:g} s")
+    rise = value[-1] - np.interp(time[-1] - window, time, value)
+    return float(np.max(value)), float(rise)
+
+
 def switch_step(time, value, moment, period, cycles):
     """Largest move of the period mean of value over the cycles after moment, against the period before.
 

@@ -1,7 +1,7 @@
-"""Ring, buffer and dividers with static codes, as the vco and loop benches run them."""
+"""Ring decks with static codes, and the pump's upper limit on vctrl."""
 import numpy as np
 
-from . import measure
+from . import fit, measure, netlist
 from .deck import log
 
 CELLS = ["ring", "buffer", "prescaler", "counter"]
@@ -16,6 +16,15 @@ CODE_SLOPE = 0.07
 LEAD = 50e-12
 EDGE = 10e-12
 LEVEL_TOLERANCE = 1e-3
+
+# pump's upper limit
+LIMIT_CELLS = ["pump", "bias", "filter", "follower"]
+LIMIT_CODE = 31
+LIMIT_START = 0.45
+LIMIT_RUN = 600e-9
+LIMIT_STEP = 0.5e-9
+LIMIT_PERIOD = 4e-9
+LIMIT_RISE = 20e-6
 
 
 def bits(value, width):
@@ -230,3 +239,83 @@ def lock_point(setup, target, centre=0.35, controls=(0.25, 0.35, 0.45), span=0.0
         raise measure.MeasureError(f"band {band} does not rise with vctrl at {control:.4f} V")
     log(f"lock point: band {band} at {control:.4f} V, ring gain {gain / 1e9:.2f} GHz/V")
     return band, control, gain
+
+
+def gate_load(run, cell, port, net):
+    """Copies of a cell's devices whose gate is port, on net, each with its channel on its own rail."""
+    try:
+        body = netlist.subckt_body(run.netlist.read_text(), cell)
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{run.netlist}: {error}") from error
+    lines = []
+    for line in body:
+        fields = line.split("$")[0].split()
+        if fields[0][0] in "Nn" and fields[2] == port:
+            rail = "vdd" if fields[5].startswith("pmos") else "0"
+            lines.append(f"N{fields[0][1:]}_copy {rail} {net} {rail} {rail} {' '.join(fields[5:])} "
+                         f"$ copy of the {cell} {fields[0]}, its gate on {port}")
+    if not lines:
+        raise measure.MeasureError(f"no {cell} device has its gate on {port}")
+    return lines
+
+
+def limit_nodes(run):
+    """Filter nodes preset at the start of the limit run: its capacitors, mid and hold."""
+    try:
+        nodes = netlist.capacitor_nodes(run.netlist.read_text(), "filter")
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{run.netlist}: {error}") from error
+    return [("" if node in ("cp", "vctrl") else "xfilter.") + node for node in sorted(nodes)] + ["mid", "hold"]
+
+
+def limit_circuit(run):
+    """Pump with up held at code 31 on the filter in its wide state, the follower and the ring's gates."""
+    lines = [f"pump upper limit, code {LIMIT_CODE}", run.includes().rstrip(), ".option method=trap",
+             "Vsupply vdd 0 {vdd}",
+             "",
+             "* up held as with no feedback edges, wide filter as in acquisition, follower on mid",
+             "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             "Vwide wide 0 {vdd}", "Vpreset preset 0 0", "Vtrim trim 0 0", "Vtap0 tap0 0 0", "Vtap1 tap1 0 0"]
+    lines += [f"Vd{k} d{k} 0 {bit * run.vdd:g}" for k, bit in enumerate(bits(LIMIT_CODE, 5))]
+    lines += ["",
+              "Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xfilter cp vctrl mid hold wide preset trim vdd 0 filter",
+              "Xfollower mid tap0 tap1 hold ifollow vdd 0 follower",
+              "Xbias ipump ifollow icorr vdd 0 bias",
+              "Ncorrector_input icorr icorr 0 0 nmos_lvt l=20n nfin=4 $ copy of the corrector Nbias diode",
+              "",
+              "* ring gates on vctrl"]
+    lines += gate_load(run, "ring", "vctrl", "vctrl")
+    nets = ["up", "upb", "dn", "dnb", "wide", "preset", "trim", "tap0", "tap1", *(f"d{k}" for k in range(5)),
+            "cp", "vctrl", "mid", "hold", "ipump", "ifollow", "icorr"]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
+    lines.append(".ic " + " ".join(f"v({node})={LIMIT_START:g}" for node in limit_nodes(run)))
+    return "\n".join(lines) + "\n"
+
+
+def pump_limit(run):
+    """Highest control voltage the pump reaches, up held at code 31, where vctrl stops rising.
+
+    run is a bench setup or a fit condition. The filter starts at the top of
+    the control range and the run is doubled until vctrl rises by less than
+    LIMIT_RISE over the last reference period.
+    """
+    circuit = limit_circuit(run)
+    try:
+        start = fit.nodeset(run, "limit", circuit)
+    except fit.FitError as error:
+        raise measure.MeasureError(str(error)) from error
+    stop = LIMIT_RUN
+    for _ in range(ATTEMPTS):
+        run.simulate("limit", f"{circuit}{start}\n.control\n"
+                     f"tran {LIMIT_STEP:g} {stop:.4e} 0 {LIMIT_STEP:g}\n"
+                     f"wrdata {run.stem('limit')}.txt v(vctrl) v(cp)\n.endc\n.end\n")
+        time, signals = measure.read_wrdata(run.folder / f"{run.stem('limit')}.txt", ["vctrl", "cp"])
+        highest, rise = measure.last_rise(time, signals["vctrl"], LIMIT_PERIOD)
+        log(f"pump limit: vctrl {highest:.5f} V after {stop * 1e9:.0f} ns, "
+            f"{rise * 1e6:.2f} uV in the last reference period")
+        if rise <= LIMIT_RISE:
+            return highest
+        stop *= 2
+    raise measure.MeasureError(f"vctrl still rises by {rise * 1e6:.1f} uV a reference period after "
+                               f"{stop / 2 * 1e9:.0f} ns")

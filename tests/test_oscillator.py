@@ -1,0 +1,46 @@
+"""Tests of the ring decks: the gate load on vctrl and the limit run's presets."""
+from types import SimpleNamespace
+
+import pytest
+
+from ingra import oscillator
+from ingra.measure import MeasureError
+
+CELLS = """* ring and filter
+.subckt ring vctrl b0 b1 b2 b3 b4 out vdd vss
+Nfoot1 foot1 vctrl vss vss nmos_slvt l=40n nfin=60 $ footer
+Nbleed foot1 vdd vss vss nmos_lvt l=40n nfin=18 $ bleed
+Nhead head vctrl vdd vdd pmos_lvt
++ l=20n nfin=4 $ continued
+.ends
+.subckt filter cp vctrl mid hold wide preset trim vdd vss
+Rzero cp mid {1k*res_scale}
+Cfixed c1 vss {15p*cap_scale}
+Cpole vctrl vss {0.1p*cap_scale}
+Cw_mid mid vss {wire_cap}
+.ends
+"""
+
+
+def run(tmp_path, text=CELLS):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return SimpleNamespace(netlist=path, vdd=0.7, includes=lambda: ".include cells.spice\n")
+
+
+def test_gate_load_copies_each_gate_on_its_own_rail(tmp_path):
+    lines = oscillator.gate_load(run(tmp_path), "ring", "vctrl", "vctrl")
+    assert [line.split("$")[0].split() for line in lines] == [
+        ["Nfoot1_copy", "0", "vctrl", "0", "0", "nmos_slvt", "l=40n", "nfin=60"],
+        ["Nhead_copy", "vdd", "vctrl", "vdd", "vdd", "pmos_lvt", "l=20n", "nfin=4"]]
+
+
+def test_gate_load_needs_a_gate_on_the_port(tmp_path):
+    with pytest.raises(MeasureError):
+        oscillator.gate_load(run(tmp_path), "ring", "b0", "vctrl")
+    with pytest.raises(MeasureError):
+        oscillator.gate_load(run(tmp_path, CELLS.replace("ring", "other")), "ring", "vctrl", "vctrl")
+
+
+def test_limit_presets_every_filter_capacitor_and_the_follower_nodes(tmp_path):
+    assert oscillator.limit_nodes(run(tmp_path)) == ["xfilter.c1", "vctrl", "mid", "hold"]
