@@ -10,6 +10,7 @@ BANDS = range(32)
 ENDS = [0.25, 0.45]
 RATIOS = [15, 27, 28]
 TOP_MARGIN = 0.95
+STEPS = 80
 DIVIDER_STEPS = 50
 F_LOW, F_HIGH = 3.5e9, 7.0e9
 PERIODS = 4
@@ -96,7 +97,7 @@ def main():
     try:
         # sweep every band, the ring alone on the buffer
         controls = oscillator.CONTROLS if args.plot else ENDS
-        swept = oscillator.sweep(setup, BANDS, controls, stem="bands", prescaler=False)
+        swept = oscillator.sweep(setup, BANDS, controls, stem="bands", prescaler=False, steps=STEPS)
         table = {band: curve for band, (curve, _) in swept.items()}
         reach = measure.band_reach(table, ENDS[0], ENDS[-1])
         f_low = min(low for low, _ in reach.values())
@@ -108,7 +109,8 @@ def main():
         nearest = {target: min(table, key=lambda code: abs(sum(f for _, f in table[code]) / len(table[code])
                                                           - target))
                    for target in (F_HIGH, F_LOW)}
-        gain = oscillator.sweep(setup, sorted(set(nearest.values())), oscillator.CONTROLS, stem="gain")
+        gain = oscillator.sweep(setup, sorted(set(nearest.values())), oscillator.CONTROLS, stem="gain",
+                                steps=STEPS)
         kv = max(measure.kv_ratio(curve, oscillator.CONTROLS[0], oscillator.CONTROLS[-1])
                  for curve, _ in gain.values())
         vco_power = gain[nearest[F_HIGH]][1][oscillator.CONTROLS.index(0.35)]

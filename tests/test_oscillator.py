@@ -1,4 +1,5 @@
-"""Tests of the ring decks: the gate load on vctrl and the limit run's presets."""
+"""Tests of the ring decks: the gate load on vctrl, the limit run's presets and the sweep's time step."""
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -44,3 +45,18 @@ def test_gate_load_needs_a_gate_on_the_port(tmp_path):
 
 def test_limit_presets_every_filter_capacitor_and_the_follower_nodes(tmp_path):
     assert oscillator.limit_nodes(run(tmp_path)) == ["xfilter.c1", "vctrl", "mid", "hold"]
+
+
+def test_sweep_keeps_its_fixed_step_unless_asked(tmp_path):
+    fixed = oscillator.sweep_deck(run(tmp_path), "bands", [0, 1], [0.25, 0.45], False, 1.0)
+    assert fixed.count(f"0 {oscillator.MAX_STEP:g} uic") == 2
+    assert "$&step" not in fixed
+
+
+def test_sweep_takes_its_step_from_the_shortest_period(tmp_path):
+    deck = oscillator.sweep_deck(run(tmp_path), "bands", [0, 1], [0.25, 0.45], False, 2.0, steps=80)
+    assert deck.count("0 $&step uic") == 2
+    assert "shortest/160 gt step" in deck
+    assert re.search(r"if period1 lt shortest\n  let shortest = period1\nend", deck)
+    # a band measured in part keeps the fixed step for the next
+    assert deck.count("let measured = 0") == 1 + 2 * 2

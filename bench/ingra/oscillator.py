@@ -101,11 +101,13 @@ def estimate(band):
     return FIRST_PERIOD * (1 + CODE_SLOPE * band)
 
 
-def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
+def sweep_deck(setup, stem, bands, controls, prescaler, stretch, steps=None):
     """One ngspice run: each band in one transient, with vctrl stepped through the controls.
 
     Each band's segments are timed from the periods measured on the band before,
-    scaled by the code, so the run needs no estimate of the corner.
+    scaled by the code, so the run needs no estimate of the corner. With steps,
+    a band's largest time step is its shortest period over steps, but never
+    below MAX_STEP, once a band before it has been measured.
     """
     half = setup.vdd / 2
     first = bands[0]
@@ -115,6 +117,7 @@ def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
     # start every segment from a generous period
     for k in range(len(controls)):
         lines.append(f"let period{k} = {estimate(first):.4e}")
+    lines.append("let measured = 0")
     previous = first
     for band in bands:
         lines += ["", f"* band {band}"]
@@ -134,11 +137,25 @@ def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
                 lines.append(f"let end{k} = begin{k} + {skip + PERIODS + 2}*period{k}")
             wave += [f"$&begin{k}", f"{control:g}", f"$&end{k}", f"{control:g}"]
         last = len(controls) - 1
-        lines += [f"alter @vctrl[pwl] = [ {' '.join(wave)} ]",
-                  f"tran 1p $&end{last} 0 {MAX_STEP:g} uic",
-                  f"wrdata {stem}_band{band}.txt v(div) v(vctrl) i(vsupply)"]
+        lines.append(f"alter @vctrl[pwl] = [ {' '.join(wave)} ]")
+        if steps is None:
+            lines.append(f"tran 1p $&end{last} 0 {MAX_STEP:g} uic")
+        else:
+            # take the step from the shortest period, as measured and scaled
+            lines += [f"let step = {MAX_STEP:g}",
+                      "let shortest = period0"]
+            for k in range(1, len(controls)):
+                lines += [f"if period{k} lt shortest", f"  let shortest = period{k}", "end"]
+            lines += ["if measured gt 0",
+                      f"  if shortest/{stretch * steps:g} gt step",
+                      f"    let step = shortest/{stretch * steps:g}",
+                      "  end",
+                      "end",
+                      f"tran 1p $&end{last} 0 $&step uic"]
+        lines.append(f"wrdata {stem}_band{band}.txt v(div) v(vctrl) i(vsupply)")
 
         # time the next band from this one, or keep the old period if a measurement fails
+        lines.append("let measured = 1")
         for k in range(len(controls)):
             skip = SKIP_START if k == 0 else SKIP_STEP
             lines += [f"let first{k} = 0", f"let last{k} = 0",
@@ -146,6 +163,8 @@ def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
                       f"meas tran last{k} when v(div)={half:g} rise={skip + 1 + PERIODS} td=$&begin{k} > /dev/null",
                       f"if last{k} gt first{k}",
                       f"  let period{k} = (last{k} - first{k})/{PERIODS}",
+                      "else",
+                      "  let measured = 0",
                       "end"]
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -174,11 +193,12 @@ def read_band(setup, path, controls):
     return curve, power
 
 
-def sweep(setup, bands, controls, stem="sweep", prescaler=True):
+def sweep(setup, bands, controls, stem="sweep", prescaler=True, steps=None):
     """Frequency and supply power of each band at each control voltage, one transient a band.
 
     Returns {band: (curve, power)}. A band whose run is too short for its
-    segments is run again, twice as long, a bounded number of times.
+    segments is run again, twice as long, a bounded number of times. steps
+    sets the time steps a period, as sweep_deck takes it.
     """
     bands = list(bands)
     found = {}
@@ -188,7 +208,7 @@ def sweep(setup, bands, controls, stem="sweep", prescaler=True):
         if not missing:
             break
         name = stem if attempt == 0 else f"{stem}_retry{attempt}"
-        setup.simulate(name, sweep_deck(setup, name, missing, controls, prescaler, stretch))
+        setup.simulate(name, sweep_deck(setup, name, missing, controls, prescaler, stretch, steps))
         for band in missing:
             result = read_band(setup, setup.folder / f"{name}_band{band}.txt", controls)
             if result is not None:
