@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """INGRA pump bench: static phase error of the locked detector, pump and filter, and the reference spur."""
 import argparse
-import resource
+import re
 import sys
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from ingra import fit, measure, netlist, oscillator
-from ingra.deck import Setup, SimulationError, log
+from ingra.deck import Setup, SimulationError, cpu_seconds, figures, log
 
 CELLS = ["pfd", "pump", "bias", "filter", "follower", "ring", "buffer", "prescaler", "counter"]
 INSTANCES = {"xpfd": "pfd", "xpump": "pump", "xbias": "bias", "xfilter": "filter", "xfollower": "follower"}
@@ -25,7 +25,6 @@ STEP = 25e-12
 WIDEN = 3
 OPENS = 1e-9
 QUIET = 0.5e-9
-LEAD_CYCLES = 1
 TAIL = 0.2e-9
 PAUSE_DELAY = 50e-12
 
@@ -35,11 +34,14 @@ CHARGE_TOLERANCE = 1e-18
 OFFSET_TOLERANCE = 2e-12
 SETTLE_TOLERANCE = 0.25e-12
 MEMORY_TOLERANCE = 0.5e-12
-# ngspice reports a pause on a stop condition as a failed convergence, so the
-# bench accepts that line only right after the note of the condition.
-PAUSE_NOTES = ("doanalyses: pause requested", "simulation interrupted", "tran simulation interrupted",
-               "doanalyses: too many iterations without convergence")
-PAUSE_CAUSE = "condition met: stop"
+START_TOLERANCE = 0.1e-12
+HOLD_CONDUCTANCE = 1.0
+
+# start of every case from the state a cycle leaves, and trial cases run both ways
+LEAD = 1
+CAPTURE_CONTROL = 0.25
+CAPTURE_CODE = 0
+TRIALS = ((0.25, 0, 2), (0.35, 31, 5), (0.45, 0, 8))
 STATIC = {"m0": 1, "m1": 0, "wide": 0, "preset": 0, "trim": 0, "tap0": 0, "tap1": 0}
 
 # spur at the lock point
@@ -58,6 +60,7 @@ class Case:
     code: int
     seed: int
     offsets: tuple = (0.0, None)
+    lead: int = 0
     rises: list = field(default_factory=list)
 
 
@@ -69,21 +72,16 @@ class Result:
     quiet: float
     zero: float | None
     drift: float = 0.0
-    memory: float = 0.0
+    memory: float | None = None
 
 
 def code_bits(code):
     return [(code >> k) & 1 for k in range(5)]
 
 
-def order(control, seeds=SEEDS, codes=CODES):
-    """Cases of one control voltage, seed by seed, each seed through every code."""
-    return [Case(control, code, seed) for seed in seeds for code in codes]
-
-
 def timeline(case):
     """Place the lead cycles and the case's cycles in its transient; return the stop time."""
-    first = LEAD_CYCLES * PERIOD + OPENS
+    first = case.lead * PERIOD + OPENS
     case.rises = [first + k * PERIOD for k in range(len(case.offsets))]
     return first - OPENS + len(case.offsets) * PERIOD + TAIL
 
@@ -94,7 +92,7 @@ def edge_waves(setup, case):
     The lead cycles take the case's first offset.
     """
     vdd = setup.vdd
-    cycles = [(OPENS + k * PERIOD, case.offsets[0]) for k in range(LEAD_CYCLES)]
+    cycles = [(OPENS + k * PERIOD, case.offsets[0]) for k in range(case.lead)]
     cycles += list(zip(case.rises, case.offsets))
     reference = [(0.0, 0.0)]
     early, late = [(0.0, 0.0)], [(0.0, 0.0)]
@@ -186,20 +184,6 @@ def locked_circuit(setup, control, code, waves, held):
     return "\n".join(lines) + "\n"
 
 
-class RestRun:
-    """The run folder, run names and simulate of a setup, as fit.nodeset takes them from a fit condition."""
-
-    def __init__(self, setup):
-        self.setup = setup
-        self.folder = setup.folder
-
-    def stem(self, block):
-        return block
-
-    def simulate(self, block, text):
-        return self.setup.simulate(block, text)
-
-
 def start_point(setup, control, code, seed):
     """Node voltages of the locked circuit run from rest with quiet inputs, as a .nodeset line.
 
@@ -211,7 +195,7 @@ def start_point(setup, control, code, seed):
     circuit = f"pump bench rest at {control:g} V\n" + locked_circuit(setup, control, code, (flat,) * 3, held)
     settle = netlist.alter_lines(netlist.offsets(devices(setup), setup.params["vt_sigma_fin"], seed))
     settle.append(f"tran {fit.SETTLE_STEP:g} {fit.SETTLE_TIME:.4e} 0 {fit.SETTLE_STEP:g} uic")
-    return fit.nodeset(RestRun(setup), f"rest-{control:g}-{code}", circuit, "\n".join(settle))
+    return fit.nodeset(setup, f"rest-{control:g}-{code}", circuit, "\n".join(settle))
 
 
 def devices(setup):
@@ -233,34 +217,95 @@ def pause(moment, latest, what, started, stop):
     return lines
 
 
-def run_deck(setup, control, cases, stem):
+def detector_nodes(setup):
+    """Nodes of the detector that hold its state between cycles, as the deck names them: its own, and near."""
+    try:
+        text = setup.netlist.read_text()
+        body = netlist.subckt_body(text, "pfd")
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{setup.netlist}: {error}") from error
+    ports = set(re.search(r"^\.subckt\s+pfd\s+(.*)$", text, re.IGNORECASE | re.MULTILINE).group(1).split())
+    nodes = set()
+    for line in body:
+        fields = line.split("$")[0].split()
+        if fields[0][0] in "Nn":
+            nodes.update(fields[1:5])
+        elif fields[0][0] in "Cc":
+            nodes.update(fields[1:3])
+    return ["near"] + [f"xpfd.{node}" for node in sorted(nodes - ports - {"0"})]
+
+
+def hold_lines(nodes):
+    """Sources that hold each node at its state source during the operating point alone, as .ic would.
+
+    An .ic line serves every transient of a run, while each case needs the
+    state of its own seed, which an alter of the state sources sets.
+    """
+    lines = []
+    for k, node in enumerate(nodes):
+        lines += [f"Vstate{k} state{k} 0 0",
+                  f"Bstate{k} {node} 0 i = time > 0 ? 0 : {HOLD_CONDUCTANCE:g}*(v({node}) - v(state{k}))"]
+    return lines
+
+
+def state_lines(nodes, state):
+    """Alter lines that set the state sources to a state, as {node: voltage}."""
+    missing = set(nodes) - set(state)
+    if missing:
+        raise measure.MeasureError(f"the state has no value for {', '.join(sorted(missing))}")
+    return [f"alter vstate{k} dc = {state[node]:.6g}" for k, node in enumerate(nodes)]
+
+
+def run_deck(setup, cases, stem, start, states=None, capture=False):
     """One transient for each case, all in one ngspice run.
 
-    Each transient starts from an operating point with the case's code and
-    threshold offsets, so the filter, the follower, the bias and the pump
-    mirrors begin settled. A code change within a transient took 40 ns to
-    settle at the fast corner, and new offsets set at a pause of a running
-    transient left Newton unable to find the next point. A transient pauses
-    after the first cycle of a case whose second offset is open, to take the
-    side on which the charge crosses zero. The cases share one timeline.
+    Each transient starts from an operating point with the case's control
+    voltage, code and threshold offsets, so the filter, the follower, the
+    bias and the pump mirrors begin settled. A code change within a
+    transient took 40 ns to settle at the fast corner, and new offsets set at
+    a pause of a running transient left Newton unable to find the next point.
+    A transient pauses after the first cycle of a case whose second offset is
+    open, to take the side on which the charge crosses zero. The cases share
+    one timeline, and start is the .nodeset line for their control voltage and code.
+
+    With states, as {seed: state}, the operating point of each case holds
+    the detector in its seed's state, as a cycle leaves it. With capture,
+    each transient runs its lead cycles only and prints the detector's state
+    where its first measured cycle would open.
     """
     stops = [timeline(case) for case in cases]
-    if any(case.offsets != cases[0].offsets for case in cases):
-        raise measure.MeasureError(f"{stem}: the cases of one run need the same offsets")
+    if any((case.control, case.code, case.offsets, case.lead)
+           != (cases[0].control, cases[0].code, cases[0].offsets, cases[0].lead) for case in cases):
+        raise measure.MeasureError(f"{stem}: the cases of one run need the same control voltage, code, "
+                                   "offsets and lead cycles")
+    if capture and not cases[0].lead:
+        raise measure.MeasureError(f"{stem}: a state is captured after a lead cycle")
     every = devices(setup)
     held = filter_nodes(setup)
     currents = " ".join(f"i({source})" for source in held.values())
-    lines = [f"pump bench {stem}, filter held at {control:g} V",
-             locked_circuit(setup, control, cases[0].code, edge_waves(setup, cases[0]), held).rstrip(),
-             start_point(setup, control, cases[0].code, cases[0].seed),
-             ".control",
-             f"save v(ref) v(fb) {currents}"]
+    nodes = detector_nodes(setup)
+    first = cases[0]
+    lines = [f"pump bench {stem}, filter held at {first.control:g} V",
+             locked_circuit(setup, first.control, first.code, edge_waves(setup, first), held).rstrip(), start]
+    if states is not None:
+        lines += ["", "* start the detector as a cycle leaves it"] + hold_lines(nodes)
+    saved = "".join(f" v({node})" for node in nodes) if capture else f" {currents}"
+    lines += [".control", f"save v(ref) v(fb){saved}"]
     previous = None
     for index, (case, stop) in enumerate(zip(cases, stops)):
-        lines += ["", f"* seed {case.seed}, code {case.code}"]
+        lines += ["", f"* cp {case.control:g} V, seed {case.seed}, code {case.code}"]
         if previous is None or case.seed != previous.seed:
             lines += netlist.alter_lines(netlist.offsets(every, setup.params["vt_sigma_fin"], case.seed))
-        lines += [f"alter vd{k} dc = {bit * setup.vdd:g}" for k, bit in enumerate(code_bits(case.code))]
+            if states is not None:
+                lines += state_lines(nodes, states[case.seed])
+        previous = case
+        if capture:
+            opens = case.rises[0] - OPENS
+            lines += [f"tran 1p {stamp(opens + PAUSE_DELAY)} 0 {MAX_STEP:g}",
+                      "* detector state where the first measured cycle would open"]
+            lines += [f"meas tran state{index}_{k} find v({node}) at={stamp(opens)}" for k, node in enumerate(nodes)]
+            lines.append("destroy all")
+            continue
         started = False
         for position, offset in enumerate(case.offsets):
             if offset is not None:
@@ -283,24 +328,19 @@ def run_deck(setup, control, cases, stem):
                       "end"]
         lines.append("resume" if started else f"tran 1p {stamp(stop)} 0 {MAX_STEP:g}")
         lines += [f"wrdata {stem}-{index}.txt v(ref) v(fb) {currents}", "destroy all"]
-        previous = case
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", sum(stops)
+    simulated = sum(case.rises[0] - OPENS + PAUSE_DELAY for case in cases) if capture else sum(stops)
+    return "\n".join(lines) + "\n", simulated
 
 
-def simulate(setup, stem, text):
-    """Run a deck that pauses on stop conditions, refusing a convergence note that no pause explains."""
-    output = setup.simulate(stem, text, benign=PAUSE_NOTES)
-    lines = [line.strip().lower() for line in output.splitlines() if line.strip()]
-    for index, line in enumerate(lines):
-        if line == PAUSE_NOTES[-1] and (index == 0 or PAUSE_CAUSE not in lines[index - 1]):
-            raise SimulationError(f"{stem}: convergence failed outside a pause")
-    return output
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def detector_states(setup, output, count):
+    """The detector state printed for each of count cases with lead cycles, as {node: voltage}."""
+    found = figures(output)
+    nodes = detector_nodes(setup)
+    try:
+        return [{node: found[f"state{index}_{k}"] for k, node in enumerate(nodes)} for index in range(count)]
+    except KeyError as error:
+        raise measure.MeasureError(f"no detector state {error.args[0]} in the log") from error
 
 
 def edge_offsets(time, signals, level, case):
@@ -330,10 +370,11 @@ def analyse(setup, stem, cases):
     The quiet current is the current into the filter at the operating point,
     read over the two halves of the time before the first edge, which must
     agree within SETTLE_TOLERANCE of phase over a cycle at the case's pump
-    current. The lead cycle and the first measured cycle have the same
-    offset, and their charges must agree within MEMORY_TOLERANCE, or the
-    charge of a single cycle would not be that of the locked loop, whose
-    every cycle is alike. phase_cases refuses a case that fails either.
+    current. In a case with a lead cycle, the lead cycle and the first
+    measured cycle have the same offset, and their charges must agree within
+    MEMORY_TOLERANCE, or the charge of a single cycle would not be that of the
+    locked loop, whose every cycle is alike. phase_cases refuses a case that
+    fails either.
     """
     held = filter_nodes(setup)
     results = []
@@ -348,18 +389,31 @@ def analyse(setup, stem, cases):
         slope = np.diff(charges)[0] / np.diff(offsets)[0]
         before, quiet = measure.window_charges(time, current, [0.0, OPENS / 2], OPENS / 2) / (OPENS / 2)
         drift = abs(quiet - before) * PERIOD / slope
-        lead = measure.window_charges(time, current, [case.rises[0] - OPENS - PERIOD], PERIOD)[0]
-        memory = abs(charges[0] - lead) / slope
+        memory = None
+        if case.lead:
+            lead = measure.window_charges(time, current, [case.rises[0] - OPENS - PERIOD], PERIOD)[0]
+            memory = abs(charges[0] - lead) / slope
         results.append(Result(case, offsets, charges, quiet, zero, drift, memory))
     return results
 
 
-def run(setup, control, cases, stem):
-    text, simulated = run_deck(setup, control, cases, stem)
+def run(setup, cases, stem, start, states=None):
+    """Run cases in one deck, from their seeds' detector states when given, and read them."""
+    text, simulated = run_deck(setup, cases, stem, start, states)
     begun = cpu_seconds()
-    simulate(setup, stem, text)
+    setup.simulate_paused(stem, text)
     log(f"{stem}: {len(cases)} cases, {simulated * 1e9:.0f} ns in {cpu_seconds() - begun:.0f} CPU s")
     return analyse(setup, stem, cases), simulated
+
+
+def capture_states(setup, seeds, start):
+    """Detector state after a lead cycle for each seed, at one control voltage and code, as {seed: state}."""
+    cases = [Case(CAPTURE_CONTROL, CAPTURE_CODE, seed, (0.0,), LEAD) for seed in seeds]
+    text, simulated = run_deck(setup, cases, "capture", start, capture=True)
+    begun = cpu_seconds()
+    output = setup.simulate("capture", text)
+    log(f"capture: {len(cases)} seeds, {simulated * 1e9:.0f} ns in {cpu_seconds() - begun:.0f} CPU s")
+    return dict(zip(seeds, detector_states(setup, output, len(cases)))), simulated
 
 
 def widened(result):
@@ -371,7 +425,8 @@ def widened(result):
     else:
         high = max(result.offsets)
         offsets = (high, high + (WIDEN - 1) * STEP)
-    return Case(case.control, case.code, case.seed, tuple(round(offset * 1e12) * 1e-12 for offset in offsets))
+    return Case(case.control, case.code, case.seed, tuple(round(offset * 1e12) * 1e-12 for offset in offsets),
+                case.lead)
 
 
 def describe(result):
@@ -379,41 +434,81 @@ def describe(result):
     pairs = ", ".join(f"{charge * 1e18:.1f} aC at {offset * 1e12:+.2f} ps"
                       for offset, charge in zip(result.offsets, result.charges))
     zero = "not bracketed" if result.zero is None else f"{result.zero * 1e12:+.2f} ps"
+    memory = "" if result.memory is None else f", after the lead cycle {result.memory * 1e12:.2f} ps"
     return (f"cp {case.control:.2f} V, code {case.code:2d}, seed {case.seed:2d}: zero charge {zero} "
-            f"({pairs}), quiet {result.quiet * 1e9:+.3f} nA, drift {result.drift * 1e12:.2f} ps, "
-            f"after the lead cycle {result.memory * 1e12:.2f} ps")
+            f"({pairs}), quiet {result.quiet * 1e9:+.3f} nA, drift {result.drift * 1e12:.2f} ps{memory}")
 
 
-def phase_cases(setup):
-    """Every case at every control voltage, with the unbracketed ones run again once with wider offsets."""
+def start_check(trials, results):
+    """Largest change of a trial case's zero-charge offset from its lead cycle to the forced start."""
+    worst = 0.0
+    for trial in trials:
+        case = trial.case
+        forced = [result for result in results
+                  if (result.case.control, result.case.code, result.case.seed) == (case.control, case.code, case.seed)]
+        if len(forced) != 1 or trial.zero is None or forced[0].zero is None:
+            raise measure.MeasureError(f"no pair of zeros for the trial case {describe(trial)}")
+        change = forced[0].zero - trial.zero
+        log(f"trial cp {case.control:.2f} V, code {case.code}, seed {case.seed}: zero {trial.zero * 1e12:+.3f} ps "
+            f"after a lead cycle, {forced[0].zero * 1e12:+.3f} ps from the forced start")
+        worst = max(worst, abs(change))
+    if worst > START_TOLERANCE:
+        raise measure.MeasureError(f"the forced start moves a trial case's zero by {worst * 1e12:.3f} ps")
+    return worst
+
+
+def phase_cases(setup, state_start=False):
+    """Every case at every control voltage, with the unbracketed ones run again once with wider offsets.
+
+    Each case runs a lead cycle before the cycles it measures. With
+    state_start, a case instead starts from the detector state that a lead
+    cycle leaves, which depends on the seed alone (within 0.01 mV over the
+    control voltages and codes at tt), and the trial cases run both ways and
+    must agree within START_TOLERANCE. That start saves a third of the case
+    time, but at fast it moved a trial's zero by 0.13 ps, as much as a change
+    of the largest time step from 50 to 40 ps moves the lead-cycle start at
+    code 0, so it is not the default.
+    """
     log("offsets are feedback edge minus reference edge, positive when the feedback is late")
-    results, simulated = [], 0.0
+    starts = {(control, code): start_point(setup, control, code, SEEDS[0]) for control in CONTROLS for code in CODES}
+    simulated, trials, states = 0.0, [], None
+    if state_start:
+        states, simulated = capture_states(setup, SEEDS, starts[CAPTURE_CONTROL, CAPTURE_CODE])
+        for control, code, seed in TRIALS:
+            found, stop = run(setup, [Case(control, code, seed, lead=LEAD)], f"trial-{control:g}-{code}-{seed}",
+                              starts[control, code])
+            trials += found
+            simulated += stop
+    results = []
     for control in CONTROLS:
         for code in CODES:
-            found, stop = run(setup, control, [case for case in order(control) if case.code == code],
-                              f"cases-{control:g}-{code}")
+            cases = [Case(control, code, seed, lead=0 if state_start else LEAD) for seed in SEEDS]
+            found, stop = run(setup, cases, f"cases-{control:g}-{code}", starts[control, code], states)
             results += found
             simulated += stop
 
     # run the unbracketed cases again, once
-    again = [index for index, result in enumerate(results) if result.zero is None]
+    every = trials + results
+    again = [index for index, result in enumerate(every) if result.zero is None]
     for index in again:
-        case = widened(results[index])
-        found, stop = run(setup, case.control, [case], f"wide-{case.control:g}-{case.code}-{case.seed}")
+        case = widened(every[index])
+        found, stop = run(setup, [case], f"wide-{case.control:g}-{case.code}-{case.seed}-{case.lead}",
+                          starts[case.control, case.code], None if case.lead else states)
         simulated += stop
-        results[index] = found[0]
-    for result in results:
+        every[index] = found[0]
+    trials, results = every[:len(trials)], every[len(trials):]
+    for result in every:
         log(describe(result))
-    missed = [result for result in results if result.zero is None]
+    missed = [result for result in every if result.zero is None]
     if missed:
         raise measure.MeasureError(f"{len(missed)} cases have no zero charge within "
                                    f"{WIDEN * STEP * 1e12:.0f} ps: " + "; ".join(describe(r) for r in missed))
-    unsteady = [result for result in results
-                if result.drift > SETTLE_TOLERANCE or result.memory > MEMORY_TOLERANCE]
+    unsteady = [result for result in every if result.drift > SETTLE_TOLERANCE
+                or (result.memory is not None and result.memory > MEMORY_TOLERANCE)]
     if unsteady:
         raise measure.MeasureError(f"{len(unsteady)} cases drift at the operating point or change from the lead "
                                    "cycle to the next: " + "; ".join(describe(r) for r in unsteady))
-    return results, simulated, len(again)
+    return results, simulated, len(again), start_check(trials, results) if state_start else None
 
 
 def spur_case(results, control):
@@ -507,12 +602,14 @@ def summary(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="development corner when run outside signoff")
+    parser.add_argument("--state-start", action="store_true",
+                        help="start each case from its seed's post-cycle detector state instead of a lead cycle")
     args = parser.parse_args()
     setup = Setup("pump", CELLS, args.corner)
     begun = cpu_seconds()
     try:
         # find every case's zero-charge offset, then the spur at the lock point
-        results, simulated, widened_cases = phase_cases(setup)
+        results, simulated, widened_cases, start_change = phase_cases(setup, args.state_start)
         found = summary(results)
         cases_cpu = cpu_seconds() - begun
         found.update(spur(setup, results))
@@ -520,6 +617,8 @@ def main():
         log(f"pump bench failed: {error}")
         return 1
     found["widened_cases"] = widened_cases
+    if start_change is not None:
+        found["start_check_ps"] = start_change * 1e12
     found["simulated_ns"] = simulated * 1e9
     found["cases_cpu_s"] = cases_cpu
     found["spur_cpu_s"] = cpu_seconds() - begun - cases_cpu
