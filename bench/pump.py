@@ -48,8 +48,10 @@ STATIC = {"m0": 1, "m1": 0, "wide": 0, "preset": 0, "trim": 0, "tap0": 0, "tap1"
 RATIO = 28
 SPUR_CODE = 31
 SPUR_SETTLE = 1
-SPUR_CYCLES = 2
+SPUR_CYCLES = 3
 SPUR_STEP = 2.5e-12
+SPUR_DRIFT = 2
+EMPTY = (375e6, 625e6)
 RING_TOLERANCE = 0.03
 
 
@@ -559,24 +561,46 @@ def spur_deck(setup, band, control, seed, offset):
     return "\n".join(lines) + "\n"
 
 
+def spur_level(ripple, floor):
+    """The ripple that the spur figure takes: the one found, or the floor where it is not above the floor."""
+    return max(ripple, floor)
+
+
 def spur(setup, results):
-    """Reference spur from the 250 MHz ripple of vctrl at the lock point and the ring gain there."""
+    """Reference spur from the 250 MHz ripple of vctrl at the lock point and the ring gain there, with its floor.
+
+    The ripple is the tone that a fit with a quadratic drift finds at 250 MHz
+    over the cycles after the first. The floor is the largest tone that the
+    same fit finds at 375 and 625 MHz, where the run holds nothing but its
+    numerical noise and the rest of its settling. The ripple is near the
+    floor (0.14 against 0.05 uV at tt, 0.25 against 0.29 uV at slow), so the
+    figure is the spur of the larger of the two and is no bound: at tt the
+    ripple moved by up to 2.8 dB with the start of a three-cycle window and
+    by up to 0.1 uV when the time step was halved.
+    """
     band, control, gain = oscillator.lock_point(setup, RATIO / PERIOD)
     seed, offset = spur_case(results, control)
     log(f"spur run: code {SPUR_CODE}, seed {seed}, feedback {offset * 1e12:+.2f} ps")
     setup.simulate("spur", spur_deck(setup, band, control, seed, offset))
     time, signals = measure.read_wrdata(setup.folder / "spur.txt", ["vctrl", "ring", "ref", "fb"])
     start = SPUR_SETTLE * PERIOD
+    stop = start + SPUR_CYCLES * PERIOD
     edges = measure.crossings(time, signals["ring"], setup.vdd / 2)
     ring = measure.frequency(edges[edges > start], first=0)
     if abs(ring * PERIOD / RATIO - 1) > RING_TOLERANCE:
         raise measure.MeasureError(f"the ring runs at {ring / 1e9:.3f} GHz in the spur run")
-    amplitude = measure.tone_amplitude(time, signals["vctrl"], 1 / PERIOD, start, SPUR_CYCLES)
-    found = {"spur_dbc": measure.spur_dbc(amplitude, gain, 1 / PERIOD),
-             "ripple_uv": amplitude * 1e6, "kv_ghz_v": gain / 1e9, "spur_band": band,
-             "spur_control_v": control, "spur_seed": seed, "spur_offset_ps": offset * 1e12,
+
+    # fit the ripple, and the same fit where nothing is
+    amplitude = measure.window_tone(time, signals["vctrl"], 1 / PERIOD, start, stop, SPUR_DRIFT)
+    floor = max(measure.window_tone(time, signals["vctrl"], frequency, start, stop, SPUR_DRIFT)
+                for frequency in EMPTY)
+    found = {"spur_dbc": measure.spur_dbc(spur_level(amplitude, floor), gain, 1 / PERIOD),
+             "spur_floor_dbc": measure.spur_dbc(floor, gain, 1 / PERIOD),
+             "ripple_uv": amplitude * 1e6, "ripple_floor_uv": floor * 1e6, "kv_ghz_v": gain / 1e9,
+             "spur_band": band, "spur_control_v": control, "spur_seed": seed, "spur_offset_ps": offset * 1e12,
              "spur_ring_ghz": ring / 1e9}
-    log(f"spur: ripple {amplitude * 1e6:.3f} uV at 250 MHz, ring {ring / 1e9:.3f} GHz, {found['spur_dbc']:.1f} dBc")
+    log(f"spur: ripple {amplitude * 1e6:.3f} uV at 250 MHz against a floor of {floor * 1e6:.3f} uV, "
+        f"ring {ring / 1e9:.3f} GHz, {found['spur_dbc']:.1f} dBc against {found['spur_floor_dbc']:.1f} dBc")
     return found
 
 

@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+import pump
 from ingra import measure
 from ingra.measure import MeasureError
 
@@ -158,3 +159,60 @@ def test_spur_refuses_missing_ripple_or_gain():
         measure.spur_dbc(1e-3, -1e9, 250e6)
     with pytest.raises(MeasureError):
         measure.spur_dbc(1e-3, 1e9, 0.0)
+
+
+# tone with a settling drift, and the same fit where nothing is
+def settling(amplitude=0.0, empty=0.0, drift=17e-6, ring=1e-3, stop=16.2e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    value = 0.35 + drift * np.exp(-time / 6e-9) + ring * np.sin(2 * np.pi * 6.9994e9 * time)
+    value += amplitude * np.sin(2 * np.pi * 250e6 * time + 0.3) + empty * np.sin(2 * np.pi * 375e6 * time + 1.1)
+    return time, value
+
+
+def test_window_tone_finds_a_small_tone_under_drift_and_ring():
+    time, value = settling(0.15e-6)
+    assert measure.window_tone(time, value, 250e6, 4e-9, 16e-9) == pytest.approx(0.15e-6, rel=0.03)
+    time, value = settling(0.30e-6)
+    assert measure.window_tone(time, value, 250e6, 4e-9, 16e-9) == pytest.approx(0.30e-6, rel=0.03)
+
+
+def test_quadratic_drift_leaks_less_than_a_line():
+    time, value = settling()
+    quadratic = measure.window_tone(time, value, 250e6, 4e-9, 16e-9)
+    line = measure.window_tone(time, value, 250e6, 4e-9, 16e-9, degree=1)
+    assert quadratic < 0.01e-6
+    assert line > 3 * quadratic
+
+
+def test_tone_and_empty_frequency_are_told_apart():
+    time, value = settling(empty=0.5e-6)
+    assert measure.window_tone(time, value, 375e6, 4e-9, 16e-9) == pytest.approx(0.5e-6, rel=0.02)
+    assert measure.window_tone(time, value, 625e6, 4e-9, 16e-9) < 0.1 * 0.5e-6
+    time, value = settling(0.5e-6)
+    assert measure.window_tone(time, value, 250e6, 4e-9, 16e-9) == pytest.approx(0.5e-6, rel=0.02)
+    assert measure.window_tone(time, value, 625e6, 4e-9, 16e-9) < 0.1 * 0.5e-6
+
+
+def test_window_tone_refuses_bad_windows_and_input():
+    time, value = settling(1e-6)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time, value, 250e6, 4e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time, value, 250e6, 8e-9, 20e-9)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time, value, 250e6, 4e-9, 4e-9)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time, value, 0.0, 4e-9, 16e-9)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time, value, 250e6, 4e-9, 16e-9, degree=-1)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time, np.where(time > 9e-9, np.nan, value), 250e6, 4e-9, 16e-9)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time[:-1], value, 250e6, 4e-9, 16e-9)
+    with pytest.raises(MeasureError):
+        measure.window_tone(time[::-1], value, 250e6, 4e-9, 16e-9)
+
+
+def test_spur_takes_the_floor_where_the_ripple_is_not_above_it():
+    assert pump.spur_level(0.14e-6, 0.05e-6) == pytest.approx(0.14e-6)
+    assert pump.spur_level(0.05e-6, 0.14e-6) == pytest.approx(0.14e-6)

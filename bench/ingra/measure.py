@@ -451,6 +451,39 @@ def tone_amplitude(time, value, frequency, start, cycles, points=400):
     return float(np.hypot(solution[2], solution[3]))
 
 
+def window_tone(time, value, frequency, start, stop, degree=2, count=4000):
+    """Peak amplitude of the component at frequency in the window from start to stop.
+
+    A polynomial drift of the given degree is fitted together with the tone,
+    so a settling waveform leaks less into it than with a straight line. The
+    fit is weighted by a Hann window and the waveform is resampled on count
+    uniform points first. The window need not hold whole cycles of frequency,
+    so one window serves the tone and the empty frequencies beside it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("a tone needs two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not (frequency > 0 and stop > start and int(degree) == degree and degree >= 0 and count > 4 * degree + 8):
+        raise MeasureError("a tone needs a positive frequency, a window, a drift degree and enough points")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    if frequency * (stop - start) < 1:
+        raise MeasureError(f"a window of {stop - start:g} s holds less than one cycle at {frequency:g} Hz")
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    sampled = np.interp(grid, time, value)
+    phase = 2 * np.pi * frequency * (grid - start)
+    span = (grid - start) / (stop - start) - 0.5
+    basis = np.column_stack([span ** k for k in range(int(degree) + 1)] + [np.cos(phase), np.sin(phase)])
+    root_hann = np.sin(np.pi * (np.arange(count) + 0.5) / count)
+    solution = np.linalg.lstsq(root_hann[:, None] * basis, root_hann * sampled, rcond=None)[0]
+    return float(np.hypot(solution[-2], solution[-1]))
+
+
 def spur_dbc(amplitude, gain, reference):
     """Reference spur in dBc from the control ripple at the reference frequency and the ring gain.
 
