@@ -6,10 +6,11 @@ current_design ingra_logic
 # Every register of the reference domain takes the falling edge of ref_clk.
 create_clock -name ref -period 4000 -waveform {0 2000} [get_ports ref_clk]
 
-# The lock detector counts rising fb edges. The ring at its top at the fast
-# corner (14.55 GHz) divided by the lowest ratio, 14, gives 1.04 GHz, so fb
-# is timed at 1.11 GHz.
-create_clock -name fb -period 900 [get_ports fb]
+# The lock detector counts rising fb edges. With band 0 and vctrl where the
+# pump stops rising, the ring tops out at 16.68 GHz (vco bench at the fast
+# corner, schematic), which the lowest ratio, 14, divides to 1.19 GHz, so fb
+# is timed at 1.33 GHz.
+create_clock -name fb -period 750 [get_ports fb]
 
 # Uncertainty covers reference jitter and the clock input wires, which the
 # flow does not time.
