@@ -44,7 +44,8 @@ Nload_n fb_load fb 0 0 nmos_slvt l=20n nfin=3
 * fallback with its default 100 ns step.
 optran 1 1 1 1p 2n 0
 
-* design top frequency of the ring at this corner
+* Check above the ring's top with vctrl where the pump stops rising: 9.65,
+* 12.92 and 16.68 GHz at slow, tt and fast (vco bench, schematic).
 if supply < 0.68
   let target = 13e9
 else
