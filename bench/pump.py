@@ -572,11 +572,12 @@ def spur(setup, results):
     The ripple is the tone that a fit with a quadratic drift finds at 250 MHz
     over the cycles after the first. The floor is the largest tone that the
     same fit finds at 375 and 625 MHz, where the run holds nothing but its
-    numerical noise and the rest of its settling. The ripple is near the
-    floor (0.14 against 0.05 uV at tt, 0.25 against 0.29 uV at slow), so the
-    figure is the spur of the larger of the two and is no bound: at tt the
-    ripple moved by up to 2.8 dB with the start of a three-cycle window and
-    by up to 0.1 uV when the time step was halved.
+    numerical noise and the rest of its settling. The ripple is 0.15 uV
+    against a floor of 0.055 uV at tt, and below the floor at slow and fast
+    (0.22 against 0.34 uV, 0.12 against 0.13 uV), so the figure is the spur
+    of the larger of the two and is no bound. At tt the ripple moved by up
+    to 2.8 dB with the start of a three-cycle window, and by up to 0.1 uV
+    when the time step was halved.
     """
     band, control, gain = oscillator.lock_point(setup, RATIO / PERIOD)
     seed, offset = spur_case(results, control)
