@@ -145,6 +145,25 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
 
 
+def last_rise(time, value, window):
+    """Highest value of a run and its rise over the run's last window, as (highest, rise).
+
+    A rise at or below a tolerance says that the waveform has stopped rising.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("a rise needs two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not 0 < window <= time[-1] - time[0]:
+        raise MeasureError(f"a window of {window:g} s does not fit a run of {time[-1] - time[0]:g} s")
+    rise = value[-1] - np.interp(time[-1] - window, time, value)
+    return float(np.max(value)), float(rise)
+
+
 def switch_step(time, value, moment, period, cycles):
     """Largest move of the period mean of value over the cycles after moment, against the period before.
 
@@ -430,6 +449,39 @@ def tone_amplitude(time, value, frequency, start, cycles, points=400):
     root_hann = np.sin(np.pi * (np.arange(count) + 0.5) / count)
     solution = np.linalg.lstsq(root_hann[:, None] * basis, root_hann * sampled, rcond=None)[0]
     return float(np.hypot(solution[2], solution[3]))
+
+
+def window_tone(time, value, frequency, start, stop, degree=2, count=4000):
+    """Peak amplitude of the component at frequency in the window from start to stop.
+
+    A polynomial drift of the given degree is fitted together with the tone,
+    so a settling waveform leaks less into it than with a straight line. The
+    fit is weighted by a Hann window and the waveform is resampled on count
+    uniform points first. The window need not hold whole cycles of frequency,
+    so one window serves the tone and the empty frequencies beside it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("a tone needs two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not (frequency > 0 and stop > start and int(degree) == degree and degree >= 0 and count > 4 * degree + 8):
+        raise MeasureError("a tone needs a positive frequency, a window, a drift degree and enough points")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    if frequency * (stop - start) < 1:
+        raise MeasureError(f"a window of {stop - start:g} s holds less than one cycle at {frequency:g} Hz")
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    sampled = np.interp(grid, time, value)
+    phase = 2 * np.pi * frequency * (grid - start)
+    span = (grid - start) / (stop - start) - 0.5
+    basis = np.column_stack([span ** k for k in range(int(degree) + 1)] + [np.cos(phase), np.sin(phase)])
+    root_hann = np.sin(np.pi * (np.arange(count) + 0.5) / count)
+    solution = np.linalg.lstsq(root_hann[:, None] * basis, root_hann * sampled, rcond=None)[0]
+    return float(np.hypot(solution[-2], solution[-1]))
 
 
 def spur_dbc(amplitude, gain, reference):

@@ -1,7 +1,7 @@
-"""Ring, buffer and dividers with static codes, as the vco and loop benches run them."""
+"""Ring decks with static codes, and the pump's upper limit on vctrl."""
 import numpy as np
 
-from . import measure
+from . import fit, measure, netlist
 from .deck import log
 
 CELLS = ["ring", "buffer", "prescaler", "counter"]
@@ -16,6 +16,15 @@ CODE_SLOPE = 0.07
 LEAD = 50e-12
 EDGE = 10e-12
 LEVEL_TOLERANCE = 1e-3
+
+# pump's upper limit
+LIMIT_CELLS = ["pump", "bias", "filter", "follower"]
+LIMIT_CODE = 31
+LIMIT_START = 0.45
+LIMIT_RUN = 600e-9
+LIMIT_STEP = 0.5e-9
+LIMIT_PERIOD = 4e-9
+LIMIT_RISE = 20e-6
 
 
 def bits(value, width):
@@ -92,11 +101,13 @@ def estimate(band):
     return FIRST_PERIOD * (1 + CODE_SLOPE * band)
 
 
-def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
+def sweep_deck(setup, stem, bands, controls, prescaler, stretch, steps=None):
     """One ngspice run: each band in one transient, with vctrl stepped through the controls.
 
     Each band's segments are timed from the periods measured on the band before,
-    scaled by the code, so the run needs no estimate of the corner.
+    scaled by the code, so the run needs no estimate of the corner. With steps,
+    a band's largest time step is its shortest period over steps, but never
+    below MAX_STEP, once a band before it has been measured.
     """
     half = setup.vdd / 2
     first = bands[0]
@@ -106,6 +117,7 @@ def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
     # start every segment from a generous period
     for k in range(len(controls)):
         lines.append(f"let period{k} = {estimate(first):.4e}")
+    lines.append("let measured = 0")
     previous = first
     for band in bands:
         lines += ["", f"* band {band}"]
@@ -125,11 +137,25 @@ def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
                 lines.append(f"let end{k} = begin{k} + {skip + PERIODS + 2}*period{k}")
             wave += [f"$&begin{k}", f"{control:g}", f"$&end{k}", f"{control:g}"]
         last = len(controls) - 1
-        lines += [f"alter @vctrl[pwl] = [ {' '.join(wave)} ]",
-                  f"tran 1p $&end{last} 0 {MAX_STEP:g} uic",
-                  f"wrdata {stem}_band{band}.txt v(div) v(vctrl) i(vsupply)"]
+        lines.append(f"alter @vctrl[pwl] = [ {' '.join(wave)} ]")
+        if steps is None:
+            lines.append(f"tran 1p $&end{last} 0 {MAX_STEP:g} uic")
+        else:
+            # take the step from the shortest period, as measured and scaled
+            lines += [f"let step = {MAX_STEP:g}",
+                      "let shortest = period0"]
+            for k in range(1, len(controls)):
+                lines += [f"if period{k} lt shortest", f"  let shortest = period{k}", "end"]
+            lines += ["if measured gt 0",
+                      f"  if shortest/{stretch * steps:g} gt step",
+                      f"    let step = shortest/{stretch * steps:g}",
+                      "  end",
+                      "end",
+                      f"tran 1p $&end{last} 0 $&step uic"]
+        lines.append(f"wrdata {stem}_band{band}.txt v(div) v(vctrl) i(vsupply)")
 
         # time the next band from this one, or keep the old period if a measurement fails
+        lines.append("let measured = 1")
         for k in range(len(controls)):
             skip = SKIP_START if k == 0 else SKIP_STEP
             lines += [f"let first{k} = 0", f"let last{k} = 0",
@@ -137,6 +163,8 @@ def sweep_deck(setup, stem, bands, controls, prescaler, stretch):
                       f"meas tran last{k} when v(div)={half:g} rise={skip + 1 + PERIODS} td=$&begin{k} > /dev/null",
                       f"if last{k} gt first{k}",
                       f"  let period{k} = (last{k} - first{k})/{PERIODS}",
+                      "else",
+                      "  let measured = 0",
                       "end"]
         lines.append("destroy all")
     lines += [".endc", ".end"]
@@ -165,11 +193,12 @@ def read_band(setup, path, controls):
     return curve, power
 
 
-def sweep(setup, bands, controls, stem="sweep", prescaler=True):
+def sweep(setup, bands, controls, stem="sweep", prescaler=True, steps=None):
     """Frequency and supply power of each band at each control voltage, one transient a band.
 
     Returns {band: (curve, power)}. A band whose run is too short for its
-    segments is run again, twice as long, a bounded number of times.
+    segments is run again, twice as long, a bounded number of times. steps
+    sets the time steps a period, as sweep_deck takes it.
     """
     bands = list(bands)
     found = {}
@@ -179,7 +208,7 @@ def sweep(setup, bands, controls, stem="sweep", prescaler=True):
         if not missing:
             break
         name = stem if attempt == 0 else f"{stem}_retry{attempt}"
-        setup.simulate(name, sweep_deck(setup, name, missing, controls, prescaler, stretch))
+        setup.simulate(name, sweep_deck(setup, name, missing, controls, prescaler, stretch, steps))
         for band in missing:
             result = read_band(setup, setup.folder / f"{name}_band{band}.txt", controls)
             if result is not None:
@@ -230,3 +259,83 @@ def lock_point(setup, target, centre=0.35, controls=(0.25, 0.35, 0.45), span=0.0
         raise measure.MeasureError(f"band {band} does not rise with vctrl at {control:.4f} V")
     log(f"lock point: band {band} at {control:.4f} V, ring gain {gain / 1e9:.2f} GHz/V")
     return band, control, gain
+
+
+def gate_load(run, cell, port, net):
+    """Copies of a cell's devices whose gate is port, on net, each with its channel on its own rail."""
+    try:
+        body = netlist.subckt_body(run.netlist.read_text(), cell)
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{run.netlist}: {error}") from error
+    lines = []
+    for line in body:
+        fields = line.split("$")[0].split()
+        if fields[0][0] in "Nn" and fields[2] == port:
+            rail = "vdd" if fields[5].startswith("pmos") else "0"
+            lines.append(f"N{fields[0][1:]}_copy {rail} {net} {rail} {rail} {' '.join(fields[5:])} "
+                         f"$ copy of the {cell} {fields[0]}, its gate on {port}")
+    if not lines:
+        raise measure.MeasureError(f"no {cell} device has its gate on {port}")
+    return lines
+
+
+def limit_nodes(run):
+    """Filter nodes preset at the start of the limit run: its capacitors, mid and hold."""
+    try:
+        nodes = netlist.capacitor_nodes(run.netlist.read_text(), "filter")
+    except netlist.NetlistError as error:
+        raise measure.MeasureError(f"{run.netlist}: {error}") from error
+    return [("" if node in ("cp", "vctrl") else "xfilter.") + node for node in sorted(nodes)] + ["mid", "hold"]
+
+
+def limit_circuit(run):
+    """Pump with up held at code 31 on the filter in its wide state, the follower and the ring's gates."""
+    lines = [f"pump upper limit, code {LIMIT_CODE}", run.includes().rstrip(), ".option method=trap",
+             "Vsupply vdd 0 {vdd}",
+             "",
+             "* up held as with no feedback edges, wide filter as in acquisition, follower on mid",
+             "Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             "Vwide wide 0 {vdd}", "Vpreset preset 0 0", "Vtrim trim 0 0", "Vtap0 tap0 0 0", "Vtap1 tap1 0 0"]
+    lines += [f"Vd{k} d{k} 0 {bit * run.vdd:g}" for k, bit in enumerate(bits(LIMIT_CODE, 5))]
+    lines += ["",
+              "Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xfilter cp vctrl mid hold wide preset trim vdd 0 filter",
+              "Xfollower mid tap0 tap1 hold ifollow vdd 0 follower",
+              "Xbias ipump ifollow icorr vdd 0 bias",
+              "Ncorrector_input icorr icorr 0 0 nmos_lvt l=20n nfin=4 $ copy of the corrector Nbias diode",
+              "",
+              "* ring gates on vctrl"]
+    lines += gate_load(run, "ring", "vctrl", "vctrl")
+    nets = ["up", "upb", "dn", "dnb", "wide", "preset", "trim", "tap0", "tap1", *(f"d{k}" for k in range(5)),
+            "cp", "vctrl", "mid", "hold", "ipump", "ifollow", "icorr"]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
+    lines.append(".ic " + " ".join(f"v({node})={LIMIT_START:g}" for node in limit_nodes(run)))
+    return "\n".join(lines) + "\n"
+
+
+def pump_limit(run):
+    """Highest control voltage the pump reaches, up held at code 31, where vctrl stops rising.
+
+    run is a bench setup or a fit condition. The filter starts at the top of
+    the control range and the run is doubled until vctrl rises by less than
+    LIMIT_RISE over the last reference period.
+    """
+    circuit = limit_circuit(run)
+    try:
+        start = fit.nodeset(run, "limit", circuit)
+    except fit.FitError as error:
+        raise measure.MeasureError(str(error)) from error
+    stop = LIMIT_RUN
+    for _ in range(ATTEMPTS):
+        run.simulate("limit", f"{circuit}{start}\n.control\n"
+                     f"tran {LIMIT_STEP:g} {stop:.4e} 0 {LIMIT_STEP:g}\n"
+                     f"wrdata {run.stem('limit')}.txt v(vctrl) v(cp)\n.endc\n.end\n")
+        time, signals = measure.read_wrdata(run.folder / f"{run.stem('limit')}.txt", ["vctrl", "cp"])
+        highest, rise = measure.last_rise(time, signals["vctrl"], LIMIT_PERIOD)
+        log(f"pump limit: vctrl {highest:.5f} V after {stop * 1e9:.0f} ns, "
+            f"{rise * 1e6:.2f} uV in the last reference period")
+        if rise <= LIMIT_RISE:
+            return highest
+        stop *= 2
+    raise measure.MeasureError(f"vctrl still rises by {rise * 1e6:.1f} uV a reference period after "
+                               f"{stop / 2 * 1e9:.0f} ns")
