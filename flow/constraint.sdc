@@ -41,7 +41,7 @@ set_output_delay -clock ref -min 0 [all_outputs]
 # Crossings from fb to ref
 # The Gray count reaches the synchroniser with its bits at most one fb period
 # apart, so one bit changes per sample. Hold is not checked across the crossing.
-set_max_delay 900 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]
+set_max_delay 750 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
 
 # Reset release at the fb counter
@@ -49,5 +49,5 @@ set_false_path -hold -from [get_clocks fb] -to [get_clocks ref]
 # next to an fb edge can lose that one count, which the Gray code tolerates,
 # so removal is not checked. The bound counts from the reference edge, so it
 # holds the input delay and one fb period inside the logic.
-set_max_delay 1900 -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks fb]
+set_max_delay 1750 -ignore_clock_latency -from [get_ports rst_n] -to [get_clocks fb]
 set_false_path -hold -from [get_ports rst_n] -to [get_clocks fb]
