@@ -443,3 +443,119 @@ def spur_dbc(amplitude, gain, reference):
     if not (np.isfinite(gain) and gain > 0 and np.isfinite(reference) and reference > 0):
         raise MeasureError("the ring gain and the reference frequency must be positive")
     return float(20 * np.log10(amplitude * gain / (2 * reference)))
+
+
+def tone_phasors(time, value, frequencies, start, stop, smooth=None, points=None):
+    """Complex amplitudes of tones over start to stop, and the residual's share of the tones' rms.
+
+    Each tone needs a whole number of cycles in the window. A mean and a
+    straight line are fitted with the tones, so a slow drift does not leak
+    into them, and the fit is weighted by a root Hann window. smooth, when
+    given, first averages the waveform over that length (one clock period), so
+    that the clock ripple leaves the residual. The phasor of a tone A cos(w t +
+    p), with t from start, is A exp(j p).
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("tones need two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not run forwards")
+    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(frequencies > 0):
+        raise MeasureError("tones need positive frequencies")
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    cycles = frequencies * (stop - start)
+    if np.any(np.abs(cycles - np.round(cycles)) > 1e-6):
+        raise MeasureError("a tone has no whole number of cycles in the window")
+    lead = 0.0 if smooth is None else smooth
+    if smooth is not None and not smooth > 0:
+        raise MeasureError("the smoothing length must be positive")
+    if start - lead < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+
+    # sample on a uniform grid, after a running mean over smooth
+    count = points or int(np.ceil(20 * (stop - start) * frequencies.max()))
+    count = max(count, 4 * frequencies.size + 8)
+    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
+    if smooth is None:
+        sampled = np.interp(grid, time, value)
+    else:
+        area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+        sampled = (np.interp(grid, time, area) - np.interp(grid - smooth, time, area)) / smooth
+
+    # fit mean, drift and tones with a root Hann weight
+    phase = 2 * np.pi * np.outer(grid - start, frequencies)
+    basis = np.column_stack([np.ones(count), grid - start, np.cos(phase), np.sin(phase)])
+    weight = np.sin(np.pi * (np.arange(count) + 0.5) / count)
+    solution = np.linalg.lstsq(weight[:, None] * basis, weight * sampled, rcond=None)[0]
+    size = frequencies.size
+    phasors = solution[2:2 + size] - 1j * solution[2 + size:]
+    tones = basis[:, 2:] @ solution[2:]
+    residual = sampled - basis @ solution
+    tone_rms = np.sqrt(np.sum(weight ** 2 * tones ** 2) / np.sum(weight ** 2))
+    if not tone_rms > 0:
+        raise MeasureError("the waveform holds none of the tones")
+    residual_rms = np.sqrt(np.sum(weight ** 2 * residual ** 2) / np.sum(weight ** 2))
+    return phasors, float(residual_rms / tone_rms)
+
+
+def loop_gains(time, drive, back, frequencies, start, stop, smooth=None, residual=0.1):
+    """Loop gain at each tone from a series voltage injection, T = -back / drive.
+
+    drive is the node on the load side of the injection and back the node on
+    the side that drives it, so the loop carries back to drive. A waveform
+    whose residual after the tones is above residual of their rms (a loop
+    that rings or has not settled) raises.
+    """
+    gains = []
+    for name, value in (("drive", drive), ("back", back)):
+        phasors, share = tone_phasors(time, value, frequencies, start, stop, smooth)
+        if share > residual:
+            raise MeasureError(f"the {name} waveform is {share * 100:.0f}% residual after the tones")
+        gains.append(phasors)
+    if np.any(np.abs(gains[0]) == 0):
+        raise MeasureError("a tone is missing from the drive side")
+    return -gains[1] / gains[0]
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin in degrees and crossover frequency of a loop gain given at tones, worst crossing.
+
+    At each crossing the phase of the lower tone is taken in (-360, 0]
+    degrees, as a negative-feedback loop has it, so a loop of the wrong sign
+    reads 180 degrees less. Only the two tones that bracket a crossing are
+    used, because the tones far below it have little signal on the drive
+    side. Magnitude and phase are interpolated in log frequency. A gain that
+    does not cross unity between the tones raises.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape or frequencies.size < 2:
+        raise MeasureError("a phase margin needs gains at two tones or more")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains))):
+        raise MeasureError("a frequency or gain is not a number")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise MeasureError("tones must rise from a positive frequency")
+    if np.any(gains == 0):
+        raise MeasureError("a gain is zero")
+    magnitude = np.log(np.abs(gains))
+    scale = np.log(frequencies)
+    worst = None
+    for index in range(frequencies.size - 1):
+        low, high = magnitude[index], magnitude[index + 1]
+        if not (low >= 0 > high or low < 0 <= high):
+            continue
+        phase = np.unwrap(np.angle(gains[index:index + 2]))
+        phase -= 2 * np.pi * np.ceil(phase[0] / (2 * np.pi))
+        share = low / (low - high)
+        crossing = scale[index] + share * (scale[index + 1] - scale[index])
+        margin = 180 + np.degrees(phase[0] + share * (phase[1] - phase[0]))
+        if worst is None or margin < worst[0]:
+            worst = (float(margin), float(np.exp(crossing)))
+    if worst is None:
+        raise MeasureError(f"the loop gain does not cross unity from {frequencies[0]:g} to {frequencies[-1]:g} Hz")
+    return worst
