@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""INGRA duty bench: spine duty behind the buffer and the corrector, ten seeds, two frequencies, two input duties."""
+"""INGRA duty bench: spine duty behind the buffer and the corrector, ten seeds, two frequencies, two input duties,
+and the duty loop's phase margin from its loop gain."""
 import argparse
 import re
 import sys
@@ -26,7 +27,15 @@ TOLERANCE = 0.001
 SETTLE_BAND = 0.005
 SOURCE_TOLERANCE = 0.001
 PRESET = ("control", "filtered")
-SIGNALS = ["spine", "dcc", "in", "supply"]
+SIGNALS = ["spine", "dcc", "in", "supply", "control", "gate"]
+
+# loop gain
+BREAK = "control"
+TONES = 25e6 * np.array([1, 3, 5, 7, 9, 11, 13, 15, 19])
+TONE_AMPLITUDE = 1e-3
+TONE_WINDOW = 40e-9
+TONE_LEAD = 10e-9
+RESIDUAL = 0.1
 
 # ngspice reports the first pause of the transient as a convergence failure.
 # The deck checks instead that every pause comes at or after its own time.
@@ -40,6 +49,13 @@ PAUSE_NOTES = ("doanalyses: pause requested", "doanalyses: too many iterations w
 WALK = [5, 3, 2, 8, 7, 4, 10, 9, 6, 1]
 RUNS = [(3.5e9, 0.4, WALK), (3.5e9, 0.6, WALK[::-1]), (7.0e9, 0.6, WALK), (7.0e9, 0.4, WALK[::-1])]
 
+# The loop gain is taken at the end of each 7 GHz run. The same edge shift is
+# twice the share of a 7 GHz period as of a 3.5 GHz one, and the walk ends on
+# the seed that needs the most steering in the run's direction, where the slow
+# starved side runs on the least current. These two cases have the highest
+# duty gain of the bench.
+MARGIN_GHZ = 7.0
+
 
 @dataclass
 class Case:
@@ -47,6 +63,7 @@ class Case:
     duty: float
     seed: int
     event: str
+    margin: bool = False
 
     def __str__(self):
         return f"{self.frequency / 1e9:g} GHz, input {self.duty * 100:g}%, seed {self.seed}"
@@ -65,7 +82,8 @@ def walk(runs):
                 event = "frequency step"
             else:
                 event = "duty step"
-            cases.append(Case(frequency, duty, seed, event))
+            last = position == len(seeds) - 1
+            cases.append(Case(frequency, duty, seed, event, last and frequency == MARGIN_GHZ * 1e9))
     return cases
 
 
@@ -101,6 +119,55 @@ def prescaler_load(setup):
     if not lines:
         raise measure.MeasureError("no prescaler device has its gate on clk")
     return lines
+
+
+def injected_corrector(text):
+    """A copy of the corrector whose gates on the control net take it through a series tone source.
+
+    The integrator drives the control from a low impedance and the gates load
+    it with a few fF, so the ratio of the voltages on either side of the source
+    gives the loop gain (voltage injection after Middlebrook). The source is
+    zero until the deck turns the tones on.
+    """
+    found = re.search(r"^\.subckt\s+corrector\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise netlist.NetlistError("no subcircuit corrector")
+    lines = [f".subckt corrector_injected {found.group(1).strip()} tones"]
+    moved = 0
+    for line in netlist.subckt_body(text, "corrector"):
+        fields = line.split("$")[0].split()
+        if fields[0][0] in "Nn" and len(fields) > 2 and fields[2] == BREAK:
+            line = " ".join(fields[:2] + [f"{BREAK}_gate"] + fields[3:])
+            moved += 1
+        lines.append(line)
+    if not moved:
+        raise netlist.NetlistError(f"no gate on the corrector's {BREAK} net")
+    lines += [f"Binject {BREAK}_gate {BREAK} v = v(tones)", ".ends"]
+    return lines
+
+
+def tone_lines():
+    """Tones of TONE_AMPLITUDE each, with phases spread so that their sum stays small, while enable is 1."""
+    terms = [f"{TONE_AMPLITUDE:g}*cos({2 * np.pi * frequency:.9e}*time + {np.pi * index ** 2 / TONES.size:.6f})"
+             for index, frequency in enumerate(TONES)]
+    return ["Venable enable 0 dc 0", "Btones tones 0 v = v(enable)*(" + " + ".join(terms) + ")"]
+
+
+def margin_lines(number):
+    """Nutmeg lines that turn the tones on after a case, wait TONE_LEAD, and pause after one window."""
+    return [f"* loop gain after case {number}",
+            "alter @venable[dc] = 1",
+            f"let margin_start = now + {TONE_LEAD:.9e}",
+            f"let margin_stop = margin_start + {TONE_WINDOW + GUARD:.9e}",
+            "stop when time > $&margin_stop",
+            "resume",
+            "delete all",
+            "let now = time[length(time)-1]",
+            f"if now lt margin_stop - {ROUNDING:g}",
+            f"  echo \"error: loop gain window of case {number} paused at $&now s\"",
+            "end",
+            "alter @venable[dc] = 0",
+            "print margin_start"]
 
 
 def settle_lines(number, hold):
@@ -152,16 +219,19 @@ def settle_lines(number, hold):
 
 
 def deck(setup, cases, max_step):
-    """One transient through every case, paused at each change of seed, duty or frequency."""
+    """One transient through every case, paused at each change of seed, duty or frequency and around each tone window."""
     try:
-        devices = netlist.instance_devices(setup.netlist.read_text(), INSTANCES)
-        missing = set(PRESET) - netlist.capacitor_nodes(setup.netlist.read_text(), "corrector")
+        text = setup.netlist.read_text()
+        devices = netlist.instance_devices(text, INSTANCES)
+        missing = set(PRESET) - netlist.capacitor_nodes(text, "corrector")
+        injected = injected_corrector(text)
     except netlist.NetlistError as error:
         raise measure.MeasureError(f"{setup.netlist}: {error}") from error
     if missing:
         raise measure.MeasureError(f"the corrector has no capacitor on {', '.join(sorted(missing))} to preset")
     sigma = setup.params["vt_sigma_fin"]
-    longest = sum((HOLD[case.event] + EXTENSIONS + 2) * WINDOW for case in cases)
+    longest = sum((HOLD[case.event] + EXTENSIONS + 2) * WINDOW
+                  + case.margin * (TONE_LEAD + TONE_WINDOW + 2 * GUARD) for case in cases)
 
     lines = ["duty bench", setup.includes(), ".option method=trap",
              "Vsupply vdd 0 {vdd}",
@@ -170,7 +240,8 @@ def deck(setup, cases, max_step):
              "Rsource source in {1k*res_scale}",
              "Xbuffer in div dcc vdd 0 buffer"]
     lines += prescaler_load(setup)
-    lines += ["Xcorrector dcc spine icorr vdd_corrector 0 corrector",
+    lines += injected + tone_lines()
+    lines += ["Xcorrector dcc spine icorr vdd_corrector 0 tones corrector_injected",
              "Cspine spine 0 {20f*cap_scale}",
              "Xbias ipump ifollow icorr vdd 0 bias",
              "Npump_input ipump ipump 0 0 nmos_lvt l=40n nfin=57 $ copy of the pump Nref diode",
@@ -185,7 +256,7 @@ def deck(setup, cases, max_step):
 
     # start on the first seed, paused at once so that every case resumes
     lines += [".control", "set numdgt=12",
-              "save v(spine) v(dcc) v(in) i(vcorrector)",
+              f"save v(spine) v(dcc) v(in) i(vcorrector) v(xcorrector.{BREAK}) v(xcorrector.{BREAK}_gate)",
               f"let tolerance = {WAIT_TOLERANCE * setup.vdd:.6e}",
               f"let rail_middle = {setup.vdd / 2:.6e}",
               f"let rail_margin = {0.4 * setup.vdd:.6e}"]
@@ -213,8 +284,20 @@ def deck(setup, cases, max_step):
                       f"alter @vclock[pulse] = [ {pulse(setup, case, '$&train')} ]"]
         lines += ["let case_start = now", "print case_start"]
         lines += settle_lines(number, HOLD[case.event])
-    lines += ["wrdata duty.txt v(spine) v(dcc) v(in) i(vcorrector)", ".endc", ".end"]
+        if case.margin:
+            lines += margin_lines(number)
+    lines += [f"wrdata duty.txt v(spine) v(dcc) v(in) i(vcorrector) v(xcorrector.{BREAK}) v(xcorrector.{BREAK}_gate)",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def worst_margin(margins):
+    """The (margin, crossover) pair of least margin."""
+    if not margins:
+        raise measure.MeasureError("no loop-gain window was read")
+    if not all(np.isfinite(value) for pair in margins for value in pair):
+        raise measure.MeasureError("a margin or crossover is not a number")
+    return min(margins, key=lambda pair: pair[0])
 
 
 def boundaries(output, name, count):
@@ -245,7 +328,20 @@ def read_case(setup, case, time, signals, start, stop):
     return {"spine": spine[-1], "windows": spine, "settled": settled,
             "buffer": measure.duty_cycle(time, signals["dcc"], half, stop - WINDOW, stop),
             "power": measure.mean_power(time, signals["supply"], setup.vdd, stop - WINDOW, stop),
+            "control": measure.window_mean(time, signals["control"], stop - WINDOW, stop),
             "settle": settle}
+
+
+def read_margin(case, time, signals, start):
+    """Phase margin and crossover of the duty loop from the tone window that starts at start."""
+    gains = measure.loop_gains(time, signals["gate"], signals["control"], TONES, start, start + TONE_WINDOW,
+                               smooth=1 / case.frequency, residual=RESIDUAL)
+    margin, crossover = measure.phase_margin(TONES, gains)
+    log(f"loop gain after {case}: " + ", ".join(
+        f"{abs(gain):.2f} at {np.degrees(np.angle(gain)):.0f} deg" for gain in gains)
+        + f" at {', '.join(f'{tone / 1e6:g}' for tone in TONES)} MHz; "
+        f"crossover {crossover / 1e6:.1f} MHz, margin {margin:.1f} deg")
+    return margin, crossover
 
 
 def main():
@@ -257,7 +353,7 @@ def main():
     setup = Setup("duty", CELLS, args.corner)
     if args.case:
         ghz, percent, seed = args.case.split(",")
-        cases = [Case(float(ghz) * 1e9, float(percent) / 100, int(seed), "power-up")]
+        cases = [Case(float(ghz) * 1e9, float(percent) / 100, int(seed), "power-up", margin=True)]
     else:
         cases = walk(RUNS)
     try:
@@ -265,6 +361,7 @@ def main():
         output = setup.simulate("duty", deck(setup, cases, args.max_step), benign=PAUSE_NOTES)
         starts = boundaries(output, "case_start", len(cases))
         stops = boundaries(output, "case_stop", len(cases))
+        tone_starts = boundaries(output, "margin_start", sum(case.margin for case in cases))
         time, signals = measure.read_wrdata(setup.folder / "duty.txt", SIGNALS)
 
         # read every case, and keep the unsettled ones as misses
@@ -275,11 +372,18 @@ def main():
                 f"spine {found['spine'] * 100:.3f}% (windows before "
                 + ", ".join(f"{value * 100:.3f}" for value in found["windows"][:-1])
                 + f"), buffer {found['buffer'] * 100:.3f}%, within 0.5% {found['settle'] * 1e9:.2f} ns "
-                f"after the {case.event}, corrector {found['power'] * 1e6:.1f} uW")
+                f"after the {case.event}, corrector {found['power'] * 1e6:.1f} uW, "
+                f"control {found['control'] * 1e3:.1f} mV")
             results.append(found)
+
         unsettled = [case for case, found in zip(cases, results) if not found["settled"]]
         for case in unsettled:
             log(f"not settled: {case}")
+
+        # loop gain at the tone windows, worst margin
+        margins = [read_margin(case, time, signals, start)
+                   for case, start in zip([case for case in cases if case.margin], tone_starts)]
+        margin, crossover = worst_margin(margins)
         if unsettled:
             raise measure.MeasureError(f"{len(unsettled)} of {len(cases)} cases have not settled")
         index, error = measure.worst_deviation([found["spine"] for found in results], 0.5)
@@ -300,6 +404,8 @@ def main():
     print(f"worst_ghz = {worst.frequency / 1e9:g}")
     print(f"worst_input_pct = {worst.duty * 100:g}")
     print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"loop_margin_deg = {margin:.2f}")
+    print(f"loop_crossover_mhz = {crossover / 1e6:.1f}")
     if power is not None:
         print(f"power_uw = {power * 1e6:.1f}")
     print(f"seeds = {len({case.seed for case in cases})}")

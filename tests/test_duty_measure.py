@@ -169,7 +169,8 @@ def bench_case(spine_duty):
     signals = {"spine": spine,
                "in": wobbling_clock(7e9, lambda start: np.full_like(start, 0.6), end)[1],
                "dcc": wobbling_clock(7e9, lambda start: np.full_like(start, 0.4), end)[1],
-               "supply": np.full_like(time, -1e-4)}
+               "supply": np.full_like(time, -1e-4),
+               "control": np.full_like(time, 0.4)}
     setup = type("Setup", (), {"vdd": VDD})()
     case = duty.Case(7e9, 0.6, 4, "seed")
     return duty.read_case(setup, case, time, signals, 0.0, stop)
@@ -187,3 +188,58 @@ def test_bench_reads_a_settled_case():
     assert found["settled"]
     assert found["spine"] == pytest.approx(0.5, abs=1e-4)
     assert 0 < found["settle"] < 10e-9
+    assert found["control"] == pytest.approx(0.4)
+
+
+# the corrector copy that carries the loop-gain injection
+CORRECTOR = """* corrector
+.subckt corrector in spine icorr vdd vss
+Nsteer stretch control steer vss nmos_slvt l=20n nfin=8 $ steering gate
+Nsink control icorr vss vss nmos_lvt l=20n nfin=4 $ drain on control
+Cintegrate summing control {25f*cap_scale}
+Cw_control control vss {wire_cap}
+.ends
+"""
+
+
+def test_injection_moves_only_the_gates_on_control():
+    import duty
+
+    lines = duty.injected_corrector(CORRECTOR)
+    assert lines[0] == ".subckt corrector_injected in spine icorr vdd vss tones"
+    assert "Nsteer stretch control_gate steer vss nmos_slvt l=20n nfin=8" in lines
+    assert any(line.startswith("Nsink control icorr") for line in lines)
+    assert any(line.startswith("Cintegrate summing control ") for line in lines)
+    assert "Binject control_gate control v = v(tones)" in lines
+    assert lines[-1] == ".ends"
+
+
+def test_injection_refuses_a_corrector_without_a_gate_on_control():
+    import duty
+    from ingra.netlist import NetlistError
+
+    with pytest.raises(NetlistError):
+        duty.injected_corrector(CORRECTOR.replace("stretch control steer", "stretch mid steer"))
+    with pytest.raises(NetlistError):
+        duty.injected_corrector(CORRECTOR.replace(".subckt corrector ", ".subckt buffer "))
+
+
+def test_margin_cases_are_the_last_seed_of_each_7_ghz_run():
+    import duty
+
+    cases = duty.walk(duty.RUNS)
+    marked = [case for case in cases if case.margin]
+    assert [(case.frequency, case.duty) for case in marked] == [(7e9, 0.6), (7e9, 0.4)]
+    assert [case.seed for case in marked] == [duty.WALK[-1], duty.WALK[0]]
+    assert all(cases[cases.index(case) + 1].event != "seed" for case in marked[:-1])
+
+
+def test_worst_margin_in_both_orders():
+    import duty
+
+    assert duty.worst_margin([(62.0, 90e6), (48.5, 140e6)]) == (48.5, 140e6)
+    assert duty.worst_margin([(48.5, 140e6), (62.0, 90e6)]) == (48.5, 140e6)
+    with pytest.raises(MeasureError):
+        duty.worst_margin([])
+    with pytest.raises(MeasureError):
+        duty.worst_margin([(62.0, 90e6), (float("nan"), 140e6)])
