@@ -58,16 +58,16 @@ Nstretchsink stretch_n stretch_n vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 1.5 to 
 
 * first starved inverter
 Nfirsthead first_top shrink_p vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: twice the shrink current
-Nfirstup first in first_top vdd pmos_lvt l=20n nfin=2 $ 2 fins: passes the starved current within 8% at fast
-Nfirstdown first in first_bottom vss nmos_lvt l=20n nfin=2 $ 2 fins: passes the starved current within 8% at fast
+Nfirstup first in first_top vdd pmos_lvt l=20n nfin=2 $ 2 fins: light gate load, the head or foot sets the current
+Nfirstdown first in first_bottom vss nmos_lvt l=20n nfin=2 $ 2 fins: light gate load, the head or foot sets the current
 Nfirstfoot first_bottom stretch_n vss vss nmos_lvt l=20n nfin=8 $ 8 fins: twice the stretch current
 
 * second starved inverter
 * Its pull-up and pull-down take the opposite currents to the first stage,
 * so both stages move the spine edges the same way.
 Nsecondhead second_top stretch_p vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: twice the stretch current
-Nsecondup second first second_top vdd pmos_lvt l=20n nfin=2 $ 2 fins: passes the starved current within 8% at fast
-Nseconddown second first second_bottom vss nmos_lvt l=20n nfin=2 $ 2 fins: passes the starved current within 8% at fast
+Nsecondup second first second_top vdd pmos_lvt l=20n nfin=2 $ 2 fins: light gate load, the head or foot sets the current
+Nseconddown second first second_bottom vss nmos_lvt l=20n nfin=2 $ 2 fins: light gate load, the head or foot sets the current
 Nsecondfoot second_bottom shrink_n vss vss nmos_lvt l=20n nfin=8 $ 8 fins: twice the shrink current
 
 * spine driver
