@@ -32,9 +32,6 @@ module filter_model
   localparam int HOLD = 7;
   localparam int ALL = 8;
 
-  // A switch of this many fins has filter_switch_r
-  localparam real REFERENCE_FINS = 250.0;
-
   real capacitance[NODES];
   real rate[NODES];
   real to_node[NODES][NODES];
@@ -57,11 +54,6 @@ module filter_model
       #(($floor($realtime / filter_step_s + 1e-6) + 1.0) * filter_step_s - $realtime);
       tick = !tick;
     end
-
-  // Conductance of a switch of the given fins
-  function automatic real switch_g(input real fins);
-    return fins / (REFERENCE_FINS * active.filter_switch_r);
-  endfunction
 
   function automatic void connect(inout real laplacian[ALL][ALL], input int a, input int b, input real g);
     laplacian[a][a] += g;
@@ -135,8 +127,8 @@ module filter_model
   function automatic real mid_voltage();
     real to_cp, to_c1, to_hold;
     to_cp = 1.0 / active.filter_r;
-    to_c1 = 1.0 / active.filter_r2a + (!(wide || preset) ? switch_g(250.0) : 0.0);
-    to_hold = trim ? switch_g(250.0) : 0.0;
+    to_c1 = 1.0 / active.filter_r2a + (!(wide || preset) ? 1.0 / active.filter_lock_r[0] : 0.0);
+    to_hold = trim ? 1.0 / active.filter_trim_r : 0.0;
     return (node(CP) * to_cp + node(C1) * to_c1 + hold_applied * to_hold) / (to_cp + to_c1 + to_hold);
   endfunction
 
@@ -167,12 +159,12 @@ module filter_model
     held = is_wide || is_preset;
     joined = !held;
 
-    capacitance[CP] = active.filter_c2 / 9.0 - active.filter_c3 / 8.0;
-    capacitance[C1] = active.filter_c1 / 9.0;
-    capacitance[VCTRL] = active.filter_c3 / 8.0;
-    capacitance[ZERO_HELD] = active.filter_c1 * 8.0 / 9.0;
-    capacitance[SHUNT_HELD] = active.filter_c2 * 8.0 / 9.0 + active.filter_c3 / 8.0;
-    capacitance[POLE_HELD] = active.filter_c3 * 7.0 / 8.0;
+    capacitance[CP] = active.filter_c2 * (1.0 - active.filter_held[1]);
+    capacitance[C1] = active.filter_c1 * (1.0 - active.filter_held[0]);
+    capacitance[VCTRL] = active.filter_c3 * (1.0 - active.filter_held[2]);
+    capacitance[ZERO_HELD] = active.filter_c1 * active.filter_held[0];
+    capacitance[SHUNT_HELD] = active.filter_c2 * active.filter_held[1];
+    capacitance[POLE_HELD] = active.filter_c3 * active.filter_held[2];
 
     // wire the network as spice/filter.sp does
     for (int i = 0; i < ALL; i++)
@@ -182,24 +174,24 @@ module filter_model
     connect(laplacian, WIDE_MID, C1, 1.0 / active.filter_r2a);
     connect(laplacian, CP, VCTRL, 1.0 / active.filter_r3);
     if (joined) begin
-      connect(laplacian, WIDE_MID, C1, switch_g(250.0));
-      connect(laplacian, ZERO_HELD, C1, switch_g(250.0));
-      connect(laplacian, SHUNT_HELD, CP, switch_g(250.0));
-      connect(laplacian, POLE_HELD, VCTRL, switch_g(22.0));
+      connect(laplacian, WIDE_MID, C1, 1.0 / active.filter_lock_r[0]);
+      connect(laplacian, ZERO_HELD, C1, 1.0 / active.filter_lock_r[1]);
+      connect(laplacian, SHUNT_HELD, CP, 1.0 / active.filter_lock_r[2]);
+      connect(laplacian, POLE_HELD, VCTRL, 1.0 / active.filter_lock_r[3]);
     end
     if (held) begin
-      connect(laplacian, ZERO_HELD, HOLD, switch_g(352.0));
-      connect(laplacian, SHUNT_HELD, HOLD, switch_g(22.0));
-      connect(laplacian, POLE_HELD, HOLD, switch_g(11.0));
-      connect(laplacian, CP, VCTRL, switch_g(44.0));
+      connect(laplacian, ZERO_HELD, HOLD, 1.0 / active.filter_hold_r[0]);
+      connect(laplacian, SHUNT_HELD, HOLD, 1.0 / active.filter_hold_r[1]);
+      connect(laplacian, POLE_HELD, HOLD, 1.0 / active.filter_hold_r[2]);
+      connect(laplacian, CP, VCTRL, 1.0 / active.filter_hold_r[3]);
     end
     if (is_preset) begin
-      connect(laplacian, CP, HOLD, switch_g(11.0));
-      connect(laplacian, C1, HOLD, switch_g(22.0));
-      connect(laplacian, VCTRL, HOLD, switch_g(11.0));
+      connect(laplacian, CP, HOLD, 1.0 / active.filter_preset_r[0]);
+      connect(laplacian, C1, HOLD, 1.0 / active.filter_preset_r[1]);
+      connect(laplacian, VCTRL, HOLD, 1.0 / active.filter_preset_r[2]);
     end
     if (is_trim)
-      connect(laplacian, WIDE_MID, HOLD, switch_g(250.0));
+      connect(laplacian, WIDE_MID, HOLD, 1.0 / active.filter_trim_r);
 
     // fold wide_mid into the other nodes
     pivot = laplacian[WIDE_MID][WIDE_MID];

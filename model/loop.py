@@ -5,6 +5,8 @@ import cmath
 import math
 import sys
 
+import numpy as np
+
 REFERENCE_HZ = 250e6
 SAMPLING_DELAY = 0.5 / REFERENCE_HZ
 RING_FADE = 0.1
@@ -161,34 +163,110 @@ def pump_icp(params, code, volts):
 
 # Filter
 
-def lock_impedance(params):
-    """vctrl over the pump current in lock: R and a switch in series with C1, C2 shunt, R3 and C3."""
-    series = params["filter_r"] + params["filter_switch_r"]
-    c1, c2 = params["filter_c1"], params["filter_c2"]
-    r3, c3 = params["filter_r3"], params["filter_c3"]
+# Nodes of the filter network, as spice/filter.sp names them. The follower
+# output (hold) is a source, and mid carries no capacitor.
+FILTER_NODES = ("cp", "mid", "c1", "vctrl", "zero_held", "shunt_held", "pole_held")
+HOLD = "hold"
 
-    def impedance(s):
-        admittance = s * c1 / (1 + s * series * c1) + s * c2 + s * c3 / (1 + s * r3 * c3)
-        return 1 / (admittance * (1 + s * r3 * c3))
-    return impedance
+# Levels of wide, preset and trim in each state, as the logic drives them
+FILTER_STATES = {"lock": (0, 0, 0), "wide": (1, 0, 0), "preset": (1, 1, 0), "trim": (1, 0, 1)}
+EVERY = tuple(FILTER_STATES)
+HELD = ("wide", "preset", "trim")
+
+# Branches: nodes, the parameter and index of the resistance, states in which it conducts
+FILTER_BRANCHES = (
+    ("cp", "mid", "filter_r", 0, EVERY),
+    ("mid", "c1", "filter_r2a", 0, EVERY),
+    ("cp", "vctrl", "filter_r3", 0, EVERY),
+    ("mid", "c1", "filter_lock_r", 0, ("lock",)),
+    ("zero_held", "c1", "filter_lock_r", 1, ("lock",)),
+    ("shunt_held", "cp", "filter_lock_r", 2, ("lock",)),
+    ("pole_held", "vctrl", "filter_lock_r", 3, ("lock",)),
+    ("zero_held", HOLD, "filter_hold_r", 0, HELD),
+    ("shunt_held", HOLD, "filter_hold_r", 1, HELD),
+    ("pole_held", HOLD, "filter_hold_r", 2, HELD),
+    ("cp", "vctrl", "filter_hold_r", 3, HELD),
+    ("cp", HOLD, "filter_preset_r", 0, ("preset",)),
+    ("c1", HOLD, "filter_preset_r", 1, ("preset",)),
+    ("vctrl", HOLD, "filter_preset_r", 2, ("preset",)),
+    ("mid", HOLD, "filter_trim_r", 0, ("trim",)),
+)
+
+# Capacitors: node, element, index of its held fraction, and whether it is the held part
+FILTER_CAPACITORS = (
+    ("c1", "filter_c1", 0, False), ("zero_held", "filter_c1", 0, True),
+    ("cp", "filter_c2", 1, False), ("shunt_held", "filter_c2", 1, True),
+    ("vctrl", "filter_c3", 2, False), ("pole_held", "filter_c3", 2, True),
+)
+
+
+def parameter_value(params, name, index=0):
+    """One value of a parameter, whether the file gives it one value or several."""
+    value = params[name]
+    return value[index] if isinstance(value, (list, tuple)) else value
+
+
+def filter_capacitances(params):
+    """Capacitance at each node of the network, from the elements and their held fractions."""
+    found = dict.fromkeys(FILTER_NODES, 0.0)
+    for node, element, part, held in FILTER_CAPACITORS:
+        fraction = parameter_value(params, "filter_held", part)
+        found[node] += params[element] * (fraction if held else 1 - fraction)
+    return found
+
+
+def filter_matrices(params, state):
+    """Conductance and capacitance matrices of the network in a state, and the conductances to hold."""
+    if state not in FILTER_STATES:
+        raise ValueError(f"unknown filter state {state!r}")
+    index = {node: k for k, node in enumerate(FILTER_NODES)}
+    size = len(FILTER_NODES)
+    conductance = np.zeros((size, size))
+    to_hold = np.zeros(size)
+    for a, b, name, part, states in FILTER_BRANCHES:
+        if state not in states:
+            continue
+        g = 1 / parameter_value(params, name, part)
+        for near, far in ((a, b), (b, a)):
+            if near == HOLD:
+                continue
+            conductance[index[near], index[near]] += g
+            if far == HOLD:
+                to_hold[index[near]] += g
+            else:
+                conductance[index[near], index[far]] -= g
+    capacitance = np.diag([filter_capacitances(params)[node] for node in FILTER_NODES])
+    return conductance, capacitance, to_hold
+
+
+def filter_response(params, state):
+    """Node voltages at s for a current into cp and a voltage on hold, as a function of (s, current, hold)."""
+    conductance, capacitance, to_hold = filter_matrices(params, state)
+    inject = np.zeros(len(FILTER_NODES))
+    inject[FILTER_NODES.index("cp")] = 1.0
+
+    def response(s, current=1.0, hold=0.0):
+        voltages = np.linalg.solve(conductance + s * capacitance, current * inject + hold * to_hold)
+        return dict(zip(FILTER_NODES, voltages))
+    return response
+
+
+def lock_impedance(params):
+    """vctrl over the pump current in lock: R, the bypass and joins, C1, C2 and R3, C3 with their held parts."""
+    return impedance_of(params, "lock")
 
 
 def wide_impedance(params):
-    """vctrl over the pump current in acquisition: R + R2a in series with C1/9, C2/9 shunt, R3 shorted."""
-    series = params["filter_r"] + params["filter_r2a"]
-    c1, c2 = params["filter_c1"] / 9, params["filter_c2"] / 9
-
-    def impedance(s):
-        return 1 / (s * c2 + s * c1 / (1 + s * series * c1))
-    return impedance
+    """vctrl over the pump current in acquisition: R + R2a to the fixed C1, the fixed C2 and C3, R3 shorted."""
+    return impedance_of(params, "wide")
 
 
 def impedance_of(params, state):
-    if state == "lock":
-        return lock_impedance(params)
-    if state == "wide":
-        return wide_impedance(params)
-    raise ValueError(f"unknown filter state {state!r}")
+    response = filter_response(params, state)
+
+    def impedance(s):
+        return complex(response(s)["vctrl"])
+    return impedance
 
 
 # Open loop

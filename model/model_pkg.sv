@@ -4,13 +4,18 @@ package model_pkg;
   localparam int TABLE_POINTS = 5;
   localparam int BAND_BITS = 5;
   localparam int TAPS = 3;
+  localparam int FILTER_PARTS = 3;
+  localparam int LOCK_SWITCHES = 4;
+  localparam int HOLD_SWITCHES = 4;
+  localparam int PRESET_SWITCHES = 3;
 
   // Names of a complete file, in the order of the contract
   string known_names[] = '{
     "vdd", "temp", "ring_volts", "ring_t0", "ring_unit", "ring_weights", "divider_max_hz",
     "pfd_reset_s", "pfd_skew_s", "pfd_near_early_s", "pfd_near_late_s",
     "pump_unit_a", "pump_offset", "pump_volts", "pump_up_scale", "pump_dn_scale", "pump_leak_a",
-    "filter_r", "filter_r2a", "filter_c1", "filter_c2", "filter_r3", "filter_c3", "filter_switch_r",
+    "filter_r", "filter_r2a", "filter_c1", "filter_c2", "filter_r3", "filter_c3",
+    "filter_held", "filter_lock_r", "filter_hold_r", "filter_preset_r", "filter_trim_r",
     "follower_offset_v", "follower_slew_v_s", "follower_bandwidth_hz", "tap_volts"};
 
   // Fixed filter step between events, set by the harness
@@ -115,7 +120,11 @@ package model_pkg;
     real filter_c2;
     real filter_r3;
     real filter_c3;
-    real filter_switch_r;
+    real filter_held[FILTER_PARTS];
+    real filter_lock_r[LOCK_SWITCHES];
+    real filter_hold_r[HOLD_SWITCHES];
+    real filter_preset_r[PRESET_SWITCHES];
+    real filter_trim_r;
     real follower_offset_v;
     real follower_slew_v_s;
     real follower_bandwidth_hz;
@@ -138,11 +147,12 @@ package model_pkg;
       case (name)
         "ring_volts", "ring_t0", "ring_unit", "ring_weights",
         "pump_volts", "pump_up_scale", "pump_dn_scale": return 5;
-        "tap_volts": return 3;
+        "filter_lock_r", "filter_hold_r": return 4;
+        "tap_volts", "filter_held", "filter_preset_r": return 3;
         "vdd", "temp", "divider_max_hz", "pfd_reset_s", "pfd_skew_s",
         "pfd_near_early_s", "pfd_near_late_s", "pump_unit_a", "pump_offset",
         "pump_leak_a", "filter_r", "filter_r2a", "filter_c1", "filter_c2",
-        "filter_r3", "filter_c3", "filter_switch_r", "follower_offset_v",
+        "filter_r3", "filter_c3", "filter_trim_r", "follower_offset_v",
         "follower_slew_v_s", "follower_bandwidth_hz": return 1;
         default: return 0;
       endcase
@@ -282,7 +292,15 @@ package model_pkg;
       filter_c2 = values["filter_c2"][0];
       filter_r3 = values["filter_r3"][0];
       filter_c3 = values["filter_c3"][0];
-      filter_switch_r = values["filter_switch_r"][0];
+      for (int k = 0; k < FILTER_PARTS; k++)
+        filter_held[k] = values["filter_held"][k];
+      for (int k = 0; k < LOCK_SWITCHES; k++)
+        filter_lock_r[k] = values["filter_lock_r"][k];
+      for (int k = 0; k < HOLD_SWITCHES; k++)
+        filter_hold_r[k] = values["filter_hold_r"][k];
+      for (int k = 0; k < PRESET_SWITCHES; k++)
+        filter_preset_r[k] = values["filter_preset_r"][k];
+      filter_trim_r = values["filter_trim_r"][0];
       follower_offset_v = values["follower_offset_v"][0];
       follower_slew_v_s = values["follower_slew_v_s"][0];
       follower_bandwidth_hz = values["follower_bandwidth_hz"][0];
@@ -318,10 +336,13 @@ package model_pkg;
         return $sformatf("%s: pfd_reset_s must not be negative", path);
       if (-abs(pfd_near_early_s) > pfd_near_late_s)
         return $sformatf("%s: the near window is empty", path);
-      if (filter_r <= 0.0 || filter_r2a <= 0.0 || filter_r3 <= 0.0 || filter_switch_r <= 0.0)
+      if (filter_r <= 0.0 || filter_r2a <= 0.0 || filter_r3 <= 0.0 || smallest_switch() <= 0.0)
         return $sformatf("%s: filter resistances must be positive", path);
-      if (filter_c1 <= 0.0 || filter_c2 <= 0.0 || filter_c3 <= 0.0 || filter_c2 / 9.0 <= filter_c3 / 8.0)
-        return $sformatf("%s: filter capacitances must be positive, with C2/9 above C3/8", path);
+      if (filter_c1 <= 0.0 || filter_c2 <= 0.0 || filter_c3 <= 0.0)
+        return $sformatf("%s: filter capacitances must be positive", path);
+      foreach (filter_held[k])
+        if (filter_held[k] <= 0.0 || filter_held[k] >= 1.0)
+          return $sformatf("%s: held fractions must lie between 0 and 1", path);
       if (follower_slew_v_s <= 0.0 || follower_bandwidth_hz <= 0.0)
         return $sformatf("%s: follower slew and bandwidth must be positive", path);
       log_t0.fit(ring_volts, log_t0_values, 0.1);
@@ -329,6 +350,19 @@ package model_pkg;
       up_scale.fit(pump_volts, pump_up_scale, 0.0);
       dn_scale.fit(pump_volts, pump_dn_scale, 0.0);
       return "";
+    endfunction
+
+    // Smallest resistance of a filter switch
+    function real smallest_switch();
+      real smallest;
+      smallest = filter_trim_r;
+      foreach (filter_lock_r[k])
+        smallest = filter_lock_r[k] < smallest ? filter_lock_r[k] : smallest;
+      foreach (filter_hold_r[k])
+        smallest = filter_hold_r[k] < smallest ? filter_hold_r[k] : smallest;
+      foreach (filter_preset_r[k])
+        smallest = filter_preset_r[k] < smallest ? filter_preset_r[k] : smallest;
+      return smallest;
     endfunction
 
     static function real abs(input real value);

@@ -1,4 +1,5 @@
 """Tests of the loop model fit."""
+import math
 import re
 from pathlib import Path
 
@@ -242,19 +243,6 @@ def test_follower_log_that_cannot_give_the_figures_fails(tmp_path, changes):
         fit.measure_follower(condition)
 
 
-def test_filter_switch_resistance_from_the_two_currents(tmp_path):
-    condition = FakeCondition(tmp_path, "closed_a = 1.5278e-4\nopen_a = 2.778e-6")
-    condition.netlist = tmp_path / "cells.spice"
-    condition.netlist.write_text(NETLIST)
-    found = fit.measure_filter(condition)
-    assert found["filter_switch_r"] == pytest.approx(0.01 / (1.5278e-4 - 2.778e-6))
-    assert found["filter_r"] == pytest.approx(1.8e3 * 1.2)
-    assert found["filter_c1"] == pytest.approx(77e-12 * 1.1)
-    condition.output = "closed_a = 1e-4"
-    with pytest.raises(FitError):
-        fit.measure_filter(condition)
-
-
 def test_nodeset_takes_the_last_point(tmp_path):
     condition = FakeCondition(tmp_path, "")
     assert fit.nodeset(condition, "pump", "circuit\n") == ".nodeset v(xbias.pgate)=0.4321"
@@ -310,25 +298,207 @@ def test_filter_values_are_read_from_the_subcircuit_line():
         fit.filter_values(NETLIST.replace(".subckt filter", ".subckt other"))
 
 
-def test_filter_switch_deck_exposes_the_far_node_of_the_bypass(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    condition = FakeCondition(tmp_path, "")
-    condition.netlist = netlist
-    deck = fit.filter_switch_deck(condition, "filter switch")
-    assert ".subckt filter_probe cp vctrl c1 hold wide preset trim vdd vss wide_mid R=1.8k" in deck
-    assert "Xfilter cp vctrl c1 hold wide preset trim vdd 0 wide_mid filter_probe" in deck
-    assert "Vfar wide_mid 0" in deck
+# filter fit
+EQUATIONS = fit.loop_equations()
+FILTER = (ROOT / "spice" / "filter.sp").read_text()
 
-    # the far node as a port, c1 inside
-    netlist.write_text(NETLIST.replace("c1 hold", "mid hold").replace("wide_mid", "mid"))
-    deck = fit.filter_switch_deck(condition, "filter switch")
-    assert ".subckt filter_probe cp vctrl mid hold wide preset trim vdd vss c1 R=1.8k" in deck
-    assert "Xfilter cp vctrl mid hold wide preset trim vdd 0 c1 filter_probe" in deck
-    assert "Vfar mid 0" in deck and "Vc1 c1 0" in deck
-    netlist.write_text(NETLIST.replace("Nbypass", "Nswitch"))
+# A network with every value distinct, so that a swapped branch shows
+KNOWN = {"filter_r": 1.2e3, "filter_r2a": 2.4e3, "filter_r3": 1.25e3,
+         "filter_c1": 154e-12, "filter_c2": 11.2e-12, "filter_c3": 3.52e-12,
+         "filter_held": [0.8889, 0.8571, 0.875], "filter_lock_r": [70.0, 72.0, 75.0, 260.0],
+         "filter_hold_r": [52.0, 800.0, 255.0, 240.0], "filter_preset_r": [1600.0, 820.0, 1500.0],
+         "filter_trim_r": 68.0}
+
+
+def known_admittances(params, hertz=fit.ADMITTANCE_HZ):
+    """Short-circuit admittances of the model's network, as the admittance run reads them."""
+    nodes = EQUATIONS.FILTER_NODES
+    found = {}
+    for state, driven_nodes in fit.FILTER_DRIVES.items():
+        conductance, capacitance, to_hold = EQUATIONS.filter_matrices(params, state)
+        matrix = conductance + 2j * math.pi * hertz * capacitance
+        for driven in driven_nodes:
+            if driven == EQUATIONS.HOLD:
+                for row, node in enumerate(nodes):
+                    found[(state, driven, node)] = complex(-to_hold[row])
+                found[(state, driven, driven)] = complex(to_hold.sum())
+                continue
+            column = nodes.index(driven)
+            for row, node in enumerate(nodes):
+                found[(state, driven, node)] = complex(matrix[row, column])
+            found[(state, driven, EQUATIONS.HOLD)] = complex(-to_hold[column])
+    return found
+
+
+def known_sweeps(params):
+    """Node voltages and hold current of every check sweep of the model's network."""
+    start, stop, per_decade = fit.CHECK_SWEEP
+    frequency = np.logspace(math.log10(start), math.log10(stop), round(per_decade * math.log10(stop / start)) + 1)
+    sweeps = {}
+    for state, port in fit.FILTER_CHECKS:
+        response = EQUATIONS.filter_response(params, state)
+        drive = {"current": 1.0, "hold": 0.0} if port == "cp" else {"current": 0.0, "hold": 1.0}
+        points = [response(2j * math.pi * f, **drive) for f in frequency]
+        sweeps[(state, port)] = (frequency, {node: np.array([point[node] for point in points])
+                                             for node in EQUATIONS.FILTER_NODES})
+    return sweeps
+
+
+def assert_same(found, expected):
+    for name, value in expected.items():
+        assert np.allclose(found[name], value, rtol=1e-9), name
+
+
+def test_filter_fit_recovers_a_known_network():
+    print("fitting the admittances of a network with every value known")
+    found, spread = fit.fit_filter(known_admittances(KNOWN), EQUATIONS)
+    assert_same(found, KNOWN)
+    assert spread < 1e-9
+    assert set(found) == {name for name in fit.COUNTS if name.startswith("filter_")}
+
+
+def test_filter_fit_refuses_a_missing_or_reversed_admittance():
+    admittance = known_admittances(KNOWN)
+    with pytest.raises(FitError, match="separate"):
+        fit.fit_filter({key: value for key, value in admittance.items() if key[0] == "lock"}, EQUATIONS)
+    del admittance[("lock", "pole_held", "pole_held")]
+    with pytest.raises(FitError, match="pole_held"):
+        fit.fit_filter(admittance, EQUATIONS)
+    admittance = known_admittances(KNOWN)
+    admittance[("lock", "cp", "mid")] = -admittance[("lock", "cp", "mid")]
     with pytest.raises(FitError):
-        fit.filter_switch_deck(condition, "filter switch")
+        fit.fit_filter(admittance, EQUATIONS)
+
+
+def test_filter_fit_refuses_a_conductance_the_model_lacks():
+    print("a 100 kohm leak from vctrl to hold in lock")
+    admittance = known_admittances(KNOWN)
+    admittance[("lock", "vctrl", "hold")] -= 1e-5
+    admittance[("lock", "vctrl", "vctrl")] += 1e-5
+    for left_out in (("lock", "vctrl", "hold"), ("lock", "vctrl", "vctrl")):
+        with pytest.raises(FitError, match="vctrl"):
+            fit.fit_filter({key: value for key, value in admittance.items() if key != left_out}, EQUATIONS)
+    with pytest.raises(FitError, match="vctrl"):
+        fit.fit_filter(admittance, EQUATIONS)
+
+
+def test_admittance_figures_missing_one_value_fail():
+    admittance = known_admittances(KNOWN)
+    found = {}
+    for (state, driven, node), value in admittance.items():
+        found[fit.admittance_name(state, driven, node, "real")] = value.real
+        found[fit.admittance_name(state, driven, node, "imag")] = value.imag
+    assert fit.read_admittances(found, EQUATIONS) == pytest.approx(admittance)
+    del found[fit.admittance_name("preset", "hold", "c1", "imag")]
+    with pytest.raises(FitError):
+        fit.read_admittances(found, EQUATIONS)
+
+
+def test_filter_check_passes_the_network_it_was_fitted_to():
+    assert fit.check_filter(KNOWN, known_sweeps(KNOWN), EQUATIONS) < 1e-9
+
+
+def changed(params, name, index, factor):
+    params = {key: list(value) if isinstance(value, list) else value for key, value in params.items()}
+    if name == "filter_held":
+        params[name][index] = 1 - (1 - params[name][index]) * factor
+    elif isinstance(params[name], list):
+        params[name][index] *= factor
+    else:
+        params[name] *= factor
+    return params
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("name, index", [(name, index) for name, count in fit.CONTRACT if name.startswith("filter_")
+                                         for index in range(count)])
+def test_filter_check_catches_any_value_wrong_by_a_factor_of_two(name, index, factor):
+    measured = known_sweeps(KNOWN)
+    with pytest.raises(FitError):
+        fit.check_filter(changed(KNOWN, name, index, factor), measured, EQUATIONS)
+
+
+def write_sweep(path, frequency, vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, vector.real, vector.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_sweep_file_reads_back_and_a_garbled_or_missing_one_fails(tmp_path):
+    frequency = np.array([1e5, 1e6, 1e7])
+    vectors = [np.array([1 + 2j, 3 - 1j, 0.5j]), np.array([2.0, 1.0, 0.5 + 0.5j])]
+    path = tmp_path / "sweep.txt"
+    write_sweep(path, frequency, vectors)
+    found_frequency, found = fit.read_sweep(path, 2)
+    assert np.allclose(found_frequency, frequency)
+    assert np.allclose(found[0], vectors[0]) and np.allclose(found[1], vectors[1])
+    with pytest.raises(FitError):
+        fit.read_sweep(path, 3)
+    with pytest.raises(FitError):
+        fit.read_sweep(tmp_path / "missing.txt", 2)
+    path.write_text(path.read_text().replace("1.000000000000000000e+06", "1.0e+0x", 1))
+    with pytest.raises(FitError):
+        fit.read_sweep(path, 2)
+    write_sweep(path, frequency[::-1], vectors)
+    with pytest.raises(FitError):
+        fit.read_sweep(path, 2)
+
+
+class FilterCondition(FakeCondition):
+    """A condition whose filter runs give the admittances and sweeps of a known network."""
+
+    def __init__(self, folder, params, netlist=FILTER):
+        super().__init__(folder, "")
+        self.params = params
+        self.netlist = Path(folder) / "cells.spice"
+        self.netlist.write_text(netlist)
+        self.decks = {}
+        self.short = None
+
+    def simulate(self, block, text):
+        self.decks[block] = text
+        if block == "filter-admittance":
+            lines = []
+            for (state, driven, node), value in known_admittances(self.params).items():
+                lines += [f"{fit.admittance_name(state, driven, node, 'real')} = {value.real:.12e}",
+                          f"{fit.admittance_name(state, driven, node, 'imag')} = {value.imag:.12e}"]
+            return "\n".join(lines)
+        for (state, port), (frequency, voltages) in known_sweeps(self.params).items():
+            if (state, port) == self.short:
+                frequency, voltages = frequency[:-1], {node: value[:-1] for node, value in voltages.items()}
+            write_sweep(fit.sweep_file(self, state, port), frequency, list(voltages.values()))
+        return ""
+
+
+def test_filter_measured_from_a_known_run(tmp_path):
+    condition = FilterCondition(tmp_path, KNOWN)
+    assert_same(fit.measure_filter(condition), KNOWN)
+    admittance = condition.decks["filter-admittance"]
+    assert ".subckt filter_probe cp vctrl mid hold wide preset trim vdd vss c1 zero_held shunt_held pole_held" in admittance
+    assert "alter vwide dc = 0.7" in admittance and "alter vpreset dc = 0.7" in admittance
+    assert "Vnode_hold hold 0 dc 0.35 ac 0" in admittance
+    assert "Vhold hold 0 dc 0.35 ac 0" in condition.decks["filter"]
+
+
+def test_filter_run_with_a_short_sweep_fails(tmp_path):
+    condition = FilterCondition(tmp_path, KNOWN)
+    condition.short = ("wide", "hold")
+    with pytest.raises(FitError):
+        fit.measure_filter(condition)
+
+
+def test_filter_probe_refuses_a_missing_node_or_a_capacitor_the_model_lacks():
+    ports, lines = fit.filter_probe(FILTER, EQUATIONS)
+    assert ports[:9] == ["cp", "vctrl", "mid", "hold", "wide", "preset", "trim", "vdd", "vss"]
+    assert set(ports[9:]) == {"c1", "zero_held", "shunt_held", "pole_held"}
+    with pytest.raises(FitError, match="pole_held"):
+        fit.filter_probe(FILTER.replace("pole_held", "pole_store"), EQUATIONS)
+    with pytest.raises(FitError, match="mid"):
+        fit.filter_probe(FILTER.replace("Cw_mid mid vss {wire_cap}", "Cw_mid mid vss {wire_cap}\nCmid mid vss 10f"),
+                         EQUATIONS)
+    with pytest.raises(FitError):
+        fit.filter_probe(FILTER.replace(" trim vdd vss", " vdd vss", 1), EQUATIONS)
 
 
 # parameter files

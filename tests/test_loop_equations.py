@@ -10,9 +10,13 @@ SPEC = importlib.util.spec_from_file_location("model_loop", ROOT / "model" / "lo
 loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
-# Plan values: ring gain at 5.25 GHz, ICP at code 16, ratio 21
+# Plan values: ring gain at 5.25 GHz, ICP at code 16, ratio 21, the held parts
+# of the schematic and switches of 10 milliohm
+CLOSED = 0.01
 PLAN = {"filter_r": 1.8e3, "filter_r2a": 3.6e3, "filter_c1": 77e-12, "filter_c2": 6.9e-12,
-        "filter_r3": 5e3, "filter_c3": 0.8e-12, "filter_switch_r": 0.0}
+        "filter_r3": 5e3, "filter_c3": 0.8e-12, "filter_held": [8 / 9, 8 / 9 + 0.8 / (8 * 6.9), 7 / 8],
+        "filter_lock_r": [CLOSED] * 4, "filter_hold_r": [CLOSED] * 4, "filter_preset_r": [CLOSED] * 3,
+        "filter_trim_r": CLOSED}
 ICP, KV, RATIO = 35e-6, 9.1e9, 21
 
 RING = {"vdd": 0.7, "ring_volts": [0.25, 0.30, 0.35, 0.40, 0.45],
@@ -71,18 +75,51 @@ def test_plan_crossover_and_margin_in_both_states():
     assert 2.7 < wide[0] / lock[0] < 3.3
 
 
-def test_lock_impedance_is_r_plus_switch_at_mid_band_and_the_third_pole_above():
-    params = dict(PLAN, filter_switch_r=100.0)
-    impedance = loop.lock_impedance(params)
+def lock_closed_form(params, bypass):
+    """R with R2a and the bypass in parallel to C1, C2 shunt, and R3 to C3, as one ladder."""
+    series = params["filter_r"] + 1 / (1 / params["filter_r2a"] + 1 / bypass)
+    c1, c2 = params["filter_c1"], params["filter_c2"]
+    r3, c3 = params["filter_r3"], params["filter_c3"]
+
+    def impedance(s):
+        admittance = s * c1 / (1 + s * series * c1) + s * c2 + s * c3 / (1 + s * r3 * c3)
+        return 1 / (admittance * (1 + s * r3 * c3))
+    return impedance
+
+
+def test_lock_impedance_matches_its_ladder_with_a_real_bypass():
+    print("lock network with a 100 ohm bypass against the closed form")
+    params = dict(PLAN, filter_lock_r=[100.0, CLOSED, CLOSED, CLOSED])
+    network = loop.lock_impedance(params)
+    ladder = lock_closed_form(params, 100.0)
+    for f in (1e4, 1e6, 4e6, 40e6, 250e6):
+        assert network(2j * math.pi * f) == pytest.approx(ladder(2j * math.pi * f), rel=1e-4)
+    ideal = lock_closed_form(params, CLOSED)
     zero = 1 / (2 * math.pi * params["filter_r"] * params["filter_c1"])
-    low = abs(impedance(2j * math.pi * zero / 100))
-    assert low == pytest.approx(1 / (2 * math.pi * zero / 100 * (params["filter_c1"] + params["filter_c2"]
-                                                                 + params["filter_c3"])), rel=0.02)
+    assert abs(network(2j * math.pi * zero)) / abs(ideal(2j * math.pi * zero)) > 1.02
+
+
+def test_wide_impedance_keeps_only_the_fixed_parts():
+    params = dict(PLAN, filter_held=[0.8, 0.9, 0.75])
+    c1 = params["filter_c1"] * 0.2
+    shunt = params["filter_c2"] * 0.1 + params["filter_c3"] * 0.25
+    series = params["filter_r"] + params["filter_r2a"]
     wide = loop.wide_impedance(params)
-    assert abs(wide(2j * math.pi * 1e3)) == pytest.approx(
-        1 / (2 * math.pi * 1e3 * (params["filter_c1"] + params["filter_c2"]) / 9), rel=1e-3)
+    for f in (1e3, 1e6, 12e6, 100e6):
+        s = 2j * math.pi * f
+        assert wide(s) == pytest.approx(1 / (s * shunt + s * c1 / (1 + s * series * c1)), rel=1e-5)
     with pytest.raises(ValueError):
         loop.impedance_of(params, "narrow")
+
+
+def test_held_nodes_follow_hold_through_their_switches_in_the_wide_state():
+    params = dict(PLAN, filter_hold_r=[50.0, 800.0, 2000.0, CLOSED])
+    response = loop.filter_response(params, "wide")
+    capacitance = loop.filter_capacitances(params)
+    for node, resistance in (("zero_held", 50.0), ("shunt_held", 800.0), ("pole_held", 2000.0)):
+        f = 1 / (2 * math.pi * resistance * capacitance[node])
+        assert response(2j * math.pi * f, current=0.0, hold=1.0)[node] == pytest.approx(1 / (1 + 1j), rel=1e-6)
+    assert abs(response(2j * math.pi * 1e6, current=0.0, hold=1.0)["cp"]) < 1e-9
 
 
 def test_crossover_outside_the_search_range_is_refused():

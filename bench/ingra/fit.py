@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, netlist
 from .deck import ROOT, SimulationError, figures, log
 
 
@@ -24,7 +24,7 @@ CONTRACT = (
     ("pump_unit_a", 1), ("pump_offset", 1), ("pump_volts", 5), ("pump_up_scale", 5), ("pump_dn_scale", 5),
     ("pump_leak_a", 1),
     ("filter_r", 1), ("filter_r2a", 1), ("filter_c1", 1), ("filter_c2", 1), ("filter_r3", 1), ("filter_c3", 1),
-    ("filter_switch_r", 1),
+    ("filter_held", 3), ("filter_lock_r", 4), ("filter_hold_r", 4), ("filter_preset_r", 3), ("filter_trim_r", 1),
     ("follower_offset_v", 1), ("follower_slew_v_s", 1), ("follower_bandwidth_hz", 1),
     ("tap_volts", 3),
 )
@@ -66,6 +66,22 @@ PFD_JUDGE = 220e-12
 PUMP_CODES = (0, 4, 8, 16, 24, 31)
 PUMP_MIDDLE = 0.35
 NOMINAL_CODE = 16
+
+# Filter: controls, the nodes driven in each state for the admittances, and
+# the impedance sweeps of the check as (state, driven port)
+FILTER_CONTROLS = ("wide", "preset", "trim")
+FILTER_DRIVES = {
+    "lock": ("cp", "c1", "vctrl", "zero_held", "shunt_held", "pole_held"),
+    "wide": ("cp", "c1", "hold"),
+    "preset": ("hold",),
+    "trim": ("hold",),
+}
+FILTER_CHECKS = (("lock", "cp"), ("wide", "cp"), ("wide", "hold"), ("preset", "cp"), ("trim", "cp"))
+ADMITTANCE_HZ = 10e6
+CHECK_SWEEP = (1e5, 1e9, 4)
+BIAS_HENRY = 1e6
+ADMITTANCE_TOLERANCE = 1e-3
+IMPEDANCE_TOLERANCE = 0.01
 
 # Follower
 FOLLOWER_LEVEL = 0.35
@@ -738,57 +754,295 @@ def fit_pump(codes, volts, up, down):
 
 # Filter
 
-def filter_switch_deck(condition, title):
-    """The filter with the far node of its bypass switch made a port, held in DC in lock and wide."""
-    fields, body = subcircuit(condition.netlist.read_text(), "filter")
-    ports = [field for field in fields[2:] if "=" not in field]
+def filter_probe(netlist_text, equations):
+    """The filter subcircuit as filter_probe, every node of the model's network a port, and its ports.
+
+    Every capacitor of the filter, wire loads aside, must sit on a node that
+    the model gives a capacitor, or the model would leave it out.
+    """
+    fields, body = subcircuit(netlist_text, "filter")
+    ports = [field.lower() for field in fields[2:] if "=" not in field]
     params = [field for field in fields[2:] if "=" in field]
-    switches = [line.split() for line in body if line.split() and line.split()[0].lower().startswith("nbypass")]
-    if not switches:
-        raise FitError("the filter has no bypass switch (a device named Nbypass)")
-    nodes = {switches[0][1], switches[0][3]}
-    if "c1" not in nodes or any({fields[1], fields[3]} != nodes for fields in switches):
-        raise FitError("the bypass switches do not all join c1 to one other node")
-    far = (nodes - {"c1"}).pop()
-    extra = [node for node in ("c1", far) if node not in ports]
-    probe = [f".subckt filter_probe {' '.join(ports + extra)} {' '.join(params)}"] + body + [".ends"]
-    nets = ["0" if port == "vss" else port for port in ports + extra]
-    middle = PUMP_MIDDLE
-    lines = [title, condition.includes().rstrip(), *probe,
-             ".option noopiter rshunt=1e12",
-             "Vsupply vdd 0 {vdd}",
-             f"Vc1 c1 0 {middle:g}",
-             f"Vfar {far} 0 {middle + 0.01:g}",
-             f"Vhold hold 0 {middle:g}",
-             "Vwide wide 0 0", "Vpreset preset 0 0", "Vtrim trim 0 0",
-             f"Xfilter {' '.join(nets)} filter_probe",
-             ".control",
-             "op",
-             "let closed = -i(vfar)",
-             'echo "closed_a = $&closed"',
-             f"alter vwide dc = {condition.vdd:g}",
-             "op",
-             "let open = -i(vfar)",
-             'echo "open_a = $&open"',
-             ".endc", ".end"]
+    missing = [port for port in FILTER_CONTROLS + ("vdd", "vss") if port not in ports]
+    if missing:
+        raise FitError(f"the filter has no port {', '.join(missing)}")
+    used = {token.lower() for line in body if not line.lstrip().startswith("*")
+            for token in line.split("$")[0].split()[1:]}
+    nodes = equations.FILTER_NODES + (equations.HOLD,)
+    absent = [node for node in nodes if node not in ports and node not in used]
+    if absent:
+        raise FitError(f"the filter has no node {', '.join(absent)}")
+    try:
+        loaded = netlist.capacitor_nodes(netlist_text, "filter")
+    except netlist.NetlistError as error:
+        raise FitError(str(error)) from error
+    modelled = {node for node, *_ in equations.FILTER_CAPACITORS}
+    stray = sorted(node.lower() for node in loaded if node.lower() not in modelled)
+    if stray:
+        raise FitError(f"the filter has a capacitor on {', '.join(stray)}, where the model has none")
+    ports += [node for node in nodes if node not in ports]
+    lines = [f".subckt filter_probe {' '.join(ports)} {' '.join(params)}", *body, ".ends"]
+    return ports, lines
+
+
+def filter_fixture(condition, equations, title):
+    """The probed filter with its supply, its controls at 0 V and every port on a net of its own name.
+
+    Every node gets a 1 Tohm shunt. Without it the operating point at 125 C
+    ended with the preset switch gates 3 mV above the supply, which moved the
+    preset ties by 1.5%, and source stepping alone failed at slow and -40 C.
+    """
+    ports, probe = filter_probe(condition.netlist.read_text(), equations)
+    nets = ["0" if port == "vss" else port for port in ports]
+    return [title, condition.includes().rstrip(), *probe,
+            ".option rshunt=1e12",
+            "Vsupply vdd 0 {vdd}",
+            *[f"V{control} {control} 0 0" for control in FILTER_CONTROLS],
+            f"Xfilter {' '.join(nets)} filter_probe"]
+
+
+def state_lines(condition, equations, state):
+    return [f"alter v{control} dc = {level * condition.vdd:g}"
+            for control, level in zip(FILTER_CONTROLS, equations.FILTER_STATES[state])]
+
+
+def admittance_name(state, driven, node, part):
+    return f"y_{state}_{driven}_{node}_{part}"
+
+
+def admittance_deck(condition, equations, title):
+    """Every node of the network held at half the supply, one node driven at a time in each state.
+
+    The current into each held node is one column of the short-circuit
+    admittance.
+    """
+    level = condition.vdd / 2
+    nodes = equations.FILTER_NODES + (equations.HOLD,)
+    lines = filter_fixture(condition, equations, title)
+    lines += [f"Vnode_{node} {node} 0 dc {level:g} ac 0" for node in nodes]
+    lines += [".control", "set numdgt=12"]
+    for state, driven_nodes in FILTER_DRIVES.items():
+        lines += ["", f"* {state}", *state_lines(condition, equations, state)]
+        for driven in driven_nodes:
+            lines += [f"alter vnode_{driven} acmag = 1",
+                      f"ac lin 1 {ADMITTANCE_HZ:g} {ADMITTANCE_HZ:g}"]
+            for node in nodes:
+                for part in ("real", "imag"):
+                    name = admittance_name(state, driven, node, part)
+                    lines += [f"let {name} = -{part}(i(vnode_{node}))", f"print {name}"]
+            lines += [f"alter vnode_{driven} acmag = 0", "destroy all"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def measure_filter(condition):
-    values = filter_values(condition.netlist.read_text())
-    res_scale, cap_scale = condition.values["res_scale"], condition.values["cap_scale"]
-    output = condition.simulate("filter", filter_switch_deck(condition, f"filter switch, {condition.name}"))
-    found = figures(output)
-    if "closed_a" not in found or "open_a" not in found:
-        raise FitError("the filter switch run gave no current")
-    through = found["closed_a"] - found["open_a"]
-    if not through > 0:
-        raise FitError("no current through the closed bypass switch")
-    return {"filter_r": values["r"] * res_scale, "filter_r2a": values["r2a"] * res_scale,
-            "filter_c1": values["c1"] * cap_scale, "filter_c2": values["c2"] * cap_scale,
-            "filter_r3": values["r3"] * res_scale, "filter_c3": values["c3"] * cap_scale,
-            "filter_switch_r": 0.01 / through}
+def sweep_file(condition, state, port):
+    return condition.folder / f"{condition.stem('filter')}-{state}-{port}.txt"
 
+
+def impedance_deck(condition, equations, title):
+    """Current into cp, or a voltage on hold, swept in each state, with hold on a source as the follower holds it.
+
+    A large inductor gives cp its DC level and is open at every frequency of
+    the sweep. Each sweep writes every node of the network.
+    """
+    level = condition.vdd / 2
+    start, stop, per_decade = CHECK_SWEEP
+    nodes = equations.FILTER_NODES
+    lines = filter_fixture(condition, equations, title)
+    lines += [f"Vbias bias 0 {level:g}",
+              f"Lbias bias cp {BIAS_HENRY:g}",
+              "Icp 0 cp dc 0 ac 0",
+              f"Vhold {equations.HOLD} 0 dc {level:g} ac 0",
+              ".control", "set numdgt=12"]
+    for state, port in FILTER_CHECKS:
+        source = "icp" if port == "cp" else "vhold"
+        lines += ["", f"* {state}, {port} driven", *state_lines(condition, equations, state),
+                  f"alter {source} acmag = 1",
+                  f"ac dec {per_decade} {start:g} {stop:g}",
+                  f"wrdata {sweep_file(condition, state, port).name} "
+                  + " ".join(f"v({node})" for node in nodes),
+                  f"alter {source} acmag = 0",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_admittances(found, equations):
+    """Short-circuit admittances from the admittance run's figures, by (state, driven node, node)."""
+    nodes = equations.FILTER_NODES + (equations.HOLD,)
+    admittance = {}
+    for state, driven_nodes in FILTER_DRIVES.items():
+        for driven in driven_nodes:
+            for node in nodes:
+                names = [admittance_name(state, driven, node, part) for part in ("real", "imag")]
+                missing = [name for name in names if name not in found]
+                if missing:
+                    raise FitError(f"the filter admittance run gave no {missing[0]}")
+                admittance[(state, driven, node)] = complex(found[names[0]], found[names[1]])
+    return admittance
+
+
+def read_sweep(path, count):
+    """Frequencies and count complex vectors of an ngspice wrdata file of an AC sweep."""
+    try:
+        raw = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise FitError(f"{Path(path).name}: {error}") from error
+    if raw.shape[0] < 2 or raw.shape[1] != 3 * count:
+        raise FitError(f"{Path(path).name}: expected {3 * count} columns, found {raw.shape[1]}")
+    if not np.all(np.isfinite(raw)):
+        raise FitError(f"{Path(path).name}: a value is not a number")
+    frequency = raw[:, 0]
+    if np.any(np.diff(frequency) <= 0) or any(not np.array_equal(raw[:, 3 * k], frequency) for k in range(count)):
+        raise FitError(f"{Path(path).name}: the frequencies do not rise together")
+    return frequency, [raw[:, 3 * k + 1] + 1j * raw[:, 3 * k + 2] for k in range(count)]
+
+
+def branch_keys(equations):
+    """Distinct resistances of the network, as (parameter, index), in the order of its branches."""
+    keys = []
+    for _, _, name, part, _ in equations.FILTER_BRANCHES:
+        if (name, part) not in keys:
+            keys.append((name, part))
+    return keys
+
+
+def model_conductance(equations, state, a, b, values=None):
+    """Coefficients, or with values the sum, of the branches that join a and b in a state.
+
+    With a equal to b, every branch at the node counts, as in the diagonal of
+    the admittance matrix.
+    """
+    keys = branch_keys(equations)
+    row = np.zeros(len(keys))
+    for near, far, name, part, states in equations.FILTER_BRANCHES:
+        if state in states and ({near, far} == {a, b} or (a == b and a in (near, far))):
+            row[keys.index((name, part))] += 1
+    return row if values is None else float(row @ values)
+
+
+def fit_filter(admittance, equations, hertz=ADMITTANCE_HZ):
+    """Resistances, capacitors and held fractions of the network from its short-circuit admittances.
+
+    Each conductance between two nodes, and each node's total, in each state
+    is the sum of the branches that conduct there, so the branch conductances
+    are a linear least-squares fit, each equation weighted by its measured
+    value. The capacitance at a node is its admittance in lock over omega, with
+    every other node held. Every measured conductance, modelled or not, must
+    then match within ADMITTANCE_TOLERANCE of itself or of the smallest branch.
+    """
+    keys = branch_keys(equations)
+    rows, targets, entries = [], [], []
+    for (state, driven, node), value in admittance.items():
+        measured = value.real if node == driven else -value.real
+        row = model_conductance(equations, state, driven, node)
+        entries.append((state, driven, node, measured, row))
+        if row.any():
+            if not measured > 0:
+                raise FitError(f"no conductance from {driven} to {node} in {state}")
+            rows.append(row / measured)
+            targets.append(1.0)
+    matrix = np.array(rows)
+    if not rows or np.linalg.matrix_rank(matrix) < len(keys):
+        raise FitError("the filter admittances do not separate every branch of the network")
+    conductance = np.linalg.lstsq(matrix, np.array(targets), rcond=None)[0]
+    if not np.all(conductance > 0):
+        weak = [f"{name}[{part}]" for (name, part), g in zip(keys, conductance) if not g > 0]
+        raise FitError(f"the filter fit gives no positive conductance for {', '.join(weak)}")
+
+    # check every conductance, modelled or stray
+    floor = conductance.min()
+    worst, where = 0.0, None
+    for state, driven, node, measured, row in entries:
+        error = abs(measured - row @ conductance) / max(abs(measured), floor)
+        if error > worst:
+            worst, where = error, (state, driven, node)
+    if worst > ADMITTANCE_TOLERANCE:
+        state, driven, node = where
+        raise FitError(f"the filter network misses the conductance from {driven} to {node} in {state} "
+                       f"by {worst:.2%} (limit {ADMITTANCE_TOLERANCE:.2%})")
+
+    # take the capacitors in lock
+    omega = 2 * math.pi * hertz
+    capacitance = {}
+    for node, *_ in equations.FILTER_CAPACITORS:
+        if ("lock", node, node) not in admittance:
+            raise FitError(f"no admittance of {node} in lock")
+        capacitance[node] = admittance[("lock", node, node)].imag / omega
+    params = {}
+    for node, element, _, _ in equations.FILTER_CAPACITORS:
+        if not capacitance[node] > 0:
+            raise FitError(f"no capacitance on {node}")
+        params[element] = params.get(element, 0.0) + capacitance[node]
+    params["filter_held"] = [0.0] * COUNTS["filter_held"]
+    for node, element, part, held in equations.FILTER_CAPACITORS:
+        if held:
+            params["filter_held"][part] = capacitance[node] / params[element]
+    values = {}
+    for (name, part), g in zip(keys, conductance):
+        values.setdefault(name, {})[part] = 1 / g
+    for name, parts in values.items():
+        found = [parts[k] for k in sorted(parts)]
+        params[name] = found[0] if COUNTS[name] == 1 else found
+    return params, worst
+
+
+def check_filter(params, sweeps, equations):
+    """Worst difference of the fitted network from the measured sweeps, refused above IMPEDANCE_TOLERANCE.
+
+    sweeps holds the frequencies and node voltages of each (state, port) of
+    FILTER_CHECKS. A node's difference is taken as a share of the driven
+    port's own response: the voltage of cp per ampere, or the 1 V on hold.
+    mid is left out, because the model gives it no capacitor, and its 11 to
+    15 fF at tt move it 3% from the model at 1 GHz.
+    """
+    if not sweeps or any(frequency.size == 0 for frequency, _ in sweeps.values()):
+        raise FitError("no filter sweep to check the fit against")
+    worst, where = 0.0, None
+    for (state, port), (frequency, voltages) in sweeps.items():
+        response = equations.filter_response(params, state)
+        drive = {"current": 1.0, "hold": 0.0} if port == "cp" else {"current": 0.0, "hold": 1.0}
+        for k, f in enumerate(frequency):
+            model = response(2j * math.pi * f, **drive)
+            scale = abs(voltages["cp"][k]) if port == "cp" else 1.0
+            for node, measured in voltages.items():
+                if node == "mid":
+                    continue
+                error = abs(model[node] - measured[k]) / scale
+                if error > worst:
+                    worst, where = error, (state, port, node, f)
+    if worst > IMPEDANCE_TOLERANCE:
+        state, port, node, f = where
+        raise FitError(f"the fitted filter misses the measured {node} with {port} driven in {state} "
+                       f"by {worst:.2%} at {f / 1e6:.3g} MHz (limit {IMPEDANCE_TOLERANCE:.2%})")
+    return worst
+
+
+def read_sweeps(condition, equations):
+    nodes = equations.FILTER_NODES
+    start, stop, per_decade = CHECK_SWEEP
+    sweeps = {}
+    for state, port in FILTER_CHECKS:
+        frequency, vectors = read_sweep(sweep_file(condition, state, port), len(nodes))
+        if frequency.size != round(per_decade * math.log10(stop / start)) + 1:
+            raise FitError(f"the {state} sweep with {port} driven has {frequency.size} frequencies")
+        sweeps[(state, port)] = (frequency, dict(zip(nodes, vectors)))
+    return sweeps
+
+
+def measure_filter(condition):
+    """Every resistance, capacitor, held fraction and switch of the filter, fitted and checked at the condition."""
+    equations = loop_equations()
+    title = f"filter admittance, {condition.name}"
+    found = figures(condition.simulate("filter-admittance", admittance_deck(condition, equations, title)))
+    params, spread = fit_filter(read_admittances(found, equations), equations)
+    condition.simulate("filter", impedance_deck(condition, equations, f"filter impedance, {condition.name}"))
+    worst = check_filter(params, read_sweeps(condition, equations), equations)
+    log(f"fit {condition.name}: filter R {params['filter_r']:.1f}, R2a {params['filter_r2a']:.1f}, "
+        f"R3 {params['filter_r3']:.1f} ohm, C1 {params['filter_c1'] * 1e12:.3f}, C2 {params['filter_c2'] * 1e12:.3f}, "
+        f"C3 {params['filter_c3'] * 1e12:.4f} pF, held " + ", ".join(f"{x:.4f}" for x in params["filter_held"])
+        + f"; conductances within {spread:.1e}, sweeps within {worst:.2%}")
+    return params
 
 # Follower
 
@@ -963,8 +1217,8 @@ def condition_name(setup, temp=None, vdd=None):
 def fit(setup, temp=None, vdd=None, base=None):
     """Fit every block at the setup's corner, moved to temp or vdd when given.
 
-    With base, the corner's own fit, only the ring, the pump and the taps are
-    run again, and everything else is copied from it.
+    With base, the corner's own fit, only the ring, the pump, the filter and
+    the taps are run again, and everything else is copied from it.
     """
     condition = Condition(setup, condition_name(setup, temp, vdd), temp, vdd)
     log(f"fit {condition.name}: {condition.temp:g} C, {condition.vdd:g} V")
@@ -983,6 +1237,7 @@ def fit(setup, temp=None, vdd=None, base=None):
             params.periods = measure_ring(condition, DRIFT_BANDS)
             params.update(drift_ring(base, base.periods, params.periods))
             params.update(measure_pump(condition))
+            params.update(measure_filter(condition))
             params.update(measure_follower(condition, dynamic=False))
             for name, _ in CONTRACT:
                 if name not in params:

@@ -24,21 +24,22 @@ The PFD sets `up` at the rising reference edge and `dn` at the rising fb edge. `
 
 The pump drives `Iu (offset + code)` times the scale of the table at the cp voltage into cp while `up` is high, takes the same with the down scale while `dn` is high, and adds the leakage at all times. The scales are interpolated like the ring table, are straight beyond its ends and never fall below zero. The up current is zero at and above vdd, the down current at and below 0 V.
 
-The filter is the network of `spice/filter.sp` (see its table below). Each switch has the resistance `filter_switch_r` scaled by its fins against the 250 fins of the bypass, which gives 372 Ω for the R3 short and 1.49 kΩ for the 11-fin switches when the bypass is 65.5 Ω (tt). The node between R and R2a carries no capacitor and is folded into its neighbours, and the follower output is a source, so six nodes remain. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
+The filter is the network of `spice/filter.sp` (see its table below). Each resistor, each capacitor, the part of each capacitor that is held in acquisition and each closed switch have their own value in the parameter file, fitted to the filter's measured admittance (see Filter fit below), so the model assumes no value or size of the schematic. The node between R and R2a carries no capacitor and is folded into its neighbours, and the follower output is a source, so six nodes remain. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
 
-| Switch | Closed in | Fins | Joins |
+| Switch | Closed in | Resistance | Joins |
 |---|---|---|---|
-| R2a bypass, C1 join | lock | 250 | C1 side of R to c1, held C1 to c1 |
-| C2 join | lock | 250 | held C2 to cp |
-| C3 join | lock | 22 | held C3 to vctrl |
-| C1 hold | wide or preset | 352 | held C1 to the follower |
-| C2 hold | wide or preset | 22 | held C2 to the follower |
-| C3 hold | wide or preset | 11 | held C3 to the follower |
-| R3 short | wide or preset | 44 | cp to vctrl |
-| Preset ties | preset | 11, 22, 11 | cp, c1 and vctrl to the follower |
-| Trim tie | trim | 250 | C1 side of R to the follower |
+| R2a bypass | lock | `filter_lock_r`, first | C1 side of R to c1 |
+| C1 join | lock | `filter_lock_r`, second | held C1 to c1 |
+| C2 join | lock | `filter_lock_r`, third | held C2 to cp |
+| C3 join | lock | `filter_lock_r`, fourth | held C3 to vctrl |
+| C1 hold | wide or preset | `filter_hold_r`, first | held C1 to the follower |
+| C2 hold | wide or preset | `filter_hold_r`, second | held C2 to the follower |
+| C3 hold | wide or preset | `filter_hold_r`, third | held C3 to the follower |
+| R3 short | wide or preset | `filter_hold_r`, fourth | cp to vctrl |
+| Preset ties | preset | `filter_preset_r` | cp, c1 and vctrl to the follower |
+| Trim tie | trim | `filter_trim_r` | C1 side of R to the follower |
 
-Lock means neither `wide` nor `preset`. C3/8 stays on vctrl in every state and C2 gives up as much.
+Lock means neither `wide` nor `preset`. The logic drives `wide` with `preset` and with `trim`, so the held capacitors sit on the follower in both. In the schematic C3/8 stays on vctrl in every state and C2 gives up as much, and the fit finds the fractions that result.
 
 The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is the junction of R and R2a (`mid`, tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). `mid` carries no capacitor, so the filter gives it from cp, the C1 node and, in the trim, the follower output, through their conductances. Between samples the input is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on `mid` in the wide state, as the transistor follower does. The transistor follower feeds back through a copy of the C1 hold switch and the held C1, so there the held C1, not the follower output, follows the input. The model drives its output to the input and leaves the held C1 one switch time constant behind (about 6 ns), so it overstates the lag of the held C1 at the filter switch. The loop bench's settling_error, at most 15.3% (slow, 2026-12-20), includes that difference.
 
@@ -71,11 +72,15 @@ A parameter file holds one operating condition (process, supply and temperature)
 | `pump_leak_a` | 1 | A | Current into the pump output with the pump off (positive charges it) |
 | `filter_r` | 1 | Ω | R, with the corner's spread |
 | `filter_r2a` | 1 | Ω | Series resistor added in acquisition |
-| `filter_c1` | 1 | F | C1 |
-| `filter_c2` | 1 | F | C2 |
+| `filter_c1` | 1 | F | C1, both parts, with the capacitance of the devices and wires on them |
+| `filter_c2` | 1 | F | C2, likewise |
 | `filter_r3` | 1 | Ω | R3 |
-| `filter_c3` | 1 | F | C3 |
-| `filter_switch_r` | 1 | Ω | Resistance of a closed bypass or join switch |
+| `filter_c3` | 1 | F | C3, likewise |
+| `filter_held` | 3 | | Held fractions of C1, C2 and C3 (their parts on zero_held, shunt_held and pole_held) |
+| `filter_lock_r` | 4 | Ω | Switches closed in lock: R2a bypass, C1, C2 and C3 joins |
+| `filter_hold_r` | 4 | Ω | Switches closed in acquisition: C1, C2 and C3 holds, R3 short |
+| `filter_preset_r` | 3 | Ω | Preset ties of cp, c1 and vctrl |
+| `filter_trim_r` | 1 | Ω | Trim tie |
 | `follower_offset_v` | 1 | V | Held voltage less input voltage, in DC |
 | `follower_slew_v_s` | 1 | V/s | Largest rate of the held voltage on the held load |
 | `follower_bandwidth_hz` | 1 | Hz | Small-signal bandwidth on the held load |
@@ -83,7 +88,19 @@ A parameter file holds one operating condition (process, supply and temperature)
 
 The ring period is `T0(v) + units(code) · S(v)`, where `T0` and `S` are interpolated in `ring_volts` and `units(code)` is the sum of the weights of the bits set in the band code. Band 0 is the fastest.
 
-A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The reader also refuses a table whose voltages do not rise, a non-positive period, resistance, capacitance, unit current, slew rate or bandwidth, a negative weight, scale or reset width, and C2/9 at or below C3/8. Write `pfd_near_early_s` as a positive lead (116 ps is `116e-12`). The model uses its magnitude, so a fit that gives the window edge as fb minus ref (`-116e-12`) reads the same. `tests/cases/model_example.txt` is a synthetic file near the present design at tt, not fitted to any run.
+A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The reader also refuses a table whose voltages do not rise, a non-positive period, resistance, capacitance, unit current, slew rate or bandwidth, a negative weight, scale or reset width, and a held fraction outside 0 to 1. Write `pfd_near_early_s` as a positive lead (116 ps is `116e-12`). The model uses its magnitude, so a fit that gives the window edge as fb minus ref (`-116e-12`) reads the same. `tests/cases/model_example.txt` is a synthetic file near the present design at tt, not fitted to any run.
+
+### Filter fit
+
+The fit (`bench/ingra/fit.py`) measures the filter subcircuit of the netlist at each condition in two ngspice runs, with `wide`, `preset` and `trim` at the logic levels of lock, wide, preset and trim. In the first run every node of the network is held at half the supply by a source and one node at a time is driven at 10 MHz, so the currents into the held nodes give the short-circuit admittance between every pair of nodes and at each node. Each conductance there is the sum of the branches that conduct in that state, so R, R2a, R3 and the twelve switches come from a linear least-squares fit to all of them, each weighted by its own value. The capacitance at a node is the imaginary part of its admittance in lock over ω, with every other node held. In the second run a current is swept into cp in every state, and a voltage onto hold in the wide state, from 100 kHz to 1 GHz, with hold on a source as the follower holds it.
+
+| Check | Limit |
+|---|---|
+| Every measured conductance, whether the network has a branch there or not, against the fit | 0.1% of itself, or of the smallest branch conductance |
+| Every node but `mid` in each sweep, against the fitted network | 1% of the cp voltage, or of the 1 V on hold |
+| A capacitor on a node to which the network gives none | refused |
+
+`mid` is left out of the sweeps because the network gives it no capacitor, and its 11 to 15 fF (tt) move it 3% from the model at 1 GHz. A value of the network wrong by a factor of 2 misses a sweep by 4% or more. The two runs take about 3 CPU seconds a condition.
 
 ## Build and run
 
