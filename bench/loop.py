@@ -100,12 +100,42 @@ def fit_conditions(setup):
     return files
 
 
+def locked_rows(found, folder, table, run):
+    """Rows of a calibrate or drift table, refused when any ratio missed, by the table or by the printed count."""
+    rows = read_rows(folder / f"{table}.csv")
+    if "missed" not in rows[0]:
+        raise measure.MeasureError(f"{run}: {table}.csv has no missed column")
+    missed = [row for row in rows if row["missed"] or row["failed"] or not math.isfinite(row["vctrl_v"])]
+    count = found.number(f"{table}_misses")
+    if missed:
+        ratios = ", ".join(f"{row['ratio']:.0f}" for row in missed)
+        first = missed[0]
+        raise measure.MeasureError(
+            f"{run}: {table} missed ratio{'s' if len(missed) > 1 else ''} {ratios} (ratio {first['ratio']:.0f}: "
+            f"failed {first['failed']:.0f}, lock {first['lock_s']:.3g} s, settled {first['settle_s']:.3g} s)")
+    if count or len(rows) != len(RATIOS):
+        raise measure.MeasureError(f"{run}: {table} reports {count:.0f} misses in {len(rows)} ratios")
+    return rows
+
+
+def checked_changes(found, folder, run):
+    """Rows of the changes table, refused when any change did not relock."""
+    rows = read_rows(folder / "changes.csv")
+    if "missed" not in rows[0]:
+        raise measure.MeasureError(f"{run}: changes.csv has no missed column")
+    missed = [row for row in rows if row["missed"] or not math.isfinite(row["relock_s"])]
+    if missed:
+        raise measure.MeasureError(f"{run}: {len(missed)} ratio changes did not relock, the first "
+                                   f"{missed[0]['from']:.0f} to {missed[0]['to']:.0f}")
+    if found.number("change_misses"):
+        raise measure.MeasureError(f"{run}: the model reports {found.number('change_misses'):.0f} missed changes")
+    return rows
+
+
 def loop_points(equations, params, rows):
     """Crossover and margin of both filter states at each locked ratio of a calibrate or drift table."""
     points = []
     for row in rows:
-        if row["failed"] or not math.isfinite(row["vctrl_v"]):
-            raise measure.MeasureError(f"ratio {row['ratio']:.0f} did not lock")
         ratio, band, code, volts = int(row["ratio"]), int(row["band"]), int(row["dac"]), row["vctrl_v"]
         icp = equations.pump_icp(params, code, volts)
         kv = equations.ring_kv(params, band, volts)
@@ -122,20 +152,20 @@ def model_bench(setup):
     files = fit_conditions(setup)
     corner = fit.read(files["corner"])
     found, folder = run_model(setup, "model-changes", "changes", [files["corner"]])
-    calibrated = read_rows(folder / "calibrate.csv")
-    changes = read_rows(folder / "changes.csv")
+    calibrated = locked_rows(found, folder, "calibrate", "model-changes")
+    changes = checked_changes(found, folder, "model-changes")
     points = loop_points(equations, corner, calibrated)
     relock = max(row["relock_s"] for row in changes)
-    if found.number("change_misses") or not math.isfinite(relock):
-        raise measure.MeasureError(f"{found['change_misses']} ratio changes did not relock")
 
     # calibrate at one extreme and run at the other
     drift_points, drift_volts = [], []
     for first, second in DRIFT_PAIRS:
         if files[first] == files[second]:
             raise measure.MeasureError(f"no {first} or {second} condition at this corner")
-        _, folder = run_model(setup, f"model-{first}-{second}", "drift", [files[first], files[second]])
-        rows = read_rows(folder / "drift.csv")
+        run = f"model-{first}-{second}"
+        found, folder = run_model(setup, run, "drift", [files[first], files[second]])
+        locked_rows(found, folder, "drift_calibrate", run)
+        rows = locked_rows(found, folder, "drift", run)
         drift_points += loop_points(equations, fit.read(files[second]), rows)
         drift_volts += [row["vctrl_v"] for row in rows]
         log(f"drift {first} to {second}: vctrl {min(r['vctrl_v'] for r in rows):.4f} "
@@ -349,10 +379,8 @@ def loop_bench(setup, plot_path):
         raise SimulationError(f"missing {LIBRARY}: run make logic first")
     params = fit.fit(setup)
     corner_file = write_parameters(setup, params, "corner")
-    _, folder = run_model(setup, "model-calibrate", "calibrate", [corner_file])
-    row = next(row for row in read_rows(folder / "calibrate.csv") if int(row["ratio"]) == RATIO)
-    if row["failed"]:
-        raise measure.MeasureError(f"the model marks ratio {RATIO} failed")
+    found, folder = run_model(setup, "model-calibrate", "calibrate", [corner_file])
+    row = next(row for row in locked_rows(found, folder, "calibrate", "model-calibrate") if int(row["ratio"]) == RATIO)
     band, code = int(row["band"]), int(row["dac"])
     log(f"calibrated on the model: ratio {RATIO}, band {band}, DAC {code}")
 

@@ -209,16 +209,22 @@ module model_harness;
   endtask
 
   // Lock each ratio in turn by RATIO writes
+  // A ratio marked failed, or not locked or settled by the end of its window,
+  // is a miss. Its vctrl is written as nan, since it is no lock point.
   task automatic sweep_ratios(input string name, input int window);
     int fd, failures;
+    string stem, missed;
     logic [7:0] status;
+    logic miss;
     real taken, lock_s, settle_s, control, lock_worst, settle_worst, control_low, control_high;
-    fd = open_csv(name, "ratio,band,dac,failed,vctrl_v,lock_s,settle_s");
+    stem = name.substr(0, name.len() - 5);
+    fd = open_csv(name, "ratio,band,dac,failed,missed,vctrl_v,lock_s,settle_s");
     lock_worst = 0.0;
     settle_worst = 0.0;
     control_low = 1e9;
     control_high = -1e9;
     failures = 0;
+    missed = "";
     for (int ratio = int'(RATIO_MIN); ratio <= int'(RATIO_MAX); ratio++) begin
       plant.write_register(ADDRESS_RATIO, 8'(ratio));
       taken = plant.written_at;
@@ -227,14 +233,16 @@ module model_harness;
       lock_s = lock_time(taken);
       settle_s = plant.settle_time(taken);
       control = plant.cycle_mean(window - 1 - SETTLED_CYCLES, window - 2);
-      $fdisplay(fd, "%0d,%0d,%0d,%0d,%.5f,%s,%s", ratio, plant.model.band, plant.model.dac, status[2], control,
-                seconds(lock_s), seconds(settle_s));
-      plant.progress($sformatf("ratio %0d: STATUS %02h, band %0d, dac %0d, vctrl %.4f V, lock %s s, settled %s s",
+      miss = status[2] || lock_s < 0.0 || settle_s < 0.0;
+      $fdisplay(fd, "%0d,%0d,%0d,%0d,%0d,%s,%s,%s", ratio, plant.model.band, plant.model.dac, status[2], miss,
+                miss ? "nan" : $sformatf("%.5f", control), seconds(lock_s), seconds(settle_s));
+      plant.progress($sformatf("ratio %0d: STATUS %02h, band %0d, dac %0d, vctrl %.4f V, lock %s s, settled %s s%s",
                                ratio, status, plant.model.band, plant.model.dac, control, seconds(lock_s),
-                               seconds(settle_s)));
-      if (status[2] || lock_s < 0.0 || settle_s < 0.0)
+                               seconds(settle_s), miss ? ", missed" : ""));
+      if (miss) begin
         failures++;
-      else begin
+        missed = {missed, missed.len() > 0 ? "," : "", $sformatf("%0d", ratio)};
+      end else begin
         lock_worst = lock_s > lock_worst ? lock_s : lock_worst;
         settle_worst = settle_s > settle_worst ? settle_s : settle_worst;
         control_low = control < control_low ? control : control_low;
@@ -242,11 +250,12 @@ module model_harness;
       end
     end
     $fclose(fd);
-    report($sformatf("%s_misses", name.substr(0, name.len() - 5)), $sformatf("%0d", failures));
-    report($sformatf("%s_lock_max_s", name.substr(0, name.len() - 5)), seconds(lock_worst));
-    report($sformatf("%s_settle_max_s", name.substr(0, name.len() - 5)), seconds(settle_worst));
-    report($sformatf("%s_vctrl_low_v", name.substr(0, name.len() - 5)), $sformatf("%.4f", control_low));
-    report($sformatf("%s_vctrl_high_v", name.substr(0, name.len() - 5)), $sformatf("%.4f", control_high));
+    report({stem, "_misses"}, $sformatf("%0d", failures));
+    report({stem, "_missed_ratios"}, failures > 0 ? missed : "none");
+    report({stem, "_lock_max_s"}, seconds(lock_worst));
+    report({stem, "_settle_max_s"}, seconds(settle_worst));
+    report({stem, "_vctrl_low_v"}, control_low <= control_high ? $sformatf("%.4f", control_low) : "nan");
+    report({stem, "_vctrl_high_v"}, control_low <= control_high ? $sformatf("%.4f", control_high) : "nan");
   endtask
 
   // Every ordered ratio change, each measured from its write
@@ -255,7 +264,7 @@ module model_harness;
     int fd, misses, worst_from, worst_to;
     real taken, lock_s, settle_s, relock, worst, sum;
     euler_circuit(int'(RATIO_MAX), order);
-    fd = open_csv("changes.csv", "from,to,lock_s,settle_s,relock_s");
+    fd = open_csv("changes.csv", "from,to,missed,lock_s,settle_s,relock_s");
     worst = 0.0;
     worst_from = 0;
     worst_to = 0;
@@ -268,9 +277,12 @@ module model_harness;
       lock_s = lock_time(taken);
       settle_s = plant.settle_time(taken);
       relock = lock_s < 0.0 || settle_s < 0.0 ? -1.0 : (lock_s > settle_s ? lock_s : settle_s);
-      $fdisplay(fd, "%0d,%0d,%s,%s,%s", order[k-1], order[k], seconds(lock_s), seconds(settle_s), seconds(relock));
-      if (relock < 0.0)
+      $fdisplay(fd, "%0d,%0d,%0d,%s,%s,%s", order[k-1], order[k], relock < 0.0, seconds(lock_s), seconds(settle_s),
+                seconds(relock));
+      if (relock < 0.0) begin
         misses++;
+        plant.progress($sformatf("change %0d to %0d missed", order[k-1], order[k]));
+      end
       else begin
         sum += relock;
         if (relock > worst) begin

@@ -145,14 +145,14 @@ Results are printed as `name = value` lines, progress as lines that begin with `
 | `step.csv` | cycle, ref_s, fb_s, error_s, vctrl_v (at the reference edge), locked, wide |
 | `step_nodes.csv` | cycle, time_s (falling edge), cp_v, c1_v, vctrl_v, zero_held_v, shunt_held_v, pole_held_v, hold_v |
 
-**calibrate** starts cold. Every filter node and the follower start at 0 V, the override strap is clear and RATIO is strapped to 14. The harness polls STATUS every 16 cycles until `calibrated` rises, then writes RATIO from 14 to 28 in turn and records `+window` cycles after each write. The lock time runs from the write to the rising edge of `locked` that holds to the end of the window. The settled error is the mean of the last 50 cycles, and the settling time runs from the write to the reference edge from which the error stays within 20 ps of it. vctrl at lock is the mean over the last 50 cycles. A ratio that is marked failed, or that does not lock or settle within the window, is counted in `calibrate_misses` and left out of the other figures.
+**calibrate** starts cold. Every filter node and the follower start at 0 V, the override strap is clear and RATIO is strapped to 14. The harness polls STATUS every 16 cycles until `calibrated` rises, then writes RATIO from 14 to 28 in turn and records `+window` cycles after each write. The lock time runs from the write to the rising edge of `locked` that holds to the end of the window. The settled error is the mean of the last 50 cycles, and the settling time runs from the write to the reference edge from which the error stays within 20 ps of it. vctrl at lock is the mean over the last 50 cycles. A ratio that is marked failed, or that does not lock or settle within the window, is a miss. Its row reads `missed` 1 and vctrl `nan`, it is counted in `calibrate_misses` and listed in `calibrate_missed_ratios`, and it is left out of the other figures. The model and loop benches (`bench/loop.py`) fail on any miss and name the ratio and the run.
 
 **changes** runs the calibration and the sweep, then all 210 ordered ratio changes in one Eulerian circuit through the complete directed graph on 14 to 28, starting at 28. Each change is measured from its write like a sweep step, and its relock time is the larger of the lock and settling times. **drift** runs the calibration and the sweep with file A, switches every block to file B at once, taps included, and sweeps the ratios again without a new calibration.
 
 | File | Columns | Figures printed |
 |---|---|---|
-| `calibrate.csv`, `drift_calibrate.csv`, `drift.csv` | ratio, band, dac, failed, vctrl_v, lock_s, settle_s | `calibration_s`, and for each file `*_misses`, `*_lock_max_s`, `*_settle_max_s`, `*_vctrl_low_v`, `*_vctrl_high_v` |
-| `changes.csv` | from, to, lock_s, settle_s, relock_s | `changes`, `change_misses`, `relock_max_s`, `relock_mean_s`, `relock_worst_change` |
+| `calibrate.csv`, `drift_calibrate.csv`, `drift.csv` | ratio, band, dac, failed, missed, vctrl_v, lock_s, settle_s | `calibration_s`, and for each file `*_misses`, `*_missed_ratios` (comma-separated, or `none`), `*_lock_max_s`, `*_settle_max_s`, `*_vctrl_low_v`, `*_vctrl_high_v` (`nan` when every ratio missed) |
+| `changes.csv` | from, to, missed, lock_s, settle_s, relock_s | `changes`, `change_misses`, `relock_max_s`, `relock_mean_s`, `relock_worst_change` |
 
 A time that was not reached reads `nan` in the CSV files.
 
