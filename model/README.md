@@ -100,7 +100,7 @@ The fit (`bench/ingra/fit.py`) measures the filter subcircuit of the netlist at 
 | Every node but `mid` in each sweep, against the fitted network | 1% of the cp voltage, or of the 1 V on hold |
 | A capacitor on a node to which the network gives none | refused |
 
-`mid` is left out of the sweeps because the network gives it no capacitor, and its 11 to 15 fF (tt) move it 3% from the model at 1 GHz. A value of the network wrong by a factor of 2 misses a sweep by 4% or more. The two runs take about 3 CPU seconds a condition.
+`mid` is left out of the sweeps because the network gives it no capacitor, and its 11 to 15 fF (tt) move it 3% from the model at 1 GHz. On the fits of `make model-cases` (2026-12-21) the conductances matched within 5.1e-6 and the sweeps within 0.32% at every condition of tt, slow and fast, and a value of the network wrong by a factor of 2 misses a sweep by 4% or more (tt). The two runs take 1 to 5 CPU seconds a condition on a shared machine.
 
 ## Build and run
 
@@ -251,7 +251,7 @@ The slip and far cases leave their ratios marked failed, with the band of the fo
 
 ### Results on the fitted sets
 
-These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-20 (refitted after the follower rework). The run took 1.98 CPU minutes (49 s of wall time, the three sets at once), builds included.
+These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-21 (refitted with the filter measured at each condition). The run took 2.14 CPU minutes (57 s of wall time, the three sets at once, on a machine shared with other runs), builds included.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
