@@ -100,7 +100,7 @@ The fit (`bench/ingra/fit.py`) measures the filter subcircuit of the netlist at 
 | Every node but `mid` in each sweep, against the fitted network | 1% of the cp voltage, or of the 1 V on hold |
 | A capacitor on a node to which the network gives none | refused |
 
-`mid` is left out of the sweeps because the network gives it no capacitor, and its 11 to 15 fF (tt) move it 3% from the model at 1 GHz. On the fits of `make model-cases` (2026-12-21) the conductances matched within 5.1e-6 and the sweeps within 0.32% at every condition of tt, slow and fast, and a value of the network wrong by a factor of 2 misses a sweep by 4% or more (tt). The two runs take 1 to 5 CPU seconds a condition on a shared machine.
+`mid` is left out of the sweeps because the network gives it no capacitor, and its 11 to 15 fF (tt) move it 3% from the model at 1 GHz. On the fits of `make model-cases` (2026-12-21) the conductances matched within 5.1e-6 and the sweeps within 0.32% at every condition of tt, slow and fast, and any one value of the network made twice or half as large misses a sweep by 1.9% or more (the C1 join halved at fast is the least). The two runs take 1 to 5 CPU seconds a condition on a shared machine.
 
 ## Build and run
 
