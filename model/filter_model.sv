@@ -20,15 +20,15 @@ module filter_model
   output int   sample_serial
 );
 
-  // Nodes with a capacitor, then wide_mid and the follower output
-  localparam int NODES = 6;
+  // Nodes with a capacitor, then the follower output
+  localparam int NODES = 7;
   localparam int CP = 0;
   localparam int C1 = 1;
   localparam int VCTRL = 2;
   localparam int ZERO_HELD = 3;
   localparam int SHUNT_HELD = 4;
   localparam int POLE_HELD = 5;
-  localparam int WIDE_MID = 6;
+  localparam int MID = 6;
   localparam int HOLD = 7;
   localparam int ALL = 8;
 
@@ -123,15 +123,6 @@ module filter_model
     return sum;
   endfunction
 
-  // Junction of R and R2a, which carries no capacitor
-  function automatic real mid_voltage();
-    real to_cp, to_c1, to_hold;
-    to_cp = 1.0 / active.filter_r;
-    to_c1 = 1.0 / active.filter_r2a + (!(wide || preset) ? 1.0 / active.filter_lock_r[0] : 0.0);
-    to_hold = trim ? 1.0 / active.filter_trim_r : 0.0;
-    return (node(CP) * to_cp + node(C1) * to_c1 + hold_applied * to_hold) / (to_cp + to_c1 + to_hold);
-  endfunction
-
   function automatic void set_nodes(input real volts[NODES]);
     for (int i = 0; i < NODES; i++) begin
       mode_state[i] = 0.0;
@@ -141,8 +132,9 @@ module filter_model
   endfunction
 
   // Build the modes of the network for the switch settings
-  // wide_mid carries no capacitor, so it is folded into its neighbours. The
-  // follower output is a source, so its column becomes an input.
+  // The follower output is a source, so its column becomes an input. The few
+  // femtofarads of mid make a mode of a few picoseconds, which the exact
+  // solution takes at any step.
   function automatic void configure(input logic [2:0] switches);
     real laplacian[ALL][ALL];
     real symmetric[NODES][NODES];
@@ -151,7 +143,6 @@ module filter_model
     real volts[NODES];
     real hold_g[NODES];
     logic is_wide, is_preset, is_trim, held, joined;
-    real pivot;
 
     for (int i = 0; i < NODES; i++)
       volts[i] = node(i);
@@ -165,16 +156,17 @@ module filter_model
     capacitance[ZERO_HELD] = active.filter_c1 * active.filter_held[0];
     capacitance[SHUNT_HELD] = active.filter_c2 * active.filter_held[1];
     capacitance[POLE_HELD] = active.filter_c3 * active.filter_held[2];
+    capacitance[MID] = active.filter_c_mid;
 
     // wire the network as spice/filter.sp does
     for (int i = 0; i < ALL; i++)
       for (int j = 0; j < ALL; j++)
         laplacian[i][j] = 0.0;
-    connect(laplacian, CP, WIDE_MID, 1.0 / active.filter_r);
-    connect(laplacian, WIDE_MID, C1, 1.0 / active.filter_r2a);
+    connect(laplacian, CP, MID, 1.0 / active.filter_r);
+    connect(laplacian, MID, C1, 1.0 / active.filter_r2a);
     connect(laplacian, CP, VCTRL, 1.0 / active.filter_r3);
     if (joined) begin
-      connect(laplacian, WIDE_MID, C1, 1.0 / active.filter_lock_r[0]);
+      connect(laplacian, MID, C1, 1.0 / active.filter_lock_r[0]);
       connect(laplacian, ZERO_HELD, C1, 1.0 / active.filter_lock_r[1]);
       connect(laplacian, SHUNT_HELD, CP, 1.0 / active.filter_lock_r[2]);
       connect(laplacian, POLE_HELD, VCTRL, 1.0 / active.filter_lock_r[3]);
@@ -191,14 +183,7 @@ module filter_model
       connect(laplacian, VCTRL, HOLD, 1.0 / active.filter_preset_r[2]);
     end
     if (is_trim)
-      connect(laplacian, WIDE_MID, HOLD, 1.0 / active.filter_trim_r);
-
-    // fold wide_mid into the other nodes
-    pivot = laplacian[WIDE_MID][WIDE_MID];
-    for (int i = 0; i < ALL; i++)
-      for (int j = 0; j < ALL; j++)
-        if (i != WIDE_MID && j != WIDE_MID)
-          laplacian[i][j] -= laplacian[i][WIDE_MID] * laplacian[WIDE_MID][j] / pivot;
+      connect(laplacian, MID, HOLD, 1.0 / active.filter_trim_r);
 
     // scale to a symmetric matrix and find its modes
     for (int i = 0; i < NODES; i++)
@@ -297,7 +282,7 @@ module filter_model
     if ({wide, preset, trim} != switches_applied || active_serial != parameters_seen)
       configure({wide, preset, trim});
     cp = node(CP);
-    mid = mid_voltage();
+    mid = node(MID);
     vctrl = node(VCTRL);
     sample_time = now;
     sample_span = span;

@@ -164,7 +164,7 @@ def pump_icp(params, code, volts):
 # Filter
 
 # Nodes of the filter network, as spice/filter.sp names them. The follower
-# output (hold) is a source, and mid carries no capacitor.
+# output (hold) is a source.
 FILTER_NODES = ("cp", "mid", "c1", "vctrl", "zero_held", "shunt_held", "pole_held")
 HOLD = "hold"
 
@@ -198,6 +198,7 @@ FILTER_CAPACITORS = (
     ("cp", "filter_c2", 1, False), ("shunt_held", "filter_c2", 1, True),
     ("vctrl", "filter_c3", 2, False), ("pole_held", "filter_c3", 2, True),
 )
+MID_CAPACITOR = ("mid", "filter_c_mid")
 
 
 def parameter_value(params, name, index=0):
@@ -212,6 +213,8 @@ def filter_capacitances(params):
     for node, element, part, held in FILTER_CAPACITORS:
         fraction = parameter_value(params, "filter_held", part)
         found[node] += params[element] * (fraction if held else 1 - fraction)
+    node, element = MID_CAPACITOR
+    found[node] += params[element]
     return found
 
 

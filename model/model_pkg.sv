@@ -14,7 +14,7 @@ package model_pkg;
     "vdd", "temp", "ring_volts", "ring_t0", "ring_unit", "ring_weights", "divider_max_hz",
     "pfd_reset_s", "pfd_skew_s", "pfd_near_early_s", "pfd_near_late_s",
     "pump_unit_a", "pump_offset", "pump_volts", "pump_up_scale", "pump_dn_scale", "pump_leak_a",
-    "filter_r", "filter_r2a", "filter_c1", "filter_c2", "filter_r3", "filter_c3",
+    "filter_r", "filter_r2a", "filter_c1", "filter_c2", "filter_r3", "filter_c3", "filter_c_mid",
     "filter_held", "filter_lock_r", "filter_hold_r", "filter_preset_r", "filter_trim_r",
     "follower_offset_v", "follower_slew_v_s", "follower_bandwidth_hz", "tap_volts"};
 
@@ -120,6 +120,7 @@ package model_pkg;
     real filter_c2;
     real filter_r3;
     real filter_c3;
+    real filter_c_mid;
     real filter_held[FILTER_PARTS];
     real filter_lock_r[LOCK_SWITCHES];
     real filter_hold_r[HOLD_SWITCHES];
@@ -152,7 +153,7 @@ package model_pkg;
         "vdd", "temp", "divider_max_hz", "pfd_reset_s", "pfd_skew_s",
         "pfd_near_early_s", "pfd_near_late_s", "pump_unit_a", "pump_offset",
         "pump_leak_a", "filter_r", "filter_r2a", "filter_c1", "filter_c2",
-        "filter_r3", "filter_c3", "filter_trim_r", "follower_offset_v",
+        "filter_r3", "filter_c3", "filter_c_mid", "filter_trim_r", "follower_offset_v",
         "follower_slew_v_s", "follower_bandwidth_hz": return 1;
         default: return 0;
       endcase
@@ -292,6 +293,7 @@ package model_pkg;
       filter_c2 = values["filter_c2"][0];
       filter_r3 = values["filter_r3"][0];
       filter_c3 = values["filter_c3"][0];
+      filter_c_mid = values["filter_c_mid"][0];
       for (int k = 0; k < FILTER_PARTS; k++)
         filter_held[k] = values["filter_held"][k];
       for (int k = 0; k < LOCK_SWITCHES; k++)
@@ -338,7 +340,7 @@ package model_pkg;
         return $sformatf("%s: the near window is empty", path);
       if (filter_r <= 0.0 || filter_r2a <= 0.0 || filter_r3 <= 0.0 || smallest_switch() <= 0.0)
         return $sformatf("%s: filter resistances must be positive", path);
-      if (filter_c1 <= 0.0 || filter_c2 <= 0.0 || filter_c3 <= 0.0)
+      if (filter_c1 <= 0.0 || filter_c2 <= 0.0 || filter_c3 <= 0.0 || filter_c_mid <= 0.0)
         return $sformatf("%s: filter capacitances must be positive", path);
       foreach (filter_held[k])
         if (filter_held[k] <= 0.0 || filter_held[k] >= 1.0)

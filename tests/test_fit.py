@@ -304,7 +304,7 @@ FILTER = (ROOT / "spice" / "filter.sp").read_text()
 
 # A network with every value distinct, so that a swapped branch shows
 KNOWN = {"filter_r": 1.2e3, "filter_r2a": 2.4e3, "filter_r3": 1.25e3,
-         "filter_c1": 154e-12, "filter_c2": 11.2e-12, "filter_c3": 3.52e-12,
+         "filter_c1": 154e-12, "filter_c2": 11.2e-12, "filter_c3": 3.52e-12, "filter_c_mid": 12e-15,
          "filter_held": [0.8889, 0.8571, 0.875], "filter_lock_r": [70.0, 72.0, 75.0, 260.0],
          "filter_hold_r": [52.0, 800.0, 255.0, 240.0], "filter_preset_r": [1600.0, 820.0, 1500.0],
          "filter_trim_r": 68.0}
@@ -494,9 +494,11 @@ def test_filter_probe_refuses_a_missing_node_or_a_capacitor_the_model_lacks():
     assert set(ports[9:]) == {"c1", "zero_held", "shunt_held", "pole_held"}
     with pytest.raises(FitError, match="pole_held"):
         fit.filter_probe(FILTER.replace("pole_held", "pole_store"), EQUATIONS)
-    with pytest.raises(FitError, match="mid"):
-        fit.filter_probe(FILTER.replace("Cw_mid mid vss {wire_cap}", "Cw_mid mid vss {wire_cap}\nCmid mid vss 10f"),
+    with pytest.raises(FitError, match="hold"):
+        fit.filter_probe(FILTER.replace("Cw_mid mid vss {wire_cap}", "Cw_mid mid vss {wire_cap}\nChold hold vss 10f"),
                          EQUATIONS)
+    fit.filter_probe(FILTER.replace("Cw_mid mid vss {wire_cap}", "Cw_mid mid vss {wire_cap}\nCmid mid vss 10f"),
+                     EQUATIONS)
     with pytest.raises(FitError):
         fit.filter_probe(FILTER.replace(" trim vdd vss", " vdd vss", 1), EQUATIONS)
 

@@ -11,10 +11,10 @@ loop = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(loop)
 
 # Plan values: ring gain at 5.25 GHz, ICP at code 16, ratio 21, the held parts
-# of the schematic and switches of 10 milliohm
+# of the schematic, switches of 10 milliohm and no capacitor on mid
 CLOSED = 0.01
 PLAN = {"filter_r": 1.8e3, "filter_r2a": 3.6e3, "filter_c1": 77e-12, "filter_c2": 6.9e-12,
-        "filter_r3": 5e3, "filter_c3": 0.8e-12, "filter_held": [8 / 9, 8 / 9 + 0.8 / (8 * 6.9), 7 / 8],
+        "filter_r3": 5e3, "filter_c3": 0.8e-12, "filter_c_mid": 0.0, "filter_held": [8 / 9, 8 / 9 + 0.8 / (8 * 6.9), 7 / 8],
         "filter_lock_r": [CLOSED] * 4, "filter_hold_r": [CLOSED] * 4, "filter_preset_r": [CLOSED] * 3,
         "filter_trim_r": CLOSED}
 ICP, KV, RATIO = 35e-6, 9.1e9, 21

@@ -24,7 +24,7 @@ CONTRACT = (
     ("pump_unit_a", 1), ("pump_offset", 1), ("pump_volts", 5), ("pump_up_scale", 5), ("pump_dn_scale", 5),
     ("pump_leak_a", 1),
     ("filter_r", 1), ("filter_r2a", 1), ("filter_c1", 1), ("filter_c2", 1), ("filter_r3", 1), ("filter_c3", 1),
-    ("filter_held", 3), ("filter_lock_r", 4), ("filter_hold_r", 4), ("filter_preset_r", 3), ("filter_trim_r", 1),
+    ("filter_c_mid", 1), ("filter_held", 3), ("filter_lock_r", 4), ("filter_hold_r", 4), ("filter_preset_r", 3), ("filter_trim_r", 1),
     ("follower_offset_v", 1), ("follower_slew_v_s", 1), ("follower_bandwidth_hz", 1),
     ("tap_volts", 3),
 )
@@ -72,7 +72,7 @@ NOMINAL_CODE = 16
 FILTER_CONTROLS = ("wide", "preset", "trim")
 FILTER_DRIVES = {
     "lock": ("cp", "c1", "vctrl", "zero_held", "shunt_held", "pole_held"),
-    "wide": ("cp", "c1", "hold"),
+    "wide": ("cp", "mid", "c1", "hold"),
     "preset": ("hold",),
     "trim": ("hold",),
 }
@@ -776,7 +776,7 @@ def filter_probe(netlist_text, equations):
         loaded = netlist.capacitor_nodes(netlist_text, "filter")
     except netlist.NetlistError as error:
         raise FitError(str(error)) from error
-    modelled = {node for node, *_ in equations.FILTER_CAPACITORS}
+    modelled = {node for node, *_ in equations.FILTER_CAPACITORS} | {equations.MID_CAPACITOR[0]}
     stray = sorted(node.lower() for node in loaded if node.lower() not in modelled)
     if stray:
         raise FitError(f"the filter has a capacitor on {', '.join(stray)}, where the model has none")
@@ -928,7 +928,8 @@ def fit_filter(admittance, equations, hertz=ADMITTANCE_HZ):
     is the sum of the branches that conduct there, so the branch conductances
     are a linear least-squares fit, each equation weighted by its measured
     value. The capacitance at a node is its admittance in lock over omega, with
-    every other node held. Every measured conductance, modelled or not, must
+    every other node held. mid is taken in wide, because in lock the bypass
+    ties it to c1 and the channel of the bypass adds a third to it. Every measured conductance, modelled or not, must
     then match within ADMITTANCE_TOLERANCE of itself or of the smallest branch.
     """
     keys = branch_keys(equations)
@@ -962,19 +963,19 @@ def fit_filter(admittance, equations, hertz=ADMITTANCE_HZ):
         raise FitError(f"the filter network misses the conductance from {driven} to {node} in {state} "
                        f"by {worst:.2%} (limit {ADMITTANCE_TOLERANCE:.2%})")
 
-    # take the capacitors in lock
+    # take the capacitors in lock, and that of mid in wide, where it shows
     omega = 2 * math.pi * hertz
+    mid, mid_element = equations.MID_CAPACITOR
     capacitance = {}
-    for node, *_ in equations.FILTER_CAPACITORS:
-        if ("lock", node, node) not in admittance:
-            raise FitError(f"no admittance of {node} in lock")
-        capacitance[node] = admittance[("lock", node, node)].imag / omega
-    params = {}
-    for node, element, _, _ in equations.FILTER_CAPACITORS:
+    for node, state in [(node, "lock") for node, *_ in equations.FILTER_CAPACITORS] + [(mid, "wide")]:
+        if (state, node, node) not in admittance:
+            raise FitError(f"no admittance of {node} in {state}")
+        capacitance[node] = admittance[(state, node, node)].imag / omega
         if not capacitance[node] > 0:
             raise FitError(f"no capacitance on {node}")
+    params = {mid_element: capacitance[mid], "filter_held": [0.0] * COUNTS["filter_held"]}
+    for node, element, _, _ in equations.FILTER_CAPACITORS:
         params[element] = params.get(element, 0.0) + capacitance[node]
-    params["filter_held"] = [0.0] * COUNTS["filter_held"]
     for node, element, part, held in equations.FILTER_CAPACITORS:
         if held:
             params["filter_held"][part] = capacitance[node] / params[element]
@@ -993,8 +994,6 @@ def check_filter(params, sweeps, equations):
     sweeps holds the frequencies and node voltages of each (state, port) of
     FILTER_CHECKS. A node's difference is taken as a share of the driven
     port's own response: the voltage of cp per ampere, or the 1 V on hold.
-    mid is left out, because the model gives it no capacitor, and its 11 to
-    15 fF at tt move it 3% from the model at 1 GHz.
     """
     if not sweeps or any(frequency.size == 0 for frequency, _ in sweeps.values()):
         raise FitError("no filter sweep to check the fit against")
@@ -1006,8 +1005,6 @@ def check_filter(params, sweeps, equations):
             model = response(2j * math.pi * f, **drive)
             scale = abs(voltages["cp"][k]) if port == "cp" else 1.0
             for node, measured in voltages.items():
-                if node == "mid":
-                    continue
                 error = abs(model[node] - measured[k]) / scale
                 if error > worst:
                     worst, where = error, (state, port, node, f)

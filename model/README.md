@@ -24,7 +24,7 @@ The PFD sets `up` at the rising reference edge and `dn` at the rising fb edge. `
 
 The pump drives `Iu (offset + code)` times the scale of the table at the cp voltage into cp while `up` is high, takes the same with the down scale while `dn` is high, and adds the leakage at all times. The scales are interpolated like the ring table, are straight beyond its ends and never fall below zero. The up current is zero at and above vdd, the down current at and below 0 V.
 
-The filter is the network of `spice/filter.sp` (see its table below). Each resistor, each capacitor, the part of each capacitor that is held in acquisition and each closed switch have their own value in the parameter file, fitted to the filter's measured admittance (see Filter fit below), so the model assumes no value or size of the schematic. The node between R and R2a carries no capacitor and is folded into its neighbours, and the follower output is a source, so six nodes remain. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
+The filter is the network of `spice/filter.sp` (see its table below). Each resistor, each capacitor, the part of each capacitor that is held in acquisition and each closed switch have their own value in the parameter file, fitted to the filter's measured admittance (see Filter fit below), so the model assumes no value or size of the schematic. The follower output is a source, so seven nodes remain, among them the junction of R and R2a (`mid`) with its few femtofarads. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
 
 | Switch | Closed in | Resistance | Joins |
 |---|---|---|---|
@@ -41,7 +41,7 @@ The filter is the network of `spice/filter.sp` (see its table below). Each resis
 
 Lock means neither `wide` nor `preset`. The logic drives `wide` with `preset` and with `trim`, so the held capacitors sit on the follower in both. In the schematic C3/8 stays on vctrl in every state and C2 gives up as much, and the fit finds the fractions that result.
 
-The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is the junction of R and R2a (`mid`, tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). `mid` carries no capacitor, so the filter gives it from cp, the C1 node and, in the trim, the follower output, through their conductances. Between samples the input is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on `mid` in the wide state, as the transistor follower does. The transistor follower feeds back through a copy of the C1 hold switch and the held C1, so there the held C1, not the follower output, follows the input. The model drives its output to the input and leaves the held C1 one switch time constant behind (about 6 ns), so it overstates the lag of the held C1 at the filter switch. The loop bench's settling_error, at most 15.3% (slow, 2026-12-20), includes that difference.
+The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is the junction of R and R2a (`mid`, tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). `mid` is a node of the filter network like the others. Between samples the input is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on `mid` in the wide state, as the transistor follower does. The transistor follower feeds back through a copy of the C1 hold switch and the held C1, so there the held C1, not the follower output, follows the input. The model drives its output to the input and leaves the held C1 one switch time constant behind (about 6 ns), so it overstates the lag of the held C1 at the filter switch. The loop bench's settling_error, at most 15.3% (slow, 2026-12-20), includes that difference.
 
 ## Time steps
 
@@ -76,6 +76,7 @@ A parameter file holds one operating condition (process, supply and temperature)
 | `filter_c2` | 1 | F | C2, likewise |
 | `filter_r3` | 1 | Ω | R3 |
 | `filter_c3` | 1 | F | C3, likewise |
+| `filter_c_mid` | 1 | F | Capacitance at `mid`, the junction of R and R2a, out of lock |
 | `filter_held` | 3 | | Held fractions of C1, C2 and C3 (their parts on zero_held, shunt_held and pole_held) |
 | `filter_lock_r` | 4 | Ω | Switches closed in lock: R2a bypass, C1, C2 and C3 joins |
 | `filter_hold_r` | 4 | Ω | Switches closed in acquisition: C1, C2 and C3 holds, R3 short |
@@ -92,15 +93,15 @@ A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The
 
 ### Filter fit
 
-The fit (`bench/ingra/fit.py`) measures the filter subcircuit of the netlist at each condition in two ngspice runs, with `wide`, `preset` and `trim` at the logic levels of lock, wide, preset and trim. In the first run every node of the network is held at half the supply by a source and one node at a time is driven at 10 MHz, so the currents into the held nodes give the short-circuit admittance between every pair of nodes and at each node. Each conductance there is the sum of the branches that conduct in that state, so R, R2a, R3 and the twelve switches come from a linear least-squares fit to all of them, each weighted by its own value. The capacitance at a node is the imaginary part of its admittance in lock over ω, with every other node held. In the second run a current is swept into cp in every state, and a voltage onto hold in the wide state, from 100 kHz to 1 GHz, with hold on a source as the follower holds it.
+The fit (`bench/ingra/fit.py`) measures the filter subcircuit of the netlist at each condition in two ngspice runs, with `wide`, `preset` and `trim` at the logic levels of lock, wide, preset and trim. In the first run every node of the network is held at half the supply by a source and one node at a time is driven at 10 MHz, so the currents into the held nodes give the short-circuit admittance between every pair of nodes and at each node. Each conductance there is the sum of the branches that conduct in that state, so R, R2a, R3 and the twelve switches come from a linear least-squares fit to all of them, each weighted by its own value. The capacitance at a node is the imaginary part of its admittance in lock over ω, with every other node held. That of `mid` is taken in the wide state, because in lock the bypass ties it to c1, where it does not show, and its channel adds a third to it. In the second run a current is swept into cp in every state, and a voltage onto hold in the wide state, from 100 kHz to 1 GHz, with hold on a source as the follower holds it.
 
 | Check | Limit |
 |---|---|
 | Every measured conductance, whether the network has a branch there or not, against the fit | 0.1% of itself, or of the smallest branch conductance |
-| Every node but `mid` in each sweep, against the fitted network | 1% of the cp voltage, or of the 1 V on hold |
+| Every node in each sweep, against the fitted network | 1% of the cp voltage, or of the 1 V on hold |
 | A capacitor on a node to which the network gives none | refused |
 
-`mid` is left out of the sweeps because the network gives it no capacitor, and its 11 to 15 fF (tt) move it 3% from the model at 1 GHz. On the fits of `make model-cases` (2026-12-21) the conductances matched within 5.1e-6 and the sweeps within 0.32% at every condition of tt, slow and fast, and any one value of the network made twice or half as large misses a sweep by 1.9% or more (the C1 join halved at fast is the least). The two runs take 1 to 5 CPU seconds a condition on a shared machine.
+On the fits of `make model-cases` (2026-12-21) the conductances matched within 0.001% and the sweeps within 0.26% at every condition of tt, slow and fast, and any one value of the network made twice or half as large misses a sweep by 1.3% or more (mid's capacitance halved at fast is the least). The two runs take 1 to 5 CPU seconds a condition on a shared machine.
 
 ## Build and run
 
@@ -164,7 +165,7 @@ These figures come from the model on `tests/cases/model_example.txt` (synthetic,
 |---|---|---|
 | Lock cycle, switch cycle | 19, 19 | `+scenario=step` |
 | Control-voltage step at the switch | 0.78 mV | `+scenario=step` |
-| Phase error at cycles 20, 30, 40 | −22.1, −34.3, −26.2 ps | `+scenario=step` |
+| Phase error at cycles 20, 30, 40 | −22.2, −34.4, −26.2 ps | `+scenario=step` |
 | Cycle from which the error stays within 20 ps | 47 | `make model-check` (150 cycles) |
 | Release to STATUS.calibrated | 209.7 µs | `+scenario=calibrate` |
 | Largest relock of the 210 changes | 0.40 µs | `+scenario=changes` |
