@@ -252,7 +252,7 @@ The slip and far cases leave their ratios marked failed, with the band of the fo
 
 ### Results on the fitted sets
 
-These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-21 (refitted with the filter measured at each condition). The run took 2.14 CPU minutes (57 s of wall time, the three sets at once, on a machine shared with other runs), builds included.
+These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-21 (refitted with the filter measured at each condition). The run took 2.33 CPU minutes (59 s of wall time, the three sets at once, on a machine shared with other runs), builds included.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
