@@ -143,14 +143,14 @@ def divider_waves(ratio, wrong_at=None, ring_hz=12e9, stop=6e-9, step=0.5e-12):
 def test_divider_counting_right_gives_the_ring_frequency(tmp_path):
     condition = FakeCondition(tmp_path, "", divider_waves(15))
     periods = {(0, 0.40): 85e-12, (0, 0.45): 80e-12}
-    found = fit.measure_divider(condition, periods)
+    found = fit.measure_divider(condition, periods, 0.5)
     assert found["divider_max_hz"] == pytest.approx(12e9, rel=1e-3)
 
 
 def test_divider_miscount_is_refused(tmp_path):
     condition = FakeCondition(tmp_path, "", divider_waves(15, wrong_at=3))
     with pytest.raises(FitError):
-        fit.measure_divider(condition, {(0, 0.40): 85e-12, (0, 0.45): 80e-12})
+        fit.measure_divider(condition, {(0, 0.40): 85e-12, (0, 0.45): 80e-12}, 0.5)
 
 
 # pump

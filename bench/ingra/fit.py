@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, netlist
+from . import measure, netlist, oscillator
 from .deck import ROOT, SimulationError, cpu_seconds, figures, log
 
 
@@ -51,7 +51,6 @@ PERIOD_MARGIN = 1.1
 
 # Dividers at the ring's top
 DIVIDER_RATIO = 15
-PUMP_HEADROOM = 0.2
 DIVIDER_SKIP = 1
 DIVIDER_PERIODS = 3
 
@@ -435,13 +434,13 @@ def loop_equations():
     return module
 
 
-def model_band0_hz(params, condition):
-    """Band 0 at vdd - 0.2 V as the model's own ring curve gives it.
+def model_band0_hz(params, control):
+    """Band 0 at the pump's upper limit as the model's own ring curve gives it.
 
     The dividers were seen to count right at that point on transistors, so the
     model must not miscount there either, whatever its small fit error.
     """
-    return loop_equations().ring_hz(params, 0, condition.vdd - PUMP_HEADROOM)
+    return loop_equations().ring_hz(params, 0, control)
 
 
 def refine_band(params, band, curve):
@@ -474,9 +473,8 @@ def divider_deck(condition, control, stop, name):
             ".endc\n.end\n")
 
 
-def measure_divider(condition, periods):
-    """Ring frequency with band 0 at vdd - 0.2 V, refused if the dividers miscount there."""
-    control = condition.vdd - PUMP_HEADROOM
+def measure_divider(condition, periods, control):
+    """Ring frequency with band 0 at a control voltage, refused if the dividers miscount there."""
     period = band0_period(periods, control)
     stop = 0.3e-9 + (DIVIDER_PERIODS + 0.5) * DIVIDER_RATIO * period * PERIOD_MARGIN
     name = condition.stem("divider")
@@ -1218,8 +1216,14 @@ def fit(setup, temp=None, vdd=None, base=None):
         if base is None:
             params.periods = measure_ring(condition, RING_BANDS)
             params.update(fit_ring(params.periods))
-            params.update(measure_divider(condition, params.periods))
-            params["divider_max_hz"] = max(params["divider_max_hz"], model_band0_hz(params, condition))
+
+            # check the dividers where the pump stops rising
+            try:
+                top = oscillator.pump_limit(condition)
+            except measure.MeasureError as error:
+                raise FitError(str(error)) from error
+            params.update(measure_divider(condition, params.periods, top))
+            params["divider_max_hz"] = max(params["divider_max_hz"], model_band0_hz(params, top))
             params.update(measure_pfd(condition))
             params.update(measure_pump(condition))
             params.update(measure_filter(condition))
