@@ -1,8 +1,13 @@
 * switchable loop filter
-.subckt filter cp vctrl mid hold wide preset trim vdd vss R=1.0k C1=140p C2=12.4p R3=5k C3=0.8p R2a=2.0k
+.subckt filter cp vctrl mid hold wide preset trim vdd vss R=1.0k C1=140p C2=9.2p R3=1.25k C3=3.2p R2a=2.0k
 * Values follow the ring gain at 5.25 GHz, 16 GHz/V at tt, with ICP 35 uA, one
-* bypass switch in series with R and N 21: crossover 4 MHz, zero at a 3.5th of it,
-* C1/C2 = 11.25, third pole 40 MHz.
+* bypass switch in series with R and N 21: crossover 4 MHz, zero at a 3.5th of it.
+* R3 is 1.25 kohm for its noise, so C3 is no longer small beside C2 and the two
+* are set from the whole network. Below the third pole they act as one shunt,
+* so C1/(C2 + C3) = 11.25 keeps b and the crossover. R3 C3 = 4 ns puts the
+* section's pole at 40 MHz. The network's own poles then fall at 11.9 and 59 MHz,
+* and its phase from 3 to 5 MHz is within 0.5 degrees of a b = 11.25 filter with
+* a separate 40 MHz pole. At 250 MHz it passes 1.3 times that filter's ripple.
 
 * form the network
 Rzero cp mid {R*res_scale}
@@ -26,10 +31,10 @@ Nbypass_p mid lock_p c1 vdd pmos_rvt l=20n nfin=250 $ pairs the nMOS, which is w
 * join held capacitors in lock
 Nzero_join_n zero_held lock_n c1 vss nmos_rvt l=20n nfin=250 $ in series with 8/9 of C1, so sized as the bypass
 Nzero_join_p zero_held lock_p c1 vdd pmos_rvt l=20n nfin=250 $ as the nMOS
-Nshunt_join_n shunt_held lock_n cp vss nmos_rvt l=20n nfin=250 $ 65 ohm with 11 pF puts the zero at 220 MHz
+Nshunt_join_n shunt_held lock_n cp vss nmos_rvt l=20n nfin=250 $ 65 ohm with 8.6 pF puts the zero at 280 MHz
 Nshunt_join_p shunt_held lock_p cp vdd pmos_rvt l=20n nfin=250 $ as the nMOS
-Npole_join_n pole_held lock_n vctrl vss nmos_rvt l=20n nfin=22 $ 1 kohm with 0.7 pF puts the zero at 230 MHz
-Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=22 $ as the nMOS
+Npole_join_n pole_held lock_n vctrl vss nmos_rvt l=20n nfin=88 $ 250 ohm with 2.8 pF puts the zero at 230 MHz
+Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=88 $ as the nMOS
 
 * hold idle capacitors in acquisition
 * The follower holds them at the mean of mid, two thirds of the way from C1 to
@@ -40,12 +45,12 @@ Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=22 $ as the nMOS
 * the held C1, so the held C1 itself follows mid at every corner.
 Nzero_hold_n zero_held held_n hold vss nmos_rvt l=20n nfin=352 $ 47 ohm on 124 pF, 6 ns behind the follower
 Nzero_hold_p zero_held held_p hold vdd pmos_rvt l=20n nfin=352 $ as the nMOS
-Nshunt_hold_n shunt_held held_n hold vss nmos_rvt l=20n nfin=22 $ 1 kohm on 11 pF
+Nshunt_hold_n shunt_held held_n hold vss nmos_rvt l=20n nfin=22 $ 1 kohm on 8.6 pF
 Nshunt_hold_p shunt_held held_p hold vdd pmos_rvt l=20n nfin=22 $ as the nMOS
-Npole_hold_n pole_held held_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm on 0.7 pF
-Npole_hold_p pole_held held_p hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
-Npole_short_n cp held_n vctrl vss nmos_rvt l=20n nfin=44 $ 500 ohm, a tenth of R3
-Npole_short_p cp held_p vctrl vdd pmos_rvt l=20n nfin=44 $ as the nMOS
+Npole_hold_n pole_held held_n hold vss nmos_rvt l=20n nfin=44 $ 500 ohm on 2.8 pF
+Npole_hold_p pole_held held_p hold vdd pmos_rvt l=20n nfin=44 $ as the nMOS
+Npole_short_n cp held_n vctrl vss nmos_rvt l=20n nfin=176 $ 125 ohm, a tenth of R3
+Npole_short_p cp held_p vctrl vdd pmos_rvt l=20n nfin=176 $ as the nMOS
 
 * tie nodes to hold in preset
 Npreset_cp_n cp preset_n hold vss nmos_rvt l=20n nfin=11 $ 2 kohm, the held capacitors are already on hold
@@ -96,13 +101,13 @@ Nheld_nor_c held_on lock_request held_nor_mid vdd pmos_lvt l=20n nfin=8 $ two in
 Nheld_nor_d held_nor_mid lock_n vdd vdd pmos_lvt l=20n nfin=8 $ two in series
 
 * drive switch gates
-Nlock_p_n lock_p lock_on vss vss nmos_lvt l=20n nfin=8 $ 772 fins of switch gate
+Nlock_p_n lock_p lock_on vss vss nmos_lvt l=20n nfin=8 $ 838 fins of switch gate
 Nlock_p_p lock_p lock_on vdd vdd pmos_lvt l=20n nfin=8 $ as the nMOS
-Nlock_n_n lock_n lock_p vss vss nmos_lvt l=20n nfin=16 $ 772 fins of switch gate
+Nlock_n_n lock_n lock_p vss vss nmos_lvt l=20n nfin=16 $ 838 fins of switch gate
 Nlock_n_p lock_n lock_p vdd vdd pmos_lvt l=20n nfin=16 $ as the nMOS
-Nheld_p_n held_p held_on vss vss nmos_lvt l=20n nfin=8 $ 429 fins of switch gate
+Nheld_p_n held_p held_on vss vss nmos_lvt l=20n nfin=8 $ 594 fins of switch gate
 Nheld_p_p held_p held_on vdd vdd pmos_lvt l=20n nfin=8 $ as the nMOS
-Nheld_n_n held_n held_p vss vss nmos_lvt l=20n nfin=16 $ 429 fins of switch gate
+Nheld_n_n held_n held_p vss vss nmos_lvt l=20n nfin=16 $ 594 fins of switch gate
 Nheld_n_p held_n held_p vdd vdd pmos_lvt l=20n nfin=16 $ as the nMOS
 
 * wire load

@@ -74,7 +74,7 @@ Xideal_wide ideal_wide_cp 0 ideal_wide
 Rideal_wide bias ideal_wide_cp {bias_resistance}
 Iideal_wide 0 ideal_wide_cp dc 0 ac 1
 
-.subckt ideal_lock cp vctrl vss R=1.0k C1=140p C2=12.4p R3=5k C3=0.8p
+.subckt ideal_lock cp vctrl vss R=1.0k C1=140p C2=9.2p R3=1.25k C3=3.2p
 Rzero cp c1 {R*res_scale}
 Czero c1 vss {C1*cap_scale}
 Cshunt cp vss {C2*cap_scale}
@@ -82,7 +82,7 @@ Rpole cp vctrl {R3*res_scale}
 Cpole vctrl vss {C3*cap_scale}
 .ends
 
-.subckt ideal_wide cp vss R=1.0k C1=140p C2=12.4p R2a=2.0k
+.subckt ideal_wide cp vss R=1.0k C1=140p C2=9.2p R2a=2.0k
 Rzero cp c1 {(R+R2a)*res_scale}
 Czero c1 vss {C1/9*cap_scale}
 Cshunt cp vss {C2/9*cap_scale}
