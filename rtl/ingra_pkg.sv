@@ -61,12 +61,16 @@ package ingra_pkg;
   localparam logic [4:0] BAND_FIRST = 5'd16;
 
   // Pump trim
-  // TRIM_K is the up-down count difference expected at the typical corner
-  // with DAC code 8 (134.5, the mean over ratios of the model fitted at tt),
-  // times 2.82 + 16, so that the typical corner trims to code 16.
+  // TRIM_K sets the trimmed loop gain 2% below the 4 MHz design point
+  // (code 15.7 at the typical corner's mean difference of 134.5 with code 8).
+  // A loop calibrated hot and run cold at slow sees the ring gain rise 36 to
+  // 45%, and the lower target keeps 42.1 degrees of locked margin there (model
+  // bench at slow and -40 C). Keep it within about 2470 to 2500: above, ratio
+  // 28 at slow and cold trims one code higher and keeps 41.2 degrees; below,
+  // ratio 14 at fast trims one code lower and its bandwidth falls to 3.19 MHz.
   localparam logic [4:0] TRIM_DAC    = 5'd8;
   localparam logic [4:0] DAC_NOMINAL = 5'd16;
-  localparam int TRIM_K              = 2532;
+  localparam int TRIM_K              = 2485;
   localparam int DAC_OFFSET_CENTI    = 282;
 
   // Accept a difference whose clamped code keeps the loop gain within 0.8
