@@ -650,13 +650,18 @@ def pfd_figures(found, vdd):
 
 # Pump
 
-def pump_circuit(condition, title):
-    """Pump at code 0 and off, cp held by a source, iref from the bias block."""
+PUMP_STATES = {"off": ("0", "{vdd}", "0", "{vdd}"), "both": ("{vdd}", "0", "{vdd}", "0")}
+
+
+def pump_circuit(condition, title, code=0, state="off", control=PUMP_MIDDLE):
+    """Pump at a DAC code, off or with both sides on, cp held by the source Vcp, iref from the bias block."""
+    if state not in PUMP_STATES:
+        raise FitError(f"no pump state {state!r}")
     lines = [title, condition.includes().rstrip(),
              "Vsupply vdd 0 {vdd}",
-             f"Vcp cp 0 {PUMP_MIDDLE:g}",
-             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
-    lines += [f"Vd{k} d{k} 0 0" for k in range(BAND_BITS)]
+             f"Vcp cp 0 {control:g}"]
+    lines += [f"V{name} {name} 0 {level}" for name, level in zip(("up", "upb", "dn", "dnb"), PUMP_STATES[state])]
+    lines += [f"Vd{k} d{k} 0 {'{vdd}' if bit else 0}" for k, bit in enumerate(bits(code))]
     lines += ["Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
               "Xbias ipump ifollow icorr vdd 0 bias",
               bias_loads()]

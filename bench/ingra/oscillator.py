@@ -51,18 +51,22 @@ def straps(setup, name, levels, ratio):
     return lines
 
 
-def fixture(setup, band, control, ratio=None, prescaler=True):
+def fixture(setup, band, control, ratio=None, prescaler=True, ring_supply=False):
     """Deck body: the ring loaded by the buffer and the prescaler, and the counter when a ratio is given.
 
     Without a ratio the prescaler divides by 2 into a load like the counter's clock input.
     Without the prescaler, div carries a capacitor like the prescaler's clock input, which
     the ring itself does not see. A ratio can be a list of (time, ratio) pairs, which
-    switches the straps in flight. The ring starts from its preset.
+    switches the straps in flight. With ring_supply the ring alone draws from its own
+    source, Vring_supply on ring_vdd, so that its power can be read. The ring starts
+    from its preset.
     """
-    lines = [setup.includes(), ".option method=trap", "Vsupply vdd 0 {vdd}",
-             f"Vctrl vctrl 0 pwl(0 {control} 1 {control})"]
+    lines = [setup.includes(), ".option method=trap", "Vsupply vdd 0 {vdd}"]
+    if ring_supply:
+        lines.append("Vring_supply ring_vdd 0 {vdd}")
+    lines.append(f"Vctrl vctrl 0 pwl(0 {control} 1 {control})")
     lines += [f"Vb{k} b{k} 0 {bit * setup.vdd:g}" for k, bit in enumerate(bits(band, 5))]
-    lines += ["Xring vctrl b0 b1 b2 b3 b4 ring_out vdd 0 ring",
+    lines += [f"Xring vctrl b0 b1 b2 b3 b4 ring_out {'ring_vdd' if ring_supply else 'vdd'} 0 ring",
               "Xbuffer ring_out div dcc vdd 0 buffer",
               "* load dcc as the corrector input does",
               "Cdcc_load dcc 0 {1f*cap_scale}"]
