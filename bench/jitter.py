@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import loop as loop_bench
 from ingra import fit, measure, netlist, noise, oscillator
 from ingra.deck import Setup, SimulationError, figures, log
 
@@ -17,8 +18,7 @@ CELLS = ["ring", "buffer", "prescaler", "counter", "pfd", "pump", "bias", "filte
 RATIO = 28
 REFERENCE_HZ = 250e6
 TARGET = RATIO * REFERENCE_HZ
-# TRIM_K of the logic is set so that the typical corner trims to this code
-CODE = 16
+GAIN_SPAN = 0.02
 
 # ring transients
 RING_NODES = {"node1": "xring.node1", "node2": "xring.node2", "out": "ring_out"}
@@ -56,32 +56,51 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+# Calibration and lock point
+
+def calibrated_codes(setup):
+    """Band and DAC code that calibration gives ratio 28 on the model fitted at the corner, and the fit.
+
+    The fit and the calibration run as in the loop bench, so the loop is
+    judged at the code that the logic's trim stores, not at a typed one.
+    """
+    params = fit.fit(setup)
+    path = loop_bench.write_parameters(setup, params, "corner")
+    _, folder = loop_bench.run_model(setup, "model-calibrate", "calibrate", [path])
+    band, code = ratio_codes(loop_bench.read_rows(folder / "calibrate.csv"), RATIO)
+    log(f"calibrated on the model: ratio {RATIO}, band {band}, DAC {code}")
+    return band, code, params
+
+
+def ratio_codes(rows, ratio):
+    """Band and DAC code of one ratio in the rows of a calibration table, refused if failed or unread."""
+    found = [row for row in rows if row.get("ratio") == ratio]
+    if len(found) != 1:
+        raise measure.MeasureError(f"the calibration table has {len(found)} rows for ratio {ratio}")
+    row = found[0]
+    values = [row.get(name) for name in ("failed", "band", "dac")]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"the calibration row of ratio {ratio} is incomplete")
+    failed, band, code = values
+    if failed:
+        raise measure.MeasureError(f"calibration marks ratio {ratio} failed")
+    if band != int(band) or code != int(code) or not 0 <= band <= 31 or not 0 <= code <= 31:
+        raise measure.MeasureError(f"ratio {ratio} has band {band:g} and code {code:g}")
+    return int(band), int(code)
+
+
+def lock_point(setup, band):
+    """Control voltage for the target in the calibrated band, and the ring gain there, on transistors."""
+    control, _ = loop_bench.control_for(setup, band)
+    around, _ = oscillator.band_curve(setup, band, [control - GAIN_SPAN, control + GAIN_SPAN])
+    gain = (around[1][1] - around[0][1]) / (around[1][0] - around[0][0])
+    if not gain > 0:
+        raise measure.MeasureError(f"band {band} does not rise with vctrl at {control:.4f} V")
+    log(f"lock point: band {band} at {control:.4f} V, ring gain {gain / 1e9:.2f} GHz/V")
+    return control, gain
+
+
 # Ring decks
-
-def ring_circuit(setup, band, control, prescaler=True):
-    """The ring on its own supply at a held control voltage, loaded by the buffer and the divider input."""
-    lines = [setup.includes(), ".option method=trap",
-             "Vsupply vdd 0 {vdd}",
-             "Vring_supply ring_vdd 0 {vdd}",
-             f"Vctrl vctrl 0 {control:.6f}"]
-    lines += [f"Vb{k} b{k} 0 {bit * setup.vdd:g}" for k, bit in enumerate(oscillator.bits(band, 5))]
-    lines += ["Xring vctrl b0 b1 b2 b3 b4 ring_out ring_vdd 0 ring",
-              "Xbuffer ring_out div dcc vdd 0 buffer",
-              "* load dcc as the corrector input does",
-              "Cdcc_load dcc 0 {1f*cap_scale}"]
-    nets = ["vctrl", "ring_out", "div", "dcc"]
-    if prescaler:
-        lines += ["Xprescaler div mc prescaled vdd 0 prescaler",
-                  "Vmc mc 0 0",
-                  "* load prescaled as the counter clock input does",
-                  "Cprescaled_load prescaled 0 {0.5f*cap_scale}"]
-        nets += ["mc", "prescaled"]
-    else:
-        lines += ["* load div as the prescaler clock input does",
-                  "Cdiv_load div 0 {1.5f*cap_scale}"]
-    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
-    return "\n".join(lines) + "\n"
-
 
 def max_step(period):
     return period / STEPS_PER_PERIOD
@@ -91,8 +110,8 @@ def free_run(setup, band, control):
     """Period and the last rising edge of node 1 after the warm-up, from a short run of the free ring."""
     period = 1 / TARGET
     stop = WARM_UP + FREE_PERIODS * period * 1.2
-    deck = (f"ring free run, band {band}\n{ring_circuit(setup, band, control)}"
-            f".ic {oscillator.preset(setup)}\n.control\n"
+    deck = (f"ring free run, band {band}\n{oscillator.fixture(setup, band, control, ring_supply=True)}"
+            ".control\n"
             f"tran 0.1p {stop:.6e} 0 {max_step(period):.4g} uic\n"
             "wrdata isf-free.txt v(xring.node1)\n.endc\n.end\n")
     setup.simulate("isf-free", deck)
@@ -131,10 +150,10 @@ def kick_deck(setup, band, control, times, charges, period, scale, stem):
     stop = times[-1] + SPACING * period
     saved = " ".join(f"v({node})" for node in RING_NODES.values())
     return (f"ring kicks, band {band}, {'kicked' if scale else 'reference'}\n"
-            f"{ring_circuit(setup, band, control)}"
+            f"{oscillator.fixture(setup, band, control, ring_supply=True)}"
             "* charge kicks into node 1\n"
             f"Ikick 0 xring.node1 {kick_wave(times, charges, scale)}\n"
-            f".ic {oscillator.preset(setup)}\n.control\n"
+            ".control\n"
             f"tran 0.1p {stop:.6e} 0 {max_step(period):.4g} uic\n"
             f"wrdata {stem}.txt {saved} i(vring_supply)\n.endc\n.end\n")
 
@@ -212,7 +231,7 @@ def impulse_sensitivity(setup, band, control):
 def ring_noise_deck(setup, band, control, voltages, flicker_names):
     """The ring with its three nodes held at each instant's voltages, and .noise of each holding current."""
     lines = [f"ring noise at {INSTANTS} bias points, band {band}",
-             ring_circuit(setup, band, control, prescaler=False).rstrip(),
+             oscillator.fixture(setup, band, control, prescaler=False, ring_supply=True).rstrip(),
              "* hold the ring nodes, and read each holding current through a noiseless current-controlled source"]
     for index, (name, node) in enumerate(RING_NODES.items()):
         level = voltages[name][0]
@@ -269,28 +288,14 @@ def printed(output, names):
 
 # Pump and filter
 
-def pump_circuit(setup, control, title):
-    """Pump at the lock code with both sides on, cp held at the control voltage through a sensed source."""
-    vdd = setup.vdd
-    lines = [title, setup.includes().rstrip(),
-             "Vsupply vdd 0 {vdd}",
-             f"Vhold_cp cp 0 {control:.6f}",
-             "Hsense_cp sense_cp 0 Vhold_cp 1",
-             f"Vup up 0 {vdd:g}", "Vupb upb 0 0", f"Vdn dn 0 {vdd:g}", "Vdnb dnb 0 0",
-             "Vnoise_input noise_input 0 dc 0 ac 1"]
-    lines += [f"Vd{k} d{k} 0 {bit * vdd:g}" for k, bit in enumerate(oscillator.bits(CODE, 5))]
-    lines += ["Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
-              "Xbias ipump ifollow icorr vdd 0 bias",
-              fit.bias_loads()]
-    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("ipump", "ifollow", "icorr")]
-    return "\n".join(lines) + "\n"
-
-
-def pump_noise(condition, control):
+def pump_noise(condition, control, code):
     """ICP at the lock point and the noise current into cp with up and down both on, as in the reset pulse."""
     vdd = condition.vdd
-    title = f"pump noise at {control:.4f} V, code {CODE}"
-    circuit = pump_circuit(condition, control, title)
+    title = f"pump noise at {control:.4f} V, code {code}"
+    circuit = fit.pump_circuit(condition, title, code, "both", control)
+    circuit += ("* read the current of cp through a noiseless current-controlled source\n"
+                "Hsense_cp sense_cp 0 Vcp 1\n"
+                "Vnoise_input noise_input 0 dc 0 ac 1\n")
     start = fit.nodeset(condition, "pump-noise", circuit)
     lines = [circuit.rstrip(), start, ".control",
              f"noise v(sense_cp) vnoise_input dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1",
@@ -299,7 +304,7 @@ def pump_noise(condition, control):
              "destroy all"]
     for state, levels in {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}.items():
         lines += [f"alter v{name} dc = {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), levels)]
-        lines += ["op", "let current = i(vhold_cp)", f'echo "{state}_a = $&current"', "destroy all"]
+        lines += ["op", "let current = i(vcp)", f'echo "{state}_a = $&current"', "destroy all"]
     lines += [".endc", ".end"]
     found = printed(condition.simulate("pump-noise", "\n".join(lines) + "\n"), ["up_a", "dn_a"])
     up, down = found["up_a"], -found["dn_a"]
@@ -396,8 +401,11 @@ def plot(path, offsets, free, curves, total, rms):
 
 def run(setup):
     """Every run of the bench and the budget, giving the figures and the curves of the plot."""
-    # find the lock point and the ring's ISF and noise there
-    band, control, kv = oscillator.lock_point(setup, TARGET)
+    # calibrate on the model and find the lock point in that band
+    band, code, params = calibrated_codes(setup)
+    control, kv = lock_point(setup, band)
+
+    # measure the ring's ISF and noise there
     ring = impulse_sensitivity(setup, band, control)
     white, flicker, q_max = ring_noise(setup, band, control, ring)
     white_part, flicker_part = ring_terms(ring, white, flicker)
@@ -405,17 +413,16 @@ def run(setup):
     lags = ", ".join(f"{node} {lag:.3f}" for node, lag in ring["lags"].items())
     log(f"ring node lags behind node1, in periods: {lags}")
 
-    # measure the pump, the detector's reset pulse and the filter at the lock point
+    # measure the pump and the filter at the lock point, and take the reset pulse from the fit
     condition = fit.Condition(setup, setup.corner)
-    icp, *pump = pump_noise(condition, control)
-    reset = fit.measure_pfd(condition)["pfd_reset_s"]
+    icp, *pump = pump_noise(condition, control, code)
+    reset = params["pfd_reset_s"]
     filter_parts = filter_noise(condition, control)
-    params = fit.measure_filter(condition)
     equations = fit.loop_equations()
     impedance = equations.lock_impedance(params)
     bandwidth = equations.crossover(impedance, icp, kv, RATIO)
     margin = equations.phase_margin(impedance, icp, kv, RATIO)
-    log(f"loop at code {CODE}: ICP {icp * 1e6:.2f} uA, KV {kv / 1e9:.2f} GHz/V, crossover {bandwidth / 1e6:.2f} MHz, "
+    log(f"loop at code {code}: ICP {icp * 1e6:.2f} uA, KV {kv / 1e9:.2f} GHz/V, crossover {bandwidth / 1e6:.2f} MHz, "
         f"margin {margin:.1f} deg, reset pulse {reset * 1e12:.1f} ps")
 
     # shape every source by the loop and integrate
@@ -449,6 +456,7 @@ def run(setup):
              "kv_ghz_v": kv / 1e9,
              "reset_ps": reset * 1e12,
              "lock_band": band,
+             "lock_code": code,
              "lock_control_v": control,
              "lock_ghz": carrier / 1e9}
     return found, (offsets, free, curves, total, rms)

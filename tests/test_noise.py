@@ -195,3 +195,68 @@ def test_jitter_refuses_missing_garbled_and_unordered_input():
 def test_figure_of_merit_of_a_known_oscillator():
     assert noise.figure_of_merit(-100.0, 1e6, 1e9, 1e-3) == pytest.approx(-160.0)
     assert noise.figure_of_merit(-100.0, 1e6, 1e9, 10e-3) == pytest.approx(-150.0)
+
+
+# Calibrated code and decks of the jitter bench
+def calibration_rows():
+    return [{"ratio": 27.0, "band": 1.0, "dac": 20.0, "failed": 0.0},
+            {"ratio": 28.0, "band": 3.0, "dac": 17.0, "failed": 0.0}]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_calibrated_code_is_that_of_ratio_28_in_either_order(order):
+    import jitter
+    assert jitter.ratio_codes(calibration_rows()[::order], 28) == (3, 17)
+    assert jitter.ratio_codes(calibration_rows()[::order], 27) == (1, 20)
+
+
+def test_calibrated_code_refuses_a_failed_missing_or_garbled_row():
+    import jitter
+    from ingra.measure import MeasureError
+    rows = calibration_rows()
+    with pytest.raises(MeasureError):
+        jitter.ratio_codes(rows, 14)
+    with pytest.raises(MeasureError):
+        jitter.ratio_codes([rows[0], {**rows[1], "failed": 1.0}], 28)
+    with pytest.raises(MeasureError):
+        jitter.ratio_codes([rows[0], {**rows[1], "dac": math.nan}], 28)
+    with pytest.raises(MeasureError):
+        jitter.ratio_codes([rows[0], {key: value for key, value in rows[1].items() if key != "band"}], 28)
+    with pytest.raises(MeasureError):
+        jitter.ratio_codes(rows + [rows[1]], 28)
+
+
+class DeckSetup:
+    vdd = 0.7
+
+    @staticmethod
+    def includes():
+        return ".include header\n.include cells\n"
+
+
+def deck_lines(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.strip()}
+
+
+def test_pump_deck_sets_code_bits_low_first_and_both_sides_on():
+    from ingra import fit
+    lines = deck_lines(fit.pump_circuit(DeckSetup(), "pump", 19, "both", 0.36))
+    assert [lines[f"Vd{k}"][-1] for k in range(5)] == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    assert [lines[name][-1] for name in ("Vup", "Vupb", "Vdn", "Vdnb")] == ["{vdd}", "0", "{vdd}", "0"]
+    assert lines["Vcp"] == ["cp", "0", "0.36"]
+    lines = deck_lines(fit.pump_circuit(DeckSetup(), "pump"))
+    assert [lines[f"Vd{k}"][-1] for k in range(5)] == ["0"] * 5
+    assert [lines[name][-1] for name in ("Vup", "Vupb", "Vdn", "Vdnb")] == ["0", "{vdd}", "0", "{vdd}"]
+    with pytest.raises(fit.FitError):
+        fit.pump_circuit(DeckSetup(), "pump", 16, "up")
+
+
+def test_ring_supply_feeds_the_ring_alone():
+    from ingra import oscillator
+    lines = deck_lines(oscillator.fixture(DeckSetup(), 3, 0.36, prescaler=False, ring_supply=True))
+    assert lines["Vring_supply"] == ["ring_vdd", "0", "{vdd}"]
+    assert lines["Xring"][-3:] == ["ring_vdd", "0", "ring"]
+    assert lines["Xbuffer"][-3:] == ["vdd", "0", "buffer"]
+    lines = deck_lines(oscillator.fixture(DeckSetup(), 3, 0.36, prescaler=False))
+    assert "Vring_supply" not in lines
+    assert lines["Xring"][-3:] == ["vdd", "0", "ring"]
