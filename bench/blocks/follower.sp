@@ -19,7 +19,8 @@ Npump_load ipump ipump 0 0 nmos_lvt l=40n nfin=57 $ pump reference diode
 Ncorr_load icorr icorr 0 0 nmos_lvt l=20n nfin=4 $ corrector bias diode
 
 * drive the input through the filter resistor
-vsource source 0 dc 0.35 ac 1 pwl(0 0.35 1 0.35)
+vsource level 0 dc 0.35 ac 1 pwl(0 0.35 1 0.35)
+vripple source level dc 0 pulse(0 0 0 30p 3.94n 0 4n)
 Rsource source vin {1k*res_scale}
 
 * drive the selects with real edges
@@ -147,6 +148,22 @@ meas tran slew_rise_mv_ns max rate from=550n to=600n
 meas tran slew_fall_peak min rate from=650n to=700n
 let slew_fall_mv_ns = -slew_fall_peak
 echo "slew_fall_mv_ns = $&slew_fall_mv_ns"
+
+* Add a sawtooth of the pump's rate on 0.35 V, as mid carries it in acquisition,
+* and compare the held level with the mean of vin before and after it starts.
+echo "follower: pump ripple at the junction"
+foreach ripple 1 5
+  reset
+  alter @vsource[pwl] = [ 0 0.35 1 0.35 ]
+  alter @vripple[pulse] = [ 0 {$ripple}m 40n 30p 3.94n 0 4n ]
+  tran 20p 360n 0 50p
+  let level = v(held)-v(vin)
+  meas tran quiet avg level from=20n to=40n
+  meas tran rippled avg level from=320n to=360n
+  let shift_uv = (rippled-quiet)*1e6
+  echo "ripple_shift_{$ripple}mv_uv = $&shift_uv"
+end
+alter @vripple[pulse] = [ 0 0 0 30p 3.94n 0 4n ]
 
 * preset from vin 0.25 V to the 1/2 tap and back
 echo "follower: preset to the 1/2 tap and back"
