@@ -87,7 +87,10 @@ Cout hold vss {12p*cap_scale} $ unloaded crossover near 150 MHz at slow, 600 MHz
 * 2.27 pF for 50 ohms and 136 pF), so that the held C1 rather than hold
 * follows vin. On a ramp hold then leads vin by about the switch time
 * constant. The 750 ohm leg keeps a quarter of the feedback at high
-* frequency, which the unloaded loop needs for its margin.
+* frequency, which the unloaded loop needs for its margin. A run from zero
+* (uic) must preset beta with the held C1. Left at 0 V, it makes the follower
+* drive hold up to 0.51 V for about 10 ns, and in the loop bench at slow
+* (schematic) the held C1 still sat 0.31 mV below mid at the filter switch.
 Rbeta_top hold sense {2.25k*res_scale} $ three quarters of the 3 kilohm copy
 Rbeta_bottom sense beta {0.75k*res_scale} $ a quarter, kept as feedback at high frequency
 Cbeta beta vss {2.27p*cap_scale} $ 3 kilohms times 2.27 pF is 50 ohms times 136 pF
