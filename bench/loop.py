@@ -37,6 +37,7 @@ MODEL = ROOT / "build" / "model" / "ingra_model"
 DRIFT_PAIRS = (("cold", "hot"), ("hot", "cold"), ("low", "high"), ("high", "low"))
 
 PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
+FOLLOWER_PRESET = ("beta",)
 
 
 # Loop model
@@ -191,19 +192,30 @@ def model_bench(setup):
 # Transistor loop run
 
 def filter_nodes(setup):
-    """Nodes of the loop filter's own capacitors in the cells under test, as the loop deck names them.
+    """Nodes of the loop filter's own capacitors in the cells under test, and the follower's copy of the held C1, as the loop deck names them.
 
     The run starts from zero (uic), as at power-up, with only these nodes
     preset, because the dynamic dividers and the logic bridges keep the
-    operating point from converging.
+    operating point from converging. The follower's copy of the held C1 is
+    preset with them: left at 0 V it makes the follower drive hold up for
+    about 10 ns, and at slow the held C1 is then still 0.3 mV low at the
+    filter switch.
     """
+    text = setup.netlist.read_text()
     try:
-        nodes = netlist.capacitor_nodes(setup.netlist.read_text(), "filter")
+        nodes = netlist.capacitor_nodes(text, "filter")
+        copies = netlist.capacitor_nodes(text, "follower")
     except netlist.NetlistError as error:
         raise measure.MeasureError(f"{setup.netlist}: {error}") from error
     if not {"cp", "vctrl"} <= nodes:
         raise measure.MeasureError("the filter has no capacitor on cp or vctrl")
-    return sorted(PORTS.get(node, f"xpll.xfilter.{node}") for node in nodes | {"hold"})
+
+    # ngspice only warns about an .ic on a missing node, so check it here
+    missing = set(FOLLOWER_PRESET) - copies
+    if missing:
+        raise measure.MeasureError(f"the follower has no capacitor on {', '.join(sorted(missing))} to preset")
+    return sorted([PORTS.get(node, f"xpll.xfilter.{node}") for node in nodes | {"hold"}]
+                  + [f"xpll.xfollower.{node}" for node in FOLLOWER_PRESET])
 
 
 def control_for(setup, band):
