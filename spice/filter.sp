@@ -25,12 +25,18 @@ Cpole_held pole_held vss {C3*7/8*cap_scale}
 Cpole_fixed vctrl vss {C3/8*cap_scale}
 
 * bypass R2a in lock
-Nbypass_n mid lock_n c1 vss nmos_rvt l=20n nfin=250 $ 90 ohm at slow and 0.4 V, the trim takes it in
-Nbypass_p mid lock_p c1 vdd pmos_rvt l=20n nfin=250 $ pairs the nMOS, which is weak above 0.4 V
+* The bypass and the C1 join sit in series with R, so the loop gain follows
+* their resistance. rvt pairs have only 0.3 V of gate drive at slow and rise
+* from 83 to 175 ohm between 125 and -40 C, which a trim made hot does not see.
+* lvt pairs stay within 46 to 49 ohm there, and the trim tie is typed to match.
+* None of them touches the pump node, and each is off only with millivolts
+* across it (the follower holds hold at mid).
+Nbypass_n mid lock_n c1 vss nmos_lvt l=20n nfin=250 $ lvt: 46 ohm at slow, 49 at slow and cold, the trim takes it in
+Nbypass_p mid lock_p c1 vdd pmos_lvt l=20n nfin=250 $ pairs the nMOS, which is weak above 0.4 V
 
 * join held capacitors in lock
-Nzero_join_n zero_held lock_n c1 vss nmos_rvt l=20n nfin=250 $ in series with 8/9 of C1, so sized as the bypass
-Nzero_join_p zero_held lock_p c1 vdd pmos_rvt l=20n nfin=250 $ as the nMOS
+Nzero_join_n zero_held lock_n c1 vss nmos_lvt l=20n nfin=250 $ in series with 8/9 of C1, so sized and typed as the bypass
+Nzero_join_p zero_held lock_p c1 vdd pmos_lvt l=20n nfin=250 $ as the nMOS
 Nshunt_join_n shunt_held lock_n cp vss nmos_rvt l=20n nfin=250 $ 65 ohm with 8.6 pF puts the zero at 280 MHz
 Nshunt_join_p shunt_held lock_p cp vdd pmos_rvt l=20n nfin=250 $ as the nMOS
 Npole_join_n pole_held lock_n vctrl vss nmos_rvt l=20n nfin=88 $ 250 ohm with 2.8 pF puts the zero at 230 MHz
@@ -63,8 +69,8 @@ Npreset_vctrl_p vctrl preset_b hold vdd pmos_rvt l=20n nfin=11 $ as the nMOS
 * tie the C1 side of R to hold in trim
 * The pump current then meets R plus this switch, while the loop in lock sees R
 * plus about one bypass. Equal sizes let the trim track the lock-state zero.
-Ntrim_tie_n mid trim_n hold vss nmos_rvt l=20n nfin=250 $ as the bypass
-Ntrim_tie_p mid trim_p hold vdd pmos_rvt l=20n nfin=250 $ as the bypass
+Ntrim_tie_n mid trim_n hold vss nmos_lvt l=20n nfin=250 $ as the bypass
+Ntrim_tie_p mid trim_p hold vdd pmos_lvt l=20n nfin=250 $ as the bypass
 
 * buffer controls
 Nwide_inv_n wide_b wide vss vss nmos_lvt l=20n nfin=2 $ light load on the logic
