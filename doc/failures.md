@@ -30,6 +30,8 @@ Each failure met while the loop was built, with its cause and its fix. Block fai
 
 The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end at the slow and fast corners. Its evidence at the corners is the vco bench, which counts wrong feedback periods at ratios 28, 27 and 15 with the ring at its top frequency.
 
+**Divider check below the pump's reach.** The vco bench checked the dividers with vctrl 0.2 V below the supply. The pump at code 31 with up held charges the wide filter to within 1.1 mV of the supply at every corner. There band 0 runs at 12.92 GHz at tt, against 10.91 GHz at the old point, and at 16.68 GHz at fast (vco bench, schematic). The bench and the fit now measure that limit and check the dividers there, and `fb` is timed at 750 ps in the flow, because 900 ps did not cover 16.68 GHz over 14.
+
 ## PFD and pump
 
 **Static error of −59 ps at code 0.** Channel charge of 48-fin switches, and up and down drive waveforms that were not mirror images. The switches are 16 and 12 fins, the output pairs are cross-coupled, and the driver ratios are matched.
@@ -45,6 +47,10 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **Floating nodes at −40 °C.** With static inputs, the flip-flop outputs and `near` floated and the operating point gave NaN. Weak keepers hold them.
 
 **Dump follower saturated at code 31.** In the pump bench at fast, code 31, 0.25 V, seed 1, the 4.7 µA dump follower could not take the idle difference of the up and down currents, so the dump node sat 274 mV above cp and took about 8 cycles to recover after each pulse. The steady zero-charge offset was about −27.5 ps. The follower is four times wider at the same current density (19 µA tail), which holds dump within 23 mV of cp in every case, and that case is now −5.8 ps.
+
+**Spur fit read the settling drift.** The pump bench fitted the 250 MHz ripple with a straight line over two cycles, which took the drift of vctrl after the start as ripple (0.35 µV at tt). A quadratic drift over three cycles reads 0.15 µV at tt, against a floor of 0.055 µV found by the same fit at 375 and 625 MHz, where the run holds nothing. At slow and fast the ripple lies below that floor (pump bench, schematic), so the spur figure is the larger of the two and is not called a bound.
+
+**Post-cycle detector state does not stand in for a lead cycle.** Starting each pump case from the detector state that a lead cycle leaves moved a trial zero by 0.13 ps at fast, and moved zeros by up to 0.36 ps at code 0. Forcing every node of the detector, pump, bias, follower and filter left the first cycle's charge at 2.44 aC against 1.22 aC after a lead cycle (tt, 0.35 V, seed 4). The lead-cycle start itself moves by 0.11 ps at fast when the largest step goes from 50 to 40 ps, so the gap is at the numerical floor of a code-0 charge. The lead cycle stays, and the state start is a bench option (`--state-start`).
 
 ## Bias and follower
 
@@ -82,6 +88,12 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Held C1 slow to preset.** At slow, the held part of C1 was 7 mV off after a 100 ns preset through 44 fins. The switch had 88 fins, and after the second rescale it has 176.
 
+**Third pole and b out of reach as exact poles with a small R3.** With R3 at 1.25 kΩ, no C2 and C3 put the network's poles at 12.25 times the zero and at 40 MHz together. With C1/(C2 + C3) at 11.25, the upper pole cannot fall below 53 MHz (scan of the filter network in the loop equations). C2 and C3 now act as one shunt below the third pole, C1/(C2 + C3) = 11.25 with C2 = 9.2 pF and C3 = 3.2 pF, and R3·C3 = 4 ns. The network's phase from 3 to 5 MHz is within 0.5° of an ideal b = 11.25 filter with a separate 40 MHz pole, and it passes 1.3 times that filter's 250 MHz ripple.
+
+**Locked margin short at slow and cold.** With the new R3 and C3 the model bench gave 42.3° at slow and 41.2° at slow and cold, where a loop calibrated at 125 °C runs at −40 °C at ratio 28, its ring gain 45% higher and ICP 7% lower (`signoff sim signoff/ingra.toml model --corner slow --at temp=-40`, model). The trim's target TRIM_K fell from 2532 to 2485. Once the fit measured the filter at every condition, the same case read 39.2° at slow and 38.9° at slow and cold, because the rvt R2a bypass and C1 join rise from 83 Ω at 125 °C to 175 Ω at −40 °C with only 0.3 V of gate drive, and the trim made hot does not see that. The bypass, the C1 join and the trim tie are lvt now, 46 to 49 Ω over the same span, and the model bench gives 43.4° at slow and 43.3° at slow and cold (model, `python3 bench/loop.py model --corner slow` and the `signoff sim` above).
+
+**Fit's pump sweep failed at slow, −40 °C, 0.735 V with doubled wires, not mended.** The doubled-wire run that `signoff sim ... --corner slow --at temp=-40` adds stopped in the pump's DC sweep at its high-supply drift condition ("Timestep too small" at node ipump, cp at 0.25 V). The same condition with 0.15 fF wires fits. No row runs that combination.
+
 ## Corrector
 
 **Single-stage integrator.** Its open-loop gain of 19 to 24 left about 0.7% residual duty error. The amplifier is a two-stage active-RC integrator with a gain of 220 at slow.
@@ -94,7 +106,13 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Amplifier offset of 4.4 mV.** Mostly the load mirror. 10 kΩ source degeneration with an lvt input pair gives 3.2 mV sigma, 0.44 to 0.49% of duty.
 
-**Limit cycle at fast with slow passives, not mended.** At ff, −40 °C, resistors +20% and capacitors +10% (`make crossings`), seed 4 at 7 GHz and input 60% swings between 41 and 60% duty at about 300 MHz and never settles, and the same seed at input 40% rings down only slowly. The bias current follows 1/res_scale, so the starved stages get about 8 µA there, the second stage no longer reaches the rails in a 7 GHz half period, and each edge remembers the one before. The duty gain rises to about 18 V/V, which puts the loop's crossover above the 170 MHz sensor pole (loop gain 1.0 at 0° measured at 292 MHz, schematic). A 6-fin steering tail (15 µA) settles the case, but it uses up the correction range at ss with resistors −20% and capacitors −10%, where one case then fails to settle and the 3.5 GHz cases read 45.4 to 46.7%. It was withdrawn, and the case is listed as unmet. Biasing the steering current apart from the resistor spread is the likely mend.
+**Limit cycle at fast with slow passives.** At ff, −40 °C, resistors +20% and capacitors +10%, seed 4 at 7 GHz and input 60% swung between 41 and 60% duty at about 300 MHz. The bias current follows 1/res_scale, so the second starved stage no longer reached the rails in a 7 GHz half period and the duty gain rose to about 18 V/V. Tone injection at the steering gate read 23° at 207 MHz (development copy of the duty deck). A 24 kΩ resistor in series with the integrating capacitor now cancels the sensor pole at every corner, because both are RC products of the same spread, and a 15 µA steering tail keeps the slow side switching. The duty bench reads 74.2° at 166 MHz there (`signoff sim`, duty, fast with res_scale 1.2 and cap_scale 1.1, schematic).
+
+**Wider steering tail cost the stretch range.** A 15 µA tail into the 2-fin pMOS diodes pulled stretch_p down onto the steering source at ss with resistors −20% and capacitors −10%. Nstretch went into triode and Nshrink still carried 1.9 µA at full steer, so a 60% input at 3.5 GHz reached only 49.5% (operating point and forced-control sweep of a development copy). 4-fin diodes, with 8-fin heads and feet to keep the ratio of 2, reach 54.9% at the same control.
+
+**Control at the top of the amplifier's swing.** With the steering pair against mid, a 60% input at 3.5 GHz at ss with resistors −20% needed 518 to 526 mV of control for seeds 1, 6 and 9. There the amplifier's output device leaves saturation, so the spine stayed at 48.26% (duty bench, `signoff sim` at slow with res_scale 0.8 and cap_scale 0.9). The pair now compares the control with a tap at 0.4 of the supply, which keeps the control between 152 and 438 mV there and the error at 0.96%.
+
+**Lowest tone taken as the phase reference.** The first margin reader took the loop's phase from the lowest tone. At 25 MHz the drive side carried only 1/|T| of the injection, so at fast with slow passives it read +57° and a margin of −337°. The margin now uses only the two tones on either side of each crossing (development harness of the duty bench).
 
 **Duty bench stopped at the first unsettled case.** A case whose last window lay outside the settling band raised an error inside the reading, which ended the bench with a message that named no case. Such a case is now kept as a miss and logged as not settled, and the bench still exits 1.
 
@@ -115,6 +133,8 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **Search limit too tight at the fast corner.** A search that ended more than 26 counts (10%) from 256 marked the ratio failed. At fast the slowest band runs at 4.4 GHz at the 0.3675 V tap, so ratios 14 to 16 failed, although band 31 reaches 3.5 GHz at 0.30 V. Band steps of at most 7% can't span wider, so the limit is 77 counts (30%), which only the end bands meet, at the extreme corners. A ratio that passes the search but can't lock is still caught by the Acquire timer.
 
 **A DAC code one step off after a second pass.** A 1024-cycle trim count can differ by one fb edge with the phase at its start, so where a code boundary falls inside that spread two passes keep neighbouring codes (ratio 27 at tt: difference 214 against 213, code 7 against 8). The logic bench accepts a code within one step of the clean pass, and the band must match exactly.
+
+**Wrong outputs in reset passed the logic bench.** The logic bench read only `reset_unknowns` from the reset test and ignored its exit status, so an output that was known but wrong in reset still passed. A change planted in a scratch copy that drives `p` and `s0` from ratio 27 for a strapped ratio of 31 in reset gave `reset_wrong = 75` and `reset_unknowns = 0`, and the old bench passed it. The bench now fails on any failure of the test and prints the test's own lines.
 
 ## SPICE and benches
 
@@ -156,6 +176,10 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Control variables shadowed by node names.** In the ring block bench, variables named `b1` to `b4` became the band-bit node vectors after a transient, so vctrl seemed not to step. They were renamed.
 
+**Gmin stepping left the filter's switch gates off the supply.** With every signal node of the filter on a source, the devices' internal nodes make the matrix singular, and ngspice falls into dynamic gmin stepping (about 280 iterations an operating point). At 125 °C it ended with the preset gates at 0.7031 V on a 0.7 V supply, which moved the preset ties 1.5% (filter fit, tt at 125 °C, schematic). Source stepping alone failed at slow and −40 °C. `.option rshunt=1e12` gives 0.69997 V and converges at every condition.
+
+**The sweeps nearly missed a filter with a larger R3 short.** The model gave `mid` no capacitor. With the R3 short at 176 fins the wide-state sweeps missed the network by 0.92% against the fit's 1% limit (scratch filter at fast and 125 °C, schematic). `mid` now has its capacitance, measured in the wide state, and the worst miss is 0.41%.
+
 ## Logic layout
 
 **Reset release bound that could never be met.** The bound from `rst_n` to the `fb` counter was first set to one `fb` period, 900 ps, and failed by 139 ps in the flow's timing. `set_max_delay` from a port counts the port's 1 ns input delay as well, so the bound is 1900 ps, the input delay and one `fb` period.
@@ -164,9 +188,11 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Flow three times its CPU budget.** The flow takes about 31 CPU minutes against the 10 that the plan allows, 20 of them in detailed routing. Area mapping gave more cells, and a lower placement density or a 25% utilisation cut the router's time by at most a sixth. Every reference-domain register is a falling-edge flop with an asynchronous reset, which the kit's library lacks, so each becomes a set-reset flop with its own clock inverter and tie cell, about a fifth of the 4021 cells. The layout fault therefore runs at release only.
 
+**Lower utilisation did not shorten routing.** At 25% core utilisation the flow bench took 25.4 CPU minutes, 16.8 of them in detailed routing, the same as at 40% on the same machine. With the placement density also lowered to 0.30 it took 27.4. Most of the router's time goes into its first two iterations, 7 to 8 CPU minutes each, whatever the die size. The cause was not found, so the floorplan stays at 40%.
+
 ## Noise and jitter
 
-**R3 over its share of the jitter budget.** The budget gave R and R3 together 1.4 ps, and the jitter bench at tt (`python3 bench/jitter.py --corner tt`, schematic noise in the model's loop equations) finds 3.27 ps from R3 alone and 3.79 ps in all, against 5 ps. R3's 5 kΩ puts about 9 nV/√Hz on vctrl with nothing below its 40 MHz pole to filter it, and the ring gain at the 7 GHz lock point is 20.2 GHz/V rather than the 16 GHz/V of the filter's design point. The row is met, so the filter was left as it is. R3 = 1.25 kΩ with C3 = 3.2 pF keeps the pole and would bring the total near 2.5 ps by scaling, but that was not simulated and the phase margin would have to be checked again.
+**R3 over its share of the jitter budget.** The budget gave R and R3 together 1.4 ps, and the jitter bench at tt found 3.27 ps from R3 alone and 3.79 ps in all, against 5 ps. R3's 5 kΩ put about 9 nV/√Hz on vctrl with nothing below its 40 MHz pole to filter it, and the ring gain at the 7 GHz lock point is 20.2 GHz/V rather than the 16 GHz/V of the filter's design point. R3 is now 1.25 kΩ with C3 = 3.2 pF, and the held C3's join, hold and short switches are scaled with C3, which gives 1.49 ps from R3 and 2.36 ps in all (`make jitter`, estimate, before the lvt bypass).
 
 **Device parts of `.noise` missing.** ngspice keeps each device's part of the output noise (`onoise_<device>_1overf`) only when the sweep has a points-per-summary argument, and `wrdata` stopped on a missing vector. Every `noise` line of the bench ends with a summary count of 1.
 
@@ -186,3 +212,8 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Held C1 joining at the wrong voltage after the rescale.** With C1 at 140 pF, the 88-fin hold switch (256 Ω) kept the held 8/9 of C1 32 ns behind the mean of vctrl, and in the loop model at tt the phase went to −65 ps after the filter switch. A faster hold overshoots the other way, because holding C1 at the mean of vctrl carries the whole proportional correction into the integrator. With a 176-fin switch the loop run at tt settled (21 cycles within 20 ps, `python3 bench/loop.py loop --corner tt`, schematic), but at fast the phase overshot to +30 ps and stayed there (0 cycles), as the faster follower and switch at fast shorten the lag. The follower now takes its input from `mid`, the junction of R and R2a, two thirds of the way from C1 to cp, whose mean keeps the mean of vctrl across the switch without relying on a lag, and the C1 hold switch has 352 fins (6 ns). In the loop model on the sets fitted at tt and fast, the error over the last 10 of 40 cycles is then within 10 ps at both, and within 16 ps for loop gains from 0.9 to 1.25 of nominal.
 
+**A drift run counted a ratio that never locked.** The model's sweep wrote a ratio that had not locked by the end of its window with failed 0 and its last 50 cycles' mean, and the model bench took that as a lock point with a margin. The sweep now marks the ratio missed with vctrl nan and lists it, and `bench/loop.py` fails on any miss and names the ratio and run. A drift from `tests/cases/model_example.txt` to the same ring 1.5 times faster missed all 15 ratios with failed 0 (`tests/test_model_misses.py`, model).
+
+**The filter fit read the subcircuit's parameters.** The fit took R, C1, C2, R3 and C3 from the `.subckt` line, and the model typed the held fractions and scaled one switch resistance by fins, so a held C3 typed wrong on its device line left pm_lock unchanged. The fit now measures the filter's admittance in every state at each condition and checks the fitted network against impedance sweeps within 1%. With the held C3 typed as 7 C3 the model bench at tt gives pm_lock 21.7° against 46.8° (`python3 bench/loop.py model --corner tt` on a patched copy, model).
+
+**Held C1 lifted by the loop run's start from zero.** At slow the held 8/9 of C1 joined 0.31 mV below the period mean of mid on transistors, while the model had it 0.09 mV above, and the two differed by 15.4% (`python3 bench/loop.py loop --corner slow`, schematic and model). Short decks of the PFD, pump, filter and follower at slow showed that pump ripple on mid of up to 1 mV peak to peak moves the held level by less than 3 µV. The cause was the start: the follower's copy of the held C1 began at 0 V, so the follower drove hold to 0.51 V for 10 ns, and its gate-node leads had not recovered by the switch. With the copy preset alongside the filter, the held C1 joins 0.07 mV above mid and the agreement at slow was 7.9% on the filter with R3 at 5 kΩ.
