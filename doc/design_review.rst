@@ -139,3 +139,63 @@ The plan was revised after the first loop had been built and measured, and read 
      - The vco bench runs its bands in one deck (about 7 CPU minutes a corner, against 16 before on the same machine), the loop run is 40 cycles, and the model bench fits in about 4.
      - CPU time printed by ``.ci/run`` and each bench's CPU minutes in the README. The circuit faults rerun the model and duty benches, the logic fault the logic bench and the layout fault the flow bench.
 
+
+Findings on the signed-off loop
+-------------------------------
+
+After the whole specification was built and signed off at the three corners, the loop was read again as a design review: the netlists, the corner waveforms, the crossing report and every bench against the rows it feeds, with transistor runs in cases the benches never ran. The model held up in those runs (drift cases within 6 mV, lock margin within 1°, a relock at fast in the same cycle). Findings 17 to 25 are the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The model bench took a drift or calibration run's control voltage without looking at its misses. A ratio that never locked was written with failed = 0 and the mean of its last 50 cycles, and given a margin.
+     - Serious
+     - The model marks a ratio that misses (missed 1, vctrl nan, and a printed count), and ``bench/loop.py`` fails on any miss in a calibration, change or drift run, naming the ratio and the run.
+     - Model and loop benches at every corner. ``tests/test_model_misses.py`` runs the built model on a drift to a ring 1.5 times faster, in which every ratio misses, and checks that the bench fails.
+   * - 18
+     - The fit read R, C1, C2, R3 and C3 from the filter subcircuit's parameters, and the model typed the held fractions and switch sizes. A slip on a device line left pm_lock unchanged, and the planted C3 fault edited exactly the line the fit read.
+     - Serious
+     - The fit measures the filter's short-circuit admittance in lock, wide, preset and trim at every condition, fits R, R2a, R3, C1, C2, C3, the capacitance of ``mid``, the held fractions and twelve switch resistances to it, and checks the fitted network against impedance sweeps in every state within 1%. The model takes every one of them from the parameter file. The planted C3 fault now types the held C3 as 7 C3 on its device line.
+     - Rows margin_lock and margin_wide (model bench). The planted fault ``pole_capacitor_typed.patch``: pm_lock 21.7° against 46.8° at tt on a patched copy. ``tests/test_fit.py`` (known networks recovered, a value wrong by a factor of 2 missing the sweeps, garbled sweeps refused).
+   * - 19
+     - divider_top checked the dividers with the control voltage 0.2 V below the supply, a typed figure. The pump reaches within 1.1 mV of the supply, where band 0 runs at 16.68 GHz at fast, above what the flow's 900 ps feedback clock covered at ratio 14.
+     - Moderate
+     - The vco bench and the fit measure where the pump stops rising (up held at code 31 on the wide filter, the follower and the ring's gates) and check the dividers at ratios 15, 27 and 28 with band 0 there. The SDC times ``fb`` at 750 ps, and the two bounds across the ``fb`` crossing follow it.
+     - Row divider_top (vco bench, every corner): tops of 12.92, 9.65 and 16.68 GHz at tt, slow and fast, no wrong period. Flow bench with ``fb`` at 750 ps (rows slack_setup, slack_hold, route).
+   * - 20
+     - The logic bench printed reset_unknowns and exited 0 even when the reset test stopped on a wrong output.
+     - Serious
+     - Any failure of the reset test (a wrong output, an unknown, a non-zero exit, a missing or garbled count) fails the logic bench, which prints the test's own lines.
+     - Rows logic_bench and logic_reset. ``tests/test_logic_reset.py`` with captured outputs of a wrong output in reset, an unknown output and a test that stopped early.
+   * - 21
+     - At ff with resistors +20% and capacitors +10%, the corrector limit-cycled at 300 MHz (seed 4, 7 GHz, 60% input). Its bias follows 1/R, the second starved stage stopped reaching the rails, and the duty gain rose to 18 V/V, above the sensor pole.
+     - Serious
+     - A resistor in series with the integrating capacitor cancels the sensor pole at every corner, because both are RC products of the same spread. A 15 µA steering tail into 4-fin diodes keeps both starved stages switching, and the steering pair compares the control with 0.4 of the supply so that the amplifier keeps its swing at ss with resistors −20%.
+     - Duty bench figure loop_margin_deg from tone injection across the steering gates after each 7 GHz run. Project rows duty_margin (every corner) and, at fast with res_scale 1.2 and cap_scale 1.1, duty_fast_passives_slow and duty_margin_fast_passives_slow. Development runs gave 71.4° at slow and cold and 74.2° at fast with slow passives.
+   * - 22
+     - The lock margin was 40.5° at slow and 39.4° at slow and cold. Calibrated hot and run cold, the ring gain rises about 45%, while the reverse drift keeps 48°.
+     - Serious
+     - The trim's target TRIM_K falls 2% (2532 to 2485), which centres the nominal crossover between the drift directions. The measured fit then showed the rvt R2a bypass and C1 join doubling from hot to cold at slow, which cost another 4°. They are lvt now, with the trim tie to match.
+     - Row margin_lock at every corner, over every ratio and drift case, and the project row margin_lock_slow_cold (model bench at slow and −40 °C).
+   * - 23
+     - R3 (5 kΩ) gave 3.27 ps of the 3.79 ps jitter estimate. Its noise reaches the ring unfiltered between 4 and 40 MHz.
+     - Moderate
+     - R3 = 1.25 kΩ and C3 = 3.2 pF keep the 40 MHz section pole, with C2 = 9.2 pF so that C1/(C2 + C3) stays 11.25. The held C3's join (88 fins), hold (44) and the R3 short (176) scale with C3.
+     - Row jitter and ``doc/phase_noise.png`` (``make jitter``).
+   * - 24
+     - At slow the held C1 joined 0.32 mV below the mean of the junction of R and R2a on transistors, and the model and the transistors differed by 15%.
+     - Serious
+     - The cause was the loop run's start, not the follower's response to the pump pulses (less than 3 µV of shift for up to 1 mV of ripple). The follower's copy of the held C1 started at 0 V, so the follower drove hold up for 10 ns. The loop run presets that copy with the filter.
+     - Row agreement (loop bench, every corner). ``tests/test_loop_presets.py``. Ripple figures of the follower block bench (outside CI).
+   * - 25
+     - The jitter bench used a typed pump code 16 where calibration gives 17 at ratio 28. The spur was called an upper bound with nothing that made it one. The power row omitted the logic.
+     - Moderate
+     - The jitter bench fits the model and takes the band and code that calibration gives ratio 28. The pump bench prints the spur's numerical floor (the same fit at 375 and 625 MHz) and takes the larger of the two. The flow bench prints the routed logic's power, which the datasheet lists beside the power row.
+     - Rows jitter and spur. Datasheet row logic_power (flow bench).

@@ -108,3 +108,42 @@ def test_a_flow_log_without_one_good_logic_power_fails(tmp_path, text):
 def test_a_missing_flow_log_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_logic_power(tmp_path / "command.log")
+
+
+def test_headline_takes_the_worst_corner_in_both_orders():
+    values = {("phase_error", "tt"): 15.0, ("phase_error", "slow"): 15.9, ("phase_error", "fast"): 13.8,
+              ("margin_lock", "tt"): 46.8, ("margin_lock", "slow"): 43.4, ("margin_lock", "fast"): 49.0}
+    lines = datasheet.headline(ROWS, values, "a run", ["phase_error", "margin_lock"])
+    found = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[1:-1]]
+             for line in lines if line.startswith("| ") and "---" not in line and "Row" not in line}
+    assert found["Static phase error"][1:4] == ["≤ 25 ps", "15.9 ps", "slow"]
+    assert found["Lock margin"][1:4] == ["≥ 40 deg", "43.4 deg", "slow"]
+    reordered = dict(reversed(list(values.items())))
+    assert datasheet.headline(ROWS, reordered, "a run", ["phase_error", "margin_lock"]) == lines
+
+
+def test_headline_of_a_row_with_both_limits_takes_the_nearer_edge():
+    row = {"name": "bw", "figure": "model.bw_lock_mhz", "min": 3.2, "max": 4.8, "unit": "MHz", "about": "Bandwidth"}
+    lines = datasheet.headline([row], {("bw", "tt"): 4.5, ("bw", "slow"): 3.6}, "a run", ["bw"])
+    assert "| 4.5 MHz | tt |" in lines[-3]
+
+
+def test_headline_without_a_value_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.headline(ROWS, {("phase_error", "tt"): 15.0}, "a run", ["phase_error", "margin_lock"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.headline(ROWS, {("phase_error", "tt"): 15.0}, "a run", ["nothing"])
+
+
+def test_project_rows_join_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "duty"\nfigure = "duty.error_pct"\nmax = 3\nabout = "Duty error"\n')
+    project = tmp_path / "project.toml"
+    project.write_text('[[spec]]\nname = "duty_margin"\nfigure = "duty.loop_margin_deg"\nmin = 45\n'
+                       'about = "Duty loop margin"\n')
+    rows = datasheet.read_limits(limits, project)
+    assert [row["name"] for row in rows] == ["duty", "duty_margin"]
+    assert rows[1]["about"] == "Duty loop margin (project row)"
+    project.write_text('[[spec]]\nname = "duty"\nfigure = "duty.error_pct"\nmax = 3\nabout = "Again"\n')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_limits(limits, project)
