@@ -177,7 +177,12 @@ def locked_circuit(setup, control, code, waves, held):
     feedback.
     """
     reference, early, late = waves
-    lines = [setup.includes(), f".option method=trap chgtol={CHARGE_TOLERANCE:g}"]
+
+    # Shunt every node with 1 Tohm. With every filter node on a source, the
+    # switches' internal nodes left the matrix singular at slow, 0.45 V and
+    # code 31 once C3's switches were scaled up, and the operating point failed.
+    # The shunts carry 0.5 pA, against the 0.25 nA of an attocoulomb a period.
+    lines = [setup.includes(), f".option method=trap chgtol={CHARGE_TOLERANCE:g} rshunt=1e12"]
     lines += detector_lines(setup, reference, early, late, code)
     # A free filter capacitor would carry any disturbance into the count for
     # tens of nanoseconds, through the switches that join it.
