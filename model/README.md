@@ -41,7 +41,7 @@ The filter is the network of `spice/filter.sp` (see its table below). Each resis
 
 Lock means neither `wide` nor `preset`. The logic drives `wide` with `preset` and with `trim`, so the held capacitors sit on the follower in both. In the schematic C3/8 stays on vctrl in every state and C2 gives up as much, and the fit finds the fractions that result.
 
-The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is the junction of R and R2a (`mid`, tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). `mid` is a node of the filter network like the others. Between samples the input is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on `mid` in the wide state, as the transistor follower does. The transistor follower feeds back through a copy of the C1 hold switch and the held C1, so there the held C1, not the follower output, follows the input. The model drives its output to the input and leaves the held C1 one switch time constant behind (about 6 ns), so it overstates the lag of the held C1 at the filter switch. The loop bench's settling_error, at most 15.3% (slow, 2026-12-20), includes that difference.
+The follower output slews at `follower_slew_v_s` while its error asks for more, and otherwise follows its input plus `follower_offset_v` as a single pole at `follower_bandwidth_hz`. Its input is the junction of R and R2a (`mid`, tap code 00) or `tap_volts` in the order 3/7, 1/2, 4/7 (codes 01, 10, 11). `mid` is a node of the filter network like the others. Between samples the input is taken to ramp, and the filter holds the follower output of the last sample. The single pole averages the ripple that the pump pulses leave on `mid` in the wide state, as the transistor follower does. The transistor follower feeds back through a copy of the C1 hold switch and the held C1, so there the held C1, not the follower output, follows the input. The model drives its output to the input and leaves the held C1 one switch time constant behind (about 6 ns), so it overstates the lag of the held C1 at the filter switch. The loop bench's settling_error includes that difference: 3.8% at tt and 8.3% at slow in its development runs (`python3 bench/loop.py loop --corner C`, schematic against model).
 
 ## Time steps
 

@@ -88,11 +88,11 @@ The kept count must lie within 77 of 256 (about 30%). A larger distance marks th
 
 The trim follows the search at the kept band with DAC code 8. The follower holds the C1 side of R at the 1/2 tap, and the PFD holds the pump up (trim up), so the control voltage sits at the tap plus ICP·R. After 32 edges the sequencer counts fb over 1024 edges. The PFD then holds the pump down (trim down), and the count is repeated. The difference D = count up − count down is proportional to KV·ICP·R/N, and the stored code is
 
-code = round(TRIM_K / D − 2.82), clamped to 0 to 31, with TRIM_K = 2532.
+code = round(TRIM_K / D − 2.82), clamped to 0 to 31, with TRIM_K = 2485.
 
-TRIM_K is (2.82 + 16) times the difference expected at the typical corner with code 8 (134.5, the mean over the ratios of the loop model fitted at tt), so the typical corner trims to code 16. The code is computed exactly in integers as floor((100·TRIM_K − 232·D)/(100·D)), one quotient bit per edge, and is stored 7 edges after the trim down count is read.
+TRIM_K sets the loop gain that every ratio is trimmed to. It is 2% below (2.82 + 16) times the difference expected at the typical corner with code 8 (134.5, the mean over the ratios of the loop model fitted at tt), which centres the locked crossover between a loop calibrated hot and run cold, whose ring gain rises about 45%, and the reverse. The code is computed exactly in integers as floor((100·TRIM_K − 232·D)/(100·D)), one quotient bit per edge, and is stored 7 edges after the trim down count is read.
 
-D must lie within 60 to 1122 (TRIM_DIFFERENCE_MIN and TRIM_DIFFERENCE_MAX, which follow TRIM_K). Within these limits the clamped code keeps the loop gain within 0.8 to 1.25 of nominal. A D outside them, zero and negative values included, marks the ratio failed and stores DAC code 16.
+D must lie within 59 to 1101 (TRIM_DIFFERENCE_MIN and TRIM_DIFFERENCE_MAX, which follow TRIM_K). Within these limits the clamped code keeps the loop gain within 0.8 to 1.25 of nominal. A D outside them, zero and negative values included, marks the ratio failed and stores DAC code 16.
 
 ### Calibration time
 
