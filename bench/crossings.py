@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 from ingra import sweeps
 from ingra.corner import header as corner_header
@@ -96,6 +97,30 @@ def bound(least, most):
     return f"at least {least:g}" if least is not None else f"at most {most:g}"
 
 
+def rows_with_settings():
+    """The about text of every row that carries its own settings (at), in the limits or the project's rows.
+
+    A crossing's settings join a row's own, so such a row runs at neither point
+    at a crossing, and the report leaves it out.
+    """
+    found = set()
+    for name in ("ingra.limits.toml", "ingra.toml"):
+        with open(ROOT / "signoff" / name, "rb") as handle:
+            found |= {row["about"] for row in tomllib.load(handle).get("spec", []) if "at" in row}
+    return found
+
+
+def bench_failures(crossing):
+    """(bench, message) of every bench that failed in a crossing's signoff sim call."""
+    found = []
+    for path in sorted((ROOT / "build" / "crossings" / crossing / "sim" / "spec").glob("*/*/command.log")):
+        bench, where = path.parts[-3], path.parts[-2]
+        for line in path.read_text().splitlines():
+            if "bench failed:" in line:
+                found.append((f"{bench} ({where})", line.split("bench failed:", 1)[1].strip()))
+    return found
+
+
 def report(blocks, reused, rows, path):
     lines = [
         "# Crossings",
@@ -149,13 +174,21 @@ def report(blocks, reused, rows, path):
     lines += ["", "## Rows of the vco, model and duty benches", "",
               "| Row | Limit | Unit | " + " | ".join(name for name, *_ in CROSSINGS) + " |",
               "|---|---|---|" + "---|" * len(CROSSINGS)]
-    names = list(dict.fromkeys(row["Row"] for table in rows.values() for row in table))
+    own = rows_with_settings()
+    names = [name for name in dict.fromkeys(row["Row"] for table in rows.values() for row in table)
+             if name not in own]
     for name in names:
         found = {crossing: next((row for row in rows[crossing] if row["Row"] == name), None)
                  for crossing, *_ in CROSSINGS}
         first = next(row for row in found.values() if row)
         cells = [("not run" if row is None else f"{row['Worst']} ({row['Status']})") for row in found.values()]
         lines.append(f"| {name} | {first['Limit']} | {first['Unit']} | " + " | ".join(cells) + " |")
+    lines += ["", "Rows that carry settings of their own (the doubled wire loads and the crossings kept as rows)",
+              "are left out, because a crossing's settings join theirs."]
+    failures = [(crossing, bench, message) for crossing, *_ in CROSSINGS for bench, message in bench_failures(crossing)]
+    if failures:
+        lines += ["", "Benches that stopped, so that their rows were not measured there:", ""]
+        lines += [f"- {bench} at {crossing}: {message}" for crossing, bench, message in failures]
     path.write_text("\n".join(lines) + "\n")
 
 

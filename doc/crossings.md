@@ -8,7 +8,7 @@ corner's process to the other ends that the specification's ranges allow. The bl
 the model bench (model fitted at the same point) and the duty bench (schematic, the corrector's
 shortest bench) run through `signoff sim` at the nominal wire load. Misses are listed, not hidden.
 
-Run of 2026-12-21 at commit 33f926d-dirty.
+Run of 2026-12-21 at commit 6160a61-dirty.
 
 | Crossing | Conditions |
 |---|---|
@@ -26,8 +26,8 @@ with up to 3 mV of follower offset, so its step is held to the specification's 1
 |---|---|---|---|---|---|---|
 | bias | cold_to_25c_ratio | 0.9 to 1.1 | 1.008 | 1.007 | 1.013 | 1.004 |
 | bias | hot_to_25c_ratio | 0.9 to 1.1 | 0.9998 | 1 | 0.9917 | 1.006 |
-| filter | switch_step_mv | -15 to 15 | 2.663 | -2.683 | -2.676 | 2.689 |
-| follower | offset_max_mv | at most 0.1 | 0.1335 (missed) | 0.08648 | 0.1281 (missed) | 0.02229 |
+| filter | switch_step_mv | -15 to 15 | 2.685 | -2.689 | 2.683 | 2.703 |
+| follower | offset_max_mv | at most 0.1 | 0.1335 (missed) | 0.08648 | 0.1281 (missed) | 0.0223 |
 | pfd | reset_up_ps | 20 to 35 | 28.21 | 26.14 | 33.86 | 20.97 |
 | pfd | reset_dn_ps | 20 to 35 | 28.54 | 26.59 | 34.48 | 21.08 |
 | pfd | mode_errors | at most 0 | 0 | 0 | 0 | 0 |
@@ -45,20 +45,25 @@ The vco, model and duty rows at fast_hot_low, fast_passives_slow, slow_cold, slo
 
 | Row | Limit | Unit | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|---|
-| Lowest frequency reached, any band, control voltage 0.25 to 0.45 V | at most 3.5 | GHz | 1.522 (met on the schematic) | 2.9347 (met on the schematic) | 1.9159 (met on the schematic) | 2.671 (met on the schematic) |
+| Lowest frequency reached, any band, control voltage 0.25 to 0.45 V | at most 3.5 | GHz | 1.5218 (met on the schematic) | 2.9343 (met on the schematic) | 1.9157 (met on the schematic) | 2.6708 (met on the schematic) |
 | Highest frequency reached, any band, control voltage 0.25 to 0.45 V | at least 7 | GHz | 8.6237 (met on the schematic) | 10.821 (met on the schematic) | 8.2868 (met on the schematic) | 12.13 (met on the schematic) |
 | Fewest band codes reaching any frequency from 3.5 to 7.0 GHz, control voltage 0.25 to 0.45 V | at least 2 | bands | 5 (met on the schematic) | 9 (met on the schematic) | 4 (met on the schematic) | 12 (met on the schematic) |
 | Wrong feedback periods at ratios 28, 27 and 15 with the ring at its top frequency, band 0 and vctrl at the pump's upper limit | at most 0 | periods | 0 (met on the schematic) | 0 (met on the schematic) | 0 (met on the schematic) | 0 (met on the schematic) |
-| Phase margin in the acquisition state, every ratio 14 to 28, after trim | at least 40 | deg | 45.905 (met on the schematic) | 46.942 (met on the schematic) | 47.019 (met on the schematic) | 45.322 (met on the schematic) |
-| Phase margin in the locked state, every ratio 14 to 28, after trim | at least 40 | deg | 39.373 (missed on the schematic) | 47.965 (met on the schematic) | 47.605 (met on the schematic) | 41.767 (met on the schematic) |
-| Relock after any ratio change, to lock detected and phase within 20 ps of settled | at most 3 | us | 0.498 (met on the schematic) | 0.314 (met on the schematic) | 0.338 (met on the schematic) | 0.35 (met on the schematic) |
-| Lowest locked control voltage, every ratio, after calibration | at least 0.25 | V | 0.3251 (met on the schematic) | 0.3125 (met on the schematic) | 0.3241 (met on the schematic) | 0.3332 (met on the schematic) |
-| Highest locked control voltage, every ratio, after calibration | at most 0.45 | V | 0.3697 (met on the schematic) | 0.3365 (met on the schematic) | 0.3628 (met on the schematic) | 0.3725 (met on the schematic) |
-| Lowest locked control voltage, every ratio, after calibration at one temperature or supply extreme and operation at the other | at least 0.25 | V | 0.299 (met on the schematic) | 0.2894 (met on the schematic) | 0.3026 (met on the schematic) | 0.309 (met on the schematic) |
-| Highest locked control voltage, every ratio, after calibration at one temperature or supply extreme and operation at the other | at most 0.45 | V | 0.396 (met on the schematic) | 0.3918 (met on the schematic) | 0.3963 (met on the schematic) | 0.4032 (met on the schematic) |
-| Locked bandwidth, every ratio, after trim | at least 3.2, at most 4.8 | MHz | 3.7702 (met on the schematic (stretch)) | 4.3643 (met on the schematic (stretch)) | 4.3339 (met on the schematic (stretch)) | 3.8571 (met on the schematic (stretch)) |
-| Worst duty error from 50% at the spine, 3.5 and 7 GHz, ten mismatch seeds | at most 3 | % | 0.7527 (met on the schematic) | 1.0987 (met on the schematic) | 2.0971 (met on the schematic) |  (not measured) |
-| Band cover with every wire load doubled | at least 2 | bands | 5 (met on the schematic (stretch)) | 9 (met on the schematic (stretch)) | 4 (met on the schematic (stretch)) | 12 (met on the schematic (stretch)) |
-| Acquisition phase margin with every wire load doubled | at least 40 | deg | 45.905 (met on the schematic (stretch)) | 46.942 (met on the schematic (stretch)) | 47.019 (met on the schematic (stretch)) | 45.322 (met on the schematic (stretch)) |
-| Locked phase margin with every wire load doubled | at least 40 | deg | 39.373 (missed on the schematic (stretch)) | 47.965 (met on the schematic (stretch)) | 47.605 (met on the schematic (stretch)) | 41.767 (met on the schematic (stretch)) |
-| Duty error with every wire load doubled | at most 3 | % | 0.7527 (met on the schematic (stretch)) | 1.0987 (met on the schematic (stretch)) | 2.0971 (met on the schematic (stretch)) |  (not measured (stretch)) |
+| Phase margin in the acquisition state, every ratio 14 to 28, after trim | at least 40 | deg | 48.788 (met on the schematic) |  (not measured) | 49.566 (met on the schematic) | 49.287 (met on the schematic) |
+| Phase margin in the locked state, every ratio 14 to 28, after trim | at least 40 | deg | 43.335 (met on the schematic) |  (not measured) | 49.087 (met on the schematic) | 43.716 (met on the schematic) |
+| Relock after any ratio change, to lock detected and phase within 20 ps of settled | at most 3 | us | 0.522 (met on the schematic) |  (not measured) | 0.334 (met on the schematic) | 0.35 (met on the schematic) |
+| Lowest locked control voltage, every ratio, after calibration | at least 0.25 | V | 0.3251 (met on the schematic) |  (not measured) | 0.3255 (met on the schematic) | 0.3332 (met on the schematic) |
+| Highest locked control voltage, every ratio, after calibration | at most 0.45 | V | 0.3697 (met on the schematic) |  (not measured) | 0.3628 (met on the schematic) | 0.3725 (met on the schematic) |
+| Lowest locked control voltage, every ratio, after calibration at one temperature or supply extreme and operation at the other | at least 0.25 | V | 0.299 (met on the schematic) |  (not measured) | 0.3036 (met on the schematic) | 0.309 (met on the schematic) |
+| Highest locked control voltage, every ratio, after calibration at one temperature or supply extreme and operation at the other | at most 0.45 | V | 0.396 (met on the schematic) |  (not measured) | 0.3963 (met on the schematic) | 0.4032 (met on the schematic) |
+| Locked bandwidth, every ratio, after trim | at least 3.2, at most 4.8 | MHz | 3.8858 (met on the schematic (stretch)) |  (not measured (stretch)) | 4.44 (met on the schematic (stretch)) | 3.8525 (met on the schematic (stretch)) |
+| Worst duty error from 50% at the spine, 3.5 and 7 GHz, ten mismatch seeds | at most 3 | % | 0.7571 (met on the schematic) | 0.996 (met on the schematic) | 0.9625 (met on the schematic) | 0.8029 (met on the schematic) |
+| Phase margin of the duty loop from its loop gain, worst over the 7 GHz cases | at least 45 | deg | 71.42 (met on the schematic) | 82.02 (met on the schematic) | 80.61 (met on the schematic) | 74.22 (met on the schematic) |
+
+Rows that carry settings of their own (the doubled wire loads and the crossings kept as rows)
+are left out, because a crossing's settings join theirs.
+
+Benches that stopped, so that their rows were not measured there:
+
+- duty (fast_cap_scale_1.1_res_scale_1.2_temp_125.0_vdd_0.665_wire_cap_1.5e-16) at fast_hot_low: 1 of 40 cases have not settled
+- model (fast_temp_125.0_vdd_0.665_wire_cap_1.5e-16) at fast_hot_low: the fitted filter misses the measured cp with cp driven in lock by 45.28% at 1e+03 MHz (limit 1.00%)
