@@ -8,25 +8,25 @@ schematic, and the model bench fits the loop model to block benches at the same 
 figure is the worst that its bench gives at that corner, run through `signoff sim` with
 `--at wire_cap=...`.
 
-Run of 2026-12-21 at commit 3b59268-dirty.
+Run of 2026-12-21 at commit 6160a61.
 
 | Figure | Source | Limit | Corner | 1x (0.15 fF) | 2x (0.30 fF) | Change |
 |---|---|---|---|---|---|---|
-| Phase margin, acquisition | model | at least 40 deg | tt | 46.83 | 46.8 | -0.0331 |
-| Phase margin, acquisition | model | at least 40 deg | slow | 45.18 | 45.26 | +0.0818 |
-| Phase margin, acquisition | model | at least 40 deg | fast | 46.69 | 46.66 | -0.0295 |
-| Phase margin, lock | model | at least 40 deg | tt | 44.99 | 44.95 | -0.0376 |
-| Phase margin, lock | model | at least 40 deg | slow | 40.54 | 40.64 | +0.094 |
-| Phase margin, lock | model | at least 40 deg | fast | 47.93 | 47.97 | +0.0449 |
-| Lowest frequency | schematic | at most 3.5 GHz | tt | 2.199 | 2.198 | -0.0008 |
-| Lowest frequency | schematic | at most 3.5 GHz | slow | 1.645 | 1.644 | -0.0006 |
-| Lowest frequency | schematic | at most 3.5 GHz | fast | 3.075 | 3.074 | -0.0011 |
+| Phase margin, acquisition | model | at least 40 deg | tt | 50.2 | 49.84 | -0.356 |
+| Phase margin, acquisition | model | at least 40 deg | slow | 48.9 | 48.4 | -0.491 |
+| Phase margin, acquisition | model | at least 40 deg | fast | 48.73 | 48.7 | -0.034 |
+| Phase margin, lock | model | at least 40 deg | tt | 46.77 | 46.4 | -0.377 |
+| Phase margin, lock | model | at least 40 deg | slow | 43.44 | 42.96 | -0.48 |
+| Phase margin, lock | model | at least 40 deg | fast | 48.95 | 48.93 | -0.0285 |
+| Lowest frequency | schematic | at most 3.5 GHz | tt | 2.199 | 2.198 | -0.0007 |
+| Lowest frequency | schematic | at most 3.5 GHz | slow | 1.645 | 1.644 | -0.0007 |
+| Lowest frequency | schematic | at most 3.5 GHz | fast | 3.075 | 3.074 | -0.001 |
 | Highest frequency | schematic | at least 7 GHz | tt | 10.04 | 9.941 | -0.103 |
 | Highest frequency | schematic | at least 7 GHz | slow | 7.828 | 7.742 | -0.0861 |
 | Highest frequency | schematic | at least 7 GHz | fast | 12.7 | 12.59 | -0.115 |
 | Band cover | schematic | at least 2 bands | tt | 10 | 10 | +0 |
 | Band cover | schematic | at least 2 bands | slow | 3 | 3 | +0 |
 | Band cover | schematic | at least 2 bands | fast | 7 | 7 | +0 |
-| Duty error at the spine | schematic | at most 3 % | tt | 0.8481 | 0.8059 | -0.0422 |
-| Duty error at the spine | schematic | at most 3 % | slow | 0.8069 | 0.7501 | -0.0568 |
-| Duty error at the spine | schematic | at most 3 % | fast | 0.8375 | 0.7997 | -0.0378 |
+| Duty error at the spine | schematic | at most 3 % | tt | 0.7594 | 0.7693 | +0.0099 |
+| Duty error at the spine | schematic | at most 3 % | slow | 1.006 | 0.7324 | -0.274 |
+| Duty error at the spine | schematic | at most 3 % | fast | 0.8217 | 0.8362 | +0.0145 |
