@@ -110,40 +110,6 @@ def test_worst_offset_in_both_orders():
     assert measure.worst_deviation([12e-12, 3e-12], 0.0) == (0, pytest.approx(12e-12))
 
 
-# tone at the reference frequency
-def ripple(amplitude, drift, stop=16e-9, step=1e-12, phase=0.3):
-    time = np.arange(0.0, stop, step)
-    value = 0.35 + drift * time / stop + amplitude * np.sin(2 * np.pi * 250e6 * time + phase)
-    value += 2e-3 * np.sin(2 * np.pi * 7.03e9 * time)
-    return time, value
-
-
-def test_tone_amplitude_is_the_peak_with_drift_removed():
-    time, value = ripple(2e-6, 1e-3)
-    assert measure.tone_amplitude(time, value, 250e6, 2e-9, 3) == pytest.approx(2e-6, rel=0.02)
-    time, value = ripple(5e-4, -2e-3, phase=1.9)
-    assert measure.tone_amplitude(time, value, 250e6, 0.0, 4) == pytest.approx(5e-4, rel=0.002)
-
-
-def test_tone_amplitude_of_a_flat_ramp_is_small():
-    time, value = ripple(0.0, 5e-3)
-    assert measure.tone_amplitude(time, value, 250e6, 4e-9, 2) < 5e-8
-
-
-def test_tone_amplitude_refuses_bad_windows_and_input():
-    time, value = ripple(1e-6, 0.0)
-    with pytest.raises(MeasureError):
-        measure.tone_amplitude(time, value, 250e6, 0.0, 1.5)
-    with pytest.raises(MeasureError):
-        measure.tone_amplitude(time, value, 250e6, 10e-9, 2)
-    with pytest.raises(MeasureError):
-        measure.tone_amplitude(time, value, 0.0, 0.0, 2)
-    with pytest.raises(MeasureError):
-        measure.tone_amplitude(time, np.where(time > 3e-9, np.nan, value), 250e6, 0.0, 2)
-    with pytest.raises(MeasureError):
-        measure.tone_amplitude(time[:-1], value, 250e6, 0.0, 2)
-
-
 # spur
 def test_spur_of_known_ripple_and_gain():
     assert measure.spur_dbc(1e-3, 1e9, 250e6) == pytest.approx(20 * math.log10(2e-3), abs=1e-9)

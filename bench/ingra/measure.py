@@ -145,19 +145,25 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
 
 
+def waveform(time, value, what):
+    """time and value as float arrays, refused unless equal, finite, at least two points and in time order."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError(f"{what} needs two equal arrays of at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a time or value is not a number")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, value
+
+
 def last_rise(time, value, window):
     """Highest value of a run and its rise over the run's last window, as (highest, rise).
 
     A rise at or below a tolerance says that the waveform has stopped rising.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("a rise needs two equal arrays of at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("a time or value is not a number")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
+    time, value = waveform(time, value, "a rise")
     if not 0 < window <= time[-1] - time[0]:
         raise MeasureError(f"a window of {window:g} s does not fit a run of {time[-1] - time[0]:g} s")
     rise = value[-1] - np.interp(time[-1] - window, time, value)
@@ -419,38 +425,6 @@ def zero_offset(offsets, charges):
     return float(offsets[lower] + share * (offsets[upper] - offsets[lower]))
 
 
-def tone_amplitude(time, value, frequency, start, cycles, points=400):
-    """Peak amplitude of the component at frequency over whole cycles from start.
-
-    A straight line is fitted together with the tone, so a slow drift of the
-    waveform does not leak into it. The fit is weighted by a Hann window, so a
-    strong ripple at an unrelated high frequency, as from the ring, leaks
-    little into it. The waveform is resampled on a uniform grid of points a
-    cycle first.
-    """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("a tone needs two equal arrays of at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("a time or value is not a number")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
-    if not frequency > 0 or int(cycles) != cycles or cycles < 1:
-        raise MeasureError("a tone needs a positive frequency and a whole number of cycles")
-    stop = start + cycles / frequency
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
-    count = int(cycles) * points
-    grid = start + (np.arange(count) + 0.5) * (stop - start) / count
-    sampled = np.interp(grid, time, value)
-    phase = 2 * np.pi * frequency * (grid - start)
-    basis = np.column_stack([np.ones(count), grid - start, np.cos(phase), np.sin(phase)])
-    root_hann = np.sin(np.pi * (np.arange(count) + 0.5) / count)
-    solution = np.linalg.lstsq(root_hann[:, None] * basis, root_hann * sampled, rcond=None)[0]
-    return float(np.hypot(solution[2], solution[3]))
-
-
 def window_tone(time, value, frequency, start, stop, degree=2, count=4000):
     """Peak amplitude of the component at frequency in the window from start to stop.
 
@@ -460,14 +434,7 @@ def window_tone(time, value, frequency, start, stop, degree=2, count=4000):
     uniform points first. The window need not hold whole cycles of frequency,
     so one window serves the tone and the empty frequencies beside it.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("a tone needs two equal arrays of at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("a time or value is not a number")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
+    time, value = waveform(time, value, "a tone")
     if not (frequency > 0 and stop > start and int(degree) == degree and degree >= 0 and count > 4 * degree + 8):
         raise MeasureError("a tone needs a positive frequency, a window, a drift degree and enough points")
     if start < time[0] or stop > time[-1]:
