@@ -545,7 +545,9 @@ def spur_deck(setup, band, control, seed, offset):
         feedback += [(rise + offset, 0.0), (rise + offset + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     presets = [f"v({node})={control:.5f}" for node in [*filter_nodes(setup), "mid", "hold"]]
     presets.append(oscillator.preset(setup, "xring"))
-    lines = [f"pump bench spur, band {band}, seed {seed}", setup.includes(), ".option method=trap"]
+    # The same 1 Tohm shunts as the cases: at fast and 0.32 V the internal
+    # nodes of the filter's open switches left the operating point singular.
+    lines = [f"pump bench spur, band {band}, seed {seed}", setup.includes(), ".option method=trap rshunt=1e12"]
     lines += detector_lines(setup, reference, feedback, feedback, SPUR_CODE)
     lines += ["",
               "* ring on vctrl, loaded as in the vco bench"]
