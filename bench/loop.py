@@ -13,7 +13,7 @@ import time as clock
 import numpy as np
 
 from ingra import fit, measure, netlist, oscillator
-from ingra.deck import ROOT, Setup, SimulationError, log
+from ingra.deck import ROOT, Setup, SimulationError, figures, log
 
 CELLS = ["ring", "buffer", "prescaler", "counter", "pfd", "pump", "bias", "filter", "follower", "corrector"]
 RATIO = 28
@@ -26,6 +26,7 @@ EDGE = 30e-12
 MAX_STEP = 2.5e-12
 FIRST_FALL = 50e-12
 START_SETTLE = 16e-9
+ROOM = 0.1e-9
 SETTLE_WINDOW = 20e-12
 POWER_CYCLES = 20
 STEP_CYCLES = 10
@@ -234,25 +235,72 @@ def control_for(setup, band):
     return control, curve
 
 
-def reference_wave(setup, first_rise, cycles):
-    """High at the start, one falling edge to load the straps, then rising edges from first_rise."""
-    points = [(0.0, setup.vdd), (FIRST_FALL, setup.vdd), (FIRST_FALL + EDGE, 0.0)]
-    for cycle in range(cycles + 2):
-        rise = first_rise + cycle * PERIOD
-        points += [(rise, 0.0), (rise + EDGE, setup.vdd),
-                   (rise + PERIOD / 2, setup.vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+def placement_lines(setup):
+    """Nutmeg lines that place the reference at the pause and run the loop to its last cycle.
+
+    The run pauses at START_SETTLE. Every node but the preset ones starts at
+    0 V, and the ring's footer gates draw vctrl 4 mV down at the start, which
+    C1/9 restores through R and R2a over about 10 ns. The lines take the last
+    two feedback edges before the pause, predict the next ones from them, and
+    put the first rising reference edge PHASE_STEP ahead of the first edge that
+    leaves room for the release, a quarter period earlier, after the pause. The
+    reference and the reset are then written into their sources and the run
+    resumes to the end of the last cycle. ngspice sets no breakpoints at
+    corners written in flight, so a corner can fall between two steps of at
+    most MAX_STEP; the edges themselves are read from the run.
+    """
+    vdd = setup.vdd
+    half = vdd / 2
+    lines = ["* the last two feedback edges before the pause",
+             "let n = length(time)",
+             f"let high = v(fb) gt {half:g}",
+             "let rising = high[1,n-1] * (1 - high[0,n-2])",
+             "let t0 = time[0,n-2]",
+             "let t1 = time[1,n-1]",
+             "let v0 = v(fb)[0,n-2]",
+             "let v1 = v(fb)[1,n-1]",
+             f"let crossing = rising * (t0 + ({half:g} - v0) * (t1 - t0) / (v1 - v0 + 1e-30))",
+             "let last_fb = vecmax(crossing)",
+             "let before_fb = vecmax(crossing * (crossing lt last_fb - 1n))",
+             "let fb_period = last_fb - before_fb",
+             f"if fb_period lt {0.5 * PERIOD:g}",
+             f"  echo \"error: feedback period of $&fb_period s before the pause\"",
+             "end",
+             "* the first predicted edge that leaves room for the release after the pause",
+             "let edge = last_fb + fb_period",
+             f"while edge - {PHASE_STEP + PERIOD / 4:.6e} lt {START_SETTLE + ROOM:.6e}",
+             "  let edge = edge + fb_period",
+             "end",
+             f"let first_rise = edge - {PHASE_STEP:.6e}",
+             f"let release = first_rise - {PERIOD / 4:.6e}",
+             f"let finish = first_rise + {CYCLES * PERIOD:.6e}",
+             "print first_rise release fb_period"]
+    wave = [f"0 {vdd:g}", f"{FIRST_FALL:.6e} {vdd:g}", f"{FIRST_FALL + EDGE:.6e} 0"]
+    for cycle in range(CYCLES + 1):
+        lines.append(f"let rise{cycle} = first_rise + {cycle * PERIOD:.6e}")
+        lines += [f"let {name}{cycle} = rise{cycle} + {shift:.6e}"
+                  for name, shift in (("top", EDGE), ("fall", PERIOD / 2), ("low", PERIOD / 2 + EDGE))]
+        wave += [f"$&rise{cycle} 0", f"$&top{cycle} {vdd:g}", f"$&fall{cycle} {vdd:g}", f"$&low{cycle} 0"]
+    lines += [f"let released = release + {EDGE:.6e}",
+              f"alter @vref[pwl] = [ {' '.join(wave)} ]",
+              f"alter @vreset[pwl] = [ 0 {vdd:g} 10p {vdd:g} 20p 0 $&release 0 $&released {vdd:g} ]",
+              "delete all",
+              "stop when time = $&finish",
+              "resume"]
+    return lines
 
 
-def loop_deck(setup, band, code, control, first_rise, release, stop, title):
-    """The whole loop with its logic, the filter preset to control and the codes strapped."""
+def loop_deck(setup, band, code, control, stop, title):
+    """The whole loop with its logic, the filter preset to control and the codes strapped.
+
+    The reference falls once to load the straps and the logic is held in reset
+    until the pause, where placement_lines writes both sources. stop bounds the
+    run; it ends at the last cycle.
+    """
     straps = ([("strap_override", 1)]
               + [(f"strap_ratio{k}", bit) for k, bit in enumerate(oscillator.bits(RATIO, 5))]
               + [(f"strap_band{k}", bit) for k, bit in enumerate(oscillator.bits(band, 5))]
               + [(f"strap_dac{k}", bit) for k, bit in enumerate(oscillator.bits(code, 5))])
-    reset = "0 {vdd} 10p {vdd} 20p 0"
-    if release is not None:
-        reset += f" {release:.6e} 0 {release + EDGE:.6e} {{vdd}}"
     logic_ports = ("ref fb near rst_n strap_override "
                    + " ".join(f"strap_ratio{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"strap_band{k}" for k in range(4, -1, -1)) + " "
@@ -268,10 +316,10 @@ def loop_deck(setup, band, code, control, first_rise, release, stop, title):
              f".param logic_library=\"{os.path.relpath(LIBRARY, setup.folder)}\"",
              ".option method=trap",
              "Vsupply vdd 0 {vdd}",
-             "* reference through a source resistance",
-             f"Vref ref_source 0 pwl({reference_wave(setup, first_rise, int(stop / PERIOD) + 1)})",
+             "* reference through a source resistance, high at the start and one falling edge to load the straps",
+             f"Vref ref_source 0 pwl(0 {{vdd}} {FIRST_FALL:.6e} {{vdd}} {FIRST_FALL + EDGE:.6e} 0)",
              "Rref ref_source ref 1k",
-             f"Vreset rst_n 0 pwl({reset})"]
+             "Vreset rst_n 0 pwl(0 {vdd} 10p {vdd} 20p 0)"]
     lines += [f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in straps]
     lines += ["Xlogic " + logic_ports + " logic",
               "Xpll ref fb near vctrl spine b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 p0 p1 p2 p3 s0 m0 m1"
@@ -283,8 +331,10 @@ def loop_deck(setup, band, code, control, first_rise, release, stop, title):
               "* preset the filter and start the ring",
               ".ic " + " ".join(presets),
               ".control",
-              f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic",
-              f"wrdata {title}.txt v(ref) v(fb) v(vctrl) v(locked) v(wide) v(near) i(vsupply)",
+              f"stop when time = {START_SETTLE:.6e}",
+              f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic"]
+    lines += placement_lines(setup)
+    lines += [f"wrdata {title}.txt v(ref) v(fb) v(vctrl) v(locked) v(wide) v(near) i(vsupply)",
               f"wrdata {title}-filter.txt v(xpll.cp) v(xpll.mid) v(xpll.hold) v(xpll.xfilter.c1) "
               "v(xpll.xfilter.zero_held)",
               ".endc", ".end"]
@@ -294,27 +344,16 @@ def loop_deck(setup, band, code, control, first_rise, release, stop, title):
 SIGNALS = ["ref", "fb", "vctrl", "locked", "wide", "near", "supply"]
 
 
-def trial_feedback(setup, band, code, control):
-    """Feedback edges and control voltage with the logic held in reset and the pump off."""
-    stop = START_SETTLE + 2 * PERIOD + 1e-9
-    setup.simulate("trial", loop_deck(setup, band, code, control, stop + PERIOD, None, stop, "trial"))
-    time, signals = measure.read_wrdata(setup.folder / "trial.txt", SIGNALS)
-    return measure.crossings(time, signals["fb"], setup.vdd / 2), time, signals["vctrl"]
-
-
-def place_reference(fb_edges):
-    """First rising reference edge PHASE_STEP ahead of a feedback edge, with room for the release.
-
-    The release waits START_SETTLE. Every node but the preset ones starts at
-    0 V, and the ring's footer gates draw vctrl 4 mV down at the start, which
-    C1/9 restores through R and R2a over about 10 ns.
-    """
-    for index, edge in enumerate(fb_edges):
-        first_rise = edge - PHASE_STEP
-        release = first_rise - PERIOD / 4
-        if release > START_SETTLE and (index == 0 or fb_edges[index - 1] < release - 0.1e-9):
-            return first_rise, release
-    raise measure.MeasureError("no feedback edge leaves room for the reference and the release")
+def placement(output):
+    """First rising reference edge and release that the run placed, from its log."""
+    found = figures(output)
+    missing = [name for name in ("first_rise", "release", "fb_period") if name not in found]
+    if missing:
+        raise measure.MeasureError(f"the loop run printed no {', '.join(missing)}")
+    if not START_SETTLE < found["release"] < found["first_rise"]:
+        raise measure.MeasureError(f"release at {found['release']:g} s and first edge at "
+                                   f"{found['first_rise']:g} s are out of order")
+    return found["first_rise"], found["release"]
 
 
 def analyse(setup, first_rise, stop):
@@ -398,15 +437,16 @@ def loop_bench(setup, plot_path):
 
     # run the loop on transistors
     control, curve = control_for(setup, band)
-    fb_edges, trial_time, trial_vctrl = trial_feedback(setup, band, code, control)
-    first_rise, release = place_reference(fb_edges)
-    released = measure.window_mean(trial_time, trial_vctrl, release - PERIOD, release)
+    bound = START_SETTLE + ROOM + PHASE_STEP + 2 * PERIOD + CYCLES * PERIOD
+    begun = clock.time()
+    output = setup.simulate_paused("loop", loop_deck(setup, band, code, control, bound, "loop"))
+    minutes = (clock.time() - begun) / 60
+    first_rise, release = placement(output)
     stop = first_rise + CYCLES * PERIOD
+    time, signals = measure.read_wrdata(setup.folder / "loop.txt", SIGNALS)
+    released = measure.window_mean(time, signals["vctrl"], release - PERIOD, release)
     log(f"loop run: band {band}, DAC {code}, vctrl preset {control:.4f} V and {released:.4f} V at the release, "
         f"first reference edge {first_rise * 1e9:.3f} ns")
-    begun = clock.time()
-    setup.simulate("loop", loop_deck(setup, band, code, control, first_rise, release, stop, "loop"))
-    minutes = (clock.time() - begun) / 60
     result = analyse(setup, first_rise, stop)
 
     # run the model from the same preset, its ring made exact in this band

@@ -28,8 +28,8 @@ Findings on the plan
    * - 3
      - An acquisition overshoot at the slow corner drives the ring to 8.8 to 9.1 GHz, above the planned 8 GHz divider limit. Dropped counts make the PFD pump up further and the loop latches at the top.
      - Serious
-     - The prescaler and the first counter stage divide correctly at the ring's top frequency (band 0, control voltage at the pump's upper limit) at every corner. The model carries the measured divider limit.
-     - Row divider_top (vco bench, at ratios 28, 27 and 15). The model carries the measured divider limit in every ratio change of the model bench.
+     - The prescaler and the first counter stage divide correctly at the ring's top frequency (band 0, control voltage at the pump's upper limit) at every corner. The model's dividers count up to its own band 0 at the measured pump limit.
+     - Row divider_top (vco bench, at ratios 28, 27 and 15). The model carries that divider limit in every ratio change of the model bench.
    * - 4
      - The band search ended on the last code above target, so lock sat up to a full band step below mid-range: 0.235 V at the slow corner, 0.448 V at the fast one, where the local ring gain is 2 to 3 times the measured secant.
      - Serious
@@ -167,7 +167,7 @@ After the whole specification was built and signed off at the three corners, the
    * - 19
      - divider_top checked the dividers with the control voltage 0.2 V below the supply, a typed figure. The pump reaches within 1.1 mV of the supply, where band 0 runs at 16.68 GHz at fast, above what the flow's 900 ps feedback clock covered at ratio 14.
      - Moderate
-     - The vco bench and the fit measure where the pump stops rising (up held at code 31 on the wide filter, the follower and the ring's gates) and check the dividers at ratios 15, 27 and 28 with band 0 there. The SDC times ``fb`` at 750 ps, and the two bounds across the ``fb`` crossing follow it.
+     - The vco bench and the fit measure where the pump stops rising (up held at code 31 on the wide filter, the follower and the ring's gates). The vco bench checks the dividers at ratios 15, 27 and 28 with band 0 there, and the model's dividers count up to its own band 0 there. The SDC times ``fb`` at 750 ps, and the two bounds across the ``fb`` crossing follow it.
      - Row divider_top (vco bench, every corner): tops of 12.92, 9.65 and 16.68 GHz at tt, slow and fast, no wrong period. Flow bench with ``fb`` at 750 ps (rows slack_setup, slack_hold, route).
    * - 20
      - The logic bench printed reset_unknowns and exited 0 even when the reset test stopped on a wrong output.

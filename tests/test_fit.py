@@ -128,31 +128,6 @@ def test_ring_output_without_a_period_fails(tmp_path):
         fit.measure_ring(condition, fit.DRIFT_BANDS)
 
 
-# dividers
-def divider_waves(ratio, wrong_at=None, ring_hz=12e9, stop=6e-9, step=0.5e-12):
-    time = np.arange(0.0, stop, step)
-    clock = np.where((time * ring_hz) % 1.0 < 0.5, 0.7, 0.0)
-    counts = np.floor(time * ring_hz).astype(int)
-    fb_edges = [0] + [ratio * k for k in range(1, 40)]
-    if wrong_at is not None:
-        fb_edges = fb_edges[:wrong_at] + [edge + 1 for edge in fb_edges[wrong_at:]]
-    feedback = np.where(np.isin(counts, fb_edges) & ((time * ring_hz) % 1.0 > 0.6), 0.7, 0.0)
-    return np.column_stack([time, clock, time, feedback])
-
-
-def test_divider_counting_right_gives_the_ring_frequency(tmp_path):
-    condition = FakeCondition(tmp_path, "", divider_waves(15))
-    periods = {(0, 0.40): 85e-12, (0, 0.45): 80e-12}
-    found = fit.measure_divider(condition, periods, 0.5)
-    assert found["divider_max_hz"] == pytest.approx(12e9, rel=1e-3)
-
-
-def test_divider_miscount_is_refused(tmp_path):
-    condition = FakeCondition(tmp_path, "", divider_waves(15, wrong_at=3))
-    with pytest.raises(FitError):
-        fit.measure_divider(condition, {(0, 0.40): 85e-12, (0, 0.45): 80e-12}, 0.5)
-
-
 # pump
 def test_pump_fit_recovers_the_dac_law_and_scales():
     print("fitting pump currents made from a known DAC law")

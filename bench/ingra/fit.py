@@ -47,12 +47,7 @@ UNIT_SHARE = 0.15
 EXTENSIONS = 12
 RUN_LIMIT = 1e-6
 ATTEMPTS = 3
-PERIOD_MARGIN = 1.1
 
-# Dividers at the ring's top
-DIVIDER_RATIO = 15
-DIVIDER_SKIP = 1
-DIVIDER_PERIODS = 3
 
 # PFD and pump
 EDGE = 30e-12
@@ -198,11 +193,11 @@ def units(band, weights):
     return sum(weight for weight, bit in zip(weights, bits(band)) if bit)
 
 
-def ring_fixture(condition, band, control, ratio=None):
-    """The ring loaded as in the loop, by the buffer and the prescaler, and the counter when a ratio is given.
+def ring_fixture(condition, band, control):
+    """The ring loaded as in the loop, by the buffer and the prescaler.
 
-    Without a ratio the prescaler divides by 2 into a load like the counter's
-    clock input. The sources are plain DC, so a deck can alter them.
+    The prescaler divides by 2 into a load like the counter's clock input.
+    The sources are plain DC, so a deck can alter them.
     """
     vdd = condition.vdd
     lines = [condition.includes().rstrip(), ".option method=trap",
@@ -215,18 +210,9 @@ def ring_fixture(condition, band, control, ratio=None):
               "* load dcc as the corrector input does",
               "Cdcc_load dcc 0 {1f*cap_scale}"]
     nets = ["vctrl", "ring_out", "div", "dcc", "mc", "prescaled"]
-    if ratio is None:
-        lines += ["Vmc mc 0 0",
-                  "* load prescaled as the counter clock input does",
-                  "Cprescaled_load prescaled 0 {0.5f*cap_scale}"]
-    else:
-        prescale, swallow = divmod(ratio, 2)
-        lines += [f"Vp{k} p{k} 0 {bit * vdd:g}" for k, bit in enumerate(bits(prescale)[:4])]
-        lines += [f"Vs0 s0 0 {swallow * vdd:g}",
-                  "Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter",
-                  "* load fb as the pfd input does",
-                  "Cfb_load fb 0 {0.5f*cap_scale}"]
-        nets.append("fb")
+    lines += ["Vmc mc 0 0",
+              "* load prescaled as the counter clock input does",
+              "Cprescaled_load prescaled 0 {0.5f*cap_scale}"]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
     lines += ["* start the ring from its output, since its stages are alike",
               f".ic v(ring_out)={vdd:g}"]
@@ -415,16 +401,7 @@ def drift_ring(corner, corner_periods, periods):
             "ring_weights": list(weights)}
 
 
-def band0_period(periods, control):
-    """Band 0 period at a control voltage, extrapolated from its two highest measured points."""
-    points = sorted((v, p) for (band, v), p in periods.items() if band == 0)
-    if len(points) < 2:
-        raise FitError("band 0 was not measured at two control voltages")
-    (v1, p1), (v2, p2) = points[-2:]
-    return max(p2 + (p2 - p1) / (v2 - v1) * (control - v2), 0.5 * p2)
-
-
-# Dividers
+# Dividers and one band made exact
 
 def loop_equations():
     """model/loop.py, loaded by path, since bench/loop.py takes the name loop."""
@@ -463,43 +440,6 @@ def refine_band(params, band, curve):
     refined["ring_t0"], refined["ring_unit"] = t0, unit
     return refined
 
-
-def divider_deck(condition, control, stop, name):
-    return (f"dividers at the ring top, ratio {DIVIDER_RATIO}\n"
-            f"{ring_fixture(condition, 0, control, DIVIDER_RATIO)}"
-            ".control\n"
-            f"tran 1p {stop:.4e} 0 {MAX_STEP:g} uic\n"
-            f"wrdata {name}.txt v(div) v(fb)\n"
-            ".endc\n.end\n")
-
-
-def measure_divider(condition, periods, control):
-    """Ring frequency with band 0 at a control voltage, refused if the dividers miscount there."""
-    period = band0_period(periods, control)
-    stop = 0.3e-9 + (DIVIDER_PERIODS + 0.5) * DIVIDER_RATIO * period * PERIOD_MARGIN
-    name = condition.stem("divider")
-    for _ in range(ATTEMPTS):
-        condition.simulate("divider", divider_deck(condition, control, stop, name))
-        time, signals = measure.read_wrdata(condition.folder / f"{name}.txt", ["div", "fb"])
-        half = condition.vdd / 2
-        clock = measure.crossings(time, signals["div"], half)
-        feedback = measure.crossings(time, signals["fb"], half)
-        if feedback.size >= DIVIDER_SKIP + DIVIDER_PERIODS + 1:
-            break
-        stop *= 2
-    else:
-        raise FitError(f"the dividers gave {feedback.size} feedback edges in {stop * 1e9:.1f} ns")
-    wrong, checked = measure.wrong_periods(feedback, clock, DIVIDER_RATIO, skip=DIVIDER_SKIP)
-
-    # read the ring over the checked periods, past its start
-    top = measure.frequency(clock[(clock >= feedback[DIVIDER_SKIP]) & (clock <= feedback[-1])], first=0)
-    log(f"fit {condition.name}: dividers {wrong} wrong of {checked} periods at {top / 1e9:.3f} GHz")
-    if wrong:
-        raise FitError(f"the dividers miscount {wrong} of {checked} periods at {top / 1e9:.3f} GHz")
-    return {"divider_max_hz": float(top)}
-
-
-# PFD
 
 def pfd_circuit(condition, title):
     """Detector with its pump load, both inputs through a source resistance."""
@@ -1222,13 +1162,14 @@ def fit(setup, temp=None, vdd=None, base=None):
             params.periods = measure_ring(condition, RING_BANDS)
             params.update(fit_ring(params.periods))
 
-            # check the dividers where the pump stops rising
+            # The model's dividers count up to its own band 0 where the pump
+            # stops rising. The vco bench checks the dividers on transistors
+            # at that point at every corner it runs.
             try:
                 top = oscillator.pump_limit(condition)
             except measure.MeasureError as error:
                 raise FitError(str(error)) from error
-            params.update(measure_divider(condition, params.periods, top))
-            params["divider_max_hz"] = max(params["divider_max_hz"], model_band0_hz(params, top))
+            params["divider_max_hz"] = model_band0_hz(params, top)
             params.update(measure_pfd(condition))
             params.update(measure_pump(condition))
             params.update(measure_filter(condition))

@@ -50,6 +50,8 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **Spur fit read the settling drift.** The pump bench fitted the 250 MHz ripple with a straight line over two cycles, which took the drift of vctrl after the start as ripple (0.35 µV at tt). A quadratic drift over three cycles reads 0.15 µV at tt, against a floor of 0.055 µV found by the same fit at 375 and 625 MHz, where the run holds nothing. At slow and fast the ripple lies below that floor (pump bench, schematic), so the spur figure is the larger of the two and is not called a bound.
 
+**Spur run without its operating point at fast.** After the filter's switches were resized, the spur deck's operating point at fast and 0.317 V failed on a singular matrix at the internal nodes of three open switches of the filter (the C3 join, the trim tie and the shunt join), so the pump bench stopped at fast in the `signoff run` of `.ci/run` on 2026-12-21 (commit b19b2ea) and sign-off failed. The cases had been shunted for the same cause at slow, but the spur deck had not. Every node of the spur deck now has 1 TΩ to ground as well, and the pump bench at fast gives a static phase error of 13.7 ps and a spur of −109.1 dBc against a floor of −120.6 dBc (`python3 bench/pump.py --corner fast`, schematic).
+
 **Post-cycle detector state does not stand in for a lead cycle.** Starting each pump case from the detector state that a lead cycle leaves moved a trial zero by 0.13 ps at fast, and moved zeros by up to 0.36 ps at code 0. Forcing every node of the detector, pump, bias, follower and filter left the first cycle's charge at 2.44 aC against 1.22 aC after a lead cycle (tt, 0.35 V, seed 4). The lead-cycle start itself moves by 0.11 ps at fast when the largest step goes from 50 to 40 ps, so the gap is at the numerical floor of a code-0 charge. The lead cycle stays, and the state start is a bench option (`--state-start`).
 
 ## Bias and follower

@@ -59,7 +59,7 @@ A parameter file holds one operating condition (process, supply and temperature)
 | `ring_t0` | 5 | s | Ring period at band 0, at each of `ring_volts` |
 | `ring_unit` | 5 | s | Period added by one unit of band weight, at each of `ring_volts` |
 | `ring_weights` | 5 | units | Weight of band bits b0 to b4 |
-| `divider_max_hz` | 1 | Hz | Highest ring frequency at which the dividers were seen to count right |
+| `divider_max_hz` | 1 | Hz | Highest ring frequency at which the dividers count: the model's own band 0 where the pump stops rising, the point at which the vco bench checks the dividers on transistors |
 | `pfd_reset_s` | 1 | s | Width of the reset pulse, both outputs high |
 | `pfd_skew_s` | 1 | s | Delay of the down path less that of the up path |
 | `pfd_near_early_s` | 1 | s | Largest lead of feedback for which `near` is set |
