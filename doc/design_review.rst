@@ -178,12 +178,12 @@ After the whole specification was built and signed off at the three corners, the
      - At ff with resistors +20% and capacitors +10%, the corrector limit-cycled at 300 MHz (seed 4, 7 GHz, 60% input). Its bias follows 1/R, the second starved stage stopped reaching the rails, and the duty gain rose to 18 V/V, above the sensor pole.
      - Serious
      - A resistor in series with the integrating capacitor cancels the sensor pole at every corner, because both are RC products of the same spread. A 15 µA steering tail into 4-fin diodes keeps both starved stages switching, and the steering pair compares the control with 0.4 of the supply so that the amplifier keeps its swing at ss with resistors −20%.
-     - Duty bench figure loop_margin_deg from tone injection across the steering gates after each 7 GHz run. Project rows duty_margin (every corner) and, at fast with res_scale 1.2 and cap_scale 1.1, duty_fast_passives_slow and duty_margin_fast_passives_slow. Duty bench through ``signoff sim`` in development: 79.0, 78.0 and 78.2° at tt, slow and fast, 74.2° at fast with slow passives and 71.4° at slow and cold (schematic).
+     - Duty bench figure loop_margin_deg from tone injection across the steering gates after each 7 GHz run. Project rows duty_margin (every corner) and, at fast with res_scale 1.2 and cap_scale 1.1, duty_fast_passives_slow and duty_margin_fast_passives_slow. Duty bench in the ``signoff run`` of ``.ci/run`` on commit 29ba1e8: 79.0, 78.0 and 78.2° at tt, slow and fast and 74.2° at fast with slow passives, and 71.4° at slow and cold through ``signoff sim`` in development (schematic).
    * - 22
      - The lock margin was 40.5° at slow and 39.4° at slow and cold. Calibrated hot and run cold, the ring gain rises about 45%, while the reverse drift keeps 48°.
      - Serious
      - The trim's target TRIM_K falls 2% (2532 to 2485), which centres the nominal crossover between the drift directions. The measured fit then showed the rvt R2a bypass and C1 join doubling from hot to cold at slow, which cost another 4°. They are lvt now, with the trim tie to match.
-     - Row margin_lock at every corner, over every ratio and drift case, and the project row margin_lock_slow_cold (model bench at slow and −40 °C). Model bench in development: 46.8, 43.4 and 48.9° at tt, slow and fast, 43.3° at slow and cold.
+     - Row margin_lock at every corner, over every ratio and drift case, and the project row margin_lock_slow_cold (model bench at slow and −40 °C). Model bench in the ``signoff run`` of ``.ci/run`` on commit 29ba1e8: 46.8, 43.4 and 49.0° at tt, slow and fast, 43.3° at slow and cold.
    * - 23
      - R3 (5 kΩ) gave 3.27 ps of the 3.79 ps jitter estimate. Its noise reaches the ring unfiltered between 4 and 40 MHz.
      - Moderate
@@ -193,7 +193,7 @@ After the whole specification was built and signed off at the three corners, the
      - At slow the held C1 joined 0.32 mV below the mean of the junction of R and R2a on transistors, and the model and the transistors differed by 15%.
      - Serious
      - The cause was the loop run's start, not the follower's response to the pump pulses (less than 3 µV of shift for up to 1 mV of ripple). The follower's copy of the held C1 started at 0 V, so the follower drove hold up for 10 ns. The loop run presets that copy with the filter.
-     - Row agreement (loop bench, every corner): 3.8, 8.3 and 3.0% at tt, slow and fast in development runs (``python3 bench/loop.py loop --corner C``). ``tests/test_loop_presets.py``. Ripple figures of the follower block bench (outside CI).
+     - Row agreement (loop bench, every corner): 3.9, 8.3 and 3.2% at tt, slow and fast in the ``signoff run`` of ``.ci/run`` on commit 29ba1e8. ``tests/test_loop_presets.py``. Ripple figures of the follower block bench (outside CI).
    * - 25
      - The jitter bench used a typed pump code 16 where calibration gives 17 at ratio 28. The spur was called an upper bound with nothing that made it one. The power row omitted the logic.
      - Moderate
