@@ -48,7 +48,6 @@ EXTENSIONS = 12
 RUN_LIMIT = 1e-6
 ATTEMPTS = 3
 
-
 # PFD and pump
 EDGE = 30e-12
 SOURCE_RESISTANCE = "1k"
@@ -440,6 +439,8 @@ def refine_band(params, band, curve):
     refined["ring_t0"], refined["ring_unit"] = t0, unit
     return refined
 
+
+# PFD
 
 def pfd_circuit(condition, title):
     """Detector with its pump load, both inputs through a source resistance."""
