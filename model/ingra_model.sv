@@ -52,6 +52,7 @@ module ingra_model (
     .trim,
     .tap0,
     .tap1,
+    .frac   (),
     .locked
   );
 

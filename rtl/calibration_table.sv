@@ -16,14 +16,19 @@ module calibration_table
   input  logic [4:0] read_ratio,
   output logic [4:0] read_band,
   output logic [4:0] read_dac,
-  output logic       read_failed
+  output logic       read_failed,
+
+  input  logic [4:0] scan_ratio,
+  output logic [4:0] scan_band,
+  output logic [4:0] scan_dac,
+  output logic       scan_failed
 );
 
   logic [4:0] band_table [RATIO_COUNT];
   logic [4:0] dac_table [RATIO_COUNT];
   logic [RATIO_COUNT-1:0] failed_table;
-  logic [4:0] write_index, read_index;
-  logic read_valid;
+  logic [4:0] write_index, read_index, scan_index;
+  logic read_valid, scan_valid;
 
   // Index from the ratio
   // Ratios reach here clamped to 14 to 28, so the index is 0 to 14.
@@ -52,5 +57,12 @@ module calibration_table
   assign read_band   = read_valid ? band_table[read_index[3:0]] : BAND_FIRST;
   assign read_dac    = read_valid ? dac_table[read_index[3:0]] : DAC_NOMINAL;
   assign read_failed = !read_valid || failed_table[read_index[3:0]];
+
+  // Read any entry for the fractional word
+  assign scan_index  = scan_ratio - RATIO_MIN;
+  assign scan_valid  = scan_index < 5'(RATIO_COUNT);
+  assign scan_band   = scan_valid ? band_table[scan_index[3:0]] : BAND_FIRST;
+  assign scan_dac    = scan_valid ? dac_table[scan_index[3:0]] : DAC_NOMINAL;
+  assign scan_failed = !scan_valid || failed_table[scan_index[3:0]];
 
 endmodule

@@ -5,13 +5,15 @@ module filter_control
   input  logic        ref_clk,
   input  logic        rst_n,
   input  loop_state_t state_next,
+  input  logic        fractional,
   output logic        wide,
   output logic        preset,
   output logic        trim,
   output logic        tap1,
   output logic        tap0,
   output logic        m1,
-  output logic        m0
+  output logic        m0,
+  output logic        frac
 );
 
   logic [6:0] settings, settings_next;
@@ -32,11 +34,15 @@ module filter_control
     endcase
 
   // Change on the falling edge, away from the pump pulses
+  // The offset sink of fractional mode runs only with the pump in normal mode.
   always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n)
+    if (!rst_n) begin
       settings <= 7'b1000000;
-    else
+      frac     <= 1'b0;
+    end else begin
       settings <= settings_next;
+      frac     <= fractional && settings_next[1:0] == 2'b01;
+    end
 
   assign {wide, preset, trim, tap1, tap0, m1, m0} = settings;
 

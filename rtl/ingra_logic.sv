@@ -28,6 +28,7 @@ module ingra_logic
   output logic       trim,
   output logic       tap0,
   output logic       tap1,
+  output logic       frac,
   output logic       locked
 );
 
@@ -42,6 +43,10 @@ module ingra_logic
   logic [4:0] band_code, dac_code, strap_ratio_clamped;
   logic [7:0] read_data;
   logic [6:0] settings;
+  logic fractional, write_fraction, modulate, frac_setting;
+  logic [15:0] fraction;
+  logic [3:0] modulated_p;
+  logic modulated_s0;
 
   // Registers
   ingra_registers registers (
@@ -69,7 +74,10 @@ module ingra_logic
     .write_ratio,
     .write_band,
     .write_dac,
-    .write_code
+    .write_code,
+    .fractional,
+    .fraction,
+    .write_fraction
   );
 
   // Lock detector
@@ -78,6 +86,7 @@ module ingra_logic
     .fb,
     .rst_n,
     .near,
+    .fractional,
     .restart,
     .lock_next,
     .locked (detector_locked),
@@ -100,6 +109,9 @@ module ingra_logic
     .write_band,
     .write_dac,
     .write_code,
+    .fractional,
+    .fraction,
+    .write_fraction,
     .edge_count,
     .lock_next,
     .state,
@@ -109,6 +121,7 @@ module ingra_logic
     .band         (band_code),
     .dac          (dac_code),
     .ratio_in_use,
+    .modulate,
     .calibrated,
     .failed
   );
@@ -118,13 +131,27 @@ module ingra_logic
     .ref_clk,
     .rst_n,
     .state_next,
+    .fractional,
     .wide     (settings[6]),
     .preset   (settings[5]),
     .trim     (settings[4]),
     .tap1     (settings[3]),
     .tap0     (settings[2]),
     .m1       (settings[1]),
-    .m0       (settings[0])
+    .m0       (settings[0]),
+    .frac     (frac_setting)
+  );
+
+  // Fractional-N modulator
+  frac_modulator modulator (
+    .ref_clk,
+    .fb,
+    .rst_n,
+    .fractional,
+    .ratio,
+    .fraction,
+    .p  (modulated_p),
+    .s0 (modulated_s0)
   );
 
   // Drive the outputs from the straps in reset
@@ -136,9 +163,11 @@ module ingra_logic
 
   assign band          = straps_selected ? strap_band : band_code;
   assign dac           = straps_selected ? strap_dac : dac_code;
-  assign {p, s0}       = straps_selected ? strap_ratio_clamped : ratio_in_use;
+  assign {p, s0}       = straps_selected ? strap_ratio_clamped
+                         : modulate ? {modulated_p, modulated_s0} : ratio_in_use;
   assign {wide, preset, trim, tap1, tap0, m1, m0}
                        = straps_selected ? 7'b1000000 : settings;
+  assign frac          = !straps_selected && frac_setting;
   assign locked        = !straps_selected && detector_locked;
   assign bus_read_data = straps_selected ? 8'd0 : read_data;
 

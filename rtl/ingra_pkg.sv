@@ -23,11 +23,20 @@ package ingra_pkg;
   localparam logic [2:0] ADDRESS_BAND   = 3'd2;
   localparam logic [2:0] ADDRESS_DAC    = 3'd3;
   localparam logic [2:0] ADDRESS_STATUS = 3'd4;
+  localparam logic [2:0] ADDRESS_FRAC_LOW  = 3'd5;
+  localparam logic [2:0] ADDRESS_FRAC_HIGH = 3'd6;
+  localparam logic [2:0] ADDRESS_SSC       = 3'd7;
+
+  // Spread depth in steps of 0.05%
+  localparam logic [3:0] SSC_MAX = 4'd10;
 
   // Ratio range
   localparam logic [4:0] RATIO_MIN = 5'd14;
   localparam logic [4:0] RATIO_MAX = 5'd28;
   localparam int RATIO_COUNT = 15;
+
+  // N + y stays within the divider's 11 to 31 only for N of 14 to 27
+  localparam logic [4:0] FRACTION_RATIO_MAX = 5'd27;
 
   function automatic logic [4:0] clamp_ratio(input logic [4:0] value);
     if (value < RATIO_MIN)
@@ -78,5 +87,9 @@ package ingra_pkg;
   localparam int TRIM_DIFFERENCE_MIN = (80 * TRIM_K + 100 * 31 + DAC_OFFSET_CENTI - 1)
                                        / (100 * 31 + DAC_OFFSET_CENTI);
   localparam int TRIM_DIFFERENCE_MAX = 125 * TRIM_K / DAC_OFFSET_CENTI;
+
+  // Fractional lock windows
+  localparam int FRACTION_WINDOW_CYCLES = 64;
+  localparam int FRACTION_LOCK_WINDOWS  = 4;
 
 endpackage

@@ -30,12 +30,20 @@ module ingra_registers
   output logic        write_ratio,
   output logic        write_band,
   output logic        write_dac,
-  output logic [4:0]  write_code
+  output logic [4:0]  write_code,
+
+  output logic        fractional,
+  output logic [15:0] fraction,
+  output logic        write_fraction
 );
 
   logic enable_q, recalibrate_q, override_q;
   logic [4:0] ratio_q;
-  logic write_ctrl;
+  logic [7:0] fraction_low_q;
+  logic [15:0] fraction_q;
+  logic [3:0] spread_q;
+  logic fractional_q;
+  logic write_ctrl, write_fraction_low, write_fraction_high, write_spread;
 
   // Mark the first edge after release
   // Registers reset to constants and copy the straps on this edge, while the
@@ -53,6 +61,18 @@ module ingra_registers
   assign write_band  = bus_write && !straps_loading && bus_address == ADDRESS_BAND;
   assign write_dac   = bus_write && !straps_loading && bus_address == ADDRESS_DAC;
   assign write_code  = bus_write_data[4:0];
+  assign write_fraction_low  = bus_write && !straps_loading && bus_address == ADDRESS_FRAC_LOW;
+  assign write_fraction_high = bus_write && !straps_loading && bus_address == ADDRESS_FRAC_HIGH;
+  assign write_spread        = bus_write && !straps_loading && bus_address == ADDRESS_SSC;
+
+  // Report a change of the fractional word
+  // FRAC takes effect with its high byte, so the two bytes arrive together.
+  // A CTRL write that changes the mode counts as a word change, and a FRAC
+  // write in integer mode is only stored.
+  assign write_fraction = (write_fraction_high && fractional_q)
+                          || (write_ctrl && bus_write_data[3] != fractional_q);
+  assign fractional     = fractional_q;
+  assign fraction       = fraction_q;
 
   // Present the straps until they are loaded
   assign enable      = enable_q;
@@ -68,13 +88,24 @@ module ingra_registers
       recalibrate_q <= 1'b0;
       override_q    <= 1'b0;
       ratio_q       <= RATIO_MIN;
+      fractional_q   <= 1'b0;
+      fraction_low_q <= '0;
+      fraction_q     <= '0;
+      spread_q       <= '0;
     end else begin
       override_q <= override;
       ratio_q    <= ratio_next;
       if (write_ctrl) begin
-        enable_q   <= bus_write_data[0];
-        override_q <= bus_write_data[2];
+        enable_q     <= bus_write_data[0];
+        override_q   <= bus_write_data[2];
+        fractional_q <= bus_write_data[3];
       end
+      if (write_fraction_low)
+        fraction_low_q <= bus_write_data;
+      if (write_fraction_high)
+        fraction_q <= {bus_write_data, fraction_low_q};
+      if (write_spread)
+        spread_q <= bus_write_data[3:0] > SSC_MAX ? SSC_MAX : bus_write_data[3:0];
       if (write_ctrl && bus_write_data[1])
         recalibrate_q <= 1'b1;
       else if (recalibrate_taken)
@@ -87,12 +118,15 @@ module ingra_registers
       bus_read_data <= '0;
     else
       case (bus_address)
-        ADDRESS_CTRL:   bus_read_data <= {5'd0, override, recalibrate, enable};
-        ADDRESS_RATIO:  bus_read_data <= {3'd0, ratio};
-        ADDRESS_BAND:   bus_read_data <= {3'd0, band};
-        ADDRESS_DAC:    bus_read_data <= {3'd0, dac};
-        ADDRESS_STATUS: bus_read_data <= {state, 1'b0, failed, calibrated, locked};
-        default:        bus_read_data <= '0;
+        ADDRESS_CTRL:      bus_read_data <= {4'd0, fractional_q, override, recalibrate, enable};
+        ADDRESS_RATIO:     bus_read_data <= {3'd0, ratio};
+        ADDRESS_BAND:      bus_read_data <= {3'd0, band};
+        ADDRESS_DAC:       bus_read_data <= {3'd0, dac};
+        ADDRESS_STATUS:    bus_read_data <= {state, 1'b0, failed, calibrated, locked};
+        ADDRESS_FRAC_LOW:  bus_read_data <= fraction_q[7:0];
+        ADDRESS_FRAC_HIGH: bus_read_data <= fraction_q[15:8];
+        ADDRESS_SSC:       bus_read_data <= {4'd0, spread_q};
+        default:           bus_read_data <= '0;
       endcase
 
 endmodule

@@ -4,13 +4,15 @@ LOGIC_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 LOGIC_BUILD  := $(LOGIC_ROOT)/build/logic
 LOGIC_SOURCES := $(addprefix $(LOGIC_ROOT)/rtl/, \
 	ingra_pkg.sv lock_detector.sv filter_control.sv ingra_registers.sv \
-	calibration_table.sv trim_divider.sv sequencer.sv ingra_logic.sv)
+	calibration_table.sv trim_divider.sv fraction_bands.sv frac_modulator.sv sequencer.sv \
+	ingra_logic.sv)
 LOGIC_LIBRARY := $(LOGIC_BUILD)/logic_cosim.so
 
 # Start every unknown bit at zero, so that co-simulation runs repeat exactly
 LOGIC_VERILATOR_FLAGS := --top-module logic_cosim -Wall --x-assign 0 --x-initial 0
 
-.PHONY: logic test-logic test-logic-sequencer test-logic-reset test-logic-cosim lint-logic
+.PHONY: logic test-logic test-logic-sequencer test-logic-reset test-logic-modulator test-logic-cosim \
+	lint-logic
 
 logic: $(LOGIC_LIBRARY)
 
@@ -48,6 +50,13 @@ test-logic-reset:
 	@iverilog -g2012 -o $(LOGIC_BUILD)/reset_test $(LOGIC_SOURCES) \
 		$(LOGIC_ROOT)/tb/reset_test.sv
 	@vvp -n -l $(LOGIC_BUILD)/reset_test.log $(LOGIC_BUILD)/reset_test
+
+# Run the modulator bench
+test-logic-modulator:
+	@mkdir -p $(LOGIC_BUILD)
+	@iverilog -g2012 -o $(LOGIC_BUILD)/frac_modulator_tb $(LOGIC_ROOT)/rtl/ingra_pkg.sv \
+		$(LOGIC_ROOT)/rtl/frac_modulator.sv $(LOGIC_ROOT)/tb/frac_modulator_tb.sv
+	@vvp -n -l $(LOGIC_BUILD)/frac_modulator_tb.log $(LOGIC_BUILD)/frac_modulator_tb
 
 # Run the co-simulation check
 test-logic-cosim: $(LOGIC_LIBRARY)

@@ -18,6 +18,9 @@ module sequencer
   input  logic        write_band,
   input  logic        write_dac,
   input  logic [4:0]  write_code,
+  input  logic        fractional,
+  input  logic [15:0] fraction,
+  input  logic        write_fraction,
 
   input  logic [5:0]  edge_count,
   input  logic        lock_next,
@@ -29,6 +32,7 @@ module sequencer
   output logic [4:0]  band,
   output logic [4:0]  dac,
   output logic [4:0]  ratio_in_use,
+  output logic        modulate,
   output logic        calibrated,
   output logic        failed
 );
@@ -62,6 +66,7 @@ module sequencer
   logic [9:0] acquire_timer, acquire_timer_next;
   logic [9:0] lock_held, lock_held_next;
   logic retried, retried_next;
+  logic word_failed, word_failed_next;
   logic calibrated_next;
   logic [4:0] band_next, dac_next, ratio_in_use_next;
 
@@ -90,6 +95,13 @@ module sequencer
   logic divide_start, divide_done, divide_out_of_range;
   logic [4:0] divide_code;
 
+  // Fractional word
+  logic count_write;
+  logic [4:0] scan_ratio, scan_band, scan_dac;
+  logic scan_failed;
+  logic fraction_ready, fraction_failed;
+  logic [4:0] fraction_band, fraction_dac;
+
   // Measure fb edges
   // The window count is the detector count at the closing edge less the
   // count at the opening edge, summed one edge at a time.
@@ -110,7 +122,7 @@ module sequencer
                        || state == STATE_LOCKED || state == STATE_RESEARCH
                        || state == STATE_FAILED;
   assign code_write  = calibrated && (write_band || write_dac);
-  assign reentry     = !override && operating && (write_ratio || code_write);
+  assign reentry     = !override && operating && (write_ratio || code_write || write_fraction);
   assign begin_pass  = !override && recalibrate && state != STATE_START;
   assign timer_out   = !override && state == STATE_ACQUIRE && acquire_timer == ACQUIRE_LAST;
 
@@ -119,10 +131,13 @@ module sequencer
   // window opens on the edge that releases the filter.
   assign restart = !(state == STATE_ACQUIRE || state == STATE_LOCKED)
                    || !enable || mode_change || reentry || begin_pass || timer_out
-                   || (override && (write_ratio || write_band || write_dac));
+                   || (override && (write_ratio || write_band || write_dac || write_fraction));
 
-  // Report the ratio in use
-  assign failed = !override && calibrated && entry_failed;
+  // Report the ratio or word in use
+  assign failed = !override && calibrated && (fractional ? word_failed : entry_failed);
+
+  // Divide by the modulator's moduli wherever the loop runs on the word
+  assign modulate = fractional && operating && state != STATE_RESEARCH;
 
   // Choose the next state
   always_comb begin
@@ -139,6 +154,7 @@ module sequencer
     best_error_next      = best_error;
     count_up_next        = count_up;
     retried_next         = retried;
+    word_failed_next     = word_failed;
     calibrated_next      = calibrated;
     band_next            = band;
     dac_next             = dac;
@@ -315,20 +331,43 @@ module sequencer
           end
         end
 
-        STATE_PRESET: begin
-          // Load the stored codes of the ratio
-          band_next = entry_band;
-          dac_next  = entry_dac;
-          if (entry_failed)
-            state_next = STATE_FAILED;
-          else if (wait_timer != '0)
-            wait_timer_next = wait_timer - 1'b1;
-          else
-            state_next = STATE_ACQUIRE;
-        end
+        STATE_PRESET:
+          if (fractional) begin
+            // Derive the codes of the word, then preset
+            // The preset's edges count from the codes, so the derivation
+            // only lengthens it.
+            if (fraction_ready) begin
+              band_next = fraction_band;
+              dac_next  = fraction_dac;
+              if (fraction_failed || ratio > FRACTION_RATIO_MAX) begin
+                word_failed_next = 1'b1;
+                state_next       = STATE_FAILED;
+              end else if (wait_timer != '0) begin
+                wait_timer_next = wait_timer - 1'b1;
+              end else begin
+                state_next = STATE_ACQUIRE;
+              end
+            end
+          end else begin
+            // Load the stored codes of the ratio
+            band_next = entry_band;
+            dac_next  = entry_dac;
+            if (entry_failed)
+              state_next = STATE_FAILED;
+            else if (wait_timer != '0)
+              wait_timer_next = wait_timer - 1'b1;
+            else
+              state_next = STATE_ACQUIRE;
+          end
 
         STATE_ACQUIRE:
-          if (timer_out && retried) begin
+          if (timer_out && fractional) begin
+            // Give up on the word
+            // Its codes come from the stored counts, so a word relocks with
+            // no new search and fails on the first run-out.
+            word_failed_next = 1'b1;
+            state_next       = STATE_FAILED;
+          end else if (timer_out && retried) begin
             // Give up on the ratio
             table_write_failed = 1'b1;
             table_failed_value = 1'b1;
@@ -392,6 +431,7 @@ module sequencer
       state_next         = STATE_PRESET;
       wait_timer_next    = PRESET;
       acquire_timer_next = '0;
+      word_failed_next   = 1'b0;
     end
   end
 
@@ -414,6 +454,7 @@ module sequencer
       acquire_timer   <= '0;
       lock_held       <= '0;
       retried         <= 1'b0;
+      word_failed     <= 1'b0;
       calibrated      <= 1'b0;
       band            <= BAND_FIRST;
       dac             <= DAC_NOMINAL;
@@ -435,6 +476,7 @@ module sequencer
       acquire_timer   <= acquire_timer_next;
       lock_held       <= lock_held_next;
       retried         <= retried_next;
+      word_failed     <= word_failed_next;
       calibrated      <= calibrated_next;
       band            <= band_next;
       dac             <= dac_next;
@@ -455,7 +497,36 @@ module sequencer
     .read_ratio   (ratio),
     .read_band    (entry_band),
     .read_dac     (entry_dac),
-    .read_failed  (entry_failed)
+    .read_failed  (entry_failed),
+    .scan_ratio,
+    .scan_band,
+    .scan_dac,
+    .scan_failed
+  );
+
+  // Band and code of the fractional word
+  // Every band count of a search or re-search is kept with its ratio.
+  assign count_write = window_done && (state == STATE_SEARCH || state == STATE_RESEARCH);
+
+  fraction_bands word_codes (
+    .ref_clk,
+    .rst_n,
+    .clear        (start_pass),
+    .count_write,
+    .count_band   (band),
+    .count_ratio  (ratio_in_use),
+    .count_value  (window_count),
+    .start        (start_preset),
+    .ratio,
+    .fraction,
+    .table_ratio  (scan_ratio),
+    .table_band   (scan_band),
+    .table_dac    (scan_dac),
+    .table_failed (scan_failed),
+    .ready        (fraction_ready),
+    .band         (fraction_band),
+    .dac          (fraction_dac),
+    .failed       (fraction_failed)
   );
 
   // Trim code

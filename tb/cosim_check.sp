@@ -39,7 +39,7 @@ Bnear near_source 0 v={vdd*max(near_forced,
 Rnear near_source near 2k
 Cnear near 0 0.5f
 
-* straps, ratio 28, band 5, dac 16
+* straps, ratio 28, band 5, dac 16, register bus idle at ground
 Rstrap_override vdd strap_override 10k
 Rstrap_ratio4 vdd strap_ratio4 10k
 Rstrap_ratio3 vdd strap_ratio3 10k
@@ -61,8 +61,9 @@ Xlogic ref fb near rst_n strap_override
 + strap_ratio4 strap_ratio3 strap_ratio2 strap_ratio1 strap_ratio0
 + strap_band4 strap_band3 strap_band2 strap_band1 strap_band0
 + strap_dac4 strap_dac3 strap_dac2 strap_dac1 strap_dac0
++ 0 0 0 0 0 0 0 0 0 0 0 0
 + band4 band3 band2 band1 band0 dac4 dac3 dac2 dac1 dac0
-+ p3 p2 p1 p0 s0 m0 m1 wide preset trim tap0 tap1 locked
++ p3 p2 p1 p0 s0 m0 m1 wide preset trim tap0 tap1 locked frac
 + logic
 
 * output loads
@@ -89,6 +90,7 @@ Ctrim trim 0 1f
 Ctap0 tap0 0 1f
 Ctap1 tap1 0 1f
 Clocked locked 0 1f
+Cfrac frac 0 1f
 
 .save v(ref) v(fb) v(near) v(locked) v(wide) v(m0) v(p3) v(p0) v(band2) v(dac4)
 

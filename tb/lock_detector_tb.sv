@@ -36,7 +36,7 @@ module lock_detector_tb;
   wire  [7:0] bus_read_data;
   wire  [4:0] band, dac;
   wire  [3:0] p;
-  wire        s0, m0, m1, wide, preset, trim, tap0, tap1, locked;
+  wire        s0, m0, m1, wide, preset, trim, tap0, tap1, frac, locked;
 
   ingra_logic dut (.*);
 
