@@ -60,8 +60,21 @@ module sequencer_tb;
     return ring_top_hz * $exp(-band_step * code + gain_per_volt * (volts - TAP_V));
   endfunction
 
+  // Divide by the modulus of the moment, and aim the loop at its mean
+  // In fractional mode the modulus changes every fb cycle, so the loop
+  // stand-in steers and locks on the word N.F.
+  function automatic real mean_ratio();
+    if (dut.modulate)
+      return dut.ratio + dut.fraction / 65536.0;
+    return ratio_out();
+  endfunction
+
   function automatic real fb_hz();
     return ring_hz(band, vctrl) / ratio_out();
+  endfunction
+
+  function automatic real mean_fb_hz();
+    return ring_hz(band, vctrl) / mean_ratio();
   endfunction
 
   function automatic real pump_amps(input int code);
@@ -87,7 +100,7 @@ module sequencer_tb;
       target = TAP_V - pump_amps(dac) * filter_r;
       tau = 5e3;
     end else if ({m1, m0} == 2'b01) begin
-      goal = 250e6 * (1.0 + acquire_offset) * ratio_out();
+      goal = 250e6 * (1.0 + acquire_offset) * mean_ratio();
       target = TAP_V + ($ln(goal / ring_top_hz) + band_step * band) / gain_per_volt;
       if (target > 0.6) target = 0.6;
       if (target < 0.1) target = 0.1;
@@ -96,7 +109,7 @@ module sequencer_tb;
     if (tau > 0.0)
       vctrl = vctrl + (target - vctrl) * (1.0 - $exp(-PERIOD / tau));
     if ({m1, m0} == 2'b01 && acquire_offset == 0.0 && rst_n
-        && (fb_hz() / 250e6 - 1.0 < 1e-4) && (1.0 - fb_hz() / 250e6 < 1e-4))
+        && (mean_fb_hz() / 250e6 - 1.0 < 1e-4) && (1.0 - mean_fb_hz() / 250e6 < 1e-4))
       phase_locked = 1'b1;
     else if ({m1, m0} != 2'b01)
       phase_locked = 1'b0;
@@ -378,12 +391,18 @@ module sequencer_tb;
   always @(negedge ref_clk)
     last_fall = $realtime;
 
+  // In fractional mode P and S change on the falling fb edge instead.
+  logic [18:0] last_others = '0;
+
   always @(band or dac or p or s0 or m0 or m1 or wide or preset or trim
-           or tap0 or tap1 or locked)
+           or tap0 or tap1 or locked or frac)
     if (rst_n) begin
       output_changes++;
-      if ($realtime != last_fall)
+      if ($realtime != last_fall
+          && (!dut.modulate || {band, dac, m0, m1, wide, preset, trim, tap0, tap1, locked}
+                               != last_others[18:1] || frac != last_others[0]))
         off_edge_changes++;
+      last_others = {band, dac, m0, m1, wide, preset, trim, tap0, tap1, locked, frac};
     end
 
   // Count lock declarations
@@ -492,6 +511,112 @@ module sequencer_tb;
   // Wait for lock after an entry into Acquire, give the cycles or -1
   task automatic wait_lock(input int limit, output int cycles);
     wait_state(STATE_LOCKED, limit, cycles);
+  endtask
+
+
+  // Reference model of the fractional word's codes
+  // It takes the stored tap counts and table, interpolates in real numbers
+  // and scales the pump code as round((2.82 + c) N.F / r - 2.82).
+  int word_checks = 0;
+  int word_errors = 0;
+
+  task automatic word_model(input int ratio, input int fraction, output int model_band,
+                            output int model_dac, output bit model_failed);
+    int target, above, below, chosen, best_ratio, index;
+    real nf, best_distance, value, best_error, distance;
+    bit have_ratio;
+    target = (ratio * 65536 + fraction) >> 8;
+    nf = ratio + fraction / 65536.0;
+    above = -1;
+    below = -1;
+    for (int code = 0; code < 32; code++)
+      if (dut.control.word_codes.tap_counted[code]) begin
+        if (dut.control.word_codes.tap_count[code] >= target) begin
+          above = code;
+          below = -1;
+        end else if (below < 0) begin
+          below = code;
+        end
+      end
+    model_failed = 1'b0;
+    if (above < 0 && below < 0) begin
+      chosen = 16;
+      model_failed = 1'b1;
+    end else if (above < 0 || below < 0) begin
+      chosen = above < 0 ? below : above;
+      value = dut.control.word_codes.tap_count[chosen];
+      model_failed = (value > target ? value - target : target - value) * 256.0 > 77.0 * target;
+    end else begin
+      best_error = 1e9;
+      chosen = above;
+      for (int code = above; code <= below; code++) begin
+        value = dut.control.word_codes.tap_count[above]
+                + (real'(dut.control.word_codes.tap_count[below])
+                   - dut.control.word_codes.tap_count[above]) * (code - above) / (below - above);
+        distance = value > target ? value - target : target - value;
+        if (distance < best_error) begin
+          best_error = distance;
+          chosen = code;
+        end
+      end
+    end
+    model_band = chosen;
+    have_ratio = 1'b0;
+    best_distance = 1e9;
+    best_ratio = ratio + (fraction >= 32768);
+    for (int r = 14; r <= 28; r++) begin
+      index = table_index(r);
+      distance = r > nf ? r - nf : nf - r;
+      if (dut.control.codes.band_table[index] == chosen && !dut.control.codes.failed_table[index]
+          && distance < best_distance) begin
+        best_distance = distance;
+        best_ratio = r;
+      end
+    end
+    index = table_index(best_ratio);
+    value = (2.82 + (index <= 14 ? dut.control.codes.dac_table[index] : 16)) * nf / best_ratio
+            - 2.82;
+    model_dac = $rtoi($floor(value + 0.5));
+    if (model_dac < 0) model_dac = 0;
+    if (model_dac > 31) model_dac = 31;
+    if (ratio > 27)
+      model_failed = 1'b1;
+  endtask
+
+  // Check the codes that the preset of a word loads
+  task automatic check_word(input int ratio, input int fraction);
+    int model_band, model_dac;
+    bit model_failed;
+    word_model(ratio, fraction, model_band, model_dac, model_failed);
+    word_checks++;
+    if (dut.control.word_failed != model_failed
+        || !model_failed && (band != model_band || dac != model_dac)) begin
+      word_errors++;
+      $display("    word %0d + %0d/65536: band %0d dac %0d failed %0d, expected %0d %0d %0d",
+               ratio, fraction, band, dac, dut.control.word_failed, model_band, model_dac,
+               model_failed);
+    end
+    $display("  word %.5f: band %0d, dac %0d, failed %0d (model %0d, %0d, %0d)",
+             ratio + fraction / 65536.0, band, dac, dut.control.word_failed, model_band,
+             model_dac, model_failed);
+  endtask
+
+  // Write a fractional word, low byte first
+  task automatic write_word(input int ratio, input int fraction);
+    write_register(ADDRESS_FRAC_LOW, 8'(fraction));
+    write_register(ADDRESS_FRAC_HIGH, 8'(fraction >> 8));
+    if (ratio > 0)
+      write_register(ADDRESS_RATIO, 8'(ratio));
+  endtask
+
+  // Wait for the end of a word's preset
+  task automatic wait_word(output int cycles);
+    cycles = 0;
+    while (dut.state == STATE_PRESET && cycles < 1000) begin
+      @(negedge ref_clk);
+      #(3 * CHECK_DELAY);
+      cycles++;
+    end
   endtask
 
   // Divider sweep
@@ -803,6 +928,170 @@ module sequencer_tb;
     wait_cycles(2);
     check(dut.state == STATE_FAILED, "ratio 21 must end in the failure");
     $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+
+    // Fractional mode, typical stand-in
+    // The word is written in Start, so the pass ends in the word's preset.
+    $display("case cold start in fractional mode, N.F 21.37, typical ring");
+    start_failures = failures;
+    default_ring();
+    strap_ratio = 5'd21;
+    reset_logic();
+    wait_cycles(10);
+    write_word(0, 24248);
+    write_register(ADDRESS_CTRL, 8'h09);
+    read_register(ADDRESS_CTRL, value);
+    check(value == 8'h09, $sformatf("CTRL reads %02h, expected 09", value));
+    read_register(ADDRESS_FRAC_LOW, value);
+    read_register(ADDRESS_FRAC_HIGH, status);
+    check({status, value} == 16'd24248, "FRAC must read the word written");
+    write_register(ADDRESS_SSC, 8'd15);
+    read_register(ADDRESS_SSC, value);
+    check(value == 8'd10, $sformatf("SSC written 15 reads %0d, expected 10", value));
+    check(dut.state == STATE_START, "the writes must leave Start running");
+    run_pass("fractional start", -1, pass_edges);
+    wait_word(cycles);
+    $display("  preset of %0d edges with the codes derived", cycles + 1);
+    check_word(21, 24248);
+    check(dut.state == STATE_ACQUIRE && frac, "the word must be released with the offset sink on");
+    wait_lock(2000, cycles);
+    $display("  lock %0d edges after release", cycles);
+    check(cycles > 0, "the word must lock");
+    read_register(ADDRESS_STATUS, status);
+    check(status == 8'h33, $sformatf("STATUS reads %02h, expected 33", status));
+    lock_cycles = 0;
+    for (int cycle = 0; cycle < 2000; cycle++) begin
+      @(negedge ref_clk);
+      #(3 * CHECK_DELAY);
+      if (locked) lock_cycles++;
+    end
+    check(lock_cycles == 2000, "lock must hold");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    // Word writes in lock
+    $display("case FRAC and RATIO writes in lock, no new search");
+    start_failures = failures;
+    research_visits = state_visits[STATE_RESEARCH] + state_visits[STATE_SEARCH];
+    worst_relock = 0;
+    for (int step = 0; step < 6; step++) begin
+      index = step % 3 == 0 ? 14 : step % 3 == 1 ? 27 : 20;
+      code = step % 2 ? 65535 : step * 9000 + 1;
+      write_word(step % 2 ? index : 0, code);
+      cycles = edge_index;
+      wait_word(lock_cycles);
+      check_word(dut.ratio, code);
+      wait_lock(2000, lock_cycles);
+      check(lock_cycles > 0, $sformatf("no lock after word %0d", step));
+      $display("  word %.5f locked %0d edges after its last write", dut.ratio + code / 65536.0,
+               edge_index - cycles);
+      if (edge_index - cycles > worst_relock) worst_relock = edge_index - cycles;
+    end
+    $display("  slowest relock %0d edges (%.2f us)", worst_relock, worst_relock * PERIOD * 1e-6);
+    check(state_visits[STATE_RESEARCH] + state_visits[STATE_SEARCH] == research_visits,
+          "a word write must relock from stored data with no search");
+    check(worst_relock <= 750, "relock must stay within 3 us");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    // Integer and back
+    $display("case fractional to integer and back");
+    start_failures = failures;
+    write_register(ADDRESS_RATIO, 8'd22);
+    wait_lock(2000, cycles);
+    write_register(ADDRESS_CTRL, 8'h01);
+    wait_cycles(1);
+    check(dut.state == STATE_PRESET && !dut.modulate && ratio_out() == 22,
+          "clearing frac must preset at the integer ratio");
+    check(band == dut.control.codes.band_table[table_index(22)]
+          && dac == dut.control.codes.dac_table[table_index(22)],
+          "integer mode must load the table entry");
+    wait_lock(2000, cycles);
+    $display("  integer lock %0d edges after the write, frac %0d", cycles + 1, frac);
+    check(cycles > 0 && !frac, "ratio 22 must lock in integer mode with the sink off");
+    write_register(ADDRESS_CTRL, 8'h09);
+    wait_word(cycles);
+    check_word(22, 65535);
+    wait_lock(2000, cycles);
+    $display("  fractional lock %0d edges after release", cycles);
+    check(cycles > 0 && frac, "the word must lock again with the sink on");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    // Word out of reach
+    $display("case N.F 20.5, loop 0.5%% fast");
+    start_failures = failures;
+    acquire_offset = 0.005;
+    write_word(20, 32768);
+    cycles = edge_index;
+    first_band = lock_rises;
+    wait_state(STATE_FAILED, 3000, lock_cycles);
+    $display("  failed %0d edges after the write, %0d lock declarations, %0d re-searches",
+             edge_index - cycles, lock_rises - first_band,
+             state_visits[STATE_RESEARCH] + state_visits[STATE_SEARCH] - research_visits);
+    check(lock_cycles > 0, "the word must end flagged");
+    read_register(ADDRESS_STATUS, status);
+    check(status == 8'h96, $sformatf("STATUS reads %02h, expected 96", status));
+    check({m1, m0} == 2'b00 && !frac, "the pump and sink must be off");
+    wait_cycles(2000);
+    check(dut.state == STATE_FAILED, "the loop must stay in the failure");
+    acquire_offset = 0.0;
+    write_word(20, 32768);
+    wait_lock(2000, cycles);
+    read_register(ADDRESS_STATUS, status);
+    check(cycles > 0 && status == 8'h33, "the same word must lock once in reach");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    // Reset during an acquisition
+    $display("case reset during a fractional acquisition");
+    start_failures = failures;
+    write_word(25, 1000);
+    wait_state(STATE_ACQUIRE, 1000, cycles);
+    wait_cycles(20);
+    check(dut.state == STATE_ACQUIRE && dut.modulate, "the word must be acquiring");
+    rst_n = 1'b0;
+    #(CHECK_DELAY);
+    check(ratio_out() == 21 && band == strap_band && dac == strap_dac && !frac
+          && {m1, m0} == 2'b00, "reset must drive the straps at once");
+    reset_logic();
+    wait_cycles(2);
+    read_register(ADDRESS_CTRL, value);
+    check(value == 8'h01, $sformatf("CTRL reads %02h after reset", value));
+    read_register(ADDRESS_FRAC_HIGH, value);
+    check(value == 8'h00, "FRAC must clear in reset");
+    run_pass("after reset", -1, pass_edges);
+    wait_lock(2000, cycles);
+    check(cycles > 0 && !dut.modulate && ratio_out() == 21, "ratio 21 must lock in integer mode");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    // Bands at the end of the array
+    $display("case slow ring, words near the fastest band");
+    start_failures = failures;
+    ring_top_hz = 4.63e9;
+    reset_logic();
+    wait_cycles(10);
+    write_word(25, 32768);
+    write_register(ADDRESS_CTRL, 8'h09);
+    run_pass("slow ring", -1, pass_edges);
+    wait_word(cycles);
+    check_word(25, 32768);
+    check(band == 5'd0, "N.F 25.5 must take band 0");
+    wait_lock(2000, cycles);
+    $display("  N.F 25.5 at band 0: lock %0d edges after release", cycles);
+    check(cycles > 0, "N.F 25.5 must lock on band 0");
+    write_word(26, 60000);
+    wait_word(cycles);
+    check_word(26, 60000);
+    read_register(ADDRESS_STATUS, status);
+    $display("  N.F 26.92: STATUS %02h, %0d edges of preset", status, cycles);
+    check(dut.state == STATE_FAILED && status == 8'h96,
+          "a word beyond the search limit of band 0 must fail at once");
+    write_register(ADDRESS_RATIO, 8'd28);
+    wait_word(cycles);
+    read_register(ADDRESS_STATUS, status);
+    check(dut.state == STATE_FAILED && status == 8'h96, "RATIO 28 in fractional mode must fail");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    $display("case fractional reference model");
+    $display("  %0d words, %0d wrong", word_checks, word_errors);
+    check(word_errors == 0, "word codes must match the reference model");
 
     // Summary
     $display("case reference model");
