@@ -7,6 +7,7 @@ module reset_test;
   localparam real PERIOD = 4000.0;
   localparam real GRID   = 50.0;
   localparam real SETTLE = 0.001;
+  localparam real FB_PERIOD = 3300.0;
 
   // rst_n and the straps hold their values from time zero without an event,
   // so no register of the logic sees a reset edge and every one starts
@@ -29,8 +30,14 @@ module reset_test;
 
   ingra_logic dut (.*);
 
-  wire [30:0] outputs = {bus_read_data, band, dac, p, s0, m0, m1, wide, preset, trim,
-                         tap0, tap1, locked};
+  wire [31:0] outputs = {bus_read_data, band, dac, p, s0, m0, m1, wide, preset, trim,
+                         tap0, tap1, locked, frac};
+
+  // Registers of the fb domain, checked from the first assertion with fb stopped
+  wire [27:0] fb_registers = {dut.modulator.modulus, dut.modulator.mode,
+                              dut.modulator.modulus_ratio, dut.modulator.word_fraction,
+                              dut.modulator.acknowledge};
+  bit  watching_fb = 1'b0;
 
   int  unknowns = 0;
   int  wrong = 0;
@@ -40,7 +47,7 @@ module reset_test;
   real stop_time = 0.0;
 
   // Count unknown and floating bits
-  function automatic int unknown_bits(input logic [30:0] value);
+  function automatic int unknown_bits(input logic [31:0] value);
     int bits = 0;
     foreach (value[i])
       if (value[i] === 1'bx || value[i] === 1'bz)
@@ -49,15 +56,17 @@ module reset_test;
   endfunction
 
   // Outputs expected while rst_n is low
-  function automatic logic [30:0] reset_outputs();
+  function automatic logic [31:0] reset_outputs();
     logic [4:0] ratio;
     ratio = strap_ratio < 5'd14 ? 5'd14 : strap_ratio > 5'd28 ? 5'd28 : strap_ratio;
-    return {8'd0, strap_band, strap_dac, ratio, 2'b00, 1'b1, 5'b00000};
+    return {8'd0, strap_band, strap_dac, ratio, 2'b00, 1'b1, 6'b000000};
   endfunction
 
   task automatic sample_outputs(input string when);
     int bits;
     bits = unknown_bits(outputs);
+    if (watching_fb)
+      bits += unknown_bits({4'd0, fb_registers});
     samples++;
     unknowns += bits;
     if (bits > 0)
@@ -92,6 +101,26 @@ module reset_test;
 
   // Reference clock, first falling edge at 2 ns
   always #(PERIOD / 2) ref_clk = !ref_clk;
+
+  // Feedback clock, started and stopped by the cases
+  bit fb_running = 1'b0;
+
+  always #(FB_PERIOD / 2)
+    if (fb_running)
+      fb = !fb;
+
+  // Write a register after the rising edge
+  task automatic write_register(input logic [2:0] address, input logic [7:0] data);
+    @(posedge ref_clk);
+    #(PERIOD / 8);
+    bus_address    = address;
+    bus_write_data = data;
+    bus_write      = 1'b1;
+    @(posedge ref_clk);
+    #(PERIOD / 8);
+    bus_write      = 1'b0;
+    bus_address    = ADDRESS_STATUS;
+  endtask
 
   task automatic run_cycles(input int cycles);
     repeat (cycles) @(negedge ref_clk);
@@ -147,6 +176,64 @@ module reset_test;
     run_cycles(1);
     #(PERIOD / 4);
     rst_n = 1'b1;
+    run_cycles(20);
+    $display("  %0d samples, %0d changes so far", samples, changes);
+
+    // Fractional mode with fb running
+    $display("case fractional bring-up at N.F 21.37, then rst_n asserted with fb stopped");
+    strap_override = 1'b1;
+    strap_ratio    = 5'd21;
+    #(PERIOD / 3);
+    rst_n = 1'b0;
+    run_cycles(1);
+    #(PERIOD / 4);
+    rst_n = 1'b1;
+    fb_running = 1'b1;
+    write_register(ADDRESS_FRAC_LOW, 8'hb8);
+    write_register(ADDRESS_FRAC_HIGH, 8'h5e);
+    write_register(ADDRESS_CTRL, 8'h0d);
+    run_cycles(50);
+    $display("  moduli on p and s0: %0d, fb side in fractional mode: %b", 2 * p + s0,
+             dut.modulator.mode);
+    if (dut.modulator.mode !== 1'b1 || !dut.modulate) begin
+      wrong++;
+      $display("    the modulator must run the word");
+    end
+
+    // Stop fb, then assert reset
+    fb_running = 1'b0;
+    run_cycles(5);
+    watching_fb = 1'b1;
+    @(posedge ref_clk);
+    #(PERIOD / 8);
+    rst_n = 1'b0;
+    #(SETTLE);
+    sample_outputs("assertion, fb stopped");
+    $display("  fb side at the assertion: modulus %0d, mode %b, word %0d + %0d",
+             dut.modulator.modulus, dut.modulator.mode, dut.modulator.modulus_ratio,
+             dut.modulator.word_fraction);
+    if (fb_registers !== {5'd14, 1'b0, 5'd14, 16'd0, 1'b0}) begin
+      wrong++;
+      $display("    the fb side must reset with fb stopped");
+    end
+    run_cycles(2);
+    #(PERIOD / 4);
+    rst_n = 1'b1;
+    run_cycles(20);
+
+    // Fractional mode again before fb restarts
+    write_register(ADDRESS_FRAC_HIGH, 8'h40);
+    write_register(ADDRESS_CTRL, 8'h0d);
+    run_cycles(20);
+    $display("  fb stopped, fractional mode set: p, s0 give %0d", 2 * p + s0);
+    fb_running = 1'b1;
+    run_cycles(50);
+    $display("  fb running again: fb side mode %b, word %0d + %0d", dut.modulator.mode,
+             dut.modulator.modulus_ratio, dut.modulator.word_fraction);
+    if (dut.modulator.mode !== 1'b1 || dut.modulator.word_fraction !== 16'h4000) begin
+      wrong++;
+      $display("    the word must cross once fb runs");
+    end
     stop_time = $realtime + 20 * PERIOD;
     run_cycles(20);
     #(GRID);
