@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on the 250 MHz reference clock and is written in synthesisable SystemVerilog. After reset it waits for the bias, calibrates the band and the pump current of every ratio from 14 to 28, and then acquires the ratio in RATIO from the stored codes. Software only writes the ratio. Every register in the reference domain is clocked by the falling edge of `ref`, half a period away from the pump pulses, so every output to the analog blocks changes on a falling reference edge only. The only other clock is `fb`, whose rising edges are counted by the lock detector. An active-low `rst_n` resets every register asynchronously to a constant.
+The loop logic runs on the 250 MHz reference clock and is written in synthesisable SystemVerilog. After reset it waits for the bias, calibrates the band and the pump current of every ratio from 14 to 28, and then acquires the ratio in RATIO from the stored codes. Software only writes the ratio. Every register in the reference domain is clocked by the falling edge of `ref`, half a period away from the pump pulses, so every output to the analog blocks changes on a falling reference edge only. The only other clock is `fb`, whose rising edges are counted by the lock detector and whose falling edges step the fractional modulator. An active-low `rst_n` resets every register asynchronously to a constant.
 
 | Module | File | Function |
 |---|---|---|
@@ -8,7 +8,9 @@ The loop logic runs on the 250 MHz reference clock and is written in synthesisab
 | `sequencer` | `sequencer.sv` | State machine: Start, band search, pump trim, Acquire timer, codes in use. |
 | `calibration_table` | `calibration_table.sv` | Band, DAC code and failed mark of each ratio. |
 | `trim_divider` | `trim_divider.sv` | DAC code from the trim's count difference, one quotient bit a cycle. |
-| `lock_detector` | `lock_detector.sv` | Counts fb edges in windows of 8 reference cycles, declares or drops lock, hands the fb count to the sequencer. |
+| `fraction_bands` | `fraction_bands.sv` | Tap count of every band counted, and the band and DAC code of a fractional word. |
+| `frac_modulator` | `frac_modulator.sv` | Word handshake into the fb domain and the MASH 1-1-1 modulator that sets P and S in fractional mode. |
+| `lock_detector` | `lock_detector.sv` | Counts fb edges in windows of 8 reference cycles (64 in fractional mode), declares or drops lock, hands the fb count to the sequencer. |
 | `filter_control` | `filter_control.sv` | Registers the filter, follower and PFD settings of the state being entered. |
 | `ingra_registers` | `ingra_registers.sv` | Software registers and the strap load. |
 | `logic_cosim` | `logic_cosim.sv` | Wrapper with one input and one output vector for d_cosim. |
@@ -32,10 +34,11 @@ The loop logic runs on the 250 MHz reference clock and is written in synthesisab
 | `bus_read_data` | out | 8 | Read data, one cycle after the address |
 | `band` | out | 5 | Ring band code, 0 is the fastest |
 | `dac` | out | 5 | Pump current code |
-| `p`, `s0` | out | 4, 1 | Divider setting, N = 2P + S |
+| `p`, `s0` | out | 4, 1 | Divider setting, N = 2P + S; in fractional mode N + y, changing on the falling fb edge |
 | `m1`, `m0` | out | 1, 1 | PFD mode: 00 off, 01 normal, 10 up held, 11 down held |
 | `wide`, `preset`, `trim` | out | 1 each | Filter state |
 | `tap1`, `tap0` | out | 1, 1 | Follower input: 00 vin, 01 3/7, 10 1/2, 11 4/7 of vdd |
+| `frac` | out | 1 | Pump offset sink, high in fractional mode while the pump is in normal mode |
 | `locked` | out | 1 | Lock flag of the detector |
 
 ## States
@@ -141,11 +144,14 @@ Writes take effect on the falling edge at which `bus_write` is high. Drive the p
 
 | Address | Register | Bits | Reset value |
 |---|---|---|---|
-| 0 | CTRL | 0 enable, 1 recalibrate, 2 override | enable 1, recalibrate 0, override from the strap |
+| 0 | CTRL | 0 enable, 1 recalibrate, 2 override, 3 frac, 4 ssc (reserved, reads 0) | enable 1, recalibrate 0, override from the strap, frac 0 |
 | 1 | RATIO | 4:0 ratio N, 14 to 28 | from the strap |
 | 2 | BAND | 4:0 band code in use | from the strap |
 | 3 | DAC | 4:0 pump DAC code in use | from the strap |
 | 4 | STATUS (read only) | 0 locked, 1 calibrated, 2 failed, 7:4 state | 0 |
+| 5 | FRAC_LOW | 7:0 low byte of the fraction F | 0 |
+| 6 | FRAC_HIGH | 7:0 high byte of F; a write applies the whole word | 0 |
+| 7 | SSC | 3:0 spread depth in steps of 0.05%, 0 to 10 | 0 |
 
 Enable resets to 1, so the loop calibrates and locks after reset with no software write, as a clock generator is expected to. Clearing it holds the loop in Start with the pump off. Recalibrate reads 1 while a request waits and is cleared when its pass begins. Writing 0 to it has no effect.
 
@@ -160,7 +166,50 @@ STATUS reads as follows:
 | 2 | failed | override is clear, calibrated is set and the table marks RATIO failed |
 | 7:4 | state | the state code of the table in "States" |
 
-For example, the loop locked after calibration reads 33 (hex), and a failed ratio reads 96.
+For example, the loop locked after calibration reads 33 (hex), and a failed ratio reads 96. In fractional mode, failed refers to the word in use instead of the table entry.
+
+Write FRAC_LOW first and then FRAC_HIGH. The low byte is held until the high byte is written, so the word changes once. FRAC reads the word in use. SSC is stored and read back, and a value above 10 is stored as 10; the spread itself is not yet built, so the depth has no effect, and CTRL.ssc reads 0 whatever is written.
+
+## Fractional mode
+
+With CTRL.frac set, the loop runs at N.F = RATIO + FRAC/65536, from 14 up to but not including 28, which is a step of 3.8 kHz at the output. Calibration is the same in both modes and always counts the integer ratios 14 to 28, so you may set the mode before or after a pass. FRAC is used even when it is zero.
+
+### Modulator
+
+`frac_modulator` runs on the falling edge of `fb`, one step per divider cycle, and the counter then divides by N + y with y from −3 to +4 (moduli 11 to 31). N is RATIO, kept to 27 at most on the fb side. P and S are launched on the falling fb edge, so they have the low part of the cycle to settle before the counter samples them while fb is high.
+
+| Part | Function |
+|---|---|
+| Word handshake | RATIO, FRAC and CTRL.frac are sent as one word when any of them changes. The word is held on the reference side until the fb side acknowledges it, and the fb side takes it on the third falling fb edge after the request. Writes made during a transfer are sent together after it. |
+| Stages | Three first-order stages with 16-bit accumulators. Each stage adds the registered residue of the one before, so no carry path runs through more than one adder, and the carries are combined as y = c1·z⁻² + c2·z⁻¹(1 − z⁻¹) + c3(1 − z⁻¹)². |
+| Dither | A 23-bit LFSR (taps 23 and 18, fixed seed) gives one bit a step. The first stage adds F + d[n] − d[n−1], one LSB either way. The difference has zero mean, so N.F is exact; a plain LSB dither would add half an LSB. A zero F takes no dither, since a negative input could carry −1 and take y below −3. |
+| Reset | `rst_n` resets the fb domain at once, whether fb runs or not. The fb domain leaves reset two falling fb edges after release, and its P and S read 7 and 0 until the first word arrives. |
+
+In integer mode the modulator holds its state, and `p` and `s0` come from the reference domain exactly as before. `p` and `s0` follow the modulator in Preset, Acquire, Locked and Failed in fractional mode, and in the bring-up path; Start and Calibrate divide by the integer ratio being calibrated.
+
+### Lock in fractional mode
+
+`near` means nothing when the feedback edge moves by up to two ring periods, so in fractional mode the detector ignores it. Windows are 64 reference cycles long, still bounded at falling edges, and a window is equal when it holds exactly 64 fb edges. Lock is declared after four consecutive equal windows and dropped on any other count. The fb count is eight bits wide, so a window would read 64 again only at 320 fb edges, five times the reference, while fb averages at most 4.2 times the reference. Integer mode uses the low six bits, as before. After a restart, lock comes at the earliest 258 edges later.
+
+### Band and pump code of a word
+
+Each band count of a search is kept as count × N, the ring frequency at the tap in units of f_ref/256, for every band counted; a new pass clears them. When a word enters Preset, `fraction_bands` derives its codes, one step an edge:
+
+1. It scans the 32 bands for the last counted band at or above the target 256·N.F and the first counted band after it below the target.
+2. Between the two it interpolates linearly in the code and takes the band nearest the target. Where only one side was counted, it takes that end band, and the word fails at once if the count is more than 77/256 (30%) from the target, the limit of a search.
+3. It takes the ratio stored on that band, not marked failed, that lies nearest N.F, or the ratio nearest N.F when none is stored on the band.
+4. It scales that ratio's trimmed code c to round((2.82 + c)·N.F/r − 2.82), clamped to 0 to 31, with a seven-step division.
+
+This takes about 55 to 90 edges, and the 25 edges of the preset follow. RATIO 28 in fractional mode fails at once, because N.F must stay below 28.
+
+| Action in fractional mode | Effect |
+|---|---|
+| RATIO or FRAC_HIGH write in Preset, Acquire, Locked or Failed | Preset for the new word, with codes derived from the stored counts and no new search. |
+| CTRL write that sets or clears frac in those states | Preset for the word, or for the ratio from the table. |
+| FRAC write in integer mode | Stored only. |
+| Acquire timer runs out | STATUS.failed, Failed with the pump off, until software writes a word or clears the mode. There is no band re-search, since the codes come from stored counts. |
+
+The `frac` output switches the pump's offset sink on the edges that enter Acquire or Locked in fractional mode, and off with the pump.
 
 ## Bring-up path
 
@@ -188,8 +237,11 @@ Every state but Acquire and Locked holds the detector at its first window, as do
 
 ```
 ref fb near rst_n strap_override strap_ratio4..0 strap_band4..0 strap_dac4..0
-band4..0 dac4..0 p3..p0 s0 m0 m1 wide preset trim tap0 tap1 locked
+bus_address2..0 bus_write bus_write_data7..0
+band4..0 dac4..0 p3..p0 s0 m0 m1 wide preset trim tap0 tap1 locked frac
 ```
+
+The register bus and `frac` let a deck run fractional mode. A deck that runs the integer mode ties the twelve bus inputs to ground and may leave `frac` on a small load.
 
 A deck that places the logic defines the library and passes the ports in that order. For a deck that runs in a folder two levels below `build/`:
 
@@ -207,8 +259,8 @@ cd $ROOT/build/logic
 ngspice vlnggen -- --top-module logic_cosim -Wall --x-assign 0 --x-initial 0 \
     $ROOT/rtl/lint.vlt $ROOT/rtl/ingra_pkg.sv $ROOT/rtl/lock_detector.sv \
     $ROOT/rtl/filter_control.sv $ROOT/rtl/ingra_registers.sv \
-    $ROOT/rtl/calibration_table.sv $ROOT/rtl/trim_divider.sv $ROOT/rtl/sequencer.sv \
-    $ROOT/rtl/ingra_logic.sv logic_cosim.v
+    $ROOT/rtl/calibration_table.sv $ROOT/rtl/trim_divider.sv $ROOT/rtl/fraction_bands.sv \
+    $ROOT/rtl/frac_modulator.sv $ROOT/rtl/sequencer.sv $ROOT/rtl/ingra_logic.sv logic_cosim.v
 ```
 
 `logic_cosim.v` is a link to `rtl/logic_cosim.sv`, because vlnggen names its library after the first source ending in `.v`. vlnggen exits with status 0 even when Verilator fails, so the target checks that the library exists.
@@ -222,8 +274,9 @@ The fragment `rtl/logic.mk` provides these targets. Build products go to `build/
 |---|---|---|
 | `logic` | Builds the d_cosim library | 19 s |
 | `test-logic` | Lock detector bench in Icarus, ends with `failures = N` | 17 s |
-| `test-logic-sequencer` | Sequencer bench in Icarus, ends with `failures = N` | 35 s |
+| `test-logic-sequencer` | Sequencer bench in Icarus, ends with `failures = N` | 60 s |
 | `test-logic-reset` | Reset test in Icarus, ends with `reset_unknowns = N` | 5 s |
+| `test-logic-modulator` | Modulator bench in Icarus, ends with `failures = N` | 60 s |
 | `test-logic-cosim` | Co-simulation check in ngspice, three cases | 36 s |
 | `lint-logic` | Verilator lint with every warning on | under 1 s |
 
@@ -275,7 +328,19 @@ A loop only 0.5% off frequency drifts 20 ps a cycle, so its feedback edge stays 
 | CTRL.recalibrate | Pass from ratio 14 on the next edge, 51930 edges, lock at RATIO |
 | Slow stand-in (band 0 at 4.63 GHz), straps ratio 28 | Ratios 27 and 28 fail their search, the pass goes on (50588 edges, 86 counts, 13 trims), ratio 28 ends in Failed with STATUS 96, ratio 20 locks |
 | Pump at 0.3 of its current | Every trim out of range, every ratio marked failed, Failed at ratio 21 |
-| Reference model | 442 windows, 322 search steps and 60 trims, none wrong |
+| Reference model | 769 windows, 563 search steps and 103 trims over all cases with the fractional ones below, none wrong |
+
+In fractional mode the stand-in divides each fb cycle by the modulus on `p` and `s0` at that moment, and steers and locks the loop on the word N.F. A second reference model derives each word's band and DAC code from the stored tap counts and table in real arithmetic, and the codes loaded at the end of every word's preset must agree with it. `p` and `s0` may change off the falling reference edge only while the modulator drives them.
+
+| Fractional case | Result |
+|---|---|
+| Cold start, FRAC 24248 and CTRL.frac written in Start, RATIO 21 | Pass as in integer mode, preset of 83 edges, band 16 and DAC 16 as modelled, lock 258 edges after release, held 2000 edges, STATUS 33; SSC written 15 reads 10 |
+| Six word writes in lock (FRAC alone and with RATIO, N.F from 14.55 to 28.00 less one LSB) | Every relock from stored data with no search, slowest 533 edges (2.13 µs) after the last write |
+| Fractional to integer and back at RATIO 22 | Integer preset with the table entry and lock 179 edges after the write with `frac` low; fractional lock 450 edges after release with `frac` high |
+| N.F 20.5 with the loop 0.5% fast | No lock declared, Failed 1000 edges after the write with STATUS 96 and the pump and sink off, held 2000 edges; the same word locks once in reach |
+| Reset in a fractional acquisition at N.F 25.02 | Straps on the outputs at once, CTRL 01 and FRAC 0 after release, a new pass and integer lock at ratio 21 |
+| Slow stand-in, N.F 25.5 and 26.92 | 25.5 takes band 0, the end of the array, and locks; 26.92 lies beyond the 30% limit of band 0 and fails at once with STATUS 96; RATIO 28 in fractional mode fails |
+| Word reference model | 10 words, none wrong |
 
 `tb/reset_test.sv` holds `rst_n` low from time zero without an event, so every register of the logic is unknown until the first falling edge. It checks every output bit 1 fs after each output change, because within one time step a net passes through the values of its evaluation order, and on a 50 ps grid from 1 fs after time zero to 20 cycles after the last release. It counts unknown and floating bits as `reset_unknowns`, and outputs in reset that differ from the straps and the Start settings as `reset_wrong`. Either fails the target.
 
@@ -284,7 +349,30 @@ A loop only 0.5% off frequency drifts 20 ps a cycle, so its feedback edge stays 
 | `rst_n` low from time zero, override strap set, ratio 21, release after three falling edges in the low half | Registers unknown at time zero, outputs known throughout |
 | `rst_n` asserted in the high half in Acquire, override strap clear, ratio 3, released in the high half | Outputs at the straps from the assertion |
 | `rst_n` asserted in the band search, ratio 31, released after one falling edge | Outputs at the straps from the assertion |
-| All | 53293 samples, `reset_unknowns = 0`, `reset_wrong = 0` |
+| Override strap set, ratio 21, FRAC 24248 and CTRL.frac written with fb running, then fb stopped and `rst_n` asserted in the high half | Modulator runs the word; at the assertion the outputs are at the straps and the fb domain at its reset values with no fb edge |
+| Released with fb stopped, CTRL.frac written again, then fb restarted | Outputs known throughout, P and S at 7 and 0 until fb runs, the word crosses once fb runs |
+| All | 67503 samples, `reset_unknowns = 0`, `reset_wrong = 0` |
+
+From the assertion with fb stopped, the test also counts unknown bits in the fb domain's registers (the modulus, the mode and word taken and the acknowledge).
+
+`tb/frac_modulator_tb.sv` drives the modulator alone with fb at 2.9 ns and the reference at 4 ns. Each word starts from reset and runs 262144 steps. The sum of y over n steps differs from n·F/65536 by less than 4, from the third stage's residue, the two-step lag and the dither, so the mean must lie within 4/n = 1.5·10⁻⁵ (one LSB) of F/65536. The error e = 65536·y[n] − u[n−2], with u the first stage's input, is the third difference of the last residue in a MASH 1-1-1, so its third running sum must equal minus the third accumulator at every step. A carry taken from the wrong stage leaves the mean and the range of y as they are, and only this check catches it.
+
+| Case | Result |
+|---|---|
+| F = 1 (2⁻¹⁶), N 14 | Mean error 0, y −3 to +3, moduli 11 to 17 |
+| F = 256 (2⁻⁸), N 27 | Mean error 0, y −3 to +3 |
+| F = 16384 (1/4), N 20 | Mean error −3.8·10⁻⁶ (0.25 LSB), y −3 to +3 |
+| F = 32768 (1/2), N 14 | Mean error −7.6·10⁻⁶ (0.5 LSB), y −2 to +3 |
+| F = 24248 (0.37), N 27 | Mean error −3.8·10⁻⁶ (0.25 LSB), y −3 to +4, moduli 24 to 31 |
+| F = 65535, N 14 | Mean error −7.6·10⁻⁶ (0.5 LSB), y −2 to +4, moduli 12 to 18 |
+| F = 0, N 21 | y 0 throughout |
+| All of the above | Third running sum equal to the residue at every step, within one modulus |
+| F = 0.37 twice from reset | Same first 20000 outputs on both runs |
+| Word changed while running | Taken on the third falling fb edge after the request, handshake at rest |
+| RATIO 28 in fractional mode | Moduli 25 to 31 |
+| Reset with fb stopped | fb domain reset at once, held while fb is stopped, word crosses once fb runs |
+
+A copy with the carries of the second and third stages swapped in the sum fails all six non-zero words on the third running sum (peaks of 3·10¹¹ to 5·10¹⁴ against 65536), while its mean and range checks pass.
 
 `tb/cosim_check.sp`, run by `tb/run_cosim_check`, drives the subcircuit from ideal pulse sources through 2 kΩ, with `near` from a behavioural source that applies the same 100 ps rule. Each case runs in its own folder under `build/logic/`.
 
