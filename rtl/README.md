@@ -303,7 +303,7 @@ Each Icarus bench stops with a fatal error, and so fails its target, when it cou
 | RATIO written to 21 in cycle 40 | Wide filter and P, S of 10, 1 in cycle 40, lock back in cycle 58, STATUS reads 31 (hex) |
 | CTRL written to 0 in cycle 30 | Start with the pump off from cycle 31 |
 | Override strap clear, 600 cycles | Start with the pump off to cycle 499, band search of ratio 14 with the pump off from cycle 500 |
-| Output changes | 4415, none off a falling edge |
+| Output changes | 4416, none off a falling edge |
 
 The case with `near` held high shows that the count alone is not enough. At every start phase it declares lock on a loop 3% slow 59 or 60 times in 2000 cycles, drops it at each unequal window, and is locked for 1024 to 1037 of the cycles. With `near` from the phase comparison, the same loop never locks.
 
