@@ -14,7 +14,7 @@ include model/model.mk
 all: logic model
 
 # Run what CI runs
-test: logic model test-python test-logic test-logic-sequencer test-logic-reset signoff
+test: logic model test-python test-logic test-logic-sequencer test-logic-reset test-logic-modulator signoff
 
 test-python:
 	$(PYTHON) -m pytest -q

@@ -293,6 +293,7 @@ def placement_lines(setup):
 def loop_deck(setup, band, code, control, stop, title):
     """The whole loop with its logic, the filter preset to control and the codes strapped.
 
+    The register bus is held idle at ground, so the loop runs in integer mode.
     The reference falls once to load the straps and the logic is held in reset
     until the pause, where placement_lines writes both sources. stop bounds the
     run; it ends at the last cycle.
@@ -305,9 +306,10 @@ def loop_deck(setup, band, code, control, stop, title):
                    + " ".join(f"strap_ratio{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"strap_band{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"strap_dac{k}" for k in range(4, -1, -1)) + " "
+                   + " ".join(["0"] * 12) + " "
                    + " ".join(f"b{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"d{k}" for k in range(4, -1, -1))
-                   + " p3 p2 p1 p0 s0 m0 m1 wide preset trim tap0 tap1 locked")
+                   + " p3 p2 p1 p0 s0 m0 m1 wide preset trim tap0 tap1 locked frac")
     presets = [f"v({node})={control:.5f}" for node in filter_nodes(setup)]
     presets.append(oscillator.preset(setup, "xpll.xring"))
     lines = [title, setup.includes(),
@@ -328,6 +330,7 @@ def loop_deck(setup, band, code, control, stop, title):
               "Cw_ref_source ref_source 0 {wire_cap}",
               "Cw_rst_n rst_n 0 {wire_cap}",
               "Cw_locked locked 0 {wire_cap}",
+              "Cw_frac frac 0 {wire_cap}",
               "* preset the filter and start the ring",
               ".ic " + " ".join(presets),
               ".control",
