@@ -87,7 +87,7 @@ def run_set(name, path, results):
             record.write(line)
             line = line.rstrip("\n")
             lines.append(line)
-            if line.startswith(("case ", "miss ", "logic: case")):
+            if line.startswith(("case ", "miss ", "listed miss ", "logic: case")):
                 log(f"{name}: {line}")
             match = CASE.match(line)
             if match:
@@ -136,12 +136,15 @@ def main():
         thread.join()
 
     # check that each run ended and printed its count
+    # A listed miss is a check that the model as it stands can't meet. It is
+    # printed and counted apart, and fails nothing.
     failures = 0
+    listed = 0
     for name in sets:
         if name in missing:
             continue
         status, figures, cases, tail = results[name]
-        if status != 0 or "failures" not in figures or "checks" not in figures:
+        if status != 0 or any(figure not in figures for figure in ("failures", "checks", "listed_misses")):
             log(f"{name}: the bench stopped (exit {status}) before its count")
             for line in tail:
                 log(f"{name}:   {line}")
@@ -149,8 +152,10 @@ def main():
             continue
         failed = [case for case, verdict in cases.items() if verdict == "FAIL"]
         log(f"{name}: {len(cases)} cases, {figures['checks']} checks, {figures['failures']} failed"
-            + (f" (cases {', '.join(failed)})" if failed else ""))
+            + (f" (cases {', '.join(failed)})" if failed else "")
+            + f", {figures.get('listed_misses', 0)} listed misses")
         failures += figures["failures"]
+        listed += figures.get("listed_misses", 0)
 
     # run the reset test in Icarus
     # A wrong output fails the bench as an unknown one does, though only the
@@ -173,6 +178,7 @@ def main():
         for name in sets:
             print(f"failures_{name} = {results[name][1]['failures']}")
         print(f"failures = {failures}")
+        print(f"listed_misses = {listed}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     if broken:

@@ -35,6 +35,38 @@ module logic_bench;
   localparam int FAILED_HOLD_CYCLES = 300;
   localparam int RESET_HOLD_EDGES = 10;
 
+  // Fractional words, F in 1/65536
+  // The mean ring frequency is fitted over 2048 cycles that begin 1024 cycles
+  // after the lock, because the loop still settles after the filter switch.
+  // Fitted from the lock, the same 2048 cycles read up to 4.2 kHz off at tt,
+  // more than the 3.8 kHz step of the word.
+  localparam real FRACTION_STEPS = 65536.0;
+  localparam int FRACTION_037 = 24248;
+  localparam int TEST_FRACTIONS [5] = '{1, 256, 16384, 32768, FRACTION_037};
+  localparam int TEST_RATIOS [2] = '{27, 14};
+  localparam int MEAN_CYCLES = 2048;
+  localparam int MEAN_SETTLE_CYCLES = 1024;
+  localparam real FREQUENCY_TOLERANCE_HZ = 500.0;
+  localparam int RESET_WORD_RATIO = 20;
+  localparam int RESET_WORD_FRACTION = 1311;
+  localparam int ACQUIRE_WAIT_EDGES = 20;
+  localparam int OUT_OF_REACH_CYCLES = 2000;
+
+  // Both modes run the same pass, but a search that ends at code 0 counts it
+  // a sixth time, so a count that falls the other way moves the pass by one
+  // count of a search.
+  localparam int SEARCH_COUNT_EDGES = 264;
+
+  // A word's codes take 55 to 90 edges to derive, and a word beyond the
+  // search limit of its end band fails when they are ready.
+  localparam int WORD_FAIL_EDGES = 120;
+
+  // Words about the slowed ring's band 0, inside and beyond the 30% search
+  // limit (N.F 26.1 and 26.9)
+  localparam int ARRAY_END_RATIO = 26;
+  localparam int ARRAY_END_INSIDE = 6554;
+  localparam int ARRAY_END_BEYOND = 58982;
+
   // Band 0 of the slowed ring sits between the search limits of ratios 26 and 27
   localparam int UNREACHED_LOW = 27;
   localparam real SEARCH_PASS_LIMIT = real'(SEARCH_TARGET - BAND_ERROR_LIMIT) / real'(SEARCH_TARGET);
@@ -58,10 +90,18 @@ module logic_bench;
     plant.progress($sformatf("case %s", name));
   endfunction
 
-  function automatic void check(input bit pass, input string what);
+  // Count a failed check, or a listed miss, which is printed but fails nothing
+  // A listed miss names a check that the model as it stands can't meet, so
+  // it stays in the bench and in its log until the model can.
+  int listed_misses = 0;
+
+  function automatic void check(input bit pass, input string what, input bit listed = 1'b0);
     case_checks++;
     checks++;
-    if (!pass) begin
+    if (!pass && listed) begin
+      listed_misses++;
+      $display("listed miss %s: %s", case_name, what);
+    end else if (!pass) begin
       case_failures++;
       failures++;
       $display("miss %s: %s", case_name, what);
@@ -84,6 +124,7 @@ module logic_bench;
   real failed_rise = -1.0;
   int lock_rises = 0;
   real calibrated_rise = -1.0;
+  real integer_calibration_s = -1.0;
 
   // Sample the state just after each falling edge, where it changes
   loop_state_t state_before = STATE_START;
@@ -342,6 +383,7 @@ module logic_bench;
     begin_case("cold_start");
     power_up(RATIO_MIN, BAND_FIRST, DAC_NOMINAL, release_time);
     wait_calibrated(release_time, calibration_s);
+    integer_calibration_s = calibration_s;
     plant.progress($sformatf("calibrated %.2f us after release", calibration_s * 1e6));
     check(calibration_s > 0.0, "STATUS.calibrated did not rise");
 
@@ -761,6 +803,389 @@ module logic_bench;
     end_case();
   endtask
 
+  // Fractional words
+  function automatic real word_value(input int ratio, input int fraction);
+    return real'(ratio) + real'(fraction) / FRACTION_STEPS;
+  endfunction
+
+  function automatic string word_text(input int ratio, input int fraction);
+    return $sformatf("%0d + %0d/65536", ratio, fraction);
+  endfunction
+
+  // Write FRAC, low byte first, then RATIO, each only where it changes
+  task automatic write_word(input int ratio, input int fraction, output real taken);
+    taken = -1.0;
+    if (fraction != int'(plant.model.logic_core.fraction)) begin
+      plant.write_register(ADDRESS_FRAC_LOW, 8'(fraction));
+      plant.write_register(ADDRESS_FRAC_HIGH, 8'(fraction >> 8));
+      taken = plant.written_at;
+    end
+    if (ratio != int'(plant.model.logic_core.ratio)) begin
+      plant.write_register(ADDRESS_RATIO, 8'(ratio));
+      taken = plant.written_at;
+    end
+    if (taken < 0.0)
+      plant.fail($sformatf("%s: word %s is already in use", case_name, word_text(ratio, fraction)));
+  endtask
+
+  // Mean ring frequency and vctrl after a settling time, with the flags and phase seen throughout
+  // A straight line through the ring's phase at every rising reference edge
+  // gives the mean frequency, free of the phase that the modulator leaves at
+  // either end of the window.
+  task automatic measure_word(input int settle, input int cycles, output real hz, output real control, output int unlocked,
+                              output real offset_mean, output real offset_low, output real offset_high);
+    real times[$];
+    real phases[$];
+    real reference, nearest, first_integral, time_mean, phase_mean, moment, spread;
+    int counted;
+    unlocked = 0;
+    offset_mean = 0.0;
+    offset_low = 1.0;
+    offset_high = -1.0;
+    counted = 0;
+    first_integral = 0.0;
+    for (int k = 0; k <= settle + cycles; k++) begin
+      @(posedge plant.ref_clk);
+      reference = $realtime;
+      #(1e-15);
+      if (k >= settle) begin
+        times.push_back(plant.model.sample_time);
+        phases.push_back(plant.model.count_phase);
+      end
+      if (k == settle)
+        first_integral = plant.vctrl_integral;
+      if (k == settle + cycles) begin
+        control = (plant.vctrl_integral - first_integral) / (times[cycles] - times[0]);
+        break;
+      end
+
+      // fb edge nearest the reference edge, and lock at the falling edge
+      @(negedge plant.ref_clk);
+      #(1e-15);
+      if (!plant.locked)
+        unlocked++;
+      nearest = -1.0;
+      for (int j = 0; j < plant.fb_recent.size(); j++)
+        if (magnitude(plant.fb_recent[j] - reference) < PERIOD / 2.0
+            && (nearest < 0.0 || magnitude(plant.fb_recent[j] - reference) < magnitude(nearest - reference)))
+          nearest = plant.fb_recent[j];
+      if (nearest >= 0.0) begin
+        offset_mean += nearest - reference;
+        offset_low = counted == 0 || nearest - reference < offset_low ? nearest - reference : offset_low;
+        offset_high = counted == 0 || nearest - reference > offset_high ? nearest - reference : offset_high;
+        counted++;
+      end
+    end
+    offset_mean = counted > 0 ? offset_mean / counted : 0.0;
+
+    // fit the phase against time
+    time_mean = 0.0;
+    phase_mean = 0.0;
+    foreach (times[k]) begin
+      time_mean += times[k] - times[0];
+      phase_mean += phases[k] - phases[0];
+    end
+    time_mean /= times.size();
+    phase_mean /= times.size();
+    moment = 0.0;
+    spread = 0.0;
+    foreach (times[k]) begin
+      moment += (times[k] - times[0] - time_mean) * (phases[k] - phases[0] - phase_mean);
+      spread += (times[k] - times[0] - time_mean) * (times[k] - times[0] - time_mean);
+    end
+    hz = moment / spread;
+  endtask
+
+  // Wait for the lock of a word, then check it as a user of the clock would
+  // The test words get the settling time and the frequency window, which
+  // run past the Acquire timer. A shorter hold checks lock alone. word_lock_s
+  // keeps the time from the event to the lock that holds to the end.
+  real word_lock_s = -1.0;
+
+  task automatic check_word(input int ratio, input int fraction, input bit fractional, input real taken,
+                            input int window, input bit control_checked);
+    real first_lock, lock_s, hz, expected, control, offset_mean, offset_low, offset_high;
+    int unlocked, nearest;
+    logic [7:0] status;
+    string label;
+
+    label = fractional ? word_text(ratio, fraction) : $sformatf("ratio %0d", ratio);
+    expected = (fractional ? word_value(ratio, fraction) : real'(ratio)) * REFERENCE_HZ;
+    wait_lock(taken, first_lock);
+    if (window >= MEAN_CYCLES)
+      measure_word(MEAN_SETTLE_CYCLES, window, hz, control, unlocked, offset_mean, offset_low, offset_high);
+    else
+      measure_word(0, window, hz, control, unlocked, offset_mean, offset_low, offset_high);
+    lock_s = lock_time(taken);
+    word_lock_s = lock_s;
+    plant.read_register(ADDRESS_STATUS, status);
+    nearest = nearest_band(expected);
+    if (first_lock >= 0.0 && lock_s != first_lock)
+      plant.progress($sformatf("%s: first lock %s, lost before the window", label, microseconds(first_lock)));
+    plant.progress($sformatf("%s: lock %s, band %0d (nearest %0d), dac %0d, %s, vctrl %.4f V, fb %.0f ps (%.0f to %.0f), STATUS %02h",
+                             label, microseconds(lock_s), plant.model.band, nearest, plant.model.dac,
+                             window >= MEAN_CYCLES ? $sformatf("mean %.6f GHz, %.1f Hz off", hz * 1e-9, hz - expected)
+                                                   : $sformatf("held %0d cycles", window),
+                             control, offset_mean * 1e12, offset_low * 1e12, offset_high * 1e12, status));
+    check(lock_s >= 0.0 && lock_s <= RELOCK_LIMIT_S,
+          $sformatf("%s: lock %s after the event, limit 3 us", label, microseconds(lock_s)));
+    check(unlocked == 0, $sformatf("%s: unlocked at %0d edges after the lock", label, unlocked));
+    if (window >= MEAN_CYCLES)
+      check(magnitude(hz - expected) <= FREQUENCY_TOLERANCE_HZ,
+            $sformatf("%s: mean %.6f GHz, %.1f Hz from %.6f GHz, limit %.0f Hz", label, hz * 1e-9, hz - expected,
+                      expected * 1e-9, FREQUENCY_TOLERANCE_HZ));
+    if (control_checked)
+      check(control >= CONTROL_LOW_V && control <= CONTROL_HIGH_V,
+            $sformatf("%s: vctrl %.4f V, limits 0.25 to 0.45 V", label, control));
+    check(status == {STATE_LOCKED, 4'b0011}, $sformatf("%s: STATUS %02h, expected 33", label, status));
+    check(plant.model.logic_core.frac == fractional && plant.model.logic_core.modulate == fractional,
+          $sformatf("%s: offset sink %0d and modulator %0d", label, plant.model.logic_core.frac,
+                    plant.model.logic_core.modulate));
+  endtask
+
+  // Failed word: pump and sink off, not locked
+  task automatic watch_word_failed(input int edges, output int active_edges);
+    active_edges = 0;
+    repeat (edges) begin
+      @(negedge plant.ref_clk);
+      #(1e-15);
+      if ({plant.model.m1, plant.model.m0} != 2'b00 || plant.model.logic_core.frac || plant.locked)
+        active_edges++;
+    end
+  endtask
+
+  // Words about band 0 of the slowed ring, the end of the array
+  task automatic case_frac_array_end();
+    int researches, active_edges, failed_edges;
+    real taken;
+    logic [7:0] status;
+
+    begin_case("frac_array_end");
+    researches = research_entries;
+    plant.write_register(ADDRESS_FRAC_LOW, 8'(ARRAY_END_INSIDE));
+    plant.write_register(ADDRESS_FRAC_HIGH, 8'(ARRAY_END_INSIDE >> 8));
+    plant.write_register(ADDRESS_RATIO, 8'(ARRAY_END_RATIO));
+    plant.wait_edges(2);
+    plant.write_register(ADDRESS_CTRL, 8'h09);
+    taken = plant.written_at;
+    check_word(ARRAY_END_RATIO, ARRAY_END_INSIDE, 1'b1, taken, MEAN_CYCLES, 1'b0);
+    check(plant.model.band == 5'd0, $sformatf("band %0d in use, expected band 0", plant.model.band));
+
+    // a word beyond the search limit of band 0
+    write_word(ARRAY_END_RATIO, ARRAY_END_BEYOND, taken);
+    failed_edges = 0;
+    while (plant.model.logic_core.state != STATE_FAILED && failed_edges < 4 * WORD_FAIL_EDGES) begin
+      @(negedge plant.ref_clk);
+      #(1e-15);
+      failed_edges++;
+    end
+    plant.read_register(ADDRESS_STATUS, status);
+    watch_word_failed(FAILED_HOLD_CYCLES, active_edges);
+    plant.progress($sformatf("%s: Failed %0d edges after the write, STATUS %02h, pump, sink or lock on at %0d of %0d edges",
+                             word_text(ARRAY_END_RATIO, ARRAY_END_BEYOND), failed_edges, status, active_edges,
+                             FAILED_HOLD_CYCLES));
+    check(failed_edges <= WORD_FAIL_EDGES,
+          $sformatf("Failed %0d edges after the write, limit %0d", failed_edges, WORD_FAIL_EDGES));
+    check(status == {STATE_FAILED, 4'b0110}, $sformatf("STATUS %02h, expected 96", status));
+    check(active_edges == 0, $sformatf("pump, sink or lock on at %0d edges", active_edges));
+    check(research_entries == researches, "band re-search in fractional mode");
+    end_case();
+  endtask
+
+  // Cold start with the word and CTRL.frac written in Start
+  task automatic case_frac_cold_start();
+    real release_time, calibration_s;
+    logic [7:0] data, high;
+
+    begin_case("frac_cold_start");
+    plant.switch_parameters(fitted);
+    power_up(5'(TEST_RATIOS[0]), BAND_FIRST, DAC_NOMINAL, release_time);
+    plant.wait_edges(10);
+    plant.write_register(ADDRESS_FRAC_LOW, 8'(FRACTION_037));
+    plant.write_register(ADDRESS_FRAC_HIGH, 8'(FRACTION_037 >> 8));
+    plant.write_register(ADDRESS_CTRL, 8'h09);
+    plant.read_register(ADDRESS_CTRL, data);
+    check(data == 8'h09, $sformatf("CTRL reads %02h, expected 09", data));
+    plant.read_register(ADDRESS_FRAC_LOW, data);
+    plant.read_register(ADDRESS_FRAC_HIGH, high);
+    check({high, data} == 16'(FRACTION_037), $sformatf("FRAC reads %0d, expected %0d", {high, data}, FRACTION_037));
+    check(plant.model.logic_core.state == STATE_START, "the writes left Start");
+
+    wait_calibrated(release_time, calibration_s);
+    plant.progress($sformatf("calibrated %.2f us after release, %.2f us in integer mode", calibration_s * 1e6,
+                             integer_calibration_s * 1e6));
+    check(magnitude(calibration_s - integer_calibration_s) <= real'(SEARCH_COUNT_EDGES) * PERIOD,
+          $sformatf("pass of %.3f us, %.3f us in integer mode", calibration_s * 1e6, integer_calibration_s * 1e6));
+    check_word(TEST_RATIOS[0], FRACTION_037, 1'b1, calibrated_rise, HOLD_CYCLES, 1'b1);
+    end_case();
+  endtask
+
+  // Every test word, written in lock, FRAC alone or RATIO alone where only one changes
+  task automatic case_frac_words();
+    int researches, failed_before, fraction, worst_ratio, worst_fraction;
+    real taken, worst;
+
+    begin_case("frac_words");
+    researches = research_entries;
+    failed_before = failed_rises;
+    worst = 0.0;
+    worst_ratio = 0;
+    worst_fraction = 0;
+    for (int r = 0; r < 2; r++)
+      for (int k = 0; k < 5; k++) begin
+        fraction = TEST_FRACTIONS[r == 0 ? k : 4 - k];
+        write_word(TEST_RATIOS[r], fraction, taken);
+        check_word(TEST_RATIOS[r], fraction, 1'b1, taken, MEAN_CYCLES, 1'b1);
+        if (word_lock_s > worst) begin
+          worst = word_lock_s;
+          worst_ratio = TEST_RATIOS[r];
+          worst_fraction = fraction;
+        end
+      end
+    plant.progress($sformatf("10 words, slowest relock %s (%s), %0d re-searches", microseconds(worst),
+                             word_text(worst_ratio, worst_fraction), research_entries - researches));
+    check(research_entries == researches, $sformatf("%0d band re-searches", research_entries - researches));
+    check(failed_rises == failed_before, "STATUS.failed set");
+    end_case();
+  endtask
+
+  // Integer mode and back by CTRL writes
+  task automatic case_frac_integer();
+    int ratio, fraction;
+    real taken;
+
+    begin_case("frac_integer");
+    ratio = int'(plant.model.logic_core.ratio);
+    fraction = int'(plant.model.logic_core.fraction);
+    plant.write_register(ADDRESS_CTRL, 8'h01);
+    taken = plant.written_at;
+    check_word(ratio, 0, 1'b0, taken, HOLD_CYCLES, 1'b1);
+    check(plant.model.band == plant.model.logic_core.control.entry_band
+          && plant.model.dac == plant.model.logic_core.control.entry_dac,
+          $sformatf("codes %0d, %0d in integer mode, table entry %0d, %0d", plant.model.band, plant.model.dac,
+                    plant.model.logic_core.control.entry_band, plant.model.logic_core.control.entry_dac));
+    plant.write_register(ADDRESS_CTRL, 8'h09);
+    taken = plant.written_at;
+    check_word(ratio, fraction, 1'b1, taken, HOLD_CYCLES, 1'b1);
+    end_case();
+  endtask
+
+  // Ring forced off the word, flagged once the Acquire timer runs out
+  task automatic case_frac_out_of_reach(input string name, input int ratio, input int fraction, input real offset);
+    int researches, failed_before, rises_before, active_edges;
+    real taken;
+    logic [7:0] status;
+
+    begin_case(name);
+    researches = research_entries;
+    failed_before = failed_rises;
+    rises_before = lock_rises;
+    write_word(ratio, fraction, taken);
+    plant.switch_parameters(forced_ring(fitted, (1.0 + offset) * word_value(ratio, fraction) * REFERENCE_HZ));
+    plant.wait_edges(OUT_OF_REACH_CYCLES - FAILED_HOLD_CYCLES);
+    watch_word_failed(FAILED_HOLD_CYCLES, active_edges);
+    plant.read_register(ADDRESS_STATUS, status);
+    plant.progress($sformatf("%s, ring %.1f%%: failed %s after the write, %0d lock declarations, %0d re-searches, STATUS %02h",
+                             word_text(ratio, fraction), offset * 100.0, microseconds(failed_rise - taken),
+                             lock_rises - rises_before, research_entries - researches, status));
+    check(lock_rises == rises_before, $sformatf("%0d lock declarations", lock_rises - rises_before));
+    check(failed_rises - failed_before == 1 && edges_between(taken, failed_rise) >= TIMER_EDGES
+          && edges_between(taken, failed_rise) <= TIMER_EDGES + 2,
+          $sformatf("STATUS.failed %s after the write, expected the Acquire timer of %0d edges",
+                    microseconds(failed_rise - taken), TIMER_EDGES));
+    check(research_entries == researches, "band re-search in fractional mode");
+    check(status == {STATE_FAILED, 4'b0110}, $sformatf("STATUS %02h at the end, expected 96", status));
+    check(active_edges == 0, $sformatf("pump, sink or lock on at %0d of the last %0d edges", active_edges,
+                                       FAILED_HOLD_CYCLES));
+
+    // restore the ring and write the same ratio again
+    plant.switch_parameters(fitted);
+    plant.write_register(ADDRESS_RATIO, 8'(ratio));
+    taken = plant.written_at;
+    check_word(ratio, fraction, 1'b1, taken, HOLD_CYCLES, 1'b1);
+    end_case();
+  endtask
+
+  // Reset asserted while a word is acquiring
+  // It runs on the slowed ring's pass, and the cold start that follows runs
+  // the pass after a reset.
+  task automatic case_frac_reset();
+    int samples_before, wrong_before, sink_on, waited, search_edges;
+    real taken, asserted, release_time;
+    logic [7:0] data, high, status;
+
+    begin_case("frac_reset");
+    write_word(RESET_WORD_RATIO, RESET_WORD_FRACTION, taken);
+    waited = 0;
+    while (plant.model.logic_core.state != STATE_ACQUIRE && waited < 4 * WORD_FAIL_EDGES) begin
+      @(negedge plant.ref_clk);
+      waited++;
+    end
+    plant.wait_edges(ACQUIRE_WAIT_EDGES);
+    #(1e-15);
+    check(plant.model.logic_core.state == STATE_ACQUIRE && plant.model.logic_core.modulate && !plant.locked,
+          $sformatf("state %0d, modulator %0d, locked %0d before reset, expected a fractional acquisition",
+                    plant.model.logic_core.state, plant.model.logic_core.modulate, plant.locked));
+
+    // assert in the high half and check the outputs at once
+    @(posedge plant.ref_clk);
+    #(1.3e-9);
+    samples_before = reset_samples;
+    wrong_before = reset_wrong;
+    sink_on = 0;
+    plant.set_straps(1'b0, 5'd19, 5'd3, 5'd27);
+    plant.rst_n = 1'b0;
+    asserted = $realtime;
+    #(1e-15);
+    reset_samples++;
+    if (!outputs_at_reset())
+      reset_wrong++;
+    if (plant.model.logic_core.frac)
+      sink_on++;
+    repeat (RESET_HOLD_EDGES) begin
+      @(negedge plant.ref_clk);
+      #(1e-15);
+      reset_samples++;
+      if (!outputs_at_reset())
+        reset_wrong++;
+      if (plant.model.logic_core.frac)
+        sink_on++;
+    end
+    plant.progress($sformatf("reset %0d edges after the write, held %0d edges in the acquisition of %s: %0d output checks, %0d wrong, sink on at %0d",
+                             edges_between(taken, asserted), RESET_HOLD_EDGES,
+                             word_text(RESET_WORD_RATIO, RESET_WORD_FRACTION),
+                             reset_samples - samples_before, reset_wrong - wrong_before, sink_on));
+    check(reset_wrong == wrong_before && sink_on == 0,
+          $sformatf("%0d outputs off their reset values, sink on at %0d", reset_wrong - wrong_before, sink_on));
+    #(1e-9);
+    plant.rst_n = 1'b1;
+    release_time = $realtime;
+
+    // registers at their reset values, then Start and a search in integer mode
+    plant.wait_edges(2);
+    plant.read_register(ADDRESS_CTRL, data);
+    check(data == 8'h01, $sformatf("CTRL reads %02h after reset, expected 01", data));
+    plant.read_register(ADDRESS_FRAC_LOW, data);
+    plant.read_register(ADDRESS_FRAC_HIGH, high);
+    check({high, data} == 16'd0, $sformatf("FRAC reads %0d after reset, expected 0", {high, data}));
+    plant.read_register(ADDRESS_STATUS, status);
+    check(status == 8'h00, $sformatf("STATUS %02h after reset, expected 00", status));
+    while (plant.model.logic_core.state == STATE_START && edges_between(release_time, $realtime) < 2 * START_WAIT_EDGES) begin
+      @(negedge plant.ref_clk);
+      #(1e-15);
+    end
+    search_edges = edges_between(release_time, $realtime);
+    plant.progress($sformatf("released: CTRL 01, FRAC 0, STATUS %02h, search of ratio %0d from edge %0d, P %0d S %0d, sink %0d",
+                             status, plant.model.logic_core.ratio_in_use, search_edges, plant.model.p, plant.model.s0,
+                             plant.model.logic_core.frac));
+    check(plant.model.logic_core.state == STATE_SEARCH && search_edges == START_WAIT_EDGES
+          && {plant.model.p, plant.model.s0} == RATIO_MIN && !plant.model.logic_core.modulate
+          && !plant.model.logic_core.frac,
+          $sformatf("state %0d at edge %0d after release, expected the search of ratio 14 in integer mode at edge %0d",
+                    plant.model.logic_core.state, search_edges, START_WAIT_EDGES));
+    end_case();
+  endtask
+
   initial begin
     string path, text;
     if (!$value$plusargs("params=%s", path))
@@ -792,7 +1217,16 @@ module logic_bench;
     case_reset_in_pass();
     case_unreachable();
 
+    case_frac_array_end();
+    case_frac_reset();
+    case_frac_cold_start();
+    case_frac_words();
+    case_frac_integer();
+    case_frac_out_of_reach("frac_fast", 27, FRACTION_037, SLIP_OFFSET);
+    case_frac_out_of_reach("frac_slow", 14, FRACTION_037, -SLIP_OFFSET);
+
     $display("checks = %0d", checks);
+    $display("listed_misses = %0d", listed_misses);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -14,6 +14,20 @@ module lock_detector_tb;
   localparam int  PHASES       = 16;
   localparam int  LONG_RUN     = 2000;
 
+  // Fractional mode: windows of 64 cycles, four equal to lock
+  localparam int  FRACTION_WINDOW = 64;
+  localparam int  FRACTION_RUN    = 4;
+  localparam int  FRACTION_WORD   = 24248;
+  localparam int  FRACTION_CYCLES = 1200;
+  localparam int  FRACTION_SWEEP_CYCLES = 800;
+  localparam real FRACTION_ERROR  = 0.004;
+
+  // fb edges as the offset sink and the modulator place them: 0.8 ns after
+  // the reference edge, moved up to 0.57 ns (two ring periods at 3.5 GHz)
+  // either way from one cycle to the next
+  localparam real FRACTION_OFFSET = 800.0;
+  localparam real FRACTION_WANDER = 570.0;
+
   // Keep swept fb edges off the sampling edges, where the bench and the
   // synchroniser may order two events of the same instant differently.
   localparam real SWEEP_SKEW   = 0.37;
@@ -49,9 +63,12 @@ module lock_detector_tb;
   int  fb_extra;
   int  near_mode;
   int  near_low_cycle;
-  int  write_cycle;
-  logic [2:0] write_address;
-  logic [7:0] write_data;
+  real fb_wander;
+  int  fb_step_index;
+  real fb_late_period;
+  int  write_cycles [$];
+  logic [2:0] write_addresses [$];
+  logic [7:0] write_values [$];
   int  read_cycle;
   logic [2:0] read_address;
 
@@ -77,8 +94,22 @@ module lock_detector_tb;
     return first_rise + (cycle - 1) * PERIOD;
   endfunction
 
+  // Fixed pseudo-random move of an fb edge, from -1 to 1
+  function automatic real wander(input int index);
+    int unsigned hash;
+    hash = (index + 1000000) * 32'd2654435761;
+    hash = hash ^ (hash >> 15);
+    return 2.0 * real'(hash) / 4294967296.0 - 1.0;
+  endfunction
+
+  // fb edge time, with a step of frequency after one edge
   function automatic real fb_time(input int index);
-    return first_rise + fb_offset + index * fb_period;
+    real base;
+    if (fb_step_index >= 0 && index > fb_step_index)
+      base = fb_offset + fb_step_index * fb_period + (index - fb_step_index) * fb_late_period;
+    else
+      base = fb_offset + index * fb_period;
+    return first_rise + base + fb_wander * wander(index);
   endfunction
 
   // Count a failure, or a listed miss, which is printed but does not fail the bench
@@ -154,13 +185,19 @@ module lock_detector_tb;
   endtask
 
   // Software port, driven after the rising edge
+  task automatic add_write(input int cycle, input logic [2:0] address, input logic [7:0] data);
+    write_cycles.push_back(cycle);
+    write_addresses.push_back(address);
+    write_values.push_back(data);
+  endtask
+
   task automatic drive_bus();
-    if (write_cycle > 0) begin
-      wait_until(rise_time(write_cycle) + NEAR_DELAY);
-      bus_address    = write_address;
-      bus_write_data = write_data;
+    foreach (write_cycles[k]) begin
+      wait_until(rise_time(write_cycles[k]) + NEAR_DELAY);
+      bus_address    = write_addresses[k];
+      bus_write_data = write_values[k];
       bus_write      = 1'b1;
-      wait_until(rise_time(write_cycle + 1) + NEAR_DELAY);
+      wait_until(rise_time(write_cycles[k] + 1) + NEAR_DELAY);
       bus_write      = 1'b0;
     end
     if (read_cycle > 0) begin
@@ -206,7 +243,12 @@ module lock_detector_tb;
     fb_extra       = -1;
     near_mode      = NEAR_PHASE;
     near_low_cycle = -1000;
-    write_cycle    = -1;
+    fb_wander      = 0.0;
+    fb_step_index  = -1;
+    fb_late_period = PERIOD;
+    write_cycles.delete();
+    write_addresses.delete();
+    write_values.delete();
     read_cycle     = -1;
     strap_override = 1'b1;
     strap_ratio    = 5'd28;
@@ -235,7 +277,8 @@ module lock_detector_tb;
 
   // Window model
   // It counts fb edges in the bench, judges each window two falling edges
-  // after it closes as the synchroniser does, and restarts on a code write.
+  // after it closes as the synchroniser does, and restarts on a code write,
+  // a word write in fractional mode and a change of mode.
   int fb_edges = 0;
   int edge_index;
   int origin;
@@ -243,6 +286,8 @@ module lock_detector_tb;
   bit sample_near [MAX_EDGES];
   bit model_locked;
   bit model_equal_before;
+  bit model_fractional;
+  int model_run;
 
   always @(posedge fb)
     fb_edges++;
@@ -255,6 +300,8 @@ module lock_detector_tb;
       origin = 1;
       model_locked = 1'b0;
       model_equal_before = 1'b0;
+      model_fractional = 1'b0;
+      model_run = 0;
     end else begin
       edge_index++;
       sample_count[edge_index] = fb_edges;
@@ -262,11 +309,23 @@ module lock_detector_tb;
       window_end = edge_index - 2;
       if (bus_write && (bus_address == ADDRESS_RATIO
                         || bus_address == ADDRESS_BAND
-                        || bus_address == ADDRESS_DAC)) begin
+                        || bus_address == ADDRESS_DAC
+                        || (bus_address == ADDRESS_FRAC_HIGH && model_fractional)
+                        || (bus_address == ADDRESS_CTRL && bus_write_data[3] != model_fractional))) begin
         origin = edge_index;
         model_locked = 1'b0;
         model_equal_before = 1'b0;
-      end else if (window_end > origin && (window_end - origin) % 8 == 0) begin
+        model_run = 0;
+        if (bus_address == ADDRESS_CTRL)
+          model_fractional = bus_write_data[3];
+      end else if (model_fractional && window_end > origin
+                   && (window_end - origin) % FRACTION_WINDOW == 0) begin
+        // Four windows of exactly 64 edges in a row, near ignored
+        count = sample_count[window_end] - sample_count[window_end - FRACTION_WINDOW];
+        equal = (count == FRACTION_WINDOW);
+        model_run = equal ? model_run + 1 : 0;
+        model_locked = model_locked ? equal : model_run >= FRACTION_RUN;
+      end else if (!model_fractional && window_end > origin && (window_end - origin) % 8 == 0) begin
         count = sample_count[window_end] - sample_count[window_end - 8];
         near_all = 1'b1;
         for (int k = window_end - 7; k <= window_end; k++)
@@ -298,16 +357,49 @@ module lock_detector_tb;
   always @(negedge ref_clk)
     last_fall = $realtime;
 
-  always @(band or dac or p or s0 or m0 or m1 or wide or preset or trim
-           or tap0 or tap1 or locked)
-    if (rst_n) begin
-      output_changes++;
-      if ($realtime != last_fall) begin
-        off_edge_changes++;
-        $display("    output changed at %0.1f ps, off the falling edge",
-                 $realtime);
-      end
+  task automatic note_change(input bit modulated);
+    output_changes++;
+    if ($realtime != last_fall && !modulated) begin
+      off_edge_changes++;
+      $display("    output changed at %0.1f ps, off the falling edge",
+               $realtime);
     end
+  endtask
+
+  always @(band or dac or m0 or m1 or wide or preset or trim or tap0 or tap1
+           or locked or frac)
+    if (rst_n)
+      note_change(1'b0);
+
+  // p and s0 follow the modulator's falling fb edges in fractional mode
+  always @(p or s0)
+    if (rst_n)
+      note_change(dut.modulate);
+
+  // Fractional mode on the bring-up path
+  // CTRL sets frac, and the FRAC_HIGH write two cycles later restarts the
+  // detector in 64-cycle windows. The CTRL write alone restarts it with the
+  // phase of an 8-cycle window, which puts the first 64-cycle window 56 edges
+  // late and the lock at 314 edges. The window model leaves that out, since
+  // the FRAC_HIGH write comes before any window closes.
+  localparam int FRACTION_WRITE_CYCLE = 5;
+  localparam int FRACTION_LOCK_CYCLE  = FRACTION_WRITE_CYCLE + 2 + FRACTION_RUN * FRACTION_WINDOW;
+
+  task automatic fraction_case();
+    default_case();
+    add_write(FRACTION_WRITE_CYCLE - 2, ADDRESS_CTRL, 8'h0D);
+    add_write(FRACTION_WRITE_CYCLE - 1, ADDRESS_FRAC_LOW, 8'(FRACTION_WORD));
+    add_write(FRACTION_WRITE_CYCLE, ADDRESS_FRAC_HIGH, 8'(FRACTION_WORD >> 8));
+    fb_offset = FRACTION_OFFSET;
+    fb_wander = FRACTION_WANDER;
+    near_mode = NEAR_LOW;
+  endtask
+
+  // Cycle at which the window holding a cycle's fb edge is judged
+  function automatic int fraction_judged(input int cycle);
+    return FRACTION_WRITE_CYCLE
+           + FRACTION_WINDOW * ((cycle - FRACTION_WRITE_CYCLE + FRACTION_WINDOW - 1) / FRACTION_WINDOW) + 2;
+  endfunction
 
   // Cases
   initial begin
@@ -508,9 +600,7 @@ module lock_detector_tb;
     // Register port
     $display("case ratio write 21 at cycle 40, status read at cycle 70");
     start_failures = failures;
-    write_cycle = 40;
-    write_address = ADDRESS_RATIO;
-    write_data = 8'd21;
+    add_write(40, ADDRESS_RATIO, 8'd21);
     read_cycle = 70;
     read_address = ADDRESS_STATUS;
     fork
@@ -535,9 +625,7 @@ module lock_detector_tb;
 
     $display("case override cleared by a write at cycle 30");
     start_failures = failures;
-    write_cycle = 30;
-    write_address = ADDRESS_CTRL;
-    write_data = 8'd0;
+    add_write(30, ADDRESS_CTRL, 8'd0);
     read_cycle = 40;
     read_address = ADDRESS_CTRL;
     fork
@@ -579,6 +667,118 @@ module lock_detector_tb;
     check(pump_on_cycles == 0 && lock_rises == 0,
           "the loop must keep the pump off through Start and the band search");
     $display("  %s", start_failures == failures ? "pass" : "FAIL");
+    default_case();
+
+    // Fractional windows
+    $display("case fractional lock, fb %0.1f ns late moving %0.2f ns either way, near held low",
+             FRACTION_OFFSET / 1000.0, FRACTION_WANDER / 1000.0);
+    start_failures = failures;
+    fraction_case();
+    run_case(FRACTION_CYCLES);
+    $display("  FRAC_HIGH written in cycle %0d, lock in cycle %0d, %0d lock edges, %0d of %0d cycles locked",
+             FRACTION_WRITE_CYCLE, first_lock_cycle, lock_rises, locked_cycles, FRACTION_CYCLES);
+    check(first_lock_cycle == FRACTION_LOCK_CYCLE,
+          $sformatf("lock must follow four equal windows, in cycle %0d", FRACTION_LOCK_CYCLE));
+    check(lock_rises == 1 && locked_cycles == FRACTION_CYCLES - FRACTION_LOCK_CYCLE,
+          "lock must hold to the end");
+    check(frac && dut.modulate, "the offset sink and the modulator must be on");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
+
+    for (int extra = 0; extra <= 1; extra++) begin
+      string change;
+      change = extra ? "extra" : "missing";
+      $display("case fractional lock, one fb edge %s in cycle 400", change);
+      start_failures = failures;
+      fraction_case();
+      if (extra)
+        fb_extra = 399;
+      else
+        fb_skip = 399;
+      run_case(FRACTION_CYCLES);
+      $display("  lock in cycle %0d, lost in cycle %0d, back in cycle %0d", first_lock_cycle, unlock_cycle,
+               last_lock_cycle);
+      check(unlock_cycle == fraction_judged(400),
+            $sformatf("a window of %0d edges must drop lock when judged, in cycle %0d", extra ? 65 : 63,
+                      fraction_judged(400)));
+      check(lock_rises == 2 && last_lock_cycle == fraction_judged(400) + FRACTION_RUN * FRACTION_WINDOW,
+            "lock must return after four equal windows");
+      $display("  %s", failures == start_failures ? "pass" : "FAIL");
+    end
+
+    // A steady frequency error of 0.4%, count alone
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      $display("case fractional, fb 0.4%% %s, near held high, %0d start phases", sign < 0 ? "fast" : "slow",
+               PHASES);
+      start_failures = failures;
+      for (int phase = 0; phase < PHASES; phase++) begin
+        fraction_case();
+        fb_period = PERIOD * (1.0 + sign * FRACTION_ERROR);
+        fb_offset = phase * fb_period / PHASES + SWEEP_SKEW;
+        fb_wander = 0.0;
+        near_mode = NEAR_HIGH;
+        run_case(FRACTION_SWEEP_CYCLES);
+        if (lock_rises > 0)
+          $display("  phase %2d/%0d: %0d lock edges", phase, PHASES, lock_rises);
+        check(lock_rises == 0, "lock declared on a loop 0.4% off");
+      end
+      $display("  %s", failures == start_failures ? "pass, no lock at any phase" : "FAIL");
+    end
+
+    // The same with the modulator's movement
+    // An edge that moves across a window boundary can be counted on either
+    // side, so a loop 0.4% off shows four equal windows now and then. These
+    // are listed misses. The Acquire timer ends such a loop in the failure.
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      $display("case fractional, fb 0.4%% %s moving %0.2f ns either way, %0d start phases",
+               sign < 0 ? "fast" : "slow", FRACTION_WANDER / 1000.0, PHASES);
+      locked_phases = 0;
+      for (int phase = 0; phase < PHASES; phase++) begin
+        fraction_case();
+        fb_period = PERIOD * (1.0 + sign * FRACTION_ERROR);
+        fb_offset = phase * fb_period / PHASES + SWEEP_SKEW;
+        run_case(FRACTION_SWEEP_CYCLES);
+        $display("  phase %2d/%0d: %0d lock edges, locked %0d of %0d cycles", phase, PHASES, lock_rises,
+                 locked_cycles, FRACTION_SWEEP_CYCLES);
+        check(lock_rises == 0, "lock declared on a loop 0.4% off, edges moving", 1'b1);
+        if (lock_rises > 0)
+          locked_phases++;
+      end
+      $display("  lock declared at %0d of %0d phases, listed", locked_phases, PHASES);
+    end
+
+    // A locked loop whose frequency steps by 0.4%
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      $display("case fractional lock, fb steps 0.4%% %s after cycle 500", sign < 0 ? "fast" : "slow");
+      start_failures = failures;
+      fraction_case();
+      fb_step_index = 499;
+      fb_late_period = PERIOD * (1.0 + sign * FRACTION_ERROR);
+      run_case(FRACTION_CYCLES);
+      $display("  lock in cycle %0d, lost in cycle %0d, %0d lock edges", first_lock_cycle, unlock_cycle,
+               lock_rises);
+      check(unlock_cycle > 500 && unlock_cycle <= fraction_judged(500) + FRACTION_RUN * FRACTION_WINDOW,
+            $sformatf("lock must drop within the four windows after the step, by cycle %0d",
+                      fraction_judged(500) + FRACTION_RUN * FRACTION_WINDOW));
+      check(lock_rises == 1, "lock declared again after the step, edges moving", 1'b1);
+      $display("  %s", failures == start_failures ? "pass" : "FAIL");
+    end
+
+    // Back to integer mode, where near counts again
+    $display("case fractional lock, then CTRL.frac cleared in cycle 400");
+    start_failures = failures;
+    fraction_case();
+    fb_offset = 0.0;
+    fb_wander = 0.0;
+    near_mode = NEAR_PHASE;
+    add_write(400, ADDRESS_CTRL, 8'h05);
+    run_case(600);
+    $display("  fractional lock in cycle %0d, integer lock back in cycle %0d, %0d lock edges",
+             first_lock_cycle, last_lock_cycle, lock_rises);
+    check(first_lock_cycle == FRACTION_LOCK_CYCLE && unlock_cycle == 400,
+          "the fractional lock must hold to the write");
+    check(lock_rises == 2 && last_lock_cycle == 418, "integer lock must return 18 cycles after the write");
+    check(!frac && !dut.modulate && p == 4'd14 && !s0, "integer mode must divide by 28 with the sink off");
+    $display("  %s", failures == start_failures ? "pass" : "FAIL");
     default_case();
 
     // Report edge discipline

@@ -203,7 +203,7 @@ The harness and the logic bench do this through `plant_driver`, which they insta
 
 ## Logic bench
 
-`model/logic_bench.sv` closes `ingra_logic` around the blocks of the model, with its own top in place of the harness, and checks the logic as software sees it. It writes and reads the registers over the bus, drives reset and the straps, and watches the state, STATUS.failed and STATUS.calibrated at every falling edge to catch a re-search or a failed flag that no read would see. Each check is an assertion against a named limit. One run takes one parameter set and runs the cases below in order. It prints `case NAME = pass` (or `FAIL`) with its count of checks as each case ends, a `miss CASE: ...` line for every failed check, and finally `checks = N` and `failures = N`. A wait that cannot end, such as a calibration that has not finished 60000 edges after its start, stops the run with exit status 1.
+`model/logic_bench.sv` closes `ingra_logic` around the blocks of the model, with its own top in place of the harness, and checks the logic as software sees it. It writes and reads the registers over the bus, drives reset and the straps, and watches the state, STATUS.failed and STATUS.calibrated at every falling edge to catch a re-search or a failed flag that no read would see. Each check is an assertion against a named limit. One run takes one parameter set and runs the cases below in order. It prints `case NAME = pass` (or `FAIL`) with its count of checks as each case ends, a `miss CASE: ...` line for every failed check, and finally `checks = N`, `listed_misses = N` and `failures = N`. A check that the model as it stands can't meet is marked listed in the bench: it still runs, prints `listed miss CASE: ...` when it misses and counts in `listed_misses`, but not in `failures`. A wait that cannot end, such as a calibration that has not finished 60000 edges after its start, stops the run with exit status 1.
 
 ```
 make logic-bench                                        # fitted sets and the reset test
@@ -211,7 +211,7 @@ build/model/logic_bench +params=FILE [+set=NAME] [+filter_step=SECONDS]
 python3 bench/logic.py [--set NAME=FILE ...]
 ```
 
-`make model` builds `build/model/logic_bench` beside the model. `bench/logic.py` is the sign-off bench `logic`. It builds the bench through `make logic-bench-build`, runs it on `tests/cases/model_tt.txt`, `model_slow.txt` and `model_fast.txt` at once (one process each, in `build/logic-bench/SET/`), and then runs `make test-logic-reset`. It prints `failures_tt`, `failures_slow`, `failures_fast`, their sum `failures` and `reset_unknowns`, with its progress on stderr. It exits with status 1 when a set file is missing, a run stops before its count, or the reset test prints no `reset_unknowns`, and then leaves `failures` out. `--set` runs other files while you develop.
+`make model` builds `build/model/logic_bench` beside the model. `bench/logic.py` is the sign-off bench `logic`. It builds the bench through `make logic-bench-build`, runs it on `tests/cases/model_tt.txt`, `model_slow.txt` and `model_fast.txt` at once (one process each, in `build/logic-bench/SET/`), and then runs `make test-logic-reset`. It prints `failures_tt`, `failures_slow`, `failures_fast`, their sum `failures`, the sum `listed_misses` and `reset_unknowns`, with its progress on stderr. It exits with status 1 when a set file is missing, a run stops before its count, or the reset test prints no `reset_unknowns`, and then leaves `failures` out. `--set` runs other files while you develop.
 
 ### Limits
 
@@ -224,6 +224,8 @@ python3 bench/logic.py [--set NAME=FILE ...]
 | Acquire timer, to the re-search and from it to the failure | at least 1000 edges each |
 | Start after CTRL.enable is set | 500 edges |
 | Kept band against the nearest band at the search voltage | within one count (1/256 of the target) |
+| Mean ring frequency of a fractional word over 2048 cycles from 1024 cycles after its lock, against 250 MHz × N.F | within 500 Hz |
+| A word beyond the search limit of its end band, from its write to Failed | 120 edges |
 
 The band check takes the model's ring table at the 1/2 tap plus the follower offset, which is where the preset holds vctrl during the search. Two bands whose distances from the target differ by less than one count are equally good picks of a 256-cycle count.
 
@@ -250,16 +252,43 @@ The bench changes the plant only through parameter sets that it makes from the l
 
 The slip and far cases leave their ratios marked failed, with the band of the forced ring's re-search, until `recalibrate` runs a new pass.
 
+### Fractional cases
+
+The fractional cases follow the integer ones, so those run exactly as before. A word N.F is RATIO + FRAC/65536, written low byte first. The mean ring frequency is the slope of a straight line fitted to the ring's phase (the model's divider count) at every rising reference edge of the window, which is free of the phase that the modulator leaves at either end. The window begins 1024 cycles after the lock, because the loop still settles after the filter switch: fitted from the lock, the same 2048 cycles read up to 4.2 kHz off at tt, more than a word's 3.8 kHz step, and from 1024 cycles later within 96 Hz at every set.
+
+The model has no offset sink yet (the logic's `frac` output is left open), so in fractional mode the PFD settles with the feedback edge about the reference edge, and the edge moves by the modulator's excursion, up to 0.30 ns either way near 7 GHz and 0.55 ns near 3.5 GHz in these runs. The checks do not depend on that offset.
+
+| Case | What the bench does | Checks |
+|---|---|---|
+| `frac_array_end` | Slowed ring after `unreachable`: FRAC 6554 and RATIO 26 in integer mode, then CTRL.frac (N.F 26.1), then FRAC 58982 (26.9) | 26.1 takes band 0, the end of the array, locks within 3 µs and holds 3072 cycles with its mean frequency within 500 Hz, STATUS 33. 26.9, beyond the 30% search limit of band 0, enters Failed within 120 edges with STATUS 96, the pump, the sink and lock off over 300 edges, and no re-search |
+| `frac_reset` | Slowed ring: N.F 20.02 written, then reset 20 edges into its Acquire, with straps 19, 3, 27, for 10 edges | Every output at its reset value and the sink off at the assertion and at every edge in reset. After release CTRL reads 01, FRAC 0 and STATUS 00, and the search of ratio 14 starts at edge 500 in integer mode |
+| `frac_cold_start` | Reset with every node at 0 V and RATIO strapped to 27, then FRAC 24248 and CTRL 09 written in Start | CTRL and FRAC read back, the pass takes as long as in `cold_start` (within one search count of 264 edges), N.F 27.37 locks within 3 µs of STATUS.calibrated and holds 1100 cycles, STATUS 33, sink and modulator on (`frac_words` measures the frequency of the same word) |
+| `frac_words` | The ten test words, RATIO 27 and 14 with F = 1, 256, 16384, 32768 and 24248 (2⁻¹⁶, 2⁻⁸, 1/4, 1/2, 0.37), written in lock with FRAC alone, or RATIO alone where only it changes | Each word locks within 3 µs of its write and holds 3072 cycles, mean ring frequency within 500 Hz of 250 MHz × N.F, vctrl within 0.25 to 0.45 V, STATUS 33, with no re-search and no failed flag |
+| `frac_integer` | CTRL.frac cleared, then set again, at 14 + 2⁻¹⁶ | Integer lock on the table entry's codes with the sink and the modulator off, then the word locks again with both on, each within 3 µs and held 1100 cycles, STATUS 33 |
+| `frac_fast`, `frac_slow` | Ring forced 0.5% fast at 27.37, and 0.5% slow at 14.37, from the write for 2000 cycles | No lock declared, STATUS.failed 1000 to 1002 edges after the write (the Acquire timer, no re-search), STATUS 96 with the pump, the sink and lock off over the last 300 edges. The word locks within 3 µs of a RATIO write once the ring is restored |
+
 ### Results on the fitted sets
 
-These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-21 (refitted with the filter measured at each condition). The run took 2.33 CPU minutes (59 s of wall time, the three sets at once, on a machine shared with other runs), builds included.
+These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-21 (refitted with the filter measured at each condition). The run took 1.87 CPU minutes (44 s of wall time, the three sets at once, on a machine shared with other runs), without the build. The integer cases alone took 1.50 CPU minutes in the same conditions, and their output is unchanged line for line.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
 | `override_entry`, `cold_start`, `changes`, `step_at_lock`, `close_writes` | pass | pass | pass |
 | `enable`, `override_write`, `recalibrate`, `reset_in_pass` | pass | pass | pass |
 | `slip_fast`, `slip_slow`, `far_fast`, `far_slow`, `unreachable` | pass | pass | pass |
-| Failed checks | 0 of 876 | 0 of 876 | 0 of 876 |
+| `frac_array_end`, `frac_reset`, `frac_cold_start`, `frac_words`, `frac_integer`, `frac_fast`, `frac_slow` | pass | pass | pass |
+| Failed checks | 0 of 994 | 0 of 994 | 0 of 994 |
+| Listed misses | 0 | 0 | 0 |
+
+| Fractional figure | tt | slow | fast |
+|---|---|---|---|
+| Slowest relock of the ten test words | 1.372 µs | 1.368 µs | 1.364 µs |
+| Largest deviation of a test word's mean frequency | 96 Hz | 32 Hz | 74 Hz |
+| vctrl of the test words | 0.345 to 0.353 V | 0.327 to 0.379 V | 0.293 to 0.372 V |
+| Bands of the words near 7 GHz and near 3.5 GHz | 3, and 23 to 24 | 0 (the end), and 11 to 12 | 12 to 13, and 31 (the end) |
+| Out-of-reach words (0.5%) to STATUS.failed | 4.000 µs | 4.000 µs | 4.000 µs |
+
+At slow the words near 7 GHz and at fast those near 3.5 GHz take an end band of the array, as `frac_array_end` does on the slowed ring. Every relock is the derivation of the word's codes, the 25-edge preset and the four 64-cycle windows of the lock detector.
 
 The Icarus reset test in the same run printed `reset_unknowns = 0`.
 

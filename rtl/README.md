@@ -273,7 +273,7 @@ The fragment `rtl/logic.mk` provides these targets. Build products go to `build/
 | Target | Action | Time |
 |---|---|---|
 | `logic` | Builds the d_cosim library | 19 s |
-| `test-logic` | Lock detector bench in Icarus, ends with `failures = N` | 17 s |
+| `test-logic` | Lock detector bench in Icarus, ends with `failures = N` | 25 s |
 | `test-logic-sequencer` | Sequencer bench in Icarus, ends with `failures = N` | 60 s |
 | `test-logic-reset` | Reset test in Icarus, ends with `reset_unknowns = N` | 5 s |
 | `test-logic-modulator` | Modulator bench in Icarus, ends with `failures = N` | 60 s |
@@ -303,11 +303,21 @@ Each Icarus bench stops with a fatal error, and so fails its target, when it cou
 | RATIO written to 21 in cycle 40 | Wide filter and P, S of 10, 1 in cycle 40, lock back in cycle 58, STATUS reads 31 (hex) |
 | CTRL written to 0 in cycle 30 | Start with the pump off from cycle 31 |
 | Override strap clear, 600 cycles | Start with the pump off to cycle 499, band search of ratio 14 with the pump off from cycle 500 |
-| Output changes | 4416, none off a falling edge |
+| Fractional: CTRL 0D, FRAC_LOW and FRAC_HIGH (24248) written in cycles 3 to 5, fb 0.8 ns late and moved up to 0.57 ns either way each cycle, `near` held low | Lock in cycle 263, after four equal 64-cycle windows, held to cycle 1200 with the sink and the modulator on |
+| Fractional lock, one fb edge missing, or one extra, in cycle 400 | Lock lost in cycle 455 (a window of 63 or 65 edges), back in cycle 711 |
+| Fractional, fb 0.4% fast and 0.4% slow with fixed edges, 16 phases each | No lock in 800 cycles |
+| Fractional, fb 0.4% fast and 0.4% slow, edges moved up to 0.57 ns, 16 phases each | Listed miss: lock declared for one window (64 cycles) at 10 and 9 of the 16 phases |
+| Fractional lock, fb 0.4% fast, or slow, from cycle 501 | Lock lost in cycle 711, or 583, within the four windows after the step. The slow case then declares lock once more for one window (listed miss) |
+| Fractional lock, CTRL written to 05 in cycle 400 | Integer lock back in cycle 418 with the sink and the modulator off, P, S of 14, 0 |
+| Output changes | 52495, none off a falling edge (`p` and `s0` excepted while the modulator drives them) |
+
+In fractional mode the window model counts 64-cycle windows, needs four equal ones in a row, ignores `near`, and restarts on a FRAC_HIGH write in fractional mode and on a CTRL write that changes the mode. The fractional cases run on the bring-up path, with fb edges placed as the offset sink and the modulator put them.
 
 The case with `near` held high shows that the count alone is not enough. At every start phase it declares lock on a loop 3% slow 59 or 60 times in 2000 cycles, drops it at each unequal window, and is locked for 1024 to 1037 of the cycles. With `near` from the phase comparison, the same loop never locks.
 
 A loop only 0.5% off frequency drifts 20 ps a cycle, so its feedback edge stays within 100 ps of the reference for about 10 cycles each time it passes, which is long enough for two equal windows with `near` high. The detector then declares lock until the next slip, about 100 cycles later. The bench prints this as 32 listed misses, which do not fail it. The detector alone can't reject such a loop within the 25 cycles that lock may take. In normal operation the Acquire timer ends it in the flagged failure, as the sequencer bench shows.
+
+In fractional mode a loop 0.4% off gains or loses 1.02 fb edges over four windows, so with fixed edges no four windows in a row are equal. The modulator moves each fb edge, however, and a loop 0.4% off drifts only 16 ps a cycle, so the edges near a window boundary stay within the 0.57 ns of movement for about 70 cycles at each slip and may fall on either side of it. The edges near the two outer boundaries of four windows can then make up the lost edge, the detector declares lock, and the next window drops it. The bench prints these 20 cases as listed misses. In normal operation the Acquire timer ends such a loop in the flagged failure, because lock never holds the 1000 edges that would restart it, as the logic bench's `frac_fast` and `frac_slow` cases show for a ring 0.5% out of reach on the model.
 
 `tb/sequencer_tb.sv` runs the logic in normal operation against a behavioural stand-in written in the bench. The stand-in ring runs at `ring_top_hz` at band 0 and the 1/2 tap, each band is 5.2% slower, and ln f moves 1.73 per volt of control voltage. The dividers follow `p` and `s0`. The control voltage goes to the tap in preset, to the tap ± ICP·R in the trim (ICP = 1.86 µA × (2.82 + code), R = 1.8 kΩ), and with the pump on to the voltage at which fb runs at `acquire_offset` from the reference. At zero offset the stand-in phase-locks and sets `near`. Otherwise fb runs free and `near` comes from the phase. A reference model in the bench counts every window itself at the edges given in "Counting fb edges", repeats each step of the search from its own counts, and computes each stored DAC code as round(TRIM_K/D − 2.82) in real arithmetic. It must agree with the logic on every count, every search step and every table entry. Every state must drive its settings from the table in "States", and every output change must fall on a falling edge.
 
