@@ -325,12 +325,11 @@ def loop_deck(setup, band, code, control, stop, title):
     lines += [f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in straps]
     lines += ["Xlogic " + logic_ports + " logic",
               "Xpll ref fb near vctrl spine b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 p0 p1 p2 p3 s0 m0 m1"
-              " wide preset trim tap0 tap1 vdd 0 pll",
+              " wide preset trim tap0 tap1 frac vdd 0 pll",
               "Cspine spine 0 20f",
               "Cw_ref_source ref_source 0 {wire_cap}",
               "Cw_rst_n rst_n 0 {wire_cap}",
               "Cw_locked locked 0 {wire_cap}",
-              "Cw_frac frac 0 {wire_cap}",
               "* preset the filter and start the ring",
               ".ic " + " ".join(presets),
               ".control",

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""INGRA pump bench: static phase error of the locked detector, pump and filter, and the reference spur."""
+"""INGRA pump bench: static phase error of the locked detector, pump and filter, and the reference spur.
+
+At tt the bench also finds the offset at which the loop holds with the
+fractional sink on, and the reference spur there.
+"""
 import argparse
 import re
 import sys
@@ -54,6 +58,10 @@ SPUR_DRIFT = 2
 EMPTY = (375e6, 625e6)
 RING_TOLERANCE = 0.03
 
+# lock point and spur with the offset sink on, at typical only, as the row states it
+FRAC_CORNERS = ("tt",)
+FRAC_OFFSETS = (0.6e-9, 1.0e-9)
+
 
 @dataclass
 class Case:
@@ -64,6 +72,7 @@ class Case:
     offsets: tuple = (0.0, None)
     lead: int = 0
     rises: list = field(default_factory=list)
+    frac: bool = False
 
 
 @dataclass
@@ -139,7 +148,7 @@ def filter_nodes(setup):
     return {("" if node in ("cp", "vctrl") else "xfilter.") + node: f"vheld_{node}" for node in sorted(nodes)}
 
 
-def detector_lines(setup, reference, early, late, code):
+def detector_lines(setup, reference, early, late, code, frac=False):
     """Sources, the five cells and their loads, with the feedback early or late as the choice node says."""
     lines = ["Vsupply vdd 0 {vdd}",
              "",
@@ -155,22 +164,23 @@ def detector_lines(setup, reference, early, late, code):
              "* normal mode, lock filter, follower on mid"]
     lines += [f"V{name} {name} 0 {{{level}*vdd}}" for name, level in STATIC.items()]
     lines += [f"Vd{k} d{k} 0 {bit * setup.vdd:g}" for k, bit in enumerate(code_bits(code))]
-    lines += ["",
+    lines += [f"Vfrac frac 0 {{{int(frac)}*vdd}}",
+              "",
               "Xpfd ref fb m0 m1 up upb dn dnb near vdd 0 pfd",
-              "Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xpump up upb dn dnb frac d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
               "Xfilter cp vctrl mid hold wide preset trim vdd 0 filter",
               "Xfollower mid tap0 tap1 hold ifollow vdd 0 follower",
               "Xbias ipump ifollow icorr vdd 0 bias",
               "Ncorrector_input icorr icorr 0 0 nmos_lvt l=20n nfin=4 $ copy of the corrector Nbias diode",
               "Cnear_load near 0 {0.5f*cap_scale} $ logic input on near"]
     nets = ["ref_source", "ref", "early", "late", "choice", "fb_source", "fb", *STATIC,
-            *(f"d{k}" for k in range(5)), "up", "upb", "dn", "dnb", "near", "cp", "mid", "vctrl", "hold",
+            *(f"d{k}" for k in range(5)), "frac", "up", "upb", "dn", "dnb", "near", "cp", "mid", "vctrl", "hold",
             "ipump", "ifollow", "icorr"]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
     return lines
 
 
-def locked_circuit(setup, control, code, waves, held):
+def locked_circuit(setup, control, code, waves, held, frac=False):
     """Detector, pump, bias, filter and follower in the locked state, every filter capacitor held.
 
     waves holds the PWL points of the reference and the early and late
@@ -183,7 +193,7 @@ def locked_circuit(setup, control, code, waves, held):
     # code 31 once C3's switches were scaled up, and the operating point failed.
     # The shunts carry 0.5 pA, against the 0.25 nA of an attocoulomb a period.
     lines = [setup.includes(), f".option method=trap chgtol={CHARGE_TOLERANCE:g} rshunt=1e12"]
-    lines += detector_lines(setup, reference, early, late, code)
+    lines += detector_lines(setup, reference, early, late, code, frac)
     # A free filter capacitor would carry any disturbance into the count for
     # tens of nanoseconds, through the switches that join it.
     lines += ["", "* hold every filter capacitor at the control voltage, so that its source takes the charge"]
@@ -191,7 +201,7 @@ def locked_circuit(setup, control, code, waves, held):
     return "\n".join(lines) + "\n"
 
 
-def start_point(setup, control, code, seed):
+def start_point(setup, control, code, seed, frac=False):
     """Node voltages of the locked circuit run from rest with quiet inputs, as a .nodeset line.
 
     The operating point of a run then starts from the settled bias and
@@ -199,10 +209,11 @@ def start_point(setup, control, code, seed):
     """
     flat = [(0.0, 0.0), (1.0, 0.0)]
     held = filter_nodes(setup)
-    circuit = f"pump bench rest at {control:g} V\n" + locked_circuit(setup, control, code, (flat,) * 3, held)
+    circuit = f"pump bench rest at {control:g} V\n" + locked_circuit(setup, control, code, (flat,) * 3, held, frac)
     settle = netlist.alter_lines(netlist.offsets(devices(setup), setup.params["vt_sigma_fin"], seed))
     settle.append(f"tran {fit.SETTLE_STEP:g} {fit.SETTLE_TIME:.4e} 0 {fit.SETTLE_STEP:g} uic")
-    return fit.nodeset(setup, f"rest-{control:g}-{code}", circuit, "\n".join(settle))
+    stem = f"rest-{control:g}-{code}" + ("-frac" if frac else "")
+    return fit.nodeset(setup, stem, circuit, "\n".join(settle))
 
 
 def devices(setup):
@@ -281,10 +292,10 @@ def run_deck(setup, cases, stem, start, states=None, capture=False):
     where its first measured cycle would open.
     """
     stops = [timeline(case) for case in cases]
-    if any((case.control, case.code, case.offsets, case.lead)
-           != (cases[0].control, cases[0].code, cases[0].offsets, cases[0].lead) for case in cases):
+    if any((case.control, case.code, case.offsets, case.lead, case.frac)
+           != (cases[0].control, cases[0].code, cases[0].offsets, cases[0].lead, cases[0].frac) for case in cases):
         raise measure.MeasureError(f"{stem}: the cases of one run need the same control voltage, code, "
-                                   "offsets and lead cycles")
+                                   "offsets, lead cycles and sink")
     if capture and not cases[0].lead:
         raise measure.MeasureError(f"{stem}: a state is captured after a lead cycle")
     every = devices(setup)
@@ -293,7 +304,8 @@ def run_deck(setup, cases, stem, start, states=None, capture=False):
     nodes = detector_nodes(setup)
     first = cases[0]
     lines = [f"pump bench {stem}, filter held at {first.control:g} V",
-             locked_circuit(setup, first.control, first.code, edge_waves(setup, first), held).rstrip(), start]
+             locked_circuit(setup, first.control, first.code, edge_waves(setup, first), held, first.frac).rstrip(),
+             start]
     if states is not None:
         lines += ["", "* start the detector as a cycle leaves it"] + hold_lines(nodes)
     saved = "".join(f" v({node})" for node in nodes) if capture else f" {currents}"
@@ -359,7 +371,8 @@ def edge_offsets(time, signals, level, case):
         reference = references[(references > rise) & (references < rise + PERIOD / 4)]
         if reference.size != 1:
             raise measure.MeasureError(f"cycle at {rise * 1e9:.3f} ns has {reference.size} reference edges")
-        feedback = feedbacks[np.abs(feedbacks - reference[0]) < PERIOD / 8]
+        expected = 0.0 if planned is None else planned
+        feedback = feedbacks[np.abs(feedbacks - reference[0] - expected) < PERIOD / 8]
         if feedback.size != 1:
             raise measure.MeasureError(f"cycle at {rise * 1e9:.3f} ns has {feedback.size} feedback edges")
         offset = feedback[0] - reference[0]
@@ -528,7 +541,7 @@ def spur_case(results, control):
     return seed, offset
 
 
-def spur_deck(setup, band, control, seed, offset):
+def spur_deck(setup, band, control, seed, offset, frac=False):
     """The locked detector and pump on the free filter, with the ring on vctrl and its loads.
 
     The five cells take the threshold offsets of seed. The ring and its loads
@@ -547,8 +560,9 @@ def spur_deck(setup, band, control, seed, offset):
     presets.append(oscillator.preset(setup, "xring"))
     # The same 1 Tohm shunts as the cases: at fast and 0.32 V the internal
     # nodes of the filter's open switches left the operating point singular.
-    lines = [f"pump bench spur, band {band}, seed {seed}", setup.includes(), ".option method=trap rshunt=1e12"]
-    lines += detector_lines(setup, reference, feedback, feedback, SPUR_CODE)
+    lines = [f"pump bench spur, band {band}, seed {seed}" + (", offset sink on" if frac else ""), setup.includes(),
+             ".option method=trap rshunt=1e12"]
+    lines += detector_lines(setup, reference, feedback, feedback, SPUR_CODE, frac)
     lines += ["",
               "* ring on vctrl, loaded as in the vco bench"]
     lines += [f"Vb{k} b{k} 0 {bit * vdd:g}" for k, bit in enumerate(oscillator.bits(band, 5))]
@@ -561,16 +575,36 @@ def spur_deck(setup, band, control, seed, offset):
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in
               [*(f"b{k}" for k in range(5)), "ring_out", "div", "dcc", "mc", "prescaled"]]
     lines += ["", "* preset the filter at the lock point and start the ring", ".ic " + " ".join(presets),
-              start_point(setup, control, SPUR_CODE, seed), ".control"]
+              start_point(setup, control, SPUR_CODE, seed, frac), ".control"]
     lines += netlist.alter_lines(netlist.offsets(devices(setup), setup.params["vt_sigma_fin"], seed))
     lines += [f"tran 1p {stop:.6e} 0 {SPUR_STEP:g}",
-              "wrdata spur.txt v(vctrl) v(ring_out) v(ref) v(fb)", ".endc", ".end"]
+              f"wrdata {spur_stem(frac)}.txt v(vctrl) v(ring_out) v(ref) v(fb)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def spur_stem(frac):
+    return "spur-frac" if frac else "spur"
 
 
 def spur_level(ripple, floor):
     """The ripple that the spur figure takes: the one found, or the floor where it is not above the floor."""
     return max(ripple, floor)
+
+
+def spur_run(setup, lock, seed, offset, frac=False):
+    """Ripple of vctrl at 250 MHz in the spur deck and its floor, as (ripple, floor, ring frequency)."""
+    band, control, _ = lock
+    stem = spur_stem(frac)
+    setup.simulate(stem, spur_deck(setup, band, control, seed, offset, frac))
+    time, signals = measure.read_wrdata(setup.folder / f"{stem}.txt", ["vctrl", "ring", "ref", "fb"])
+    start = SPUR_SETTLE * PERIOD
+    stop = start + SPUR_CYCLES * PERIOD
+    edges = measure.crossings(time, signals["ring"], setup.vdd / 2)
+    ring = measure.frequency(edges[edges > start], first=0)
+    if abs(ring * PERIOD / RATIO - 1) > RING_TOLERANCE:
+        raise measure.MeasureError(f"the ring runs at {ring / 1e9:.3f} GHz in the {stem} run")
+    ripple, floor = measure.reference_ripple(time, signals["vctrl"], 1 / PERIOD, start, stop, EMPTY, SPUR_DRIFT)
+    return ripple, floor, ring
 
 
 def spur(setup, results):
@@ -584,24 +618,14 @@ def spur(setup, results):
     (0.22 against 0.34 uV, 0.12 against 0.13 uV), so the figure is the spur
     of the larger of the two and is no bound. At tt the ripple moved by up
     to 2.8 dB with the start of a three-cycle window, and by up to 0.1 uV
-    when the time step was halved.
+    when the time step was halved. Returns the figures, the lock point and
+    the seed.
     """
-    band, control, gain = oscillator.lock_point(setup, RATIO / PERIOD)
+    lock = oscillator.lock_point(setup, RATIO / PERIOD)
+    band, control, gain = lock
     seed, offset = spur_case(results, control)
     log(f"spur run: code {SPUR_CODE}, seed {seed}, feedback {offset * 1e12:+.2f} ps")
-    setup.simulate("spur", spur_deck(setup, band, control, seed, offset))
-    time, signals = measure.read_wrdata(setup.folder / "spur.txt", ["vctrl", "ring", "ref", "fb"])
-    start = SPUR_SETTLE * PERIOD
-    stop = start + SPUR_CYCLES * PERIOD
-    edges = measure.crossings(time, signals["ring"], setup.vdd / 2)
-    ring = measure.frequency(edges[edges > start], first=0)
-    if abs(ring * PERIOD / RATIO - 1) > RING_TOLERANCE:
-        raise measure.MeasureError(f"the ring runs at {ring / 1e9:.3f} GHz in the spur run")
-
-    # fit the ripple, and the same fit where nothing is
-    amplitude = measure.window_tone(time, signals["vctrl"], 1 / PERIOD, start, stop, SPUR_DRIFT)
-    floor = max(measure.window_tone(time, signals["vctrl"], frequency, start, stop, SPUR_DRIFT)
-                for frequency in EMPTY)
+    amplitude, floor, ring = spur_run(setup, lock, seed, offset)
     found = {"spur_dbc": measure.spur_dbc(spur_level(amplitude, floor), gain, 1 / PERIOD),
              "spur_floor_dbc": measure.spur_dbc(floor, gain, 1 / PERIOD),
              "ripple_uv": amplitude * 1e6, "ripple_floor_uv": floor * 1e6, "kv_ghz_v": gain / 1e9,
@@ -609,6 +633,38 @@ def spur(setup, results):
              "spur_ring_ghz": ring / 1e9}
     log(f"spur: ripple {amplitude * 1e6:.3f} uV at 250 MHz against a floor of {floor * 1e6:.3f} uV, "
         f"ring {ring / 1e9:.3f} GHz, {found['spur_dbc']:.1f} dBc against {found['spur_floor_dbc']:.1f} dBc")
+    return found, lock, seed
+
+
+def frac_offset(setup, control, seed):
+    """Offset at which the charge into the held filter is zero with the sink on, at the spur code and seed.
+
+    The up pulse alone varies with the offset, so the charge is linear in it
+    and one pair of offsets around the sink's lead brackets the zero.
+    """
+    case = Case(control, SPUR_CODE, seed, FRAC_OFFSETS, LEAD, frac=True)
+    start = start_point(setup, control, SPUR_CODE, seed, frac=True)
+    (result,), _ = run(setup, [case], "frac-offset", start)
+    log(describe(result))
+    if result.zero is None:
+        raise measure.MeasureError(f"no zero charge with the sink on: {describe(result)}")
+    if result.drift > SETTLE_TOLERANCE or result.memory > MEMORY_TOLERANCE:
+        raise measure.MeasureError(f"the case with the sink on is not steady: {describe(result)}")
+    return result.zero
+
+
+def frac_spur(setup, lock, seed):
+    """Reference spur with the offset sink on, at the lock point and seed of the integer spur."""
+    band, control, gain = lock
+    offset = frac_offset(setup, control, seed)
+    log(f"spur run with the sink on: code {SPUR_CODE}, seed {seed}, feedback {offset * 1e12:+.2f} ps")
+    amplitude, floor, ring = spur_run(setup, lock, seed, offset, frac=True)
+    found = {"frac_spur_ref_dbc": measure.spur_dbc(spur_level(amplitude, floor), gain, 1 / PERIOD),
+             "frac_spur_floor_dbc": measure.spur_dbc(floor, gain, 1 / PERIOD),
+             "frac_ripple_uv": amplitude * 1e6, "frac_ripple_floor_uv": floor * 1e6,
+             "frac_offset_ps": offset * 1e12, "frac_ring_ghz": ring / 1e9}
+    log(f"spur with the sink on: ripple {amplitude * 1e6:.3f} uV at 250 MHz against a floor of "
+        f"{floor * 1e6:.3f} uV, {found['frac_spur_ref_dbc']:.1f} dBc")
     return found
 
 
@@ -644,7 +700,12 @@ def main():
         results, simulated, widened_cases, start_change = phase_cases(setup, args.state_start)
         found = summary(results)
         cases_cpu = cpu_seconds() - begun
-        found.update(spur(setup, results))
+        figures_found, lock, seed = spur(setup, results)
+        found.update(figures_found)
+        spur_cpu = cpu_seconds() - begun - cases_cpu
+        if setup.corner in FRAC_CORNERS:
+            found.update(frac_spur(setup, lock, seed))
+            found["frac_cpu_s"] = cpu_seconds() - begun - cases_cpu - spur_cpu
     except (SimulationError, measure.MeasureError, fit.FitError) as error:
         log(f"pump bench failed: {error}")
         return 1
@@ -653,7 +714,7 @@ def main():
         found["start_check_ps"] = start_change * 1e12
     found["simulated_ns"] = simulated * 1e9
     found["cases_cpu_s"] = cases_cpu
-    found["spur_cpu_s"] = cpu_seconds() - begun - cases_cpu
+    found["spur_cpu_s"] = spur_cpu
     for name, value in found.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -1,6 +1,6 @@
 * INGRA loop
 .subckt pll ref fb near vctrl spine b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 p0 p1 p2 p3 s0 m0 m1
-+ wide preset trim tap0 tap1 vdd vss
++ wide preset trim tap0 tap1 frac vdd vss
 
 * oscillator and dividers
 Xring vctrl b0 b1 b2 b3 b4 ring_out vdd vss ring
@@ -10,7 +10,7 @@ Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd vss counter
 
 * detector, pump and filter
 Xpfd ref fb m0 m1 up upb dn dnb near vdd vss pfd
-Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd vss pump
+Xpump up upb dn dnb frac d0 d1 d2 d3 d4 ipump cp vdd vss pump
 Xfilter cp vctrl mid hold wide preset trim vdd vss filter
 Xfollower mid tap0 tap1 hold ifollow vdd vss follower
 Xbias ipump ifollow icorr vdd vss bias
@@ -60,4 +60,5 @@ Cw_preset preset vss {wire_cap}
 Cw_trim trim vss {wire_cap}
 Cw_tap0 tap0 vss {wire_cap}
 Cw_tap1 tap1 vss {wire_cap}
+Cw_frac frac vss {wire_cap}
 .ends pll

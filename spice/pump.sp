@@ -1,5 +1,5 @@
 * charge pump
-.subckt pump up upb dn dnb d0 d1 d2 d3 d4 iref cp vdd vss
+.subckt pump up upb dn dnb frac d0 d1 d2 d3 d4 iref cp vdd vss
 
 * reference and current DAC
 Nref iref iref vss vss nmos_lvt l=40n nfin=57   $ 0.18 uA a fin at 10 uA, unit of 5 fins is half of Iu
@@ -39,6 +39,18 @@ Nncasr rn rn xnr vss nmos_slvt l=20n nfin=96   $ a quarter of its source, holds 
 Nndn xnd rn vss vss nmos_rvt l=40n nfin=768   $ twice the reference
 Nncasd yn rn xnd vss nmos_slvt l=20n nfin=192   $ a quarter of its source, small load on yn
 
+* offset sink for fractional mode
+* It mirrors the down source from rn at a fifth of its fins, so it follows the
+* DAC code and the corner as ICP does and the lead stays near 0.2 x 4 ns. It
+* never stops: with frac low its current goes to vdd through the dummy switch,
+* so that a change of mode leaves rn and the dump follower undisturbed.
+Nsink xns rn vss vss nmos_rvt l=40n nfin=154   $ a fifth of the down source at equal density
+Nscas ys rn xns vss nmos_slvt l=20n nfin=38   $ a quarter of its source, as the down cascode
+Nsinkon cp frac ys vss nmos_slvt l=20n nfin=3   $ down switch density or lower, so the sink holds its share at 0.25 V
+Nsinkoff vdd fracb ys vss nmos_slvt l=20n nfin=3   $ same as the output switch
+Nfracinvp fracb frac vdd vdd pmos_lvt l=20n nfin=1   $ static mode bit, minimum
+Nfracinvn fracb frac vss vss nmos_lvt l=20n nfin=1   $ static mode bit, minimum
+
 * steering switches, the dump side is the dummy switch
 Nupon cp upb yp vdd pmos_slvt l=20n nfin=16   $ up current 2% low at 0.45 V on cp, slow corner
 Nupoff dump up yp vdd pmos_slvt l=20n nfin=16   $ same as the output switch
@@ -63,6 +75,9 @@ Cw_xnr xnr vss {wire_cap}
 Cw_xnd xnd vss {wire_cap}
 Cw_yp yp vss {wire_cap}
 Cw_yn yn vss {wire_cap}
+Cw_xns xns vss {wire_cap}
+Cw_ys ys vss {wire_cap}
+Cw_fracb fracb vss {wire_cap}
 Cw_dump dump vss {wire_cap}
 Cw_fold fold vss {wire_cap}
 Cw_tail tail vss {wire_cap}

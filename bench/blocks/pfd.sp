@@ -39,7 +39,7 @@ ccp cpf 0 4p
 vam cpf cp 0
 
 xpfd ref fb m0 m1 up upb dn dnb near vdd 0 pfd
-xpump up upb dn dnb d0 d1 d2 d3 d4 iref cp vdd 0 pump
+xpump up upb dn dnb 0 d0 d1 d2 d3 d4 iref cp vdd 0 pump
 
 .option method=trap
 * Start every transient from zero and let the bias settle for the first 8 ns,

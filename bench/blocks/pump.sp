@@ -42,7 +42,7 @@ rd2 d2s d2 1k
 rd3 d3s d3 1k
 rd4 d4s d4 1k
 
-xpump up upb dn dnb d0 d1 d2 d3 d4 iref cp vdd 0 pump
+xpump up upb dn dnb 0 d0 d1 d2 d3 d4 iref cp vdd 0 pump
 
 .option method=trap
 * Start every transient from zero, since a DC operating point of the kit models
@@ -56,7 +56,7 @@ set sig = "$&sig"
 echo "pump: supply $supply V, threshold sigma $sig V for one fin"
 
 * Every device of the pump must be in this list, or its mismatch is left out.
-set devices = ( nref nbase ninv0p ninv0n ninv1p ninv1n ninv2p ninv2n ninv3p ninv3n ninv4p ninv4n nbit0 nbit1 nbit2 nbit3 nbit4 nsel0 nsel1 nsel2 nsel3 nsel4 npref npcasr npup npcasu npcopy npcasc nnref nncasr nndn nncasd nupon nupoff ndnon ndnoff ntail ninp ninn nloadd nloado )
+set devices = ( nref nbase ninv0p ninv0n ninv1p ninv1n ninv2p ninv2n ninv3p ninv3n ninv4p ninv4n nbit0 nbit1 nbit2 nbit3 nbit4 nsel0 nsel1 nsel2 nsel3 nsel4 npref npcasr npup npcasu npcopy npcasc nnref nncasr nndn nncasd nupon nupoff ndnon ndnoff nsink nscas nsinkon nsinkoff nfracinvp nfracinvn ntail ninp ninn nloadd nloado )
 let count = 0
 foreach dev $devices
   let count = count + 1

@@ -26,6 +26,7 @@ CONTRACT = (
     ("filter_c_mid", 1), ("filter_held", 3), ("filter_lock_r", 4), ("filter_hold_r", 4), ("filter_preset_r", 3), ("filter_trim_r", 1),
     ("follower_offset_v", 1), ("follower_slew_v_s", 1), ("follower_bandwidth_hz", 1),
     ("tap_volts", 3),
+    ("frac_offset_s", 8), ("frac_charge_s", 8),
 )
 COUNTS = dict(CONTRACT)
 
@@ -58,6 +59,15 @@ PFD_JUDGE = 220e-12
 PUMP_CODES = (0, 4, 8, 16, 24, 31)
 PUMP_MIDDLE = 0.35
 NOMINAL_CODE = 16
+
+# Charge per cycle against the offset with the sink on
+FRAC_OFFSETS = tuple(k * 0.2e-9 for k in range(1, 9))
+FRAC_PERIOD = 4e-9
+FRAC_OPENS = 1e-9
+FRAC_TAIL = 0.2e-9
+FRAC_STEP = 50e-12
+FRAC_CHARGE_TOLERANCE = 1e-18
+FRAC_OFFSET_TOLERANCE = 2e-12
 
 # Filter: controls, the nodes driven in each state for the admittances, and
 # the impedance sweeps of the check as (state, driven port)
@@ -464,7 +474,7 @@ def pfd_circuit(condition, title):
               "",
               "* detector, its pump load and the pump bias",
               "Xpfd ref fb m0 m1 up upb dn dnb near vdd 0 pfd",
-              "Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xpump up upb dn dnb 0 d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
               "Xbias ipump ifollow icorr vdd 0 bias",
               bias_loads(),
               "* load near as the logic input does",
@@ -616,7 +626,7 @@ def pump_circuit(condition, title, code=0, state="off", control=PUMP_MIDDLE):
              f"Vcp cp 0 {control:g}"]
     lines += [f"V{name} {name} 0 {level}" for name, level in zip(("up", "upb", "dn", "dnb"), PUMP_STATES[state])]
     lines += [f"Vd{k} d{k} 0 {'{vdd}' if bit else 0}" for k, bit in enumerate(bits(code))]
-    lines += ["Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+    lines += ["Xpump up upb dn dnb 0 d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
               "Xbias ipump ifollow icorr vdd 0 bias",
               bias_loads()]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in ("ipump", "ifollow", "icorr")]
@@ -693,6 +703,142 @@ def fit_pump(codes, volts, up, down):
     dn_scale = (down * law[:, None]).sum(axis=0) / (law ** 2).sum()
     return {"pump_unit_a": float(slope), "pump_offset": float(intercept / slope), "pump_volts": list(volts),
             "pump_up_scale": up_scale.tolist(), "pump_dn_scale": dn_scale.tolist()}
+
+
+# Pump with the offset sink on
+
+def frac_waves(condition, offsets):
+    """PWL points of the reference and the feedback, one cycle an offset, each window end on a corner.
+
+    The first offset also serves a lead cycle, so that every measured cycle
+    starts as the cycle before it leaves the detector.
+    """
+    vdd = condition.vdd
+    reference, feedback = [(0.0, 0.0)], [(0.0, 0.0)]
+    for k, offset in enumerate([offsets[0], *offsets]):
+        rise = FRAC_OPENS + k * FRAC_PERIOD
+        fall = rise + FRAC_PERIOD / 2
+        reference += [(rise - FRAC_OPENS, 0.0), (rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+        feedback += [(rise + offset, 0.0), (rise + offset + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    reference.append((FRAC_OPENS + (len(offsets) + 1) * FRAC_PERIOD - FRAC_OPENS, 0.0))
+    return reference, feedback
+
+
+def pwl(points):
+    """A PWL source value from (time, level) points, repeated points dropped."""
+    kept = []
+    for time, level in points:
+        time = float(f"{time:.9e}")
+        if kept and time < kept[-1][0]:
+            raise FitError(f"PWL time runs back at {time:g} s")
+        if not kept or (time, level) != kept[-1]:
+            kept.append((time, level))
+    return "pwl(" + " ".join(f"{time:.9e} {level:g}" for time, level in kept) + ")"
+
+
+def frac_circuit(condition, title, waves):
+    """Detector and pump with the sink on at the nominal code, cp held by the source Vcp at mid range."""
+    reference, feedback = waves
+    lines = [title, condition.includes().rstrip(),
+             f".option method=trap chgtol={FRAC_CHARGE_TOLERANCE:g}",
+             "Vsupply vdd 0 {vdd}",
+             "",
+             "* reference and feedback through a source resistance",
+             f"Vref ref_source 0 {pwl(reference)}",
+             f"Rref ref_source ref {SOURCE_RESISTANCE}",
+             f"Vfb fb_source 0 {pwl(feedback)}",
+             f"Rfb fb_source fb {SOURCE_RESISTANCE}",
+             "",
+             "* normal mode, nominal code, sink on, cp held at mid range",
+             "Vm0 m0 0 {vdd}",
+             "Vm1 m1 0 0",
+             "Vfrac frac 0 {vdd}",
+             f"Vcp cp 0 {PUMP_MIDDLE:g}"]
+    lines += [f"Vd{k} d{k} 0 {{{bit}*vdd}}" for k, bit in enumerate(bits(NOMINAL_CODE))]
+    lines += ["",
+              "Xpfd ref fb m0 m1 up upb dn dnb near vdd 0 pfd",
+              "Xpump up upb dn dnb frac d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xbias ipump ifollow icorr vdd 0 bias",
+              bias_loads(),
+              "* load near as the logic input does",
+              "Cnear_load near 0 {0.5f*cap_scale}"]
+    lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in
+              ("ref_source", "ref", "fb_source", "fb", "m0", "m1", "frac", "up", "upb", "dn", "dnb", "near",
+               "cp", "ipump", "ifollow", "icorr", "d0", "d1", "d2", "d3", "d4")]
+    return "\n".join(lines) + "\n"
+
+
+def frac_deck(condition, title, start=""):
+    """One transient of a lead cycle and a cycle at each offset, writing the edges and the current into cp."""
+    stop = (len(FRAC_OFFSETS) + 1) * FRAC_PERIOD + FRAC_TAIL
+    lines = [frac_circuit(condition, title, frac_waves(condition, FRAC_OFFSETS)).rstrip(), start,
+             ".control",
+             "save v(ref) v(fb) i(vcp)",
+             f"tran 1p {stop:.6e} 0 {FRAC_STEP:g}",
+             f"wrdata {condition.stem('frac')}.txt v(ref) v(fb) i(vcp)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_leads(time, reference, feedback, level, rises, planned):
+    """Feedback edge minus reference edge at the detector inputs in each cycle, checked against the plan."""
+    references = measure.crossings(time, reference, level)
+    feedbacks = measure.crossings(time, feedback, level)
+    found = []
+    for rise, offset in zip(rises, planned):
+        edge = references[(references > rise) & (references < rise + FRAC_PERIOD / 4)]
+        if edge.size != 1:
+            raise FitError(f"the cycle at {rise * 1e9:.3f} ns has {edge.size} reference edges")
+        late = feedbacks[np.abs(feedbacks - edge[0] - offset) < FRAC_PERIOD / 8]
+        if late.size != 1 or abs(late[0] - edge[0] - offset) > FRAC_OFFSET_TOLERANCE:
+            raise FitError(f"the cycle at {rise * 1e9:.3f} ns has no feedback edge {offset * 1e12:.0f} ps late")
+        found.append(late[0] - edge[0])
+    return np.array(found)
+
+
+def up_current(params):
+    """Up current of the fitted pump at the nominal code and mid range, as the model computes it."""
+    middle = list(params["pump_volts"]).index(PUMP_MIDDLE)
+    return params["pump_unit_a"] * (params["pump_offset"] + NOMINAL_CODE) * params["pump_up_scale"][middle]
+
+
+def measure_frac(condition, params):
+    """Charge per reference cycle against the lead of the reference, sink on, in seconds of up current.
+
+    The charge is read over whole cycles with cp held, at the nominal code
+    and mid range, and divided by the up current that the model computes
+    there from the fitted pump, so the model reproduces the measured charge
+    at that point. The sink's lead must lie inside the offsets.
+    """
+    title = f"pump charge with the sink on, {condition.name}"
+    flat = [(0.0, 0.0), (1.0, 0.0)]
+    start = nodeset(condition, "frac", frac_circuit(condition, title, (flat, flat)))
+    condition.simulate("frac", frac_deck(condition, title, start))
+    try:
+        time, signals = measure.read_wrdata(condition.folder / f"{condition.stem('frac')}.txt",
+                                            ["ref", "fb", "current"])
+    except measure.MeasureError as error:
+        raise FitError(f"the charge curve with the sink on: {error}") from error
+    found = frac_curve(time, signals["ref"], signals["fb"], signals["current"], condition.vdd / 2,
+                       up_current(params))
+    lead = measure.zero_offset(found["frac_offset_s"], found["frac_charge_s"])
+    log(f"fit {condition.name}: the sink holds the loop with the reference {lead * 1e12:.1f} ps ahead")
+    return found
+
+
+def frac_curve(time, reference, feedback, current, level, up):
+    """Leads and charges in seconds of up current from the waveforms of the frac run, current positive into cp."""
+    rises = [FRAC_OPENS + (k + 1) * FRAC_PERIOD for k in range(len(FRAC_OFFSETS))]
+    try:
+        offsets = edge_leads(time, reference, feedback, level, rises, FRAC_OFFSETS)
+        charges = measure.window_charges(time, current, np.array(rises) - FRAC_OPENS, FRAC_PERIOD)
+        scaled = measure.charge_curve(offsets, charges, up)
+    except measure.MeasureError as error:
+        raise FitError(f"the charge curve with the sink on: {error}") from error
+    if not scaled[0] < 0 < scaled[-1]:
+        raise FitError(f"the charge with the sink on does not cross zero from {offsets[0] * 1e9:.2f} to "
+                       f"{offsets[-1] * 1e9:.2f} ns")
+    return {"frac_offset_s": offsets.tolist(), "frac_charge_s": scaled.tolist()}
 
 
 # Filter
@@ -1173,6 +1319,7 @@ def fit(setup, temp=None, vdd=None, base=None):
             params["divider_max_hz"] = model_band0_hz(params, top)
             params.update(measure_pfd(condition))
             params.update(measure_pump(condition))
+            params.update(measure_frac(condition, params))
             params.update(measure_filter(condition))
             params.update(measure_follower(condition))
         else:

@@ -425,6 +425,33 @@ def zero_offset(offsets, charges):
     return float(offsets[lower] + share * (offsets[upper] - offsets[lower]))
 
 
+def charge_curve(offsets, charges, current, slope_range=(0.5, 1.5)):
+    """Charges per cycle in seconds of a current, with the offsets that gave them rising.
+
+    A later feedback edge lengthens the up pulse alone, so the charge must
+    rise with the offset at about the up current; a slope outside
+    slope_range of current, or a falling one, raises.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasureError("a charge curve needs two or more (offset, charge) pairs")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or charge is not a number")
+    if not (np.isfinite(current) and current > 0):
+        raise MeasureError(f"a charge curve needs a positive current, not {current} A")
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("the offsets of a charge curve must rise")
+    scaled = charges / current
+    slopes = np.diff(scaled) / np.diff(offsets)
+    low, high = slope_range
+    if np.any(slopes < low) or np.any(slopes > high):
+        raise MeasureError("the charge rises with the offset at "
+                           + ", ".join(f"{slope:.3g}" for slope in slopes)
+                           + f" of the up current, outside {low:g} to {high:g}")
+    return scaled
+
+
 def window_tone(time, value, frequency, start, stop, degree=2, count=4000):
     """Peak amplitude of the component at frequency in the window from start to stop.
 
@@ -449,6 +476,19 @@ def window_tone(time, value, frequency, start, stop, degree=2, count=4000):
     root_hann = np.sin(np.pi * (np.arange(count) + 0.5) / count)
     solution = np.linalg.lstsq(root_hann[:, None] * basis, root_hann * sampled, rcond=None)[0]
     return float(np.hypot(solution[-2], solution[-1]))
+
+
+def reference_ripple(time, value, reference, start, stop, empty, degree=2):
+    """Ripple at the reference frequency over start to stop, and the floor of the same fit, as (ripple, floor).
+
+    The floor is the largest tone that the fit finds at the empty
+    frequencies, where the run holds only its numerical noise and settling.
+    """
+    if not empty:
+        raise MeasureError("a floor needs at least one empty frequency")
+    ripple = window_tone(time, value, reference, start, stop, degree)
+    floor = max(window_tone(time, value, frequency, start, stop, degree) for frequency in empty)
+    return ripple, floor
 
 
 def spur_dbc(amplitude, gain, reference):

@@ -302,7 +302,7 @@ def limit_circuit(run):
              "Vwide wide 0 {vdd}", "Vpreset preset 0 0", "Vtrim trim 0 0", "Vtap0 tap0 0 0", "Vtap1 tap1 0 0"]
     lines += [f"Vd{k} d{k} 0 {bit * run.vdd:g}" for k, bit in enumerate(bits(LIMIT_CODE, 5))]
     lines += ["",
-              "Xpump up upb dn dnb d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
+              "Xpump up upb dn dnb 0 d0 d1 d2 d3 d4 ipump cp vdd 0 pump",
               "Xfilter cp vctrl mid hold wide preset trim vdd 0 filter",
               "Xfollower mid tap0 tap1 hold ifollow vdd 0 follower",
               "Xbias ipump ifollow icorr vdd 0 bias",

@@ -86,6 +86,8 @@ A parameter file holds one operating condition (process, supply and temperature)
 | `follower_slew_v_s` | 1 | V/s | Largest rate of the held voltage on the held load |
 | `follower_bandwidth_hz` | 1 | Hz | Small-signal bandwidth on the held load |
 | `tap_volts` | 3 | V | Follower taps 3/7, 1/2 and 4/7 |
+| `frac_offset_s` | 8 | s | Lead of the reference edge over the fb edge at which the charge curve was measured, rising (positive when the reference comes first) |
+| `frac_charge_s` | 8 | s | Net charge into cp over a reference cycle with the offset sink on, at each of `frac_offset_s`, over the up current at the fit's code and cp voltage (negative where the sink wins) |
 
 The ring period is `T0(v) + units(code) · S(v)`, where `T0` and `S` are interpolated in `ring_volts` and `units(code)` is the sum of the weights of the bits set in the band code. Band 0 is the fastest.
 
