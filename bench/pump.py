@@ -407,7 +407,10 @@ def analyse(setup, stem, cases):
 
         # check that the operating point is steady and that a cycle leaves no memory
         slope = np.diff(charges)[0] / np.diff(offsets)[0]
-        before, quiet = measure.window_charges(time, current, [0.0, OPENS / 2], OPENS / 2) / (OPENS / 2)
+        # Take the mean over each exact half: a window end moved to the nearest
+        # sample turns the steady sink current into a false drift.
+        before = measure.window_mean(time, current, 0.0, OPENS / 2)
+        quiet = measure.window_mean(time, current, OPENS / 2, OPENS)
         drift = abs(quiet - before) * PERIOD / slope
         memory = None
         if case.lead:
