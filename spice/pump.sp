@@ -42,8 +42,9 @@ Nncasd yn rn xnd vss nmos_slvt l=20n nfin=192   $ a quarter of its source, small
 * offset sink for fractional mode
 * It mirrors the down source from rn at a fifth of its fins, so it follows the
 * DAC code and the corner as ICP does and the lead stays near 0.2 x 4 ns. It
-* never stops: with frac low its current goes to vdd through the dummy switch,
-* so that a change of mode leaves rn and the dump follower undisturbed.
+* never stops, so a change of mode leaves rn undisturbed: with frac low its
+* current goes to vdd through the dummy switch. The dump follower, at 19 uA,
+* has no room for a fifth of ICP at code 31.
 Nsink xns rn vss vss nmos_rvt l=40n nfin=154   $ a fifth of the down source at equal density
 Nscas ys rn xns vss nmos_slvt l=20n nfin=38   $ a quarter of its source, as the down cascode
 Nsinkon cp frac ys vss nmos_slvt l=20n nfin=3   $ down switch density or lower, so the sink holds its share at 0.25 V
