@@ -12,7 +12,7 @@ import time as clock
 
 import numpy as np
 
-from ingra import fit, measure, netlist, oscillator
+from ingra import fit, measure, netlist, oscillator, spur
 from ingra.deck import ROOT, Setup, SimulationError, figures, log
 
 CELLS = ["ring", "buffer", "prescaler", "counter", "pfd", "pump", "bias", "filter", "follower", "corrector"]
@@ -37,14 +37,37 @@ MODEL = ROOT / "build" / "model" / "ingra_model"
 # Calibrate at the first condition of a pair and run at the second
 DRIFT_PAIRS = (("cold", "hot"), ("hot", "cold"), ("low", "high"), ("high", "low"))
 
+# Fractional test words: fractions 2^-16, 2^-8, 1/4, 1/2 and 0.37 near 7 GHz and
+# near 3.5 GHz. Each run enters fractional mode by a CTRL write, steps through
+# its words by FRAC writes and ends with a RATIO write to the other end,
+# where the other run records that word.
+FRACTIONS = (1, 256, 16384, 32768, 24248)
+FRACTION_RATIOS = (27, 14)
+FRACTION_WINDOW = 1000
+
+# The mean lead of the reference edge over a record must sit at the charge
+# curve's balance, where the loop's mean charge is zero
+LEAD_TOLERANCE = 20e-12
+
+# Ring phase recorded at each word for the spur: 32768 cycles (131 us) under
+# a flat-top window, a bin of 7.6 kHz, searched from 76 kHz to 125 MHz.
+SPUR_CYCLES = 32768
+
+# The fit's charge curve of the offset sink, where it gives none: the ideal
+# sink of 0.2 ICP, a lead less 0.8 ns in seconds of up current.
+IDEAL_OFFSETS = tuple(k * 0.2e-9 for k in range(1, 9))
+IDEAL_CURVE = ("# Ideal charge curve of the offset sink (lead less 0.2 x 4 ns): the fit gives none\n"
+               "frac_offset_s " + " ".join(f"{offset:.7g}" for offset in IDEAL_OFFSETS) + "\n"
+               "frac_charge_s " + " ".join(f"{offset - 0.8e-9:.7g}" for offset in IDEAL_OFFSETS) + "\n")
+
 PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
 FOLLOWER_PRESET = ("beta",)
 
 
 # Loop model
 
-def run_model(setup, stem, scenario, files, options=()):
-    """Run one scenario of the loop model in a folder of its own; return its printed figures and the folder."""
+def start_model(setup, stem, scenario, files, options=()):
+    """Start one scenario of the loop model in a folder of its own."""
     if not MODEL.exists():
         raise SimulationError(f"missing {MODEL}: run make model first")
     folder = setup.folder / stem
@@ -54,12 +77,24 @@ def run_model(setup, stem, scenario, files, options=()):
         command.append(f"+params_b={files[1]}")
     command += list(options)
     log(f"model {stem}: {scenario}")
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-        raise SimulationError(f"model {stem}: exit {result.returncode}: {tail[0]}")
-    return ModelFigures(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)), folder
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    return stem, folder, process
+
+
+def finish_model(started):
+    """Wait for a model run; return its printed figures and its folder."""
+    stem, folder, process = started
+    stdout, stderr = process.communicate()
+    (folder / "model.log").write_text(stdout + stderr)
+    if process.returncode != 0:
+        tail = (stdout + stderr).strip().splitlines()[-1:] or ["no output"]
+        raise SimulationError(f"model {stem}: exit {process.returncode}: {tail[0]}")
+    return ModelFigures(re.findall(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)), folder
+
+
+def run_model(setup, stem, scenario, files, options=()):
+    """Run one scenario of the loop model in a folder of its own; return its printed figures and the folder."""
+    return finish_model(start_model(setup, stem, scenario, files, options))
 
 
 class ModelFigures(dict):
@@ -88,6 +123,10 @@ def read_rows(path):
 def write_parameters(setup, params, name):
     path = setup.folder / f"model-{name}.txt"
     fit.write(params, path, [f"Fitted by bench/loop.py at corner {setup.corner}, condition {name}."])
+    if "frac_charge_s" not in fit.COUNTS:
+        log(f"model-{name}: the fit measures no charge curve, so the model takes the ideal one")
+        with open(path, "a") as handle:
+            handle.write(IDEAL_CURVE)
     return path
 
 
@@ -148,11 +187,97 @@ def loop_points(equations, params, rows):
     return points
 
 
+def fraction_words(ratio):
+    """Words of one fractional run as ratio:fraction:cycles, the last one a RATIO write without a record."""
+    other = next(value for value in FRACTION_RATIOS if value != ratio)
+    words = [f"{ratio}:{fraction}:{SPUR_CYCLES}" for fraction in FRACTIONS]
+    return ",".join(words + [f"{other}:{FRACTIONS[-1]}:0"])
+
+
+def fraction_rows(found, folder, run):
+    """Rows of the fractional table, refused when any word missed or a divider cycle took the wrong modulus."""
+    path = folder / "fractional.csv"
+    if not path.exists():
+        raise measure.MeasureError(f"{run}: the model wrote no fractional.csv")
+    with open(path) as handle:
+        rows = [{key: value if key == "write" else float(value) for key, value in row.items()}
+                for row in csv.DictReader(handle)]
+    if len(rows) != len(FRACTIONS) + 1:
+        raise measure.MeasureError(f"{run}: fractional.csv has {len(rows)} words, not {len(FRACTIONS) + 1}")
+    missed = [row for row in rows if row["missed"] or row["failed"] or not math.isfinite(row["relock_s"])]
+    if missed or found.number("frac_misses"):
+        raise measure.MeasureError(f"{run}: words {found.get('frac_missed_words', '?')} missed "
+                                   f"({len(missed)} in the table)")
+    if found.number("frac_modulus_mismatches") or not found.number("frac_modulus_checks"):
+        raise measure.MeasureError(f"{run}: {found.number('frac_modulus_mismatches'):.0f} of "
+                                   f"{found.number('frac_modulus_checks'):.0f} divider cycles took another "
+                                   "modulus than the one launched before them")
+    for row in rows:
+        word = row["ratio"] + row["fraction"] / 65536
+        if row["cycles"] and abs(row["modulus_mean"] - word) > 8 / row["cycles"]:
+            raise measure.MeasureError(f"{run}: the dividers averaged {row['modulus_mean']:.6f} at word {word:.6f}")
+    return rows
+
+
+def fraction_lead(equations, params, up):
+    """Lead of the reference edge at which the charge curve balances the leakage, and the curve's slope there."""
+    curve = equations.Curve(params["frac_offset_s"], params["frac_charge_s"])
+    balance = -params["pump_leak_a"] / equations.REFERENCE_HZ / up
+    low, high = params["frac_offset_s"][0] - 1e-9, params["frac_offset_s"][-1] + 1e-9
+    for _ in range(80):
+        middle = (low + high) / 2
+        if curve.value(middle) < balance:
+            low = middle
+        else:
+            high = middle
+    lead = (low + high) / 2
+    return lead, curve.derivative(lead)
+
+
+def fractional_figures(equations, params, runs):
+    """Relock, margin of both states and the largest spur over the fractional test words."""
+    relock, margins, spurs = [], [], []
+    for found, folder in runs:
+        for row in fraction_rows(found, folder, folder.name):
+            ratio, fraction = int(row["ratio"]), int(row["fraction"])
+            word = ratio + fraction / 65536
+            code, volts, band = int(row["dac"]), row["vctrl_v"], int(row["band"])
+            relock.append((row["relock_s"], f"{word:.6f} by {row['write']}"))
+
+            # margins with the pump gain that the charge curve gives
+            up, _ = equations.pump_currents(params, code, volts)
+            lead, slope = fraction_lead(equations, params, up)
+            kv = equations.ring_kv(params, band, volts)
+            states = {state: equations.margins(params, state, up * slope, kv, word) for state in equations.STATES}
+            margins += [margin for _, margin in states.values()]
+            text = (f"word {word:.6f}: band {band}, dac {code}, vctrl {volts:.4f} V, lead {lead * 1e9:.3f} ns, "
+                    f"relock {row['relock_s'] * 1e6:.2f} us, lock {states['lock'][0] / 1e6:.2f} MHz "
+                    f"{states['lock'][1]:.1f} deg, wide {states['wide'][0] / 1e6:.2f} MHz {states['wide'][1]:.1f} deg")
+            if row["cycles"]:
+                if abs(row["lead_s"] - lead) > LEAD_TOLERANCE:
+                    raise measure.MeasureError(f"{folder.name}: word {word:.6f} locks with the reference "
+                                               f"{row['lead_s'] * 1e9:.3f} ns ahead, not at the charge curve's "
+                                               f"balance {lead * 1e9:.3f} ns")
+                found_spur = spur.record_spur(folder / f"phase_{ratio}_{fraction}.csv")
+                spurs.append(found_spur["spur_dbc"])
+                text += (f", spur {found_spur['spur_dbc']:.1f} dBc at {found_spur['offset_hz'] / 1e6:.3f} MHz, "
+                         f"{found_spur['rms_rad'] * 1e3:.2f} mrad rms, mean lead {row['lead_s'] * 1e9:.3f} ns")
+            log(text)
+    if len(spurs) != len(FRACTIONS) * len(FRACTION_RATIOS):
+        raise measure.MeasureError(f"{len(spurs)} phase records for {len(FRACTIONS) * len(FRACTION_RATIOS)} words")
+    worst = max(relock)
+    log(f"fractional relock: worst {worst[0] * 1e6:.2f} us, word {worst[1]}")
+    return {"frac_relock_us": worst[0] * 1e6, "frac_pm_deg": min(margins), "frac_spur_dbc": max(spurs)}
+
+
 def model_bench(setup):
     """Calibration, every ratio change and the drift cases on the model fitted at the corner."""
     equations = fit.loop_equations()
     files = fit_conditions(setup)
-    corner = fit.read(files["corner"])
+    corner = equations.read_parameters(files["corner"])
+    fractional = [start_model(setup, f"model-fractional-{ratio}", "fractional", [files["corner"]],
+                              [f"+words={fraction_words(ratio)}", f"+window={FRACTION_WINDOW}"])
+                  for ratio in FRACTION_RATIOS]
     found, folder = run_model(setup, "model-changes", "changes", [files["corner"]])
     calibrated = locked_rows(found, folder, "calibrate", "model-changes")
     changes = checked_changes(found, folder, "model-changes")
@@ -168,7 +293,7 @@ def model_bench(setup):
         found, folder = run_model(setup, run, "drift", [files[first], files[second]])
         locked_rows(found, folder, "drift_calibrate", run)
         rows = locked_rows(found, folder, "drift", run)
-        drift_points += loop_points(equations, fit.read(files[second]), rows)
+        drift_points += loop_points(equations, equations.read_parameters(files[second]), rows)
         drift_volts += [row["vctrl_v"] for row in rows]
         log(f"drift {first} to {second}: vctrl {min(r['vctrl_v'] for r in rows):.4f} "
             f"to {max(r['vctrl_v'] for r in rows):.4f} V")
@@ -187,7 +312,8 @@ def model_bench(setup):
             "drift_vctrl_high_v": max(drift_volts),
             "bw_lock_mhz": farthest["lock"][0] / 1e6,
             "bw_wide_worst_mhz": min(point["wide"][0] for point in every) / 1e6,
-            "calibration_us": found.number("calibration_s") * 1e6}
+            "calibration_us": found.number("calibration_s") * 1e6,
+            **fractional_figures(equations, corner, [finish_model(started) for started in fractional])}
 
 
 # Transistor loop run

@@ -23,7 +23,7 @@ module ingra_model (
   logic near, up, dn;
   logic [4:0] band, dac;
   logic [3:0] p;
-  logic s0, m1, m0, preset, trim, tap1, tap0;
+  logic s0, m1, m0, preset, trim, tap1, tap0, frac;
   int ring_request, follower_request;
   real sample_time, cp, mid, hold, pump_current, count_phase, count_rate;
   int pump_serial;
@@ -52,7 +52,7 @@ module ingra_model (
     .trim,
     .tap0,
     .tap1,
-    .frac   (),
+    .frac,
     .locked
   );
 
@@ -69,6 +69,7 @@ module ingra_model (
   pump_model pump (
     .up,
     .dn,
+    .frac,
     .dac,
     .cp,
     .sample_serial,

@@ -52,7 +52,7 @@ logic-bench-build: $(LOGIC_BENCH_BINARY)
 logic-bench: $(LOGIC_BENCH_BINARY)
 	@cd $(MODEL_ROOT) && $(PYTHON) bench/logic.py
 
-# Run the phase step on the example parameters, then refuse a broken file
+# Run the phase step on the example parameters, then refuse broken files
 # The step runs 150 cycles, so that settling shows after the filter switch.
 model-check: $(MODEL_BINARY)
 	@mkdir -p $(MODEL_BUILD)/check
@@ -69,3 +69,10 @@ model-check: $(MODEL_BINARY)
 	@if $(MODEL_BINARY) +params=$(MODEL_BUILD)/check/broken.txt +out=$(MODEL_BUILD)/check \
 		> $(MODEL_BUILD)/check/broken.log 2>&1; then echo "model: a file without tap_volts was read"; exit 1; fi
 	@echo "model: a file without tap_volts is refused"
+	@awk '$$1 == "frac_charge_s" { for (k = 2; k <= NF; k++) $$k = -$$k } { print }' $(MODEL_EXAMPLE) \
+		> $(MODEL_BUILD)/check/falling.txt
+	@if $(MODEL_BINARY) +params=$(MODEL_BUILD)/check/falling.txt +out=$(MODEL_BUILD)/check \
+		> $(MODEL_BUILD)/check/falling.log 2>&1; then echo "model: a falling charge curve was read"; exit 1; fi
+	@grep -q "frac_charge_s must rise" $(MODEL_BUILD)/check/falling.log \
+		|| { cat $(MODEL_BUILD)/check/falling.log; exit 1; }
+	@echo "model: a charge curve of the wrong sign is refused"

@@ -302,10 +302,214 @@ module model_harness;
     report("relock_worst_change", $sformatf("%0d-%0d", worst_from, worst_to));
   endtask
 
+  // Ring phase at every rising reference edge while recording
+  bit phase_recording = 1'b0;
+  real phase_times[$];
+  real phase_counts[$];
+
+  always @(posedge plant.ref_clk)
+    if (phase_recording) begin
+      real reference;
+      reference = $realtime;
+      #(1e-15);
+      phase_times.push_back(reference);
+      phase_counts.push_back(plant.model.ring.count_phase);
+    end
+
+  // Check that each divider cycle takes the modulus launched on the falling fb edge before it
+  int launched = 0;
+  int modulus_checks = 0;
+  int modulus_mismatches = 0;
+
+  always @(negedge plant.fb) begin
+    #(1e-15);
+    launched = 2 * int'(plant.model.p) + int'(plant.model.s0);
+  end
+
+  // Only in lock, since a word change switches p and s0 in the reference domain
+  bit modulus_checking = 1'b0;
+
+  always @(posedge plant.fb)
+    if (modulus_checking) begin
+      #(1e-15);
+      modulus_checks++;
+      if (plant.model.ring.ratio_applied != launched)
+        modulus_mismatches++;
+    end
+
+  task automatic record_phase(input int cycles);
+    phase_times.delete();
+    phase_counts.delete();
+    phase_recording = 1'b1;
+    plant.monitor_window(cycles);
+    phase_recording = 1'b0;
+  endtask
+
+  // Phase of each recorded cycle against the ideal divider, in ring cycles
+  function automatic real phase_residual(input int k, input real ratio);
+    return phase_counts[k] - phase_counts[0] - real'(k) * ratio;
+  endfunction
+
+  // Time from a write to the cycle from which the ring phase stays settled, or -1
+  // The fb edges move by the modulator's steps, so the error is taken from
+  // the ring phase, in seconds at the reference.
+  function automatic real phase_settle_time(input real taken, input real ratio);
+    real level, error;
+    int first, last;
+    last = phase_counts.size() - 1;
+    if (last < SETTLED_CYCLES)
+      return -1.0;
+    level = 0.0;
+    for (int k = last - SETTLED_CYCLES + 1; k <= last; k++)
+      level -= phase_residual(k, ratio) * PERIOD / ratio / real'(SETTLED_CYCLES);
+    first = -1;
+    for (int k = last; k >= 0; k--) begin
+      error = -phase_residual(k, ratio) * PERIOD / ratio;
+      if (magnitude(error - level) > SETTLE_WINDOW)
+        break;
+      first = k;
+    end
+    return first < 0 ? -1.0 : phase_times[first] - taken;
+  endfunction
+
+  // Words of the fractional run: ratio:fraction:cycles, comma-separated
+  function automatic void parse_words(input string text, output int ratios[$], output int fractions[$],
+                                      output int records[$]);
+    int fields[$];
+    string field;
+    ratios.delete();
+    fractions.delete();
+    records.delete();
+    field = "";
+    for (int k = 0; k <= text.len(); k++)
+      if (k == text.len() || text[k] == ":" || text[k] == ",") begin
+        if (!parameter_set::is_number(field) || field.atoreal() != real'(field.atoi()) || field.atoi() < 0)
+          plant.fail($sformatf("+words=%s: %s is not a whole number", text, field));
+        fields.push_back(field.atoi());
+        field = "";
+        if (k == text.len() || text[k] == ",") begin
+          if (fields.size() != 3)
+            plant.fail($sformatf("+words=%s: each word needs ratio:fraction:cycles", text));
+          if (fields[0] < int'(RATIO_MIN) || fields[0] > int'(FRACTION_RATIO_MAX) || fields[1] > 65535)
+            plant.fail($sformatf("+words=%s: %0d:%0d is no fractional word", text, fields[0], fields[1]));
+          ratios.push_back(fields[0]);
+          fractions.push_back(fields[1]);
+          records.push_back(fields[2]);
+          fields.delete();
+        end
+      end else
+        field = {field, string'(text[k])};
+  endfunction
+
+  // Fractional words in turn, each from its write, then its ring phase
+  // The first word enters fractional mode by a CTRL write from an integer
+  // lock at its ratio. A later word is written as FRAC, as RATIO, or as both
+  // with RATIO last, and its relock runs from the last write.
+  task automatic run_fractional(input int window);
+    int ratios[$], fractions[$], records[$];
+    int fd, record_fd, misses, worst;
+    string words, kind, missed;
+    logic [7:0] status;
+    logic miss;
+    real ratio, taken, lock_s, settle_s, relock, worst_relock, control, modulus_mean, lead;
+    int leads;
+    longint cycles_before, sum_before;
+    if (!$value$plusargs("words=%s", words))
+      plant.fail("+words=RATIO:FRACTION:CYCLES,... is missing");
+    parse_words(words, ratios, fractions, records);
+
+    plant.write_register(ADDRESS_RATIO, 8'(ratios[0]));
+    plant.monitor_window(window);
+    fd = open_csv("fractional.csv",
+                  "ratio,fraction,write,band,dac,failed,missed,vctrl_v,lock_s,settle_s,relock_s,cycles,modulus_mean,lead_s");
+    misses = 0;
+    worst = -1;
+    worst_relock = 0.0;
+    missed = "";
+    foreach (ratios[k]) begin
+      ratio = real'(ratios[k]) + real'(fractions[k]) / 65536.0;
+
+      // write the word
+      if (k == 0 || fractions[k] != fractions[k-1]) begin
+        plant.write_register(ADDRESS_FRAC_LOW, 8'(fractions[k]));
+        plant.write_register(ADDRESS_FRAC_HIGH, 8'(fractions[k] >> 8));
+      end
+      if (k == 0) begin
+        plant.write_register(ADDRESS_CTRL, 8'h09);
+        kind = "ctrl";
+      end else if (ratios[k] != ratios[k-1]) begin
+        plant.write_register(ADDRESS_RATIO, 8'(ratios[k]));
+        kind = fractions[k] != fractions[k-1] ? "frac+ratio" : "ratio";
+      end else
+        kind = "frac";
+      taken = plant.written_at;
+
+      // relock from the write
+      record_phase(window);
+      plant.read_register(ADDRESS_STATUS, status);
+      lock_s = lock_time(taken);
+      settle_s = phase_settle_time(taken, ratio);
+      relock = lock_s < 0.0 || settle_s < 0.0 ? -1.0 : (lock_s > settle_s ? lock_s : settle_s);
+      control = plant.cycle_mean(window - 1 - SETTLED_CYCLES, window - 2);
+      miss = status[2] || relock < 0.0;
+
+      // ring phase and mean lead of the reference over the record, with lock held throughout
+      modulus_mean = 0.0;
+      lead = 0.0;
+      if (!miss && records[k] > 0) begin
+        cycles_before = plant.model.ring.cycles_counted;
+        sum_before = plant.model.ring.modulus_sum;
+        modulus_checking = 1'b1;
+        record_phase(records[k]);
+        modulus_checking = 1'b0;
+        modulus_mean = real'(plant.model.ring.modulus_sum - sum_before)
+                       / real'(plant.model.ring.cycles_counted - cycles_before);
+        leads = 0;
+        foreach (plant.cycle_reference[cycle])
+          if (plant.has_feedback(cycle)) begin
+            lead += plant.phase_error(cycle);
+            leads++;
+          end
+        lead = leads > 0 ? lead / real'(leads) : 0.0;
+        if (plant.lock_held_from() != 0) begin
+          miss = 1'b1;
+          plant.progress($sformatf("word %.6f lost lock during its record", ratio));
+        end
+        record_fd = open_csv($sformatf("phase_%0d_%0d.csv", ratios[k], fractions[k]), "cycle,residual_cycles");
+        for (int cycle = 0; cycle < records[k]; cycle++)
+          $fdisplay(record_fd, "%0d,%.9e", cycle, phase_residual(cycle, ratio));
+        $fclose(record_fd);
+      end
+
+      $fdisplay(fd, "%0d,%0d,%s,%0d,%0d,%0d,%0d,%s,%s,%s,%s,%0d,%.8f,%.6e", ratios[k], fractions[k], kind,
+                plant.model.band, plant.model.dac, status[2], miss, miss ? "nan" : $sformatf("%.5f", control),
+                seconds(lock_s), seconds(settle_s), seconds(relock), miss ? 0 : records[k], modulus_mean, lead);
+      plant.progress($sformatf("word %.6f by %s: STATUS %02h, band %0d, dac %0d, vctrl %.4f V, relock %s s%s",
+                               ratio, kind, status, plant.model.band, plant.model.dac, control, seconds(relock),
+                               miss ? ", missed" : ""));
+      if (miss) begin
+        misses++;
+        missed = {missed, missed.len() > 0 ? "," : "", $sformatf("%0d:%0d", ratios[k], fractions[k])};
+      end else if (relock > worst_relock) begin
+        worst_relock = relock;
+        worst = k;
+      end
+    end
+    $fclose(fd);
+    report("frac_words", $sformatf("%0d", ratios.size()));
+    report("frac_misses", $sformatf("%0d", misses));
+    report("frac_missed_words", misses > 0 ? missed : "none");
+    report("frac_relock_max_s", seconds(worst_relock));
+    report("frac_relock_worst_word", worst < 0 ? "none" : $sformatf("%0d:%0d", ratios[worst], fractions[worst]));
+    report("frac_modulus_checks", $sformatf("%0d", modulus_checks));
+    report("frac_modulus_mismatches", $sformatf("%0d", modulus_mismatches));
+  endtask
+
   task automatic run_calibrate(input string scenario);
     int window, limit;
     real finished;
-    window = int_plusarg("window", scenario == "changes" ? 1000 : 1500, 2 * SETTLED_CYCLES + 2, 1000000);
+    window = int_plusarg("window", scenario == "changes" || scenario == "fractional" ? 1000 : 1500,
+                         2 * SETTLED_CYCLES + 2, 1000000);
     limit = int_plusarg("calibration_cycles", 200000, 1000, 10000000);
     report("scenario", scenario);
     report("parameters", set_a.path);
@@ -320,7 +524,9 @@ module model_harness;
       plant.switch_parameters(set_b);
       plant.progress($sformatf("parameters switched to %s", set_b.path));
       sweep_ratios("drift.csv", window);
-    end else begin
+    end else if (scenario == "fractional")
+      run_fractional(window);
+    else begin
       sweep_ratios("calibrate.csv", window);
       if (scenario == "changes")
         run_changes(window);
@@ -340,7 +546,7 @@ module model_harness;
     make_active(set_a);
     case (scenario)
       "step": run_step();
-      "calibrate", "changes", "drift": run_calibrate(scenario);
+      "calibrate", "changes", "drift", "fractional": run_calibrate(scenario);
       default: plant.fail($sformatf("unknown scenario %s", scenario));
     endcase
     $finish;

@@ -8,6 +8,11 @@ package model_pkg;
   localparam int LOCK_SWITCHES = 4;
   localparam int HOLD_SWITCHES = 4;
   localparam int PRESET_SWITCHES = 3;
+  localparam int CHARGE_POINTS = 8;
+  localparam int CURVE_POINTS = 8;
+
+  // Reference period, over which the charge curve counts one cycle
+  localparam real REFERENCE_PERIOD = 4e-9;
 
   // Names of a complete file, in the order of the contract
   string known_names[] = '{
@@ -16,7 +21,8 @@ package model_pkg;
     "pump_unit_a", "pump_offset", "pump_volts", "pump_up_scale", "pump_dn_scale", "pump_leak_a",
     "filter_r", "filter_r2a", "filter_c1", "filter_c2", "filter_r3", "filter_c3", "filter_c_mid",
     "filter_held", "filter_lock_r", "filter_hold_r", "filter_preset_r", "filter_trim_r",
-    "follower_offset_v", "follower_slew_v_s", "follower_bandwidth_hz", "tap_volts"};
+    "follower_offset_v", "follower_slew_v_s", "follower_bandwidth_hz", "tap_volts",
+    "frac_offset_s", "frac_charge_s"};
 
   // Fixed filter step between events, set by the harness
   real filter_step_s = 250e-12;
@@ -26,18 +32,20 @@ package model_pkg;
   // fades over `fade` volts when fade is positive, so that a ring table neither
   // stops nor runs away far outside its range.
   class curve;
-    real x[TABLE_POINTS];
-    real y[TABLE_POINTS];
-    real slope[TABLE_POINTS];
+    int count;
+    real x[CURVE_POINTS];
+    real y[CURVE_POINTS];
+    real slope[CURVE_POINTS];
     real fade;
 
-    function void fit(input real xs[TABLE_POINTS], input real ys[TABLE_POINTS], input real fade_v);
-      real h[TABLE_POINTS-1];
-      real secant[TABLE_POINTS-1];
+    function void fit(input real xs[$], input real ys[$], input real fade_v);
+      real h[CURVE_POINTS-1];
+      real secant[CURVE_POINTS-1];
       int last;
-      last = TABLE_POINTS - 1;
+      count = xs.size();
+      last = count - 1;
       fade = fade_v;
-      for (int k = 0; k < TABLE_POINTS; k++) begin
+      for (int k = 0; k < count; k++) begin
         x[k] = xs[k];
         y[k] = ys[k];
       end
@@ -70,14 +78,15 @@ package model_pkg;
     endfunction
 
     function real value(input real at);
-      int k;
+      int k, last;
       real h, t, t2, t3;
+      last = count - 1;
       if (at < x[0])
         return y[0] - slope[0] * beyond(x[0] - at);
-      if (at > x[TABLE_POINTS-1])
-        return y[TABLE_POINTS-1] + slope[TABLE_POINTS-1] * beyond(at - x[TABLE_POINTS-1]);
+      if (at > x[last])
+        return y[last] + slope[last] * beyond(at - x[last]);
       k = 0;
-      while (k < TABLE_POINTS - 2 && at > x[k+1])
+      while (k < last - 1 && at > x[k+1])
         k++;
       h = x[k+1] - x[k];
       t = (at - x[k]) / h;
@@ -93,6 +102,13 @@ package model_pkg;
       return distance;
     endfunction
   endclass
+
+  // Points of a table as a queue, for curve::fit
+  function automatic void table_queue(input real values[TABLE_POINTS], output real points[$]);
+    points.delete();
+    for (int k = 0; k < TABLE_POINTS; k++)
+      points.push_back(values[k]);
+  endfunction
 
   // One operating condition, read from a parameter file
   class parameter_set;
@@ -130,22 +146,30 @@ package model_pkg;
     real follower_slew_v_s;
     real follower_bandwidth_hz;
     real tap_volts[TAPS];
+    real frac_offset_s[CHARGE_POINTS];
+    real frac_charge_s[CHARGE_POINTS];
 
     curve log_t0;
     curve log_unit;
     curve up_scale;
     curve dn_scale;
+    curve charge;
+
+    // Charge of the offset sink in one reference cycle, in seconds of up current
+    real sink_s;
 
     function new();
       log_t0 = new;
       log_unit = new;
       up_scale = new;
       dn_scale = new;
+      charge = new;
     endfunction
 
     // Values each name takes, 0 for an unknown name
     static function int count_of(input string name);
       case (name)
+        "frac_offset_s", "frac_charge_s": return 8;
         "ring_volts", "ring_t0", "ring_unit", "ring_weights",
         "pump_volts", "pump_up_scale", "pump_dn_scale": return 5;
         "filter_lock_r", "filter_hold_r": return 4;
@@ -308,6 +332,10 @@ package model_pkg;
       follower_bandwidth_hz = values["follower_bandwidth_hz"][0];
       for (int k = 0; k < TAPS; k++)
         tap_volts[k] = values["tap_volts"][k];
+      for (int k = 0; k < CHARGE_POINTS; k++) begin
+        frac_offset_s[k] = values["frac_offset_s"][k];
+        frac_charge_s[k] = values["frac_charge_s"][k];
+      end
       return check();
     endfunction
 
@@ -315,6 +343,8 @@ package model_pkg;
     function string check();
       real log_t0_values[TABLE_POINTS];
       real log_unit_values[TABLE_POINTS];
+      real xs[$];
+      real ys[$];
       for (int k = 1; k < TABLE_POINTS; k++) begin
         if (ring_volts[k] <= ring_volts[k-1])
           return $sformatf("%s: ring_volts must rise", path);
@@ -347,11 +377,62 @@ package model_pkg;
           return $sformatf("%s: held fractions must lie between 0 and 1", path);
       if (follower_slew_v_s <= 0.0 || follower_bandwidth_hz <= 0.0)
         return $sformatf("%s: follower slew and bandwidth must be positive", path);
-      log_t0.fit(ring_volts, log_t0_values, 0.1);
-      log_unit.fit(ring_volts, log_unit_values, 0.1);
-      up_scale.fit(pump_volts, pump_up_scale, 0.0);
-      dn_scale.fit(pump_volts, pump_dn_scale, 0.0);
+
+      // The charge curve must rise with the lead, or the loop would push away
+      // from its lock point. A falling curve is a sign slip in the fit.
+      if (frac_offset_s[0] <= 0.0)
+        return $sformatf("%s: frac_offset_s must be positive leads of the reference", path);
+      for (int k = 1; k < CHARGE_POINTS; k++) begin
+        if (frac_offset_s[k] <= frac_offset_s[k-1])
+          return $sformatf("%s: frac_offset_s must rise", path);
+        if (frac_charge_s[k] <= frac_charge_s[k-1])
+          return $sformatf("%s: frac_charge_s must rise with the offset", path);
+      end
+      if (frac_charge_s[0] >= 0.0 || frac_charge_s[CHARGE_POINTS-1] <= 0.0)
+        return $sformatf("%s: frac_charge_s must change sign within frac_offset_s", path);
+      if (pfd_reset_s <= 0.0)
+        return $sformatf("%s: the charge curve needs a positive pfd_reset_s", path);
+
+      table_queue(ring_volts, xs);
+      table_queue(log_t0_values, ys);
+      log_t0.fit(xs, ys, 0.1);
+      table_queue(log_unit_values, ys);
+      log_unit.fit(xs, ys, 0.1);
+      table_queue(pump_volts, xs);
+      table_queue(pump_up_scale, ys);
+      up_scale.fit(xs, ys, 0.0);
+      table_queue(pump_dn_scale, ys);
+      dn_scale.fit(xs, ys, 0.0);
+      xs.delete();
+      ys.delete();
+      for (int k = 0; k < CHARGE_POINTS; k++) begin
+        xs.push_back(frac_offset_s[k]);
+        ys.push_back(frac_charge_s[k]);
+      end
+      charge.fit(xs, ys, 0.0);
+      sink_s = sink_charge();
       return "";
+    endfunction
+
+    // Sink charge of a cycle: the curve's straight-line fit, less its value at zero lead
+    // A pulse of zero width carries no up charge, so the line's intercept is
+    // what the sink takes. The pump puts the rest of the curve into the
+    // overlap of its pulses.
+    function real sink_charge();
+      real mean_x, mean_y, sum_xy, sum_xx;
+      mean_x = 0.0;
+      mean_y = 0.0;
+      for (int k = 0; k < CHARGE_POINTS; k++) begin
+        mean_x += frac_offset_s[k] / CHARGE_POINTS;
+        mean_y += frac_charge_s[k] / CHARGE_POINTS;
+      end
+      sum_xy = 0.0;
+      sum_xx = 0.0;
+      for (int k = 0; k < CHARGE_POINTS; k++) begin
+        sum_xy += (frac_offset_s[k] - mean_x) * (frac_charge_s[k] - mean_y);
+        sum_xx += (frac_offset_s[k] - mean_x) * (frac_offset_s[k] - mean_x);
+      end
+      return sum_xy / sum_xx * mean_x - mean_y;
     endfunction
 
     // Smallest resistance of a filter switch

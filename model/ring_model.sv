@@ -29,6 +29,10 @@ module ring_model
   real late_edge_max = 0.0;
   int miscount_spans = 0;
 
+  // Divider cycles and the sum of their moduli, for the mean ratio
+  longint cycles_counted = 0;
+  longint modulus_sum = 0;
+
   initial begin
     fb = 1'b0;
     request = 0;
@@ -86,9 +90,13 @@ module ring_model
             fb = 1'b0;
           end
         join_none
+        // A new modulus takes effect at this edge, so one that the modulator
+        // launched on the falling edge before divides the cycle starting here.
         if (ratio >= 2)
           ratio_applied = ratio;
         target += real'(ratio_applied);
+        cycles_counted++;
+        modulus_sum += longint'(ratio_applied);
         remaining = (target - count_phase) / count_rate;
       end
 

@@ -18,11 +18,13 @@ The loop model is SystemVerilog with real numbers, one module a block, and runs 
 
 ## Blocks
 
-The ring's period is `T0(v) + units(code) · S(v)`. `ln T0` and `ln S` are interpolated in `ring_volts` by a monotone cubic, which has a continuous slope. Outside the table they go on with the end slope, which fades over 0.1 V, so the ring neither stops nor runs away far outside 0.25 to 0.45 V. The control voltage is held within 0 to vdd. The dividers count the ring's phase, which is integrated over the exact mean of vctrl between samples, so a change of vctrl or of the band never loses phase. fb rises each time the count passes a whole multiple of N, and falls two ring periods later. A new N (from `p`, `s0`) takes effect at the next fb edge. The count starts at zero at time zero, so the first fb edge comes N ring periods after it. Above `divider_max_hz` the prescaler is taken to miss every other ring edge, so fb slows and the loop runs away upwards as it does on transistors.
+The ring's period is `T0(v) + units(code) · S(v)`. `ln T0` and `ln S` are interpolated in `ring_volts` by a monotone cubic, which has a continuous slope. Outside the table they go on with the end slope, which fades over 0.1 V, so the ring neither stops nor runs away far outside 0.25 to 0.45 V. The control voltage is held within 0 to vdd. The dividers count the ring's phase, which is integrated over the exact mean of vctrl between samples, so a change of vctrl or of the band never loses phase. fb rises each time the count passes a whole multiple of N, and falls two ring periods later. A new N (from `p`, `s0`) takes effect at the next rising fb edge, as the counter samples P and S while fb is high. In fractional mode the modulator of the logic launches them on the falling fb edge, so each modulus divides the cycle after the one in which it was launched. The count starts at zero at time zero, so the first fb edge comes N ring periods after it. Above `divider_max_hz` the prescaler is taken to miss every other ring edge, so fb slows and the loop runs away upwards as it does on transistors.
 
 The PFD sets `up` at the rising reference edge and `dn` at the rising fb edge. `pfd_skew_s` delays whichever path is the slower one. Both outputs clear `pfd_reset_s` after both are high, and an edge that arrives during the reset is lost. Mode 00 holds both outputs low, 10 arms the up side only, so `up` stays high from the next reference edge, and 11 does the same for `dn`. `near` is set 100 ps after each rising reference edge. In mode 01 it is high when the latest fb edge lies from `pfd_near_early_s` before the reference edge to `pfd_near_late_s` after it. In the other modes it is high only when both outputs are low, as the gate in the schematic reads it.
 
 The pump drives `Iu (offset + code)` times the scale of the table at the cp voltage into cp while `up` is high, takes the same with the down scale while `dn` is high, and adds the leakage at all times. The scales are interpolated like the ring table, are straight beyond its ends and never fall below zero. The up current is zero at and above vdd, the down current at and below 0 V.
+
+In fractional mode the logic's `frac` output switches the offset sink on, and the charge of each cycle follows the fitted charge curve (`frac_offset_s`, `frac_charge_s`) instead of the two currents. The curve gives the net charge of a reference cycle against the lead of the reference edge over the fb edge, in seconds of up current, and the model multiplies it by its own up current at the code and cp voltage in use. The sink draws the intercept of the curve's straight-line fit over every cycle, the up pulse delivers its width, and the overlap of both pulses, which lasts `pfd_reset_s`, carries whatever remains of the curve at that cycle's lead. A cycle in which `dn` rises first takes the two currents as in integer mode, with the sink. The curve is a monotone cubic through its points and straight beyond them, so a lead outside the fitted span extends the end slopes.
 
 The filter is the network of `spice/filter.sp` (see its table below). Each resistor, each capacitor, the part of each capacitor that is held in acquisition and each closed switch have their own value in the parameter file, fitted to the filter's measured admittance (see Filter fit below), so the model assumes no value or size of the schematic. The follower output is a source, so seven nodes remain, among them the junction of R and R2a (`mid`) with its few femtofarads. For each setting of `wide`, `preset` and `trim` the model finds the modes of that network once, and between events it advances them by their exact solution with the pump current and the follower output held. The charge of a pump pulse is therefore exact to the femtosecond resolution of its start and end, however short it is.
 
@@ -86,10 +88,12 @@ A parameter file holds one operating condition (process, supply and temperature)
 | `follower_slew_v_s` | 1 | V/s | Largest rate of the held voltage on the held load |
 | `follower_bandwidth_hz` | 1 | Hz | Small-signal bandwidth on the held load |
 | `tap_volts` | 3 | V | Follower taps 3/7, 1/2 and 4/7 |
+| `frac_offset_s` | 8 | s | Leads of the reference edge over the fb edge at which the charge curve was measured, rising, over the modulator's excursion around the sink's lead |
+| `frac_charge_s` | 8 | s | Net charge into cp in one reference cycle with the offset sink on, at each lead, over the up current of the pump at the fit's code and cp voltage |
 
 The ring period is `T0(v) + units(code) · S(v)`, where `T0` and `S` are interpolated in `ring_volts` and `units(code)` is the sum of the weights of the bits set in the band code. Band 0 is the fastest.
 
-A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The reader also refuses a table whose voltages do not rise, a non-positive period, resistance, capacitance, unit current, slew rate or bandwidth, a negative weight, scale or reset width, and a held fraction outside 0 to 1. Write `pfd_near_early_s` as a positive lead (116 ps is `116e-12`). The model uses its magnitude, so a fit that gives the window edge as fb minus ref (`-116e-12`) reads the same. `tests/cases/model_example.txt` is a synthetic file near the present design at tt, not fitted to any run.
+A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The reader also refuses a table whose voltages do not rise, a non-positive period, resistance, capacitance, unit current, slew rate or bandwidth, a negative weight, scale or reset width, and a held fraction outside 0 to 1. It also refuses a charge curve whose leads are not positive and rising, whose charge does not rise with the lead or does not change sign within the leads, and a zero `pfd_reset_s`, in which no overlap could carry the curve. Write `pfd_near_early_s` as a positive lead (116 ps is `116e-12`). The model uses its magnitude, so a fit that gives the window edge as fb minus ref (`-116e-12`) reads the same. `tests/cases/model_example.txt` is a synthetic file near the present design at tt, not fitted to any run. Until the fit measures the charge curve, the files in `tests/cases/` and those the loop bench writes carry the ideal curve of a sink of 0.2 ICP, the lead less 0.8 ns, and say so in a comment.
 
 ### Filter fit
 
@@ -110,7 +114,7 @@ On the fits of `make model-cases` (2026-12-21) the conductances matched within 0
 | Target | Action | Time |
 |---|---|---|
 | `model` | Builds `build/model/ingra_model` with Verilator 5 from the model and the sources of `rtl/logic.mk` | 1 min |
-| `model-check` | Runs the phase step on the example file for 150 cycles, checks lock by cycle 25 and the phase within 20 ps over the last 10 cycles, and checks that a file without `tap_volts` is refused | under 1 s |
+| `model-check` | Runs the phase step on the example file for 150 cycles, checks lock by cycle 25 and the phase within 20 ps over the last 10 cycles, and checks that a file without `tap_volts` and one whose charge curve falls are refused | under 1 s |
 
 The fragment includes `rtl/logic.mk` when it has not been included yet, so the model always builds with the logic as it stands. Run the model with plusargs:
 
@@ -118,11 +122,12 @@ The fragment includes `rtl/logic.mk` when it has not been included yet, so the m
 build/model/ingra_model +scenario=step +params=FILE +out=FOLDER [+ratio=28 +band=B +dac=16 +vctrl=V +phase=200e-12 +cycles=40]
 build/model/ingra_model +scenario=changes +params=FILE +out=FOLDER [+window=1000]
 build/model/ingra_model +scenario=drift +params=FILE_A +params_b=FILE_B +out=FOLDER
+build/model/ingra_model +scenario=fractional +params=FILE +out=FOLDER +words=27:24248:32768,... [+window=1000]
 ```
 
 | Plusarg | Default | Meaning |
 |---|---|---|
-| `+scenario=` | `step` | `step`, `calibrate`, `changes` or `drift` |
+| `+scenario=` | `step` | `step`, `calibrate`, `changes`, `drift` or `fractional` |
 | `+params=` | (needed) | Parameter file, file A of the drift case |
 | `+params_b=` | (needed by `drift`) | Parameter file B |
 | `+out=` | (needed) | Existing folder for the CSV files |
@@ -131,7 +136,8 @@ build/model/ingra_model +scenario=drift +params=FILE_A +params_b=FILE_B +out=FOL
 | `+vctrl=` | where that band gives N × 250 MHz | Preset of every filter node and the follower |
 | `+phase=` | 200e-12 | Lag of the fb edge after the first reference edge |
 | `+cycles=` | 40 | Reference cycles of the step |
-| `+window=` | 1500, or 1000 for `changes` | Reference cycles recorded after each RATIO write |
+| `+window=` | 1500, or 1000 for `changes` and `fractional` | Reference cycles recorded after each RATIO write or word |
+| `+words=` | (needed by `fractional`) | Words as `RATIO:FRAC:CYCLES`, comma-separated, with the cycles of ring phase to record after each relock (0 for none) |
 | `+calibration_cycles=` | 200000 | Cycles after release within which STATUS.calibrated must rise |
 | `+filter_step=` | 250e-12 | Fixed filter step in seconds |
 
@@ -154,6 +160,10 @@ Results are printed as `name = value` lines, progress as lines that begin with `
 |---|---|---|
 | `calibrate.csv`, `drift_calibrate.csv`, `drift.csv` | ratio, band, dac, failed, missed, vctrl_v, lock_s, settle_s | `calibration_s`, and for each file `*_misses`, `*_missed_ratios` (comma-separated, or `none`), `*_lock_max_s`, `*_settle_max_s`, `*_vctrl_low_v`, `*_vctrl_high_v` (`nan` when every ratio missed) |
 | `changes.csv` | from, to, missed, lock_s, settle_s, relock_s | `changes`, `change_misses`, `relock_max_s`, `relock_mean_s`, `relock_worst_change` |
+| `fractional.csv` | ratio, fraction, write, band, dac, failed, missed, vctrl_v, lock_s, settle_s, relock_s, cycles, modulus_mean, lead_s | `frac_words`, `frac_misses`, `frac_missed_words`, `frac_relock_max_s`, `frac_relock_worst_word`, `frac_modulus_checks`, `frac_modulus_mismatches` |
+| `phase_RATIO_FRAC.csv` | cycle, residual_cycles | |
+
+**fractional** runs the calibration, locks the first word's ratio in integer mode, writes its FRAC and enters fractional mode by a CTRL write (0x09). Each later word is written as FRAC (both bytes, timed from the high byte), as RATIO, or as FRAC and then RATIO, and measured from its last write. The fb edges move by the modulator's steps, so settling is judged on the ring's phase at each reference edge against the ideal divider, converted to seconds at the reference, with the same 20 ps window and 50-cycle mean as a ratio change. Its relock time is the larger of the lock and settling times, and `write` names the register that started it. After the relock, a word with a record runs the given cycles more, in which lock must hold throughout. The harness then writes the ring phase less that of the ideal divider (`residual_cycles`, in ring cycles from the first recorded edge), the mean modulus of the divider cycles (`modulus_mean`) and the mean lead of the reference edge over the nearest fb edge (`lead_s`). Over each record it also checks that every divider cycle took the modulus that `p` and `s0` carried at the falling fb edge before it, and prints the checks and mismatches.
 
 A time that was not reached reads `nan` in the CSV files.
 
