@@ -271,7 +271,7 @@ def fractional_figures(equations, params, runs):
 
 
 def model_bench(setup):
-    """Calibration, every ratio change and the drift cases on the model fitted at the corner."""
+    """Calibration, every ratio change, the drift cases and the fractional test words on the model fitted at the corner."""
     equations = fit.loop_equations()
     files = fit_conditions(setup)
     corner = equations.read_parameters(files["corner"])
