@@ -24,7 +24,12 @@ MODEL_VERILATOR_FLAGS := --binary --timing --top-module model_harness --timescal
 	-Wall --x-assign 0 --x-initial 0 -O3 -CFLAGS -O2 -j $(MODEL_JOBS)
 LOGIC_BENCH_FLAGS := $(subst --top-module model_harness,--top-module logic_bench,$(MODEL_VERILATOR_FLAGS))
 
-.PHONY: model model-check logic-bench logic-bench-build
+# The pump's charge check takes the pump alone
+PUMP_CHECK_SOURCES := $(addprefix $(MODEL_ROOT)/model/, model_pkg.sv pump_model.sv pump_check.sv)
+PUMP_CHECK_BINARY  := $(MODEL_BUILD)/pump_check
+PUMP_CHECK_FLAGS   := $(subst --top-module model_harness,--top-module pump_check,$(MODEL_VERILATOR_FLAGS))
+
+.PHONY: model model-check logic-bench logic-bench-build pump-check-build
 
 model: $(MODEL_BINARY) $(LOGIC_BENCH_BINARY)
 
@@ -47,6 +52,16 @@ $(LOGIC_BENCH_BINARY): $(LOGIC_SOURCES) $(LOGIC_BENCH_SOURCES) $(MODEL_ROOT)/rtl
 	@echo "model: logic bench ready"
 
 logic-bench-build: $(LOGIC_BENCH_BINARY)
+
+# Build the pump's charge check
+$(PUMP_CHECK_BINARY): $(PUMP_CHECK_SOURCES) $(MODEL_ROOT)/model/lint.vlt
+	@echo "model: building $@"
+	@mkdir -p $(MODEL_BUILD)
+	@cd $(MODEL_BUILD) && verilator $(PUMP_CHECK_FLAGS) --Mdir pump_obj_dir -o $@ \
+		$(MODEL_ROOT)/model/lint.vlt $(PUMP_CHECK_SOURCES) > pump_check.log 2>&1 || { tail -30 pump_check.log; exit 1; }
+	@echo "model: pump check ready"
+
+pump-check-build: $(PUMP_CHECK_BINARY)
 
 # Run the logic bench on the fitted sets and the reset test
 logic-bench: $(LOGIC_BENCH_BINARY)

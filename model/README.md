@@ -13,6 +13,7 @@ The loop model is SystemVerilog with real numbers, one module a block, and runs 
 | `plant_driver` | `plant_driver.sv` | `ingra_model` with the reference, reset, straps, bus access and cycle records, for both tops |
 | `model_harness` | `model_harness.sv` | Top of the build: parameter files, scenarios, results |
 | `logic_bench` | `logic_bench.sv` | Top of the logic bench: cases and checks |
+| `pump_check` | `pump_check.sv` | Top of the pump's charge check: one cycle a lead, in both modes |
 | (package) | `model_pkg.sv` | Parameter set, file reader, tables and the filter step |
 | (package) | `bench_pkg.sv` | Reference period, settling window and the ratio circuit of both tops |
 
@@ -114,6 +115,7 @@ On the fits of `make model-cases` (2026-12-21) the conductances matched within 0
 | Target | Action | Time |
 |---|---|---|
 | `model` | Builds `build/model/ingra_model` with Verilator 5 from the model and the sources of `rtl/logic.mk` | 1 min |
+| `pump-check-build` | Builds `build/model/pump_check`, which runs `pump_model` alone for one reference cycle at each lead from −0.4 to 2.0 ns in both modes and prints the charge less the leakage, in seconds of up current. `tests/test_pump_charge.py` checks it against the curve at its points, against the two currents in integer mode and with fb first, and refuses a falling curve | 20 s |
 | `model-check` | Runs the phase step on the example file for 150 cycles, checks lock by cycle 25 and the phase within 20 ps over the last 10 cycles, and checks that a file without `tap_volts` and one whose charge curve falls are refused | under 1 s |
 
 The fragment includes `rtl/logic.mk` when it has not been included yet, so the model always builds with the logic as it stands. Run the model with plusargs:
@@ -182,6 +184,26 @@ These figures come from the model on `tests/cases/model_example.txt` (synthetic,
 | CPU time: step, calibrate, changes | 0.01, 4.3, 22.0 s | each scenario above, one core |
 
 The example file gives the follower an offset of 0.5 mV, which alone moves the held C1 by 0.44 mV. The follower's input was chosen with this scenario. With the follower on the C1 node, the step on the first loop's design gave a switch step of 1.2 mV and −63 ps at cycle 40, because in the tail of the wide transient the C1 node sits above its final value by the tripled proportional drop. With the follower on vctrl the held C1 joins at the mean of vctrl, which carries the whole proportional correction into the integrator, and the phase overshoots by a margin that moves with the corner (+25 ps at fast on the fitted set). `mid`, two thirds of the way from C1 to cp, keeps the mean of vctrl across the switch, and with the 352-fin C1 hold switch the error over the last 10 of 40 cycles stays within 10 ps at tt and fast, and within 16 ps for loop gains from 0.9 to 1.25 of nominal (sets fitted for the loop bench at tt and fast).
+
+## Fractional words on the fitted corners
+
+The model bench (`python3 bench/loop.py model`) runs the fractional scenario in two processes beside the ratio changes. One takes the words 27 + F and the other 14 + F for F of 2^-16, 2^-8, 1/4, 1/2 and 0.37 (FRAC 1, 256, 16384, 32768, 24248), each entering by CTRL and stepping by FRAC writes, and each ends with a RATIO write to 0.37 at the other end. Every word with a record runs 32768 cycles (131 µs) after its relock. The bench checks the modulus checks, the mean modulus against N.F within 8 divided by the record's cycles, and the mean lead against the lead at which the charge curve balances the leakage, within 20 ps. It prints three figures:
+
+| Figure | How it is taken |
+|---|---|
+| `frac_relock_us` | Largest relock of every write of the two runs (CTRL, FRAC and RATIO) |
+| `frac_pm_deg` | Smallest phase margin of both filter states over every word, from `model/loop.py` at the word's band, code, vctrl and N.F, with the pump gain the up current at that code times the charge curve's slope at its balance |
+| `frac_spur_dbc` | Highest sideband over the ten records, from 10 bins (76 kHz) up to 125 MHz, of the ring phase with its mean and slope removed, under a flat-top window (bin 7.6 kHz, noise bandwidth 29 kHz) |
+
+Where no tone stands out, the highest bin is the shaped noise of the modulator read as a tone, so the figure bounds the spurs from above. Offsets below 76 kHz, among them the fundamental of 2^-16 at 3.8 kHz, are not resolved by the record. These runs took the model bench from 4.5, 3.1 and 2.2 CPU minutes at tt, slow and fast to 4.8, 3.9 and 3.4 (`/usr/bin/time` on `python3 bench/loop.py model --corner C`, fits included, on a shared machine), and left every figure of integer mode as it was.
+
+| Figure, model with the ideal charge curve | tt | slow | fast |
+|---|---|---|---|
+| `frac_relock_us` | 1.64 | 1.49 | 1.56 |
+| `frac_pm_deg` | 49.4 | 47.4 | 49.8 |
+| `frac_spur_dbc` | −55.2 | −56.6 | −50.7 |
+
+The ring phase over a record is 22 to 46 mrad rms, 0.5 to 1.0 ps at 7 GHz and up to 1.6 ps at 3.5 GHz. The highest fast sideband is a tone at 7.81 MHz (f_ref/32) at 14.5. A curve with 10% of bow across its span (slope 0.95 at 0.7 ns, in a copy of the tt set) raised the largest sideband at tt to −43.7 dBc, at 1.8 MHz for 14 + 2^-16, because the bend folds the shaped noise into the band.
 
 ## Using the model as a plant
 
