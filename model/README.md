@@ -195,7 +195,7 @@ The model bench (`python3 bench/loop.py model`) runs the fractional scenario in 
 | `frac_pm_deg` | Smallest phase margin of both filter states over every word, from `model/loop.py` at the word's band, code, vctrl and N.F, with the pump gain the up current at that code times the charge curve's slope at its balance |
 | `frac_spur_dbc` | Highest sideband over the ten records, from 10 bins (76 kHz) up to 125 MHz, of the ring phase with its mean and slope removed, under a flat-top window (bin 7.6 kHz, noise bandwidth 29 kHz) |
 
-Where no tone stands out, the highest bin is the shaped noise of the modulator read as a tone, so the figure bounds the spurs from above. Offsets below 76 kHz, among them the fundamental of 2^-16 at 3.8 kHz, are not resolved by the record. These runs took the model bench from 4.5, 3.1 and 2.2 CPU minutes at tt, slow and fast to 4.8, 3.9 and 3.4 (`/usr/bin/time` on `python3 bench/loop.py model --corner C`, fits included, on a shared machine), and left every figure of integer mode as it was.
+Where no tone stands out, the highest bin is the shaped noise of the modulator read as a tone, so the figure bounds the spurs from above. Offsets below 76 kHz, among them the fundamental of 2^-16 at 3.8 kHz, are not resolved by the record. These runs took the model bench from 3.1, 3.1 and 2.2 CPU minutes at tt, slow and fast to 4.3, 3.9 and 3.4 (`/usr/bin/time` on `python3 bench/loop.py model --corner C`, fits included, on a shared machine), and left every figure of integer mode as it was.
 
 | Figure, model with the ideal charge curve | tt | slow | fast |
 |---|---|---|---|
