@@ -24,7 +24,12 @@ MODEL_VERILATOR_FLAGS := --binary --timing --top-module model_harness --timescal
 	-Wall --x-assign 0 --x-initial 0 -O3 -CFLAGS -O2 -j $(MODEL_JOBS)
 LOGIC_BENCH_FLAGS := $(subst --top-module model_harness,--top-module logic_bench,$(MODEL_VERILATOR_FLAGS))
 
-.PHONY: model model-check logic-bench logic-bench-build
+# The pump's charge check takes the pump alone
+PUMP_CHECK_SOURCES := $(addprefix $(MODEL_ROOT)/model/, model_pkg.sv pump_model.sv pump_check.sv)
+PUMP_CHECK_BINARY  := $(MODEL_BUILD)/pump_check
+PUMP_CHECK_FLAGS   := $(subst --top-module model_harness,--top-module pump_check,$(MODEL_VERILATOR_FLAGS))
+
+.PHONY: model model-check logic-bench logic-bench-build pump-check-build
 
 model: $(MODEL_BINARY) $(LOGIC_BENCH_BINARY)
 
@@ -48,11 +53,21 @@ $(LOGIC_BENCH_BINARY): $(LOGIC_SOURCES) $(LOGIC_BENCH_SOURCES) $(MODEL_ROOT)/rtl
 
 logic-bench-build: $(LOGIC_BENCH_BINARY)
 
+# Build the pump's charge check
+$(PUMP_CHECK_BINARY): $(PUMP_CHECK_SOURCES) $(MODEL_ROOT)/model/lint.vlt
+	@echo "model: building $@"
+	@mkdir -p $(MODEL_BUILD)
+	@cd $(MODEL_BUILD) && verilator $(PUMP_CHECK_FLAGS) --Mdir pump_obj_dir -o $@ \
+		$(MODEL_ROOT)/model/lint.vlt $(PUMP_CHECK_SOURCES) > pump_check.log 2>&1 || { tail -30 pump_check.log; exit 1; }
+	@echo "model: pump check ready"
+
+pump-check-build: $(PUMP_CHECK_BINARY)
+
 # Run the logic bench on the fitted sets and the reset test
 logic-bench: $(LOGIC_BENCH_BINARY)
 	@cd $(MODEL_ROOT) && $(PYTHON) bench/logic.py
 
-# Run the phase step on the example parameters, then refuse a broken file
+# Run the phase step on the example parameters, then refuse broken files
 # The step runs 150 cycles, so that settling shows after the filter switch.
 model-check: $(MODEL_BINARY)
 	@mkdir -p $(MODEL_BUILD)/check
@@ -69,3 +84,10 @@ model-check: $(MODEL_BINARY)
 	@if $(MODEL_BINARY) +params=$(MODEL_BUILD)/check/broken.txt +out=$(MODEL_BUILD)/check \
 		> $(MODEL_BUILD)/check/broken.log 2>&1; then echo "model: a file without tap_volts was read"; exit 1; fi
 	@echo "model: a file without tap_volts is refused"
+	@awk '$$1 == "frac_charge_s" { for (k = 2; k <= NF; k++) $$k = -$$k } { print }' $(MODEL_EXAMPLE) \
+		> $(MODEL_BUILD)/check/falling.txt
+	@if $(MODEL_BINARY) +params=$(MODEL_BUILD)/check/falling.txt +out=$(MODEL_BUILD)/check \
+		> $(MODEL_BUILD)/check/falling.log 2>&1; then echo "model: a falling charge curve was read"; exit 1; fi
+	@grep -q "frac_charge_s must rise" $(MODEL_BUILD)/check/falling.log \
+		|| { cat $(MODEL_BUILD)/check/falling.log; exit 1; }
+	@echo "model: a charge curve of the wrong sign is refused"
