@@ -53,13 +53,6 @@ LEAD_TOLERANCE = 20e-12
 # a flat-top window, a bin of 7.6 kHz, searched from 76 kHz to 125 MHz.
 SPUR_CYCLES = 32768
 
-# The fit's charge curve of the offset sink, where it gives none: the ideal
-# sink of 0.2 ICP, a lead less 0.8 ns in seconds of up current.
-IDEAL_OFFSETS = tuple(k * 0.2e-9 for k in range(1, 9))
-IDEAL_CURVE = ("# Ideal charge curve of the offset sink (lead less 0.2 x 4 ns): the fit gives none\n"
-               "frac_offset_s " + " ".join(f"{offset:.7g}" for offset in IDEAL_OFFSETS) + "\n"
-               "frac_charge_s " + " ".join(f"{offset - 0.8e-9:.7g}" for offset in IDEAL_OFFSETS) + "\n")
-
 PORTS = {"cp": "xpll.cp", "vctrl": "vctrl", "hold": "xpll.hold"}
 FOLLOWER_PRESET = ("beta",)
 
@@ -123,10 +116,6 @@ def read_rows(path):
 def write_parameters(setup, params, name):
     path = setup.folder / f"model-{name}.txt"
     fit.write(params, path, [f"Fitted by bench/loop.py at corner {setup.corner}, condition {name}."])
-    if "frac_charge_s" not in fit.COUNTS:
-        log(f"model-{name}: the fit measures no charge curve, so the model takes the ideal one")
-        with open(path, "a") as handle:
-            handle.write(IDEAL_CURVE)
     return path
 
 

@@ -36,12 +36,3 @@ def test_leakage_moves_the_balance():
     lead, _ = loop_bench.fraction_lead(EQUATIONS, params, 50e-6)
     # 1 nA over 4 ns is 80 fs of a 50 uA up current, which the pump must give back
     assert lead == pytest.approx(0.8e-9 - 80e-15, abs=1e-15)
-
-
-def test_bench_curve_matches_the_committed_files():
-    text = loop_bench.IDEAL_CURVE.splitlines()
-    for line in (ROOT / "tests" / "cases" / "model_tt.txt").read_text().splitlines():
-        if line.startswith("frac_"):
-            name, *values = line.split()
-            bench = next(entry for entry in text if entry.startswith(name)).split()[1:]
-            assert [float(value) for value in values] == pytest.approx([float(value) for value in bench], abs=1e-18)
