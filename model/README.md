@@ -94,7 +94,7 @@ A parameter file holds one operating condition (process, supply and temperature)
 
 The ring period is `T0(v) + units(code) · S(v)`, where `T0` and `S` are interpolated in `ring_volts` and `units(code)` is the sum of the weights of the bits set in the band code. Band 0 is the fastest.
 
-A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The reader also refuses a table whose voltages do not rise, a non-positive period, resistance, capacitance, unit current, slew rate or bandwidth, a negative weight, scale or reset width, and a held fraction outside 0 to 1. It also refuses a charge curve whose leads are not positive and rising, whose charge does not rise with the lead or does not change sign within the leads, and a zero `pfd_reset_s`, in which no overlap could carry the curve. Write `pfd_near_early_s` as a positive lead (116 ps is `116e-12`). The model uses its magnitude, so a fit that gives the window edge as fb minus ref (`-116e-12`) reads the same. `tests/cases/model_example.txt` is a synthetic file near the present design at tt, not fitted to any run. Until the fit measures the charge curve, the files in `tests/cases/` and those the loop bench writes carry the ideal curve of a sink of 0.2 ICP, the lead less 0.8 ns, and say so in a comment.
+A value is a decimal number with an optional exponent (`77e-12`, not `77p`). The reader also refuses a table whose voltages do not rise, a non-positive period, resistance, capacitance, unit current, slew rate or bandwidth, a negative weight, scale or reset width, and a held fraction outside 0 to 1. It also refuses a charge curve whose leads are not positive and rising, whose charge does not rise with the lead or does not change sign within the leads, and a zero `pfd_reset_s`, in which no overlap could carry the curve. Write `pfd_near_early_s` as a positive lead (116 ps is `116e-12`). The model uses its magnitude, so a fit that gives the window edge as fb minus ref (`-116e-12`) reads the same. `tests/cases/model_example.txt` is a synthetic file near the present design at tt, not fitted to any run. The fit measures the charge curve at each corner (one transient of the PFD and pump with the sink on, cp held at 0.35 V, code 16, leads of 0.2 to 1.6 ns), and `tests/cases/model_example.txt` carries the ideal curve of a sink of 0.2 ICP, the lead less 0.8 ns.
 
 ### Filter fit
 
@@ -288,7 +288,7 @@ The slip and far cases leave their ratios marked failed, with the band of the fo
 
 The fractional cases follow the integer ones, so those run exactly as before. A word N.F is RATIO + FRAC/65536, written low byte first. The mean ring frequency is the slope of a straight line fitted to the ring's phase (the model's divider count) at every rising reference edge of the window, which is free of the phase that the modulator leaves at either end. The window begins 1024 cycles after the lock, because the loop still settles after the filter switch: fitted from the lock, the same 2048 cycles read up to 4.2 kHz off at tt, more than a word's 3.8 kHz step, and from 1024 cycles later within 96 Hz at every set.
 
-The model has no offset sink yet (the logic's `frac` output is left open), so in fractional mode the PFD settles with the feedback edge about the reference edge, and the edge moves by the modulator's excursion, up to 0.30 ns either way near 7 GHz and 0.55 ns near 3.5 GHz in these runs. The checks do not depend on that offset.
+In fractional mode the logic's `frac` output switches the model's offset sink on, so the reference edge leads the feedback edge by about 0.8 ns and the feedback edge moves about that lead by the modulator's excursion. The checks do not depend on that offset. 
 
 | Case | What the bench does | Checks |
 |---|---|---|
@@ -301,7 +301,7 @@ The model has no offset sink yet (the logic's `frac` output is left open), so in
 
 ### Results on the fitted sets
 
-These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-21 (refitted with the filter measured at each condition). The run took 1.87 CPU minutes (44 s of wall time, the three sets at once, on a machine shared with other runs), without the build. The integer cases alone took 1.50 CPU minutes in the same conditions, and their output is unchanged line for line.
+These results come from `python3 bench/logic.py` on the model (no transistor simulation), with the sets fitted at tt, slow and fast by `make model-cases` on 2026-12-21, before the model had the offset sink. The sets were fitted again on 2026-12-22 with the measured charge curve, and the bench then gave the same verdicts, 0 of 994 checks failed and no listed miss at each set; the figures of the second table were not read again. The run took 1.87 CPU minutes (44 s of wall time, the three sets at once, on a machine shared with other runs), without the build. The integer cases alone took 1.50 CPU minutes in the same conditions, and their output is unchanged line for line.
 
 | Case | tt | slow | fast |
 |---|---|---|---|
