@@ -8,18 +8,22 @@ BLOCKS := ring buffer prescaler counter pfd pump bias filter follower corrector
 include rtl/logic.mk
 include model/model.mk
 
-.PHONY: all test test-python signoff lock tuning vco loop model-bench pump duty model-cases blocks \
+# Loop model with register writes, for the fractional loop run
+FRAC_MODEL_BINARY := $(MODEL_BUILD)/frac_harness
+FRAC_MODEL_FLAGS  := $(subst --top-module model_harness,--top-module frac_harness,$(MODEL_VERILATOR_FLAGS))
+
+.PHONY: all test test-python signoff lock tuning vco loop frac frac-model model-bench pump duty model-cases blocks \
 	wires crossings jitter flow datasheet
 
-all: logic model
+all: logic model frac-model
 
 # Run what CI runs
-test: logic model test-python test-logic test-logic-sequencer test-logic-reset test-logic-modulator signoff
+test: logic model frac-model test-python test-logic test-logic-sequencer test-logic-reset test-logic-modulator signoff
 
 test-python:
 	$(PYTHON) -m pytest -q
 
-signoff: logic model
+signoff: logic model frac-model
 	signoff run signoff/ingra.toml
 
 # Run the typical loop and plot its lock transient
@@ -36,6 +40,9 @@ vco:
 
 loop: logic model
 	$(PYTHON) bench/loop.py loop --corner $(CORNER)
+
+frac: logic frac-model
+	$(PYTHON) bench/loop.py frac --corner tt
 
 model-bench: model
 	$(PYTHON) bench/loop.py model --corner $(CORNER)
@@ -75,3 +82,14 @@ model-cases:
 # Run every block bench at one corner
 blocks:
 	@for deck in bench/blocks/*.sp; do bench/blockrun $$deck $(CORNER) || exit 1; done
+
+# Build the model with the register writes of the fractional loop run
+frac-model: $(FRAC_MODEL_BINARY)
+
+$(FRAC_MODEL_BINARY): $(LOGIC_SOURCES) $(MODEL_SOURCES) bench/frac_harness.sv rtl/lint.vlt model/lint.vlt
+	@echo "model: building $@"
+	@mkdir -p $(MODEL_BUILD)
+	@cd $(MODEL_BUILD) && verilator $(FRAC_MODEL_FLAGS) --Mdir frac_obj_dir -o $@ \
+		$(MODEL_ROOT)/rtl/lint.vlt $(MODEL_ROOT)/model/lint.vlt $(LOGIC_SOURCES) $(MODEL_SOURCES) \
+		$(MODEL_ROOT)/bench/frac_harness.sv > frac_harness.log 2>&1 || { tail -30 frac_harness.log; exit 1; }
+	@echo "model: fractional harness ready"

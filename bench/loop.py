@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""INGRA loop benches: the loop model fitted at the corner (model), and the whole loop on transistors against it (loop)."""
+"""INGRA loop benches: the loop model fitted at the corner (model), and the whole loop on transistors against it, in integer (loop) and fractional mode (frac)."""
 import argparse
 import csv
 import json
@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 import time as clock
+from collections import namedtuple
 
 import numpy as np
 
@@ -33,6 +34,36 @@ STEP_CYCLES = 10
 BANDWIDTH = 4e6
 LIBRARY = ROOT / "build" / "logic" / "logic_cosim.so"
 MODEL = ROOT / "build" / "model" / "ingra_model"
+FRAC_MODEL = ROOT / "build" / "model" / "frac_harness"
+
+# Fractional word N.F = 27.37
+FRAC_RATIO = 27
+FRACTION = round(0.37 * 65536)
+FRAC_TARGET = (FRAC_RATIO + FRACTION / 65536) * 250e6
+ADDRESS_CTRL, ADDRESS_RATIO, ADDRESS_FRAC_LOW, ADDRESS_FRAC_HIGH = 0, 1, 5, 6
+CTRL_ENABLE, CTRL_OVERRIDE, CTRL_FRAC = 0x01, 0x04, 0x08
+BUS = ([f"bus_address{k}" for k in range(2, -1, -1)] + ["bus_write"]
+       + [f"bus_write_data{k}" for k in range(7, -1, -1)])
+BUS_SETUP = 0.5e-9
+
+# Bus writes of the fractional run, by falling edge from the override entry
+# Edge 1 loads the straps and requests the integer word on the fb side, which
+# takes it at the fifth fb edge; its acknowledge lets the next word go at edge
+# 7. CTRL.frac switches the divider to the modulator's moduli at once, so it is
+# written at edge 6, after the fb side holds RATIO (earlier, the divider runs
+# at 14 until then), and with both FRAC bytes before edge 7, so all three
+# leave in one word rather than two.
+FRAC_WRITES = ((2, ADDRESS_FRAC_LOW, FRACTION & 0xFF), (3, ADDRESS_FRAC_HIGH, FRACTION >> 8),
+               (6, ADDRESS_CTRL, CTRL_ENABLE | CTRL_OVERRIDE | CTRL_FRAC))
+
+# Bus writes after the model's calibration that give the codes of the word
+CODE_WRITES = ((2, ADDRESS_RATIO, FRAC_RATIO), (3, ADDRESS_FRAC_LOW, FRACTION & 0xFF),
+               (4, ADDRESS_FRAC_HIGH, FRACTION >> 8), (5, ADDRESS_CTRL, CTRL_ENABLE | CTRL_FRAC))
+
+# One transistor run and its model: divider ratio, ring target, bus writes, model binary
+Run = namedtuple("Run", "ratio target writes model")
+INTEGER = Run(RATIO, TARGET, (), MODEL)
+FRACTIONAL = Run(FRAC_RATIO, FRAC_TARGET, FRAC_WRITES, FRAC_MODEL)
 
 # Calibrate at the first condition of a pair and run at the second
 DRIFT_PAIRS = (("cold", "hot"), ("hot", "cold"), ("low", "high"), ("high", "low"))
@@ -43,13 +74,13 @@ FOLLOWER_PRESET = ("beta",)
 
 # Loop model
 
-def run_model(setup, stem, scenario, files, options=()):
+def run_model(setup, stem, scenario, files, options=(), binary=MODEL):
     """Run one scenario of the loop model in a folder of its own; return its printed figures and the folder."""
-    if not MODEL.exists():
-        raise SimulationError(f"missing {MODEL}: run make model first")
+    if not binary.exists():
+        raise SimulationError(f"missing {binary}: run make model frac-model first")
     folder = setup.folder / stem
     folder.mkdir(exist_ok=True)
-    command = [str(MODEL), f"+scenario={scenario}", f"+params={files[0]}", f"+out={folder}", "+verilator+quiet"]
+    command = [str(binary), f"+scenario={scenario}", f"+params={files[0]}", f"+out={folder}", "+verilator+quiet"]
     if len(files) > 1:
         command.append(f"+params_b={files[1]}")
     command += list(options)
@@ -219,23 +250,47 @@ def filter_nodes(setup):
                   + [f"xpll.xfollower.{node}" for node in FOLLOWER_PRESET])
 
 
-def control_for(setup, band):
+def control_for(setup, band, target=TARGET):
     """Control voltage that gives the target in this band, interpolated and then refined by secant steps."""
     curve, _ = oscillator.band_curve(setup, band, oscillator.CONTROLS)
-    control = measure.solve_control(curve, TARGET)
+    control = measure.solve_control(curve, target)
     points = list(curve)
     for _ in range(3):
         check, _ = oscillator.band_curve(setup, band, [control])
         log(f"band {band}, {control:.4f} V gives {check[0][1] / 1e9:.4f} GHz")
-        if abs(check[0][1] / TARGET - 1) < 5e-4:
+        if abs(check[0][1] / target - 1) < 5e-4:
             break
         points.append(check[0])
         points.sort()
-        control = measure.solve_control(points, TARGET)
+        control = measure.solve_control(points, target)
     return control, curve
 
 
-def placement_lines(setup):
+def bus_lines(setup, writes):
+    """Nutmeg lines that write the bus sources for each write, on the cycles that placement_lines defines.
+
+    Each word is driven BUS_SETUP after the rising edge of its cycle and
+    cleared BUS_SETUP after the falling edge that takes it, as the model
+    harness drives its bus.
+    """
+    vdd = setup.vdd
+    lines = []
+    waves = {node: ["0 0"] for node in BUS}
+    for edge, address, data in writes:
+        lines += [f"let bus_set{edge} = rise{edge - 1} + {BUS_SETUP:.6e}",
+                  f"let bus_high{edge} = bus_set{edge} + {EDGE:.6e}",
+                  f"let bus_clear{edge} = rise{edge - 1} + {PERIOD / 2 + BUS_SETUP:.6e}",
+                  f"let bus_low{edge} = bus_clear{edge} + {EDGE:.6e}"]
+        levels = dict(zip(BUS, oscillator.bits(address, 3)[::-1] + [1] + oscillator.bits(data, 8)[::-1]))
+        for node, bit in levels.items():
+            if bit:
+                waves[node] += [f"$&bus_set{edge} 0", f"$&bus_high{edge} {vdd:g}",
+                                f"$&bus_clear{edge} {vdd:g}", f"$&bus_low{edge} 0"]
+    lines += [f"alter @v{node}[pwl] = [ {' '.join(wave)} ]" for node, wave in waves.items() if len(wave) > 1]
+    return lines
+
+
+def placement_lines(setup, writes=()):
     """Nutmeg lines that place the reference at the pause and run the loop to its last cycle.
 
     The run pauses at START_SETTLE. Every node but the preset ones starts at
@@ -281,6 +336,7 @@ def placement_lines(setup):
         lines += [f"let {name}{cycle} = rise{cycle} + {shift:.6e}"
                   for name, shift in (("top", EDGE), ("fall", PERIOD / 2), ("low", PERIOD / 2 + EDGE))]
         wave += [f"$&rise{cycle} 0", f"$&top{cycle} {vdd:g}", f"$&fall{cycle} {vdd:g}", f"$&low{cycle} 0"]
+    lines += bus_lines(setup, writes)
     lines += [f"let released = release + {EDGE:.6e}",
               f"alter @vref[pwl] = [ {' '.join(wave)} ]",
               f"alter @vreset[pwl] = [ 0 {vdd:g} 10p {vdd:g} 20p 0 $&release 0 $&released {vdd:g} ]",
@@ -290,23 +346,24 @@ def placement_lines(setup):
     return lines
 
 
-def loop_deck(setup, band, code, control, stop, title):
+def loop_deck(setup, band, code, control, stop, title, run=INTEGER):
     """The whole loop with its logic, the filter preset to control and the codes strapped.
 
-    The register bus is held idle at ground, so the loop runs in integer mode.
-    The reference falls once to load the straps and the logic is held in reset
-    until the pause, where placement_lines writes both sources. stop bounds the
-    run; it ends at the last cycle.
+    Without bus writes the register bus is held idle at ground, so the loop
+    runs in integer mode. The reference falls once to load the straps and the
+    logic is held in reset until the pause, where placement_lines writes the
+    reference, the reset and the bus sources. stop bounds the run; it ends at
+    the last cycle.
     """
     straps = ([("strap_override", 1)]
-              + [(f"strap_ratio{k}", bit) for k, bit in enumerate(oscillator.bits(RATIO, 5))]
+              + [(f"strap_ratio{k}", bit) for k, bit in enumerate(oscillator.bits(run.ratio, 5))]
               + [(f"strap_band{k}", bit) for k, bit in enumerate(oscillator.bits(band, 5))]
               + [(f"strap_dac{k}", bit) for k, bit in enumerate(oscillator.bits(code, 5))])
     logic_ports = ("ref fb near rst_n strap_override "
                    + " ".join(f"strap_ratio{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"strap_band{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"strap_dac{k}" for k in range(4, -1, -1)) + " "
-                   + " ".join(["0"] * 12) + " "
+                   + " ".join(BUS if run.writes else ["0"] * len(BUS)) + " "
                    + " ".join(f"b{k}" for k in range(4, -1, -1)) + " "
                    + " ".join(f"d{k}" for k in range(4, -1, -1))
                    + " p3 p2 p1 p0 s0 m0 m1 wide preset trim tap0 tap1 locked frac")
@@ -323,6 +380,10 @@ def loop_deck(setup, band, code, control, stop, title):
              "Rref ref_source ref 1k",
              "Vreset rst_n 0 pwl(0 {vdd} 10p {vdd} 20p 0)"]
     lines += [f"V{name} {name} 0 {{{bit}*vdd}}" for name, bit in straps]
+    if run.writes:
+        lines.append("* register bus, idle until placement_lines writes its words")
+        lines += [f"V{node} {node} 0 pwl(0 0 {FIRST_FALL:.6e} 0)" for node in BUS]
+        lines += [f"Cw_{node} {node} 0 {{wire_cap}}" for node in BUS]
     lines += ["Xlogic " + logic_ports + " logic",
               "Xpll ref fb near vctrl spine b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 p0 p1 p2 p3 s0 m0 m1"
               " wide preset trim tap0 tap1 vdd 0 pll",
@@ -336,15 +397,18 @@ def loop_deck(setup, band, code, control, stop, title):
               ".control",
               f"stop when time = {START_SETTLE:.6e}",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:g} uic"]
-    lines += placement_lines(setup)
+    lines += placement_lines(setup, run.writes)
     lines += [f"wrdata {title}.txt v(ref) v(fb) v(vctrl) v(locked) v(wide) v(near) i(vsupply)",
               f"wrdata {title}-filter.txt v(xpll.cp) v(xpll.mid) v(xpll.hold) v(xpll.xfilter.c1) "
-              "v(xpll.xfilter.zero_held)",
-              ".endc", ".end"]
+              "v(xpll.xfilter.zero_held)"]
+    if run.writes:
+        lines.append(f"wrdata {title}-divider.txt v(fb) " + " ".join(f"v({node})" for node in DIVIDER[1:]))
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 SIGNALS = ["ref", "fb", "vctrl", "locked", "wide", "near", "supply"]
+DIVIDER = ["fb", "p3", "p2", "p1", "p0", "s0", "frac"]
 
 
 def placement(output):
@@ -388,14 +452,49 @@ def analyse(setup, first_rise, stop):
             "power_mw": power * 1e3, "errors": errors,
             "settle_cycle": measure.settle_cycle(errors, SETTLE_WINDOW, none=CYCLES + 1),
             "settled_cycles": measure.settled_cycles(errors, SETTLE_WINDOW),
-            "final_error_ps": float(np.nanmean(errors[-10:])) * 1e12, "trace": trace}
+            "final_error_ps": float(np.nanmean(errors[-10:])) * 1e12, "trace": trace, "references": references}
 
 
-def model_step(setup, params_file, band, code, control, phase):
+def divider_moduli(setup, references, ratio):
+    """Modulus the logic drives at the fb edge nearest each reference edge, and whether the sink was on there."""
+    time, signals = measure.read_wrdata(setup.folder / "loop-divider.txt", DIVIDER)
+    half = setup.vdd / 2
+    feedback = measure.crossings(time, signals["fb"], half)
+    if feedback.size == 0:
+        raise measure.MeasureError("no feedback edge in the divider record")
+    nearest = feedback[np.abs(feedback[None, :] - references[:, None]).argmin(axis=1)]
+    levels = {node: np.interp(nearest, time, signals[node]) > half for node in DIVIDER[1:]}
+    moduli = (8 * levels["p3"] + 4 * levels["p2"] + 2 * levels["p1"] + levels["p0"]) * 2 + levels["s0"]
+    changed = np.flatnonzero(moduli != ratio)
+    return moduli.astype(int), int(changed[0]) + 1 if changed.size else None, levels["frac"]
+
+
+def bus_option(writes):
+    return "+writes=" + ",".join(f"{edge}:{address}:{data}" for edge, address, data in writes)
+
+
+def word_codes(setup, params_file):
+    """Band and DAC code that the logic takes for the fractional word after a calibration on the model."""
+    found, _ = run_model(setup, "model-codes", "calibrate", [params_file],
+                         ["+window=1000000", "+frac_mode=codes", bus_option(CODE_WRITES)], FRAC_MODEL)
+    status = int(found.get("frac_status", "x"), 16) if re.fullmatch(r"[0-9a-f]{2}", found.get("frac_status", "")) \
+        else None
+    if status is None:
+        raise measure.MeasureError("the model printed no STATUS after the word")
+    if status & 0x04 or not status & 0x02:
+        raise measure.MeasureError(f"the word's preset left STATUS {status:02x}")
+    if found.number("frac_sink") != 1:
+        raise measure.MeasureError("the offset sink is off after the word's preset")
+    return int(found.number("frac_band")), int(found.number("frac_dac"))
+
+
+def model_step(setup, params_file, band, code, control, phase, run=INTEGER):
     """Phase error of every reference cycle of the model run from the transistor run's state at the release."""
-    found, folder = run_model(setup, "model-step", "step", [params_file],
-                              [f"+ratio={RATIO}", f"+band={band}", f"+dac={code}", f"+vctrl={control:.6f}",
-                               f"+phase={phase:.6e}", f"+cycles={CYCLES}"])
+    options = [f"+ratio={run.ratio}", f"+band={band}", f"+dac={code}", f"+vctrl={control:.6f}",
+               f"+phase={phase:.6e}", f"+cycles={CYCLES}"]
+    if run.writes:
+        options.append(bus_option(run.writes))
+    found, folder = run_model(setup, "model-step", "step", [params_file], options, run.model)
     rows = read_rows(folder / "step.csv")
     if len(rows) < CYCLES:
         raise measure.MeasureError(f"the model step gave {len(rows)} cycles")
@@ -422,27 +521,21 @@ def plot(result, path, corner):
     if result["switch_cycle"]:
         for axis in axes:
             axis.axvline(result["switch_cycle"], color="grey", linestyle=":", linewidth=0.8)
-    figure.suptitle(f"INGRA lock transient, {corner}, ratio {RATIO}", fontsize=10)
+    figure.suptitle(f"INGRA lock transient, {corner}, {result['label']}", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
-def loop_bench(setup, plot_path):
-    """Calibrate ratio 28 on the model, run the loop on transistors from those codes, and compare."""
+def compare_run(setup, params, band, code, run):
+    """Run the loop on transistors from the override entry with these codes, then the model from the same preset."""
     if not LIBRARY.exists():
         raise SimulationError(f"missing {LIBRARY}: run make logic first")
-    params = fit.fit(setup)
-    corner_file = write_parameters(setup, params, "corner")
-    found, folder = run_model(setup, "model-calibrate", "calibrate", [corner_file])
-    row = next(row for row in locked_rows(found, folder, "calibrate", "model-calibrate") if int(row["ratio"]) == RATIO)
-    band, code = int(row["band"]), int(row["dac"])
-    log(f"calibrated on the model: ratio {RATIO}, band {band}, DAC {code}")
 
     # run the loop on transistors
-    control, curve = control_for(setup, band)
+    control, curve = control_for(setup, band, run.target)
     bound = START_SETTLE + ROOM + PHASE_STEP + 2 * PERIOD + CYCLES * PERIOD
     begun = clock.time()
-    output = setup.simulate_paused("loop", loop_deck(setup, band, code, control, bound, "loop"))
+    output = setup.simulate_paused("loop", loop_deck(setup, band, code, control, bound, "loop", run))
     minutes = (clock.time() - begun) / 60
     first_rise, release = placement(output)
     stop = first_rise + CYCLES * PERIOD
@@ -457,31 +550,93 @@ def loop_bench(setup, plot_path):
     first = result["errors"][0]
     if not math.isfinite(first):
         raise measure.MeasureError("no feedback edge near the first reference edge")
-    model_errors, found = model_step(setup, refined, band, code, released, first)
+    model_errors, found = model_step(setup, refined, band, code, released, first, run)
     result.update({"corner": setup.corner, "band": band, "dac": code, "vctrl_v": control,
                    "released_v": released, "run_minutes": minutes,
                    "settling_error_pct": measure.settling_error(result["errors"], model_errors, PHASE_STEP),
                    "model_lock_cycle": found.number("lock_cycle"), "curve": curve})
     result["trace"]["model_error_ps"] = (model_errors * 1e12).tolist()
+    return result, found
+
+
+def finish(setup, result, plot_path, label):
+    references = result.pop("references")
     del result["errors"]
+    result["label"] = label
     (setup.folder / "loop.json").write_text(json.dumps(result, indent=1))
     if plot_path:
         plot(result, plot_path, setup.corner)
+    return references
+
+
+def loop_bench(setup, plot_path):
+    """Calibrate ratio 28 on the model, run the loop on transistors from those codes, and compare."""
+    params = fit.fit(setup)
+    corner_file = write_parameters(setup, params, "corner")
+    found, folder = run_model(setup, "model-calibrate", "calibrate", [corner_file])
+    row = next(row for row in locked_rows(found, folder, "calibrate", "model-calibrate") if int(row["ratio"]) == RATIO)
+    band, code = int(row["band"]), int(row["dac"])
+    log(f"calibrated on the model: ratio {RATIO}, band {band}, DAC {code}")
+    result, _ = compare_run(setup, params, band, code, INTEGER)
+    finish(setup, result, plot_path, f"ratio {RATIO}")
+    return result
+
+
+def frac_bench(setup, plot_path):
+    """Take the codes of N.F = 27.37 from the model's calibration, run that word on transistors, and compare."""
+    params = fit.fit(setup)
+    corner_file = write_parameters(setup, params, "corner")
+    band, code = word_codes(setup, corner_file)
+    word = FRAC_TARGET / 250e6
+    log(f"calibrated on the model: N.F {word:.5f}, band {band}, DAC {code}")
+    result, found = compare_run(setup, params, band, code, FRACTIONAL)
+
+    # check that the modulator drove the divider in both runs
+    moduli, modulated, sink = divider_moduli(setup, result["references"], FRAC_RATIO)
+    if modulated is None or len(set(moduli)) < 3:
+        raise measure.MeasureError(f"the divider ran at {sorted(set(moduli))} only, so the modulator never started")
+    if found.number("moduli") < 3 or found.number("modulation_cycle") < 1:
+        raise measure.MeasureError("the modulator never started in the model run")
+    log(f"moduli {min(moduli)} to {max(moduli)} from cycle {modulated} on transistors, "
+        f"from cycle {found.number('modulation_cycle'):.0f} in the model; offset sink on in "
+        f"{int(sink.sum())} of {sink.size} cycles")
+    result.update({"word": word, "moduli": moduli.tolist(), "modulation_cycle": modulated,
+                   "model_modulation_cycle": found.number("modulation_cycle"), "sink_cycles": int(sink.sum())})
+    result["trace"]["modulus"] = moduli.tolist()
+    finish(setup, result, plot_path, f"N.F {word:.2f}")
     return result
 
 
 def main():
+    global CYCLES
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", nargs="?", default="loop", choices=["loop", "model"])
+    parser.add_argument("bench", nargs="?", default="loop", choices=["loop", "model", "frac"])
     parser.add_argument("--corner", default="tt", help="development corner when run outside signoff")
-    parser.add_argument("--plot", help="write the lock transient to this PNG (loop bench)")
+    parser.add_argument("--plot", help="write the lock transient to this PNG (loop and frac benches)")
+    parser.add_argument("--cycles", type=int, default=CYCLES,
+                        help=f"reference cycles of the transistor run, fewer only while developing (at least "
+                             f"{POWER_CYCLES})")
     args = parser.parse_args()
+    if args.cycles < POWER_CYCLES:
+        parser.error(f"--cycles must be at least {POWER_CYCLES}")
+    CYCLES = args.cycles
     setup = Setup(args.bench, CELLS, args.corner)
     try:
         if args.bench == "model":
             result = model_bench(setup)
             for name, value in result.items():
                 print(f"{name} = {value:.4f}")
+            return 0
+        if args.bench == "frac":
+            result = frac_bench(setup, args.plot)
+            print(f"frac_settling_error_pct = {result['settling_error_pct']:.2f}")
+            print(f"frac_lock_cycle = {result['lock_cycle']}")
+            print(f"frac_final_error_ps = {result['final_error_ps']:.2f}")
+            print(f"frac_modulation_cycle = {result['modulation_cycle']}")
+            print(f"frac_model_lock_cycle = {result['model_lock_cycle']:.0f}")
+            print(f"band = {result['band']}")
+            print(f"dac = {result['dac']}")
+            print(f"run_minutes = {result['run_minutes']:.1f}")
             return 0
         result = loop_bench(setup, args.plot)
     except (SimulationError, measure.MeasureError, fit.FitError) as error:
