@@ -17,6 +17,7 @@ module frac_harness;
   int moduli[int];
   int first_modulated;
   int fb_edges;
+  bit stepping;
 
   // Parse +writes=EDGE:ADDRESS:DATA,... in rising edge order
   function automatic void parse_writes(input string text);
@@ -87,6 +88,7 @@ module frac_harness;
     cycle = 0;
     first_modulated = 0;
     fb_edges = 0;
+    stepping = mode == "step";
 
     if (mode == "step") begin
       // Write during the step from the override entry
@@ -116,10 +118,12 @@ module frac_harness;
       harness.plant.fail($sformatf("unknown +frac_mode=%s", mode));
   end
 
-  final begin
-    $display("moduli = %0d", moduli.num());
-    $display("modulation_cycle = %0d", first_modulated);
-    $display("fb_edges = %0d", fb_edges);
-  end
+  // Report what the divider ran at
+  final
+    if (stepping) begin
+      $display("moduli = %0d", moduli.num());
+      $display("modulation_cycle = %0d", first_modulated);
+      $display("fb_edges = %0d", fb_edges);
+    end
 
 endmodule

@@ -602,10 +602,10 @@ def word_codes(setup, params_file):
     """Band and DAC code that the logic takes for the fractional word after a calibration on the model."""
     found, _ = run_model(setup, "model-codes", "calibrate", [params_file],
                          ["+window=1000000", "+frac_mode=codes", bus_option(CODE_WRITES)], FRAC_MODEL)
-    status = int(found.get("frac_status", "x"), 16) if re.fullmatch(r"[0-9a-f]{2}", found.get("frac_status", "")) \
-        else None
-    if status is None:
-        raise measure.MeasureError("the model printed no STATUS after the word")
+    text = found.get("frac_status", "")
+    if not re.fullmatch(r"[0-9a-f]{2}", text):
+        raise measure.MeasureError(f"the model printed STATUS {text or 'nothing'} after the word")
+    status = int(text, 16)
     if status & 0x04 or not status & 0x02:
         raise measure.MeasureError(f"the word's preset left STATUS {status:02x}")
     if found.number("frac_sink") != 1:
