@@ -755,10 +755,16 @@ def main():
         if args.bench == "frac":
             result = frac_bench(setup, args.plot)
             print(f"frac_settling_error_pct = {result['settling_error_pct']:.2f}")
-            print(f"frac_lock_cycle = {result['lock_cycle']}")
             print(f"frac_final_error_ps = {result['final_error_ps']:.2f}")
             print(f"frac_modulation_cycle = {result['modulation_cycle']}")
-            print(f"frac_model_lock_cycle = {result['model_lock_cycle']:.0f}")
+
+            # Print a lock cycle only where lock held, since fractional lock takes four 64-cycle windows
+            for name, cycle in (("frac_lock_cycle", result["lock_cycle"]),
+                                ("frac_model_lock_cycle", int(result["model_lock_cycle"]))):
+                if cycle <= CYCLES:
+                    print(f"{name} = {cycle}")
+                else:
+                    log(f"{name}: no lock held to the end of the {CYCLES} cycles")
             print(f"band = {result['band']}")
             print(f"dac = {result['dac']}")
             print(f"run_minutes = {result['run_minutes']:.1f}")
