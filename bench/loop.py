@@ -47,12 +47,12 @@ BUS = ([f"bus_address{k}" for k in range(2, -1, -1)] + ["bus_write"]
 BUS_SETUP = 0.5e-9
 
 # Bus writes of the fractional run, by falling edge from the override entry
-# Edge 1 loads the straps and requests the integer word on the fb side, which
-# takes it at the fifth fb edge; its acknowledge lets the next word go at edge
-# 7. CTRL.frac switches the divider to the modulator's moduli at once, so it is
-# written at edge 6, after the fb side holds RATIO (earlier, the divider runs
-# at 14 until then), and with both FRAC bytes before edge 7, so all three
-# leave in one word rather than two.
+# Edge 1 loads the straps and sends the integer word to the fb side, which
+# takes it at its fifth falling edge, and the acknowledge lets the next word go
+# at edge 7. CTRL.frac must come after the fb side holds RATIO, because it
+# switches the divider to the modulator at once and the modulator gives 14
+# until its first word. Both FRAC bytes and CTRL.frac are written before edge
+# 7, so the word crosses in one transfer rather than two.
 FRAC_WRITES = ((2, ADDRESS_FRAC_LOW, FRACTION & 0xFF), (3, ADDRESS_FRAC_HIGH, FRACTION >> 8),
                (6, ADDRESS_CTRL, CTRL_ENABLE | CTRL_OVERRIDE | CTRL_FRAC))
 
@@ -685,13 +685,11 @@ def compare_run(setup, params, band, code, run):
 
 
 def finish(setup, result, plot_path, label):
-    references = result.pop("references")
-    del result["errors"]
+    del result["references"], result["errors"]
     result["label"] = label
     (setup.folder / "loop.json").write_text(json.dumps(result, indent=1))
     if plot_path:
         plot(result, plot_path, setup.corner)
-    return references
 
 
 def loop_bench(setup, plot_path):
