@@ -31,16 +31,29 @@ module frac_modulator
   logic mode;
   logic [4:0] modulus_ratio;
   logic [15:0] word_fraction;
+  logic word_nonzero;
   logic [22:0] dither;
   logic dither_before;
-  logic [16:0] first_input;
-  logic [15:0] accumulator1, accumulator2, accumulator3;
-  logic [16:0] sum1, sum2, sum3;
+  logic [4:0] step, step_held;
+  logic [4:0] modulus, modulus_next;
+
+  // Pipelined accumulators
+  localparam int SLICES = 4;
+  localparam int SLICE_BITS = 4;
+  logic dither_up, dither_down;
+  logic [SLICE_BITS-1:0] word_delayed [SLICES][SLICES-1];
+  logic [SLICE_BITS-1:0] word_slice [SLICES];
+  logic                  up_slice [SLICES], down_slice [SLICES];
+  logic                  up_chain [SLICES], down_chain [SLICES];
+  logic [SLICE_BITS-1:0] input_next [SLICES], input_slice [SLICES];
+  logic                  input_top;
+  logic [SLICE_BITS-1:0] slice1 [SLICES], slice2 [SLICES], slice3 [SLICES];
+  logic                  carry_chain1 [SLICES], carry_chain2 [SLICES], carry_chain3 [SLICES];
+  logic [SLICE_BITS:0]   slice_sum1 [SLICES], slice_sum2 [SLICES], slice_sum3 [SLICES];
   logic carry1, carry2, carry3;
+  logic carry1_delay0, carry2_delay0, carry3_delay0;
   logic carry1_delay1, carry1_delay2, carry2_delay1, carry2_delay2;
   logic carry3_delay1, carry3_delay2;
-  logic [4:0] step;
-  logic [4:0] modulus, modulus_next;
 
   // Send the word once per change
   // The word is held in word_sent from the request until the acknowledge
@@ -83,6 +96,7 @@ module frac_modulator
       mode          <= WORD_RESET[21];
       modulus_ratio <= WORD_RESET[20:16];
       word_fraction <= WORD_RESET[15:0];
+      word_nonzero  <= WORD_RESET[15:0] != '0;
     end else begin
       request_meta <= request;
       request_sync <= request_meta;
@@ -92,37 +106,58 @@ module frac_modulator
         modulus_ratio <= word_sent[21] && word_sent[20:16] > FRACTION_RATIO_MAX
                          ? FRACTION_RATIO_MAX : word_sent[20:16];
         word_fraction <= word_sent[15:0];
+        word_nonzero  <= word_sent[15:0] != '0;
       end
     end
 
   // Add the dither at the first input
-  // The input takes the difference of two successive dither bits, one LSB
-  // either way, so the dither adds nothing to the mean and N.F stays exact. A
-  // zero fraction takes no dither, because a negative input could carry -1
-  // and take y below -3.
-  assign first_input = word_fraction == '0
-                       ? 17'd0
-                       : {1'b0, word_fraction} + {16'd0, dither[22]} - {16'd0, dither_before};
+  // The input is F + dither[22] - dither_before, one LSB either way, so the
+  // dither adds nothing to the mean and N.F stays exact. A zero fraction takes
+  // no dither, because a negative input could carry -1 and take y below -3.
+  assign dither_up   = word_nonzero && dither[22] && !dither_before;
+  assign dither_down = word_nonzero && !dither[22] && dither_before;
 
-  // Three first-order stages
-  // Each stage adds the registered residue of the one before, so no carry
-  // chain runs through more than one adder.
-  assign sum1   = {1'b0, accumulator1} + first_input;
-  assign sum2   = {1'b0, accumulator2} + {1'b0, accumulator1};
-  assign sum3   = {1'b0, accumulator3} + {1'b0, accumulator2};
-  assign carry1 = sum1[16];
-  assign carry2 = sum2[16];
-  assign carry3 = sum3[16];
+  // Work in slices of four bits
+  // Slice i of the input and of every stage works i fb cycles behind slice 0
+  // and takes its carry from a register, so no carry chain spans more than
+  // four bits. The input is registered once more, and every stage's carry
+  // comes out of its top slice four cycles late, so y keeps its sequence and
+  // gains a fixed delay.
+  assign word_slice[0] = word_fraction[SLICE_BITS-1:0];
+  assign up_slice[0]   = dither_up;
+  assign down_slice[0] = dither_down;
+  for (genvar slice = 1; slice < SLICES; slice++) begin : skewed
+    assign word_slice[slice] = word_delayed[slice][slice-1];
+    assign up_slice[slice]   = up_chain[slice-1];
+    assign down_slice[slice] = down_chain[slice-1];
+  end
+
+  for (genvar slice = 0; slice < SLICES; slice++) begin : slices
+    assign input_next[slice] = word_slice[slice] + SLICE_BITS'(up_slice[slice]) - SLICE_BITS'(down_slice[slice]);
+    assign slice_sum1[slice] = (SLICE_BITS+1)'(slice1[slice]) + (SLICE_BITS+1)'(input_slice[slice])
+                               + (slice == 0 ? '0 : (SLICE_BITS+1)'(carry_chain1[slice == 0 ? 0 : slice-1]));
+    assign slice_sum2[slice] = (SLICE_BITS+1)'(slice2[slice]) + (SLICE_BITS+1)'(slice1[slice])
+                               + (slice == 0 ? '0 : (SLICE_BITS+1)'(carry_chain2[slice == 0 ? 0 : slice-1]));
+    assign slice_sum3[slice] = (SLICE_BITS+1)'(slice3[slice]) + (SLICE_BITS+1)'(slice2[slice])
+                               + (slice == 0 ? '0 : (SLICE_BITS+1)'(carry_chain3[slice == 0 ? 0 : slice-1]));
+  end
+
+  // Take the carries of the top slices
+  // The input reaches 65536 only as F = 65535 plus one, whose low bits are
+  // zero, so its top bit and the first stage's own carry never meet.
+  assign carry1 = slice_sum1[SLICES-1][SLICE_BITS] || input_top;
+  assign carry2 = slice_sum2[SLICES-1][SLICE_BITS];
+  assign carry3 = slice_sum3[SLICES-1][SLICE_BITS];
 
   // Combine the carries
-  // The delays match the one-cycle lag of each stage behind the one before:
-  // y = c1 z^-2 + c2 z^-1 (1 - z^-1) + c3 (1 - z^-1)^2.
+  // Every carry comes from a register, and the step is held one cycle more:
+  // y = c1 z^-2 + c2 z^-1 (1 - z^-1) + c3 (1 - z^-1)^2, delayed by six.
   // Both sums wrap at 32, and N + y lands within 11 to 31.
   assign step = 5'(carry1_delay2)
                 + 5'(carry2_delay1) - 5'(carry2_delay2)
-                + 5'(carry3) - {3'd0, carry3_delay1, 1'b0} + 5'(carry3_delay2);
+                + 5'(carry3_delay0) - {3'd0, carry3_delay1, 1'b0} + 5'(carry3_delay2);
 
-  assign modulus_next = mode ? modulus_ratio + step : modulus_ratio;
+  assign modulus_next = mode ? modulus_ratio + step_held : modulus_ratio;
 
   // Step once a divider cycle, launching P and S on the falling edge
   // The counter samples them while fb is high, so a change on the falling
@@ -131,30 +166,64 @@ module frac_modulator
     if (!fb_rst_n) begin
       dither        <= DITHER_SEED;
       dither_before <= 1'b0;
-      accumulator1  <= '0;
-      accumulator2  <= '0;
-      accumulator3  <= '0;
+      for (int slice = 0; slice < SLICES; slice++) begin
+        slice1[slice]       <= '0;
+        slice2[slice]       <= '0;
+        slice3[slice]       <= '0;
+        carry_chain1[slice] <= 1'b0;
+        carry_chain2[slice] <= 1'b0;
+        carry_chain3[slice] <= 1'b0;
+        input_slice[slice]  <= '0;
+        up_chain[slice]     <= 1'b0;
+        down_chain[slice]   <= 1'b0;
+        for (int delay = 0; delay < SLICES - 1; delay++)
+          word_delayed[slice][delay] <= '0;
+      end
+      input_top     <= 1'b0;
+      carry1_delay0 <= 1'b0;
+      carry2_delay0 <= 1'b0;
+      carry3_delay0 <= 1'b0;
       carry1_delay1 <= 1'b0;
       carry1_delay2 <= 1'b0;
       carry2_delay1 <= 1'b0;
       carry2_delay2 <= 1'b0;
       carry3_delay1 <= 1'b0;
       carry3_delay2 <= 1'b0;
+      step_held     <= '0;
       modulus       <= RATIO_MIN;
     end else begin
       modulus <= modulus_next;
       if (mode) begin
         dither        <= {dither[21:0], dither[22] ^ dither[17]};
         dither_before <= dither[22];
-        accumulator1  <= sum1[15:0];
-        accumulator2  <= sum2[15:0];
-        accumulator3  <= sum3[15:0];
-        carry1_delay1 <= carry1;
+        for (int slice = 0; slice < SLICES; slice++) begin
+          slice1[slice]       <= slice_sum1[slice][SLICE_BITS-1:0];
+          slice2[slice]       <= slice_sum2[slice][SLICE_BITS-1:0];
+          slice3[slice]       <= slice_sum3[slice][SLICE_BITS-1:0];
+          carry_chain1[slice] <= slice_sum1[slice][SLICE_BITS];
+          input_slice[slice]  <= input_next[slice];
+          up_chain[slice]     <= up_slice[slice] && word_slice[slice] == '1;
+          down_chain[slice]   <= down_slice[slice] && word_slice[slice] == '0;
+          carry_chain2[slice] <= slice_sum2[slice][SLICE_BITS];
+          carry_chain3[slice] <= slice_sum3[slice][SLICE_BITS];
+        end
+        // Skew the word, slice i by i cycles
+        for (int slice = 0; slice < SLICES; slice++) begin
+          word_delayed[slice][0] <= word_fraction[slice*SLICE_BITS +: SLICE_BITS];
+          for (int delay = 1; delay < SLICES - 1; delay++)
+            word_delayed[slice][delay] <= word_delayed[slice][delay-1];
+        end
+        input_top <= up_slice[SLICES-1] && word_slice[SLICES-1] == '1;
+        carry1_delay0 <= carry1;
+        carry2_delay0 <= carry2;
+        carry3_delay0 <= carry3;
+        carry1_delay1 <= carry1_delay0;
         carry1_delay2 <= carry1_delay1;
-        carry2_delay1 <= carry2;
+        carry2_delay1 <= carry2_delay0;
         carry2_delay2 <= carry2_delay1;
-        carry3_delay1 <= carry3;
+        carry3_delay1 <= carry3_delay0;
         carry3_delay2 <= carry3_delay1;
+        step_held     <= step;
       end
     end
 

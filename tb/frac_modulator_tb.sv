@@ -12,9 +12,14 @@ module frac_modulator_tb;
   localparam int  HASHED      = 20000;
   localparam int  WORDS       = 7;
 
+  // The pipelined accumulators put six steps between a step's input and
+  // the y that carries it, against none in the plain modulator.
+  localparam int  LATENCY     = 6;
+
   // The sum of y over n steps differs from n F / 65536 by less than 2 from
   // the third stage's residue and 2 F / 65536 + 1 / 65536 from the two-step
-  // lag and the dither, so the mean lies within 4 / n of the fraction.
+  // lag and the dither, so the mean lies within 4 / n of the fraction. The
+  // mean starts after the first LATENCY outputs, which precede the first step.
   localparam real MEAN_TOLERANCE = 4.0 / SAMPLES;
 
   logic        ref_clk = 1'b0;
@@ -58,7 +63,9 @@ module frac_modulator_tb;
   int      ratio_now;
   int      y_low, y_high, modulus_low, modulus_high;
   longint  y_sum;
-  longint  input_before1, input_before2, input_before3;
+  int      mean_steps;
+  longint  inputs [$];
+  logic [15:0] third_residues [$];
   longint  sum1, sum2, sum3;
   longint  sum1_peak, sum2_peak, sum3_peak;
   int      residue_errors;
@@ -71,9 +78,9 @@ module frac_modulator_tb;
     modulus_low = 100;
     modulus_high = -100;
     y_sum = 0;
-    input_before1 = 0;
-    input_before2 = 0;
-    input_before3 = 0;
+    mean_steps = 0;
+    inputs.delete();
+    third_residues.delete();
     sum1 = 0;
     sum2 = 0;
     sum3 = 0;
@@ -89,13 +96,32 @@ module frac_modulator_tb;
     return value < 0 ? -value : value;
   endfunction
 
+  // Input and third residue of the step that y carries
+  // The input of step k is read at edge k. The third stage's slice i holds
+  // its part of the residue after step k - i - 2 at edge k, so the residue
+  // after the step of the y read at edge k is gathered from four edges.
+  function automatic longint input_before(input int edges);
+    return inputs.size() >= edges ? inputs[inputs.size() - edges] : 0;
+  endfunction
+
+  function automatic longint third_residue();
+    longint residue = 0;
+    logic [15:0] slices;
+    for (int slice = 0; slice < 4; slice++) begin
+      int edges = LATENCY - 1 - slice;
+      slices = third_residues.size() >= edges ? third_residues[third_residues.size() - edges] : '0;
+      residue += longint'((slices >> (4 * slice)) & 16'hF) << (4 * slice);
+    end
+    return residue;
+  endfunction
+
   // Check the noise shaping
   // For a MASH 1-1-1 the error e = 65536 y[n] - u[n-2] is the third
   // difference of the last residue, so its third running sum equals minus
   // that residue and stays within one modulus. A carry taken from the wrong
   // stage leaves a lower-order error whose sums run away.
-  // Each falling edge reads the input of the step it takes and the y of the
-  // step before, both still unchanged.
+  // Each falling edge reads the input of the step it takes and the y of
+  // step k - 1 - LATENCY, both still unchanged.
   always @(negedge fb)
     if (recording && dut.mode === 1'b1) begin
       longint error;
@@ -104,27 +130,33 @@ module frac_modulator_tb;
         modulus = 2 * p + s0;
         y = modulus - ratio_now;
         steps++;
-        y_sum += y;
+        if (steps > LATENCY) begin
+          y_sum += y;
+          mean_steps++;
+        end
         if (y < y_low) y_low = y;
         if (y > y_high) y_high = y;
         if (modulus < modulus_low) modulus_low = modulus;
         if (modulus > modulus_high) modulus_high = modulus;
-        error = longint'(MODULUS) * y - input_before3;
+        error = longint'(MODULUS) * y - input_before(LATENCY + 3);
         sum1 += error;
         sum2 += sum1;
         sum3 += sum2;
         if (magnitude(sum1) > sum1_peak) sum1_peak = magnitude(sum1);
         if (magnitude(sum2) > sum2_peak) sum2_peak = magnitude(sum2);
         if (magnitude(sum3) > sum3_peak) sum3_peak = magnitude(sum3);
-        if (sum3 != -longint'(dut.accumulator3))
+        if (sum3 != -third_residue())
           residue_errors++;
         if (steps <= HASHED)
           hash = hash * 31 + y + 3;
       end
       first_step = 1'b0;
-      input_before3 = input_before2;
-      input_before2 = input_before1;
-      input_before1 = dut.first_input;
+      inputs.push_back(longint'(dut.word_fraction) + dut.dither_up - dut.dither_down);
+      third_residues.push_back({dut.slice3[3], dut.slice3[2], dut.slice3[1], dut.slice3[0]});
+      if (inputs.size() > LATENCY + 3)
+        void'(inputs.pop_front());
+      if (third_residues.size() > LATENCY)
+        void'(third_residues.pop_front());
     end
 
   // Reset, then hand the word to the fb side
@@ -165,7 +197,7 @@ module frac_modulator_tb;
       start_failures = failures;
       start_word(word_ratio[i], word_fraction[i]);
       run_steps(SAMPLES);
-      mean = real'(y_sum) / steps;
+      mean = real'(y_sum) / mean_steps;
       target = real'(word_fraction[i]) / MODULUS;
       error = mean - target;
       $display("  mean of y %.9f, target %.9f, error %.2e (tolerance %.2e, %.3f of one LSB)",
@@ -237,7 +269,8 @@ module frac_modulator_tb;
     #(10 * REF_PERIOD);
     rst_n = 1'b0;
     #(CHECK_DELAY);
-    check({p, s0} === 5'd14 && dut.mode === 1'b0 && dut.accumulator1 === 16'd0,
+    check({p, s0} === 5'd14 && dut.mode === 1'b0
+          && {dut.slice1[3], dut.slice1[2], dut.slice1[1], dut.slice1[0]} === 16'd0,
           $sformatf("fb side not reset at once: modulus %0d", 2 * p + s0));
     #(5 * REF_PERIOD);
     rst_n = 1'b1;

@@ -181,7 +181,8 @@ With CTRL.frac set, the loop runs at N.F = RATIO + FRAC/65536, from 14 up to but
 | Part | Function |
 |---|---|
 | Word handshake | RATIO, FRAC and CTRL.frac are sent as one word when any of them changes. The word is held on the reference side until the fb side acknowledges it, and the fb side takes it on the third falling fb edge after the request. Writes made during a transfer are sent together after it. |
-| Stages | Three first-order stages with 16-bit accumulators. Each stage adds the registered residue of the one before, so no carry path runs through more than one adder, and the carries are combined as y = c1·z⁻² + c2·z⁻¹(1 − z⁻¹) + c3(1 − z⁻¹)². |
+| Stages | Three first-order stages with 16-bit accumulators. Each stage adds the registered residue of the one before, and the carries are combined as y = c1·z⁻² + c2·z⁻¹(1 − z⁻¹) + c3(1 − z⁻¹)². |
+| Pipeline | The input and every accumulator are cut into four slices of four bits. Slice i works i fb cycles behind slice 0 and takes its carry from a register, so no carry chain spans more than four bits and the fb domain meets timing at 640 ps. y keeps its sequence and comes six steps after the input that it carries. |
 | Dither | A 23-bit LFSR (taps 23 and 18, fixed seed) gives one bit a step. The first stage adds F + d[n] − d[n−1], one LSB either way. The difference has zero mean, so N.F is exact; a plain LSB dither would add half an LSB. A zero F takes no dither, since a negative input could carry −1 and take y below −3. |
 | Reset | `rst_n` resets the fb domain at once, whether fb runs or not. The fb domain leaves reset two falling fb edges after release, and its P and S read 7 and 0 until the first word arrives. |
 
@@ -351,19 +352,19 @@ In fractional mode the stand-in divides each fb cycle by the modulus on `p` and 
 | `rst_n` asserted in the band search, ratio 31, released after one falling edge | Outputs at the straps from the assertion |
 | Override strap set, ratio 21, FRAC 24248 and CTRL.frac written with fb running, then fb stopped and `rst_n` asserted in the high half | Modulator runs the word; at the assertion the outputs are at the straps and the fb domain at its reset values with no fb edge |
 | Released with fb stopped, CTRL.frac written again, then fb restarted | Outputs known throughout, P and S at 7 and 0 until fb runs, the word crosses once fb runs |
-| All | 67503 samples, `reset_unknowns = 0`, `reset_wrong = 0` |
+| All | 67491 samples, `reset_unknowns = 0`, `reset_wrong = 0` |
 
 From the assertion with fb stopped, the test also counts unknown bits in the fb domain's registers (the modulus, the mode and word taken and the acknowledge).
 
-`tb/frac_modulator_tb.sv` drives the modulator alone with fb at 2.9 ns and the reference at 4 ns. Each word starts from reset and runs 262144 steps. The sum of y over n steps differs from n·F/65536 by less than 4, from the third stage's residue, the two-step lag and the dither, so the mean must lie within 4/n = 1.5·10⁻⁵ (one LSB) of F/65536. The error e = 65536·y[n] − u[n−2], with u the first stage's input, is the third difference of the last residue in a MASH 1-1-1, so its third running sum must equal minus the third accumulator at every step. A carry taken from the wrong stage leaves the mean and the range of y as they are, and only this check catches it.
+`tb/frac_modulator_tb.sv` drives the modulator alone with fb at 2.9 ns and the reference at 4 ns. Each word starts from reset and runs 262144 steps. The mean is taken from the seventh output on, the first that carries a step. The sum of y over n steps differs from n·F/65536 by less than 4, from the third stage's residue, the two-step lag and the dither, so the mean must lie within 4/n = 1.5·10⁻⁵ (one LSB) of F/65536. The error e = 65536·y[n] − u[n−2], with u the first stage's input and y read six steps later, is the third difference of the last residue in a MASH 1-1-1, so its third running sum must equal minus the third accumulator at every step. The bench gathers that accumulator from the slices of four successive edges. A carry taken from the wrong stage leaves the mean and the range of y as they are, and only this check catches it.
 
 | Case | Result |
 |---|---|
-| F = 1 (2⁻¹⁶), N 14 | Mean error 0, y −3 to +3, moduli 11 to 17 |
-| F = 256 (2⁻⁸), N 27 | Mean error 0, y −3 to +3 |
-| F = 16384 (1/4), N 20 | Mean error −3.8·10⁻⁶ (0.25 LSB), y −3 to +3 |
-| F = 32768 (1/2), N 14 | Mean error −7.6·10⁻⁶ (0.5 LSB), y −2 to +3 |
-| F = 24248 (0.37), N 27 | Mean error −3.8·10⁻⁶ (0.25 LSB), y −3 to +4, moduli 24 to 31 |
+| F = 1 (2⁻¹⁶), N 14 | Mean error 3.5·10⁻¹⁰, y −3 to +3, moduli 11 to 17 |
+| F = 256 (2⁻⁸), N 27 | Mean error 8.9·10⁻⁸ (0.006 LSB), y −3 to +3 |
+| F = 16384 (1/4), N 20 | Mean error −1.9·10⁻⁶ (0.13 LSB), y −3 to +3 |
+| F = 32768 (1/2), N 14 | Mean error −3.8·10⁻⁶ (0.25 LSB), y −2 to +3 |
+| F = 24248 (0.37), N 27 | Mean error 8.4·10⁻⁷ (0.06 LSB), y −3 to +4, moduli 24 to 31 |
 | F = 65535, N 14 | Mean error −7.6·10⁻⁶ (0.5 LSB), y −2 to +4, moduli 12 to 18 |
 | F = 0, N 21 | y 0 throughout |
 | All of the above | Third running sum equal to the residue at every step, within one modulus |
