@@ -15,6 +15,10 @@ STAGE = ("asap7", "ingra_logic", "base")
 CORNERS = ("slow", "fast")
 
 SLACK = re.compile(r"^(setup|hold)_(\w+)_ns = (\S+)$", re.MULTILINE)
+GROUP_SLACK = re.compile(r"^(setup|hold)_(slow|fast)_(\w+)_ns = (\S+)$")
+CLOCKS = ("ref", "fb")
+# The corner report prints four decimals
+SLACK_ROUNDING = 1e-4
 VIOLATIONS = re.compile(r"Number of violations = (\S+?)\.?$", re.MULTILINE)
 DRC_ENTRY = re.compile(r"^\s*violation type:", re.MULTILINE)
 AREA = re.compile(r"^Design area (\S+) um\^2 (\S+)% utilization\.$", re.MULTILINE)
@@ -61,6 +65,54 @@ def worst_slack(slacks, check, corners=CORNERS):
     if missing:
         raise FlowReportError(f"no {check} slack for {', '.join(missing)}")
     return min(slacks[(check, corner)] for corner in corners)
+
+
+def group_slacks(text):
+    """Worst slack of each check, corner and path group from 7_groups.rpt, in ns."""
+    slacks = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = GROUP_SLACK.match(line.strip())
+        if not match:
+            raise FlowReportError(f"group report: unread line '{line.strip()}'")
+        check, corner, group, value = match.groups()
+        if (check, corner, group) in slacks:
+            raise FlowReportError(f"group report: {check} slack of {group} at {corner} given twice")
+        slacks[(check, corner, group)] = number(value, f"{check} slack of {group} at {corner}")
+    return slacks
+
+
+def worst_group_slacks(slacks, corner_slacks_found):
+    """Worst slack of each path group over the corners, checked against the corner report.
+
+    Every clock must have both checks at both corners, every other group must
+    have a check at both corners or at neither, and the worst group at each
+    corner must agree with the corner's own worst slack.
+    """
+    groups = sorted({group for _, _, group in slacks})
+    for clock in CLOCKS:
+        if clock not in groups:
+            raise FlowReportError(f"group report: no paths of clock {clock}")
+    worst = {}
+    for group in groups:
+        for check in ("setup", "hold"):
+            found = [corner for corner in CORNERS if (check, corner, group) in slacks]
+            if not found and group not in CLOCKS:
+                continue
+            if len(found) != len(CORNERS):
+                missing = [corner for corner in CORNERS if corner not in found]
+                raise FlowReportError(f"group report: no {check} slack of {group} at {', '.join(missing)}")
+            worst[(check, group)] = min(slacks[(check, corner, group)] for corner in CORNERS)
+    for check in ("setup", "hold"):
+        for corner in CORNERS:
+            groups_worst = min((value for (each_check, each_corner, _), value in slacks.items()
+                                if each_check == check and each_corner == corner), default=None)
+            overall = worst_slack(corner_slacks_found, check, (corner,))
+            if groups_worst is None or abs(groups_worst - overall) > SLACK_ROUNDING:
+                raise FlowReportError(f"group report: worst {check} slack at {corner} is {groups_worst}, "
+                                      f"the corner report gives {overall}")
+    return worst
 
 
 def route_violations(route_log, drc_report):
@@ -182,6 +234,7 @@ def figures(folder):
     reports = folder.joinpath("reports", *STAGE)
     logs = folder.joinpath("logs", *STAGE)
     slacks = corner_slacks(read(reports / "7_corners.rpt"))
+    groups = worst_group_slacks(group_slacks(read(reports / "7_groups.rpt")), slacks)
     final = read(logs / "6_report.log")
     area, utilisation = design_area(final)
     usage = cell_usage(final)
@@ -198,6 +251,8 @@ def figures(folder):
     for corner in CORNERS:
         for check in ("setup", "hold"):
             found[f"{check}_slack_{corner}_ns"] = slacks[(check, corner)]
+    for (check, group), value in sorted(groups.items(), key=lambda item: (item[0][1], item[0][0] == "hold")):
+        found[f"{check}_slack_{group}_ns"] = value
     return found
 
 

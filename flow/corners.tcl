@@ -31,6 +31,25 @@ foreach corner $timed {
 }
 close $report
 
+# Report the worst slack of each path group and corner
+# A group name with a space is passed as a one-element list, or OpenSTA
+# reads each word as a group of its own.
+set report [open $::env(REPORTS_DIR)/7_groups.rpt w]
+foreach group [sta::path_group_names] {
+  set label [string map {" " _} $group]
+  foreach corner $timed {
+    foreach {check limit} {setup max hold min} {
+      set paths [find_timing_paths -path_group [list $group] -corner $corner -path_delay $limit \
+                   -group_path_count 1 -endpoint_path_count 1]
+      if {[llength $paths] == 1} {
+        set slack [get_property [lindex $paths 0] slack]
+        puts $report [format "%s_%s_%s_ns = %.4f" $check $corner $label [expr {[sta::time_ui_sta $slack] * 1e9}]]
+      }
+    }
+  }
+}
+close $report
+
 # Report the power at the typical corner
 # No activity is set, so OpenSTA takes its defaults: the clocks of the
 # constraint, every data input at 0.1 transitions per period of the fastest

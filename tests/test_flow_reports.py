@@ -54,6 +54,52 @@ def test_an_empty_corner_report_gives_no_slack():
         flow.worst_slack(flow.corner_slacks(""), "setup")
 
 
+def test_group_slacks_read_every_check_corner_and_group():
+    slacks = flow.group_slacks(text("groups_slow_worse.rpt"))
+    assert len(slacks) == 14
+    assert slacks[("setup", "slow", "fb")] == 0.2410
+    assert slacks[("hold", "fast", "asynchronous")] == 0.0950
+    assert ("hold", "slow", "path_delay") not in slacks
+
+
+def test_worst_group_slacks_take_the_worse_corner_of_each_group():
+    corners = flow.corner_slacks(text("corners_slow_worse.rpt"))
+    worst = flow.worst_group_slacks(flow.group_slacks(text("groups_slow_worse.rpt")), corners)
+    assert worst[("setup", "fb")] == 0.2410
+    assert worst[("hold", "fb")] == 0.0301
+    assert worst[("setup", "ref")] == 0.1836
+    assert worst[("setup", "path_delay")] == 0.3320
+    assert ("hold", "path_delay") not in worst
+
+
+def test_worst_group_slacks_when_the_fb_clock_is_worst():
+    corners = flow.corner_slacks(text("corners_fast_worse.rpt"))
+    worst = flow.worst_group_slacks(flow.group_slacks(text("groups_fast_worse.rpt")), corners)
+    assert worst[("setup", "fb")] == -0.0310
+    assert worst[("hold", "fb")] == -0.0045
+    assert ("setup", "asynchronous") not in worst
+
+
+@pytest.mark.parametrize("name", ["groups_no_fb.rpt", "groups_no_fast_fb_hold.rpt", "groups_one_corner.rpt",
+                                  "groups_disagree.rpt"])
+def test_an_incomplete_group_report_raises(name):
+    corners = flow.corner_slacks(text("corners_slow_worse.rpt"))
+    with pytest.raises(FlowReportError):
+        flow.worst_group_slacks(flow.group_slacks(text(name)), corners)
+
+
+@pytest.mark.parametrize("name", ["groups_garbled.rpt", "groups_stray_line.rpt", "groups_doubled.rpt"])
+def test_a_garbled_group_report_raises(name):
+    with pytest.raises(FlowReportError):
+        flow.group_slacks(text(name))
+
+
+def test_an_empty_group_report_raises():
+    corners = flow.corner_slacks(text("corners_slow_worse.rpt"))
+    with pytest.raises(FlowReportError):
+        flow.worst_group_slacks(flow.group_slacks(""), corners)
+
+
 def test_route_violations_reads_the_last_iteration():
     assert flow.route_violations(text("route_clean.log"), "") == 0
 
@@ -124,13 +170,14 @@ def test_an_empty_power_report_raises():
         flow.logic_power("")
 
 
-def make_run(folder, corners="corners_slow_worse.rpt"):
+def make_run(folder, corners="corners_slow_worse.rpt", groups="groups_slow_worse.rpt"):
     """Lay out a finished run folder from the case files."""
     reports = folder.joinpath("reports", *flow.STAGE)
     logs = folder.joinpath("logs", *flow.STAGE)
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     shutil.copy(CASES / corners, reports / "7_corners.rpt")
+    shutil.copy(CASES / groups, reports / "7_groups.rpt")
     shutil.copy(CASES / "route_clean.log", logs / "5_2_route.log")
     (reports / "5_route_drc.rpt").write_text("")
     shutil.copy(CASES / "final_report.log", logs / "6_report.log")
@@ -139,7 +186,7 @@ def make_run(folder, corners="corners_slow_worse.rpt"):
 
 
 def test_figures_of_a_finished_run(tmp_path):
-    make_run(tmp_path, "corners_fast_worse.rpt")
+    make_run(tmp_path, "corners_fast_worse.rpt", "groups_fast_worse.rpt")
     found = flow.figures(tmp_path)
     assert found["setup_slack_ns"] == -0.0310
     assert found["hold_slack_ns"] == -0.0045
@@ -148,10 +195,19 @@ def test_figures_of_a_finished_run(tmp_path):
     assert found["area_um2"] == 470.0
     assert found["hold_slack_slow_ns"] == -0.0045
     assert found["logic_power_mw"] == pytest.approx(0.464, abs=1e-9)
+    assert found["setup_slack_fb_ns"] == -0.0310
+    assert found["hold_slack_ref_ns"] == 0.0220
+    assert found["setup_slack_path_delay_ns"] == 1.1000
 
 
-@pytest.mark.parametrize("missing", ["7_corners.rpt", "5_route_drc.rpt", "5_2_route.log", "6_report.log",
-                                     "7_power.rpt"])
+def test_figures_of_a_run_whose_groups_disagree_with_its_corners_raise(tmp_path):
+    make_run(tmp_path, "corners_fast_worse.rpt", "groups_slow_worse.rpt")
+    with pytest.raises(FlowReportError):
+        flow.figures(tmp_path)
+
+
+@pytest.mark.parametrize("missing", ["7_corners.rpt", "7_groups.rpt", "5_route_drc.rpt", "5_2_route.log",
+                                     "6_report.log", "7_power.rpt"])
 def test_a_missing_report_raises(tmp_path, missing):
     reports, logs = make_run(tmp_path)
     for folder in (reports, logs):
