@@ -51,11 +51,11 @@ set_output_delay -clock ref -min 0 [all_outputs]
 
 # Divider setting from the modulator
 # At modulus 11, fb rises again 8 ring periods of 60 ps after the falling edge
-# that launches P and S, and the counter reads none of them before that rise.
-# One ring period is kept for the setup of the counter's input stages, so P
-# and S must settle within 420 ps of the falling fb edge.
+# that launches P and S, and no cell of the counter reads them before that
+# rise (the first, p1 in the second cell, a ring period after it). P and S
+# must therefore settle within 480 ps of the falling fb edge.
 set divider_setting [get_ports {p[*] s0}]
-set divider_settle 420
+set divider_settle 480
 set_output_delay -clock fb -clock_fall -add_delay -max [expr {$fb_period - $divider_settle}] $divider_setting
 set_output_delay -clock fb -clock_fall -add_delay -min 0 $divider_setting
 
