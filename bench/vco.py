@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""INGRA oscillator bench: band curves of the ring, then the dividers at the ring's top frequency."""
+"""INGRA oscillator bench: band curves of the ring, then the dividers at the ring's top and over a modulus sequence."""
 import argparse
 import sys
 
@@ -17,6 +17,14 @@ PERIODS = 4
 SKIP_START = 2
 SKIP_SWITCH = 1
 START = 0.2e-9
+
+# modulus sequence of fractional mode
+FRAC_SEED = 11
+FRAC_MODULI = 24
+FRAC_SKIP = 2
+FRAC_SPARE = 1
+FRAC_MAX_STEP = 2.5e-12
+CENTRE = 0.35
 
 
 def plot(table, corner, path):
@@ -87,6 +95,55 @@ def divider_check(setup, control, f_ring):
     return errors, top
 
 
+def frac_band(table, target):
+    """Band whose control voltage for target lies nearest CENTRE in the swept table, and that voltage."""
+    found = {}
+    for band, curve in table.items():
+        try:
+            found[band] = measure.solve_control(curve, target)
+        except measure.MeasureError:
+            continue
+    if not found:
+        raise measure.MeasureError(f"no band reaches {target / 1e9:g} GHz")
+    band = min(found, key=lambda code: abs(found[code] - CENTRE))
+    return band, found[band]
+
+
+def frac_divider_check(setup, stem, band, control, f_ring):
+    """Wrong feedback periods over the seeded modulus sequence with the ring at band and control, in one run.
+
+    A stand-in for the modulator steps the straps on each falling fb edge, so
+    the sequence follows the counter's own edges whatever the ring's exact
+    frequency. f_ring, the ring's frequency there with the prescaler alone,
+    only times the run and sets the time step.
+    """
+    moduli = oscillator.moduli_sequence(FRAC_SEED, FRAC_MODULI)
+    states = f"{stem}.states"
+    (setup.folder / states).write_text(oscillator.modulator_states(moduli))
+    stop = START + (sum(moduli) + FRAC_SPARE * oscillator.MODULUS_HIGH) / (TOP_MARGIN * f_ring)
+
+    # Cap the step at 2.5 ps, twice the sweep's, which halves the run near 3.5 GHz.
+    # The counts there matched a run at 1.25 ps; at 5.7 ps the start did not converge.
+    step = min(FRAC_MAX_STEP, 1 / (DIVIDER_STEPS * f_ring))
+    fixture = oscillator.fixture(setup, band, control, states=states)
+    deck = (f"vco moduli {stem}\n{fixture}.control\n"
+            f"tran 1p {stop:.4e} 0 {step:.4g} uic\n"
+            f"wrdata {stem}.txt v(div) v(fb)\n.endc\n.end\n")
+    setup.simulate(stem, deck)
+    time, signals = measure.read_wrdata(setup.folder / f"{stem}.txt", ["div", "fb"])
+    clock = measure.crossings(time, signals["div"], setup.vdd / 2)
+    rises = measure.crossings(time, signals["fb"], setup.vdd / 2)
+    falls = measure.crossings(time, signals["fb"], setup.vdd / 2, "fall")
+    ring = measure.frequency(clock[3:], first=0)
+
+    # name each miss by the step into its modulus
+    misses, checked = measure.wrong_moduli(rises, falls, clock, moduli, skip=FRAC_SKIP)
+    for period, before, modulus, counted in misses:
+        log(f"{stem}: period {period}, modulus {before} to {modulus}, counted {counted}")
+    log(f"{stem}: {len(misses)} wrong of {checked} periods over {len(moduli)} moduli at {ring / 1e9:.2f} GHz")
+    return len(misses)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="development corner when run outside signoff")
@@ -119,6 +176,14 @@ def main():
         limit = oscillator.pump_limit(setup)
         alone, _ = oscillator.sweep(setup, [0], [limit], stem="top")[0]
         errors, top = divider_check(setup, limit, alone[0][1])
+
+        # moduli 11 to 31 at the top and near 3.5 GHz, each timed from the ring with the prescaler there
+        begun_frac = cpu_seconds()
+        frac_errors = frac_divider_check(setup, "moduli_top", 0, limit, alone[0][1])
+        low_band, low_control = frac_band(table, F_LOW)
+        low, _ = oscillator.sweep(setup, [low_band], [low_control], stem="low")[low_band]
+        frac_errors += frac_divider_check(setup, "moduli_low", low_band, low_control, low[0][1])
+        log(f"fractional divider check: {cpu_seconds() - begun_frac:.0f} CPU s")
     except (SimulationError, measure.MeasureError) as error:
         log(f"vco bench failed: {error}")
         return 1
@@ -126,6 +191,7 @@ def main():
     print(f"f_high_ghz = {f_high / 1e9:.4f}")
     print(f"cover = {cover}")
     print(f"divider_errors = {errors}")
+    print(f"frac_divider_errors = {frac_errors}")
     print(f"band_step_pct = {step * 100:.3f}")
     print(f"kv_ratio = {kv:.3f}")
     print(f"top_ghz = {top / 1e9:.3f}")

@@ -169,6 +169,52 @@ def test_wrong_periods_finds_a_swallowed_edge():
     assert measure.wrong_periods(fb, clock, 14, skip=0) == (9, 9)
 
 
+# periods over a modulus sequence
+def modulus_run(moduli, clock_period=0.1e-9, high=2.5):
+    """Clock and fb edges of a counter that divides each period by its modulus, fb high for high clock periods."""
+    clock = np.arange(sum(moduli) + 40) * clock_period
+    rises = clock[3] + 0.01e-9 + clock_period * np.cumsum([0] + list(moduli))
+    return clock, rises, rises + high * clock_period
+
+
+def test_wrong_moduli_takes_each_modulus_from_the_falling_edge_before():
+    moduli = [12, 15, 11, 31, 20, 28]
+    clock, rises, falls = modulus_run(moduli)
+    assert measure.wrong_moduli(rises, falls, clock, moduli, skip=0) == ([], 6)
+    assert measure.wrong_moduli(rises, falls, clock, moduli, skip=2) == ([], 4)
+
+
+def test_wrong_moduli_names_the_step_into_a_miss():
+    moduli = [12, 15, 11, 31, 20, 28]
+    clock, rises, falls = modulus_run(moduli)
+    swallowed = np.delete(clock, 12 + 15 + 11 + 5)
+    assert measure.wrong_moduli(rises, falls, swallowed, moduli, skip=0) == ([(3, 11, 31, 30)], 6)
+
+
+def test_wrong_moduli_catches_doubled_and_shifted_moduli():
+    moduli = [12, 15, 11, 31, 20, 28]
+    clock, rises, falls = modulus_run(moduli)
+    misses, _ = measure.wrong_moduli(rises, falls, clock, [2 * modulus for modulus in moduli], skip=0)
+    assert len(misses) == 6
+
+    # falls taken for rises shift every modulus by one period
+    misses, _ = measure.wrong_moduli(falls, rises, clock, moduli, skip=0)
+    assert len(misses) == 5
+
+
+def test_wrong_moduli_refuses_garbled_edges_and_short_runs():
+    moduli = [12, 15, 11, 31, 20, 28]
+    clock, rises, falls = modulus_run(moduli)
+    with pytest.raises(MeasureError):
+        measure.wrong_moduli(rises, np.sort(np.append(falls, falls[2] + 0.05e-9)), clock, moduli)
+    with pytest.raises(MeasureError):
+        measure.wrong_moduli(np.where(rises == rises[3], np.nan, rises), falls, clock, moduli)
+    with pytest.raises(MeasureError):
+        measure.wrong_moduli(rises, falls, clock, [12.0, 15.0, 11.0, 31.0, 20.0, 28.0])
+    with pytest.raises(MeasureError):
+        measure.wrong_moduli(rises[:-2], falls[:-2], clock, moduli)
+
+
 # settled cycles at the end of a run
 def test_settled_cycles_counts_from_the_end():
     errors = np.array([200, 90, -30, 25, 19, -19, 5, 0, -20, 12]) * 1e-12

@@ -60,3 +60,30 @@ def test_sweep_takes_its_step_from_the_shortest_period(tmp_path):
     assert re.search(r"if period1 lt shortest\n  let shortest = period1\nend", deck)
     # a band measured in part keeps the fixed step for the next
     assert deck.count("let measured = 0") == 1 + 2 * 2
+
+
+def test_moduli_sequence_is_seeded_and_meets_both_ends_in_both_orders():
+    moduli = oscillator.moduli_sequence(11, 40)
+    assert moduli == oscillator.moduli_sequence(11, 40)
+    assert len(moduli) == 40 and min(moduli) == 11 and max(moduli) == 31
+    pairs = set(zip(moduli, moduli[1:]))
+    assert (11, 31) in pairs and (31, 11) in pairs
+    with pytest.raises(MeasureError):
+        oscillator.moduli_sequence(11, 3)
+
+
+def test_modulator_states_give_the_straps_of_each_modulus_and_hold_the_last():
+    lines = oscillator.modulator_states([28, 11, 31]).splitlines()[1:]
+    assert lines == ["0 0s 1s 1s 1s 0s 0 -> 1", "0 0s 1s 1s 1s 0s 1 -> 1",
+                     "1 1s 0s 1s 0s 1s 0 -> 2", "1 1s 0s 1s 0s 1s 1 -> 2",
+                     "2 1s 1s 1s 1s 1s 0 -> 2", "2 1s 1s 1s 1s 1s 1 -> 2"]
+    with pytest.raises(MeasureError):
+        oscillator.modulator_states([28, 10])
+
+
+def test_fixture_with_states_drives_the_straps_from_fb(tmp_path):
+    body = oscillator.fixture(run(tmp_path), 0, 0.7, states="moduli.states")
+    assert "Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter" in body
+    assert 'state_file="moduli.states"' in body
+    assert "[fb 0] [fb_digital low_digital]" in body
+    assert not any(line.startswith(("Vp0", "Vs0")) for line in body.splitlines())

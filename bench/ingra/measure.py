@@ -244,6 +244,45 @@ def wrong_periods(fb_edges, clock_edges, ratio, skip=1):
     return int(np.sum(counts != ratio)), int(counts.size)
 
 
+def wrong_moduli(rises, falls, clock_edges, moduli, skip=1):
+    """Feedback periods that do not hold their modulus of clock edges, as (misses, periods checked).
+
+    moduli[0] holds from the start and moduli[k] from the k-th falling fb edge
+    on, the last one to the end. A period runs from one rising fb edge to the
+    next and takes the modulus of the last falling edge before it. Each miss is
+    (period, modulus before, modulus, clock edges counted), with periods
+    counted from the first rising edge. The first skip periods are not
+    checked, and a run that ends before the last modulus is checked raises.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    moduli = np.asarray(moduli)
+    for edges in (rises, falls, clock_edges):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasureError("edge times must be finite and rising")
+    if moduli.ndim != 1 or moduli.size < 2 or moduli.dtype.kind not in "iu" or np.any(moduli < 1):
+        raise MeasureError("moduli must be a list of two or more positive integers")
+    if rises.size < skip + 2:
+        raise MeasureError(f"too few feedback edges ({rises.size})")
+
+    # one falling edge between rising edges
+    applied = np.searchsorted(falls, rises)
+    if np.any(np.diff(applied) != 1):
+        raise MeasureError("rising and falling feedback edges do not alternate")
+
+    # count the clock edges of each period against its modulus
+    counts = np.searchsorted(clock_edges, rises[1:]) - np.searchsorted(clock_edges, rises[:-1])
+    index = applied[:-1]
+    if index[-1] < moduli.size - 1:
+        raise MeasureError(f"the run ends at modulus {index[-1] + 1} of {moduli.size}")
+    index = np.minimum(index, moduli.size - 1)
+    misses = [(int(period), int(moduli[max(index[period] - 1, 0)]), int(moduli[index[period]]),
+               int(counts[period]))
+              for period in range(skip, counts.size) if counts[period] != moduli[index[period]]]
+    return misses, int(counts.size - skip)
+
+
 def band_step(table, f_low, f_high):
     """Largest step between adjacent band codes at the same control voltage, within f_low to f_high.
 
