@@ -108,12 +108,34 @@ Nthird_flag_output_p third_flag_n third_flag_pre vdd vdd pmos_lvt l=20n nfin=1 $
 Nthird_flag_clock_n third_flag_n second_clock third_flag_tail vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 Nthird_flag_output_n third_flag_tail third_flag_pre vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 
-* Force the second cell's modulus high while p3 is low. That takes the third
-* cell out of the chain, and at P = 7 it stops.
+* Hold p3 from fb's rising edge to the next. Through the second cell's
+* modulus p3 acts on every edge of the cycle, so a p3 launched on fb's falling
+* edge would change the cycle already under way. The other straps are read at
+* one edge each, after that launch and no later than fb's next fall.
+* The flop is static because fb stays low for up to nine nanoseconds.
+Np3_master_pass_n p3_master first_flag_n p3 vss nmos_lvt l=20n nfin=1 $ opens while fb is low, minimum
+Np3_master_pass_p p3_master first_flag p3 vdd pmos_lvt l=20n nfin=1 $ opens while fb is low, minimum
+Np3_master_invert_p p3_master_n p3_master vdd vdd pmos_lvt l=20n nfin=1 $ one slave gate, minimum
+Np3_master_invert_n p3_master_n p3_master vss vss nmos_lvt l=20n nfin=1 $ one slave gate, minimum
+Np3_master_keep_p p3_master_keep_high p3_master_n vdd vdd pmos_lvt l=20n nfin=1 $ keeper while fb is high, minimum
+Np3_master_keep_clock_p p3_master first_flag_n p3_master_keep_high vdd pmos_lvt l=20n nfin=1 $ keeper while fb is high, minimum
+Np3_master_keep_clock_n p3_master first_flag p3_master_keep_low vss nmos_lvt l=20n nfin=1 $ keeper while fb is high, minimum
+Np3_master_keep_n p3_master_keep_low p3_master_n vss vss nmos_lvt l=20n nfin=1 $ keeper while fb is high, minimum
+Np3_slave_pass_n p3_slave first_flag p3_master_n vss nmos_lvt l=20n nfin=1 $ opens while fb is high, minimum
+Np3_slave_pass_p p3_slave first_flag_n p3_master_n vdd pmos_lvt l=20n nfin=1 $ opens while fb is high, minimum
+Np3_slave_invert_p p3_held p3_slave vdd vdd pmos_lvt l=20n nfin=1 $ two modulus gates, minimum
+Np3_slave_invert_n p3_held p3_slave vss vss nmos_lvt l=20n nfin=1 $ two modulus gates, minimum
+Np3_slave_keep_p p3_slave_keep_high p3_held vdd vdd pmos_lvt l=20n nfin=1 $ keeper while fb is low, minimum
+Np3_slave_keep_clock_p p3_slave first_flag p3_slave_keep_high vdd pmos_lvt l=20n nfin=1 $ keeper while fb is low, minimum
+Np3_slave_keep_clock_n p3_slave first_flag_n p3_slave_keep_low vss nmos_lvt l=20n nfin=1 $ keeper while fb is low, minimum
+Np3_slave_keep_n p3_slave_keep_low p3_held vss vss nmos_lvt l=20n nfin=1 $ keeper while fb is low, minimum
+
+* Force the second cell's modulus high while the held p3 is low. That takes
+* the third cell out of the chain, and at P = 7 it stops.
 Nmodulus_flag_p second_modulus third_flag_n vdd vdd pmos_lvt l=20n nfin=1 $ static between flags, minimum
-Nmodulus_bit_p second_modulus p3 vdd vdd pmos_lvt l=20n nfin=1 $ static between flags, minimum
+Nmodulus_bit_p second_modulus p3_held vdd vdd pmos_lvt l=20n nfin=1 $ static between flags, minimum
 Nmodulus_flag_n second_modulus third_flag_n modulus_low vss nmos_lvt l=20n nfin=1 $ static between flags, minimum
-Nmodulus_bit_n modulus_low p3 vss vss nmos_lvt l=20n nfin=1 $ static between flags, minimum
+Nmodulus_bit_n modulus_low p3_held vss vss nmos_lvt l=20n nfin=1 $ static between flags, minimum
 
 * gate the prescaler swallow with s0
 Ns0_invert_p s0_n s0 vdd vdd pmos_lvt l=20n nfin=1 $ static bit, minimum
@@ -178,6 +200,14 @@ Cw_third_flag_foot third_flag_foot vss {wire_cap}
 Cw_third_flag_n third_flag_n vss {wire_cap}
 Cw_third_flag_tail third_flag_tail vss {wire_cap}
 Cw_modulus_low modulus_low vss {wire_cap}
+Cw_p3_master p3_master vss {wire_cap}
+Cw_p3_master_n p3_master_n vss {wire_cap}
+Cw_p3_master_keep_high p3_master_keep_high vss {wire_cap}
+Cw_p3_master_keep_low p3_master_keep_low vss {wire_cap}
+Cw_p3_slave p3_slave vss {wire_cap}
+Cw_p3_held p3_held vss {wire_cap}
+Cw_p3_slave_keep_high p3_slave_keep_high vss {wire_cap}
+Cw_p3_slave_keep_low p3_slave_keep_low vss {wire_cap}
 Cw_s0_n s0_n vss {wire_cap}
 Cw_mc_stack mc_stack vss {wire_cap}
 .ends counter
