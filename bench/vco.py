@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""INGRA oscillator bench: band curves of the ring, then the dividers at the ring's top and over a modulus sequence."""
+"""INGRA oscillator bench: band curves of the ring, then the dividers over moduli 11 to 31 at the top and at 3.5 GHz."""
 import argparse
 import sys
 
@@ -9,22 +9,20 @@ from ingra.deck import Setup, SimulationError, cpu_seconds, log
 BANDS = range(32)
 ENDS = [0.25, 0.45]
 RATIOS = [15, 27, 28]
-TOP_MARGIN = 0.95
 STEPS = 80
-DIVIDER_STEPS = 50
 F_LOW, F_HIGH = 3.5e9, 7.0e9
-PERIODS = 4
-SKIP_START = 2
-SKIP_SWITCH = 1
 START = 0.2e-9
 
-# modulus sequence of fractional mode
-FRAC_SEED = 11
-FRAC_MODULI = 24
-FRAC_SKIP = 2
-FRAC_SPARE = 1
-FRAC_MAX_STEP = 2.5e-12
+# modulus sequences at the ring's top and near 3.5 GHz
+TOP_SEED = 11
+LOW_SEED = 12
+DIVIDER_STEPS = 50
+RUN_MARGIN = 0.8
 CENTRE = 0.35
+
+# Cap the step at 4 ps, and repeat a run that stops on too small a time step
+# at 2.5 ps. At 5.8 ps trap steps across the dividers' edges stopped near 3.5 GHz.
+FRAC_MAX_STEPS = [4e-12, 2.5e-12]
 
 
 def plot(table, corner, path):
@@ -55,46 +53,6 @@ def plot(table, corner, path):
     figure.savefig(path)
 
 
-def divider_check(setup, control, f_ring):
-    """Wrong feedback periods at each ratio with band 0 at control, in one run.
-
-    The straps switch from one ratio to the next in flight. The feedback
-    periods after the start and the first one after each switch are not
-    counted. The run starts at the smallest ratio, whose skipped periods are
-    the shortest. f_ring is the ring's frequency there with the prescaler
-    alone, which times the run with some margin and sets the time step.
-    """
-    f_least = TOP_MARGIN * f_ring
-    schedule, moment = [], START
-    for ratio in RATIOS:
-        skip = SKIP_SWITCH if schedule else SKIP_START
-        schedule.append((moment if schedule else 0.0, ratio, skip))
-        moment += (skip + PERIODS + 1) * ratio / f_least
-    stop = moment
-    step = min(oscillator.MAX_STEP, 1 / (DIVIDER_STEPS * f_ring))
-    fixture = oscillator.fixture(setup, 0, control, [(start, ratio) for start, ratio, _ in schedule])
-    deck = (f"vco dividers\n{fixture}.control\n"
-            f"tran 1p {stop:.4e} 0 {step:.4g} uic\n"
-            f"wrdata dividers.txt v(div) v(fb)\n.endc\n.end\n")
-    setup.simulate("dividers", deck)
-    time, signals = measure.read_wrdata(setup.folder / "dividers.txt", ["div", "fb"])
-    clock = measure.crossings(time, signals["div"], setup.vdd / 2)
-    fb = measure.crossings(time, signals["fb"], setup.vdd / 2)
-    top = measure.frequency(clock[3:], first=0)
-
-    # count each ratio between its switch and the next
-    errors = 0
-    ends = [start for start, _, _ in schedule[1:]] + [stop]
-    for (start, ratio, skip), end in zip(schedule, ends):
-        inside = fb[(fb > start) & (fb <= end)]
-        wrong, checked = measure.wrong_periods(inside, clock, ratio, skip=skip)
-        log(f"ratio {ratio}: {wrong} wrong of {checked} periods at {top / 1e9:.2f} GHz")
-        if checked < PERIODS:
-            raise measure.MeasureError(f"ratio {ratio}: only {checked} feedback periods")
-        errors += wrong
-    return errors, top
-
-
 def frac_band(table, target):
     """Band whose control voltage for target lies nearest CENTRE in the swept table, and that voltage."""
     found = {}
@@ -109,39 +67,62 @@ def frac_band(table, target):
     return band, found[band]
 
 
-def frac_divider_check(setup, stem, band, control, f_ring):
-    """Wrong feedback periods over the seeded modulus sequence with the ring at band and control, in one run.
+def frac_divider_check(setup, stem, band, control, f_ring, seed, held=()):
+    """Feedback periods over a seeded modulus sequence with the ring at band and control, in one run.
 
     A stand-in for the modulator steps the straps on each falling fb edge, so
     the sequence follows the counter's own edges whatever the ring's exact
-    frequency. f_ring, the ring's frequency there with the prescaler alone,
-    only times the run and sets the time step.
+    frequency, and the run stops once the last modulus has had its period.
+    f_ring, the ring's frequency there, sets the time step and bounds the run.
+    Returns the wrong periods after the start, every period as
+    measure.modulus_periods gives it, and the ring's frequency over the run.
     """
-    moduli = oscillator.moduli_sequence(FRAC_SEED, FRAC_MODULI)
+    moduli = oscillator.moduli_sequence(seed, held)
     states = f"{stem}.states"
     (setup.folder / states).write_text(oscillator.modulator_states(moduli))
-    stop = START + (sum(moduli) + FRAC_SPARE * oscillator.MODULUS_HIGH) / (TOP_MARGIN * f_ring)
-
-    # Cap the step at 2.5 ps, twice the sweep's, which halves the run near 3.5 GHz.
-    # The counts there matched a run at 1.25 ps; at 5.7 ps the start did not converge.
-    step = min(FRAC_MAX_STEP, 1 / (DIVIDER_STEPS * f_ring))
+    stop = START + (sum(moduli) + 2 * oscillator.MODULUS_HIGH) / (RUN_MARGIN * f_ring)
     fixture = oscillator.fixture(setup, band, control, states=states)
-    deck = (f"vco moduli {stem}\n{fixture}.control\n"
-            f"tran 1p {stop:.4e} 0 {step:.4g} uic\n"
-            f"wrdata {stem}.txt v(div) v(fb)\n.endc\n.end\n")
-    setup.simulate(stem, deck)
+    steps = sorted({min(cap, 1 / (DIVIDER_STEPS * f_ring)) for cap in FRAC_MAX_STEPS}, reverse=True)
+    for attempt, step in enumerate(steps):
+        deck = (f"vco moduli {stem}\n{fixture}Cw_done done 0 {{wire_cap}}\n.control\n"
+                f"stop when v(done) > {setup.vdd / 2:g}\n"
+                f"tran 1p {stop:.4e} 0 {step:.4g} uic\n"
+                f"wrdata {stem}.txt v(div) v(fb)\n.endc\n.end\n")
+        try:
+            setup.simulate_paused(stem, deck)
+            break
+        except SimulationError:
+            stopped = "timestep too small" in (setup.folder / f"{stem}.log").read_text().lower()
+            if not stopped or attempt == len(steps) - 1:
+                raise
+            log(f"{stem}: time step too small at {step * 1e12:.2f} ps, "
+                f"run again at {steps[attempt + 1] * 1e12:.2f} ps")
     time, signals = measure.read_wrdata(setup.folder / f"{stem}.txt", ["div", "fb"])
     clock = measure.crossings(time, signals["div"], setup.vdd / 2)
     rises = measure.crossings(time, signals["fb"], setup.vdd / 2)
     falls = measure.crossings(time, signals["fb"], setup.vdd / 2, "fall")
     ring = measure.frequency(clock[3:], first=0)
 
-    # name each miss by the step into its modulus
-    misses, checked = measure.wrong_moduli(rises, falls, clock, moduli, skip=FRAC_SKIP)
+    # name each miss by the step into its modulus, checking every period after the start
+    misses, checked = measure.wrong_moduli(rises, falls, clock, moduli, skip=oscillator.LEAD)
     for period, before, modulus, counted in misses:
         log(f"{stem}: period {period}, modulus {before} to {modulus}, counted {counted}")
-    log(f"{stem}: {len(misses)} wrong of {checked} periods over {len(moduli)} moduli at {ring / 1e9:.2f} GHz")
-    return len(misses)
+    log(f"{stem}: {len(misses)} wrong of {checked} periods over {len(moduli) - oscillator.LEAD} moduli "
+        f"at {ring / 1e9:.2f} GHz, step {step * 1e12:.2f} ps")
+    return len(misses), measure.modulus_periods(rises, falls, clock, moduli), ring
+
+
+def static_errors(periods, ratios, top):
+    """Wrong periods at each ratio whose straps did not change at its start, the start-up periods left out."""
+    errors = 0
+    for ratio in ratios:
+        counts = measure.held_periods(periods, ratio, skip=oscillator.LEAD)
+        if len(counts) < oscillator.HOLD - 1:
+            raise measure.MeasureError(f"ratio {ratio}: only {len(counts)} periods with static straps")
+        wrong = sum(counted != ratio for counted in counts)
+        log(f"ratio {ratio}: {wrong} wrong of {len(counts)} periods at {top / 1e9:.2f} GHz")
+        errors += wrong
+    return errors
 
 
 def main():
@@ -172,18 +153,19 @@ def main():
                  for curve, _ in gain.values())
         vco_power = gain[nearest[F_HIGH]][1][oscillator.CONTROLS.index(0.35)]
 
-        # dividers with band 0 where the pump stops rising, timed from the ring alone there
+        # dividers over every modulus with band 0 where the pump stops rising, the integer ratios held
         limit = oscillator.pump_limit(setup)
         alone, _ = oscillator.sweep(setup, [0], [limit], stem="top")[0]
-        errors, top = divider_check(setup, limit, alone[0][1])
+        begun_dividers = cpu_seconds()
+        frac_errors, periods, top = frac_divider_check(setup, "moduli_top", 0, limit, alone[0][1], TOP_SEED,
+                                                       held=RATIOS)
+        errors = static_errors(periods, RATIOS, top)
 
-        # moduli 11 to 31 at the top and near 3.5 GHz, each timed from the ring with the prescaler there
-        begun_frac = cpu_seconds()
-        frac_errors = frac_divider_check(setup, "moduli_top", 0, limit, alone[0][1])
+        # every modulus again near 3.5 GHz, in the band the sweep puts there
         low_band, low_control = frac_band(table, F_LOW)
-        low, _ = oscillator.sweep(setup, [low_band], [low_control], stem="low")[low_band]
-        frac_errors += frac_divider_check(setup, "moduli_low", low_band, low_control, low[0][1])
-        log(f"fractional divider check: {cpu_seconds() - begun_frac:.0f} CPU s")
+        low_errors, _, _ = frac_divider_check(setup, "moduli_low", low_band, low_control, F_LOW, LOW_SEED)
+        frac_errors += low_errors
+        log(f"divider checks: {cpu_seconds() - begun_dividers:.0f} CPU s")
     except (SimulationError, measure.MeasureError) as error:
         log(f"vco bench failed: {error}")
         return 1

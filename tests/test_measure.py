@@ -160,15 +160,6 @@ def test_solve_control_interpolates_and_refuses_outside():
 
 
 # divider periods
-def test_wrong_periods_finds_a_swallowed_edge():
-    clock = np.arange(400) * 0.1e-9
-    fb = clock[5::28][:10] + 0.01e-9
-    assert measure.wrong_periods(fb, clock, 28, skip=0) == (0, 9)
-    short = np.delete(clock, 100)
-    assert measure.wrong_periods(fb, short, 28, skip=0) == (1, 9)
-    assert measure.wrong_periods(fb, clock, 14, skip=0) == (9, 9)
-
-
 # periods over a modulus sequence
 def modulus_run(moduli, clock_period=0.1e-9, high=2.5):
     """Clock and fb edges of a counter that divides each period by its modulus, fb high for high clock periods."""
@@ -200,6 +191,21 @@ def test_wrong_moduli_catches_doubled_and_shifted_moduli():
     # falls taken for rises shift every modulus by one period
     misses, _ = measure.wrong_moduli(falls, rises, clock, moduli, skip=0)
     assert len(misses) == 5
+
+
+def test_modulus_periods_give_each_period_its_modulus_and_the_one_before():
+    moduli = [12, 15, 15, 11, 31]
+    clock, rises, falls = modulus_run(moduli)
+    assert measure.modulus_periods(rises, falls, clock, moduli) == [
+        (12, 12, 12), (15, 12, 15), (15, 15, 15), (11, 15, 11), (31, 11, 31)]
+
+
+def test_held_periods_take_only_static_straps_after_the_start():
+    periods = [(28, 28, 28), (28, 28, 28), (27, 28, 27), (27, 27, 26), (27, 27, 27), (15, 27, 15), (28, 15, 28)]
+    assert measure.held_periods(periods, 28, skip=0) == [28, 28]
+    assert measure.held_periods(periods, 28, skip=2) == []
+    assert measure.held_periods(periods, 27, skip=2) == [26, 27]
+    assert measure.held_periods(periods, 15, skip=0) == []
 
 
 def test_wrong_moduli_refuses_garbled_edges_and_short_runs():

@@ -62,21 +62,36 @@ def test_sweep_takes_its_step_from_the_shortest_period(tmp_path):
     assert deck.count("let measured = 0") == 1 + 2 * 2
 
 
-def test_moduli_sequence_is_seeded_and_meets_both_ends_in_both_orders():
-    moduli = oscillator.moduli_sequence(11, 40)
-    assert moduli == oscillator.moduli_sequence(11, 40)
-    assert len(moduli) == 40 and min(moduli) == 11 and max(moduli) == 31
-    pairs = set(zip(moduli, moduli[1:]))
+def test_moduli_sequence_is_seeded_and_takes_every_modulus_after_the_lead():
+    moduli = oscillator.moduli_sequence(11)
+    assert moduli == oscillator.moduli_sequence(11)
+    assert moduli != oscillator.moduli_sequence(12)
+    assert moduli[:oscillator.LEAD] == [11] * oscillator.LEAD
+    body = moduli[oscillator.LEAD:]
+    assert sorted(set(body)) == list(range(11, 32))
+    assert len(body) == 22 and body.count(31) == 2 and body.count(11) == 1
+    pairs = set(zip(body, body[1:]))
     assert (11, 31) in pairs and (31, 11) in pairs
-    with pytest.raises(MeasureError):
-        oscillator.moduli_sequence(11, 3)
 
 
-def test_modulator_states_give_the_straps_of_each_modulus_and_hold_the_last():
+def test_moduli_sequence_holds_the_integer_ratios_for_three_periods():
+    moduli = oscillator.moduli_sequence(11, held=(15, 27, 28))
+    body = moduli[oscillator.LEAD:]
+    for ratio in (15, 27, 28):
+        first = body.index(ratio)
+        assert body[first:first + oscillator.HOLD] == [ratio] * oscillator.HOLD
+        assert body.count(ratio) == oscillator.HOLD
+    assert [modulus for index, modulus in enumerate(body) if index == 0 or modulus != body[index - 1]] \
+        == [modulus for modulus in oscillator.moduli_sequence(11)[oscillator.LEAD:]]
+
+
+def test_modulator_states_give_the_straps_of_each_modulus_and_raise_done_at_the_end():
     lines = oscillator.modulator_states([28, 11, 31]).splitlines()[1:]
-    assert lines == ["0 0s 1s 1s 1s 0s 0 -> 1", "0 0s 1s 1s 1s 0s 1 -> 1",
-                     "1 1s 0s 1s 0s 1s 0 -> 2", "1 1s 0s 1s 0s 1s 1 -> 2",
-                     "2 1s 1s 1s 1s 1s 0 -> 2", "2 1s 1s 1s 1s 1s 1 -> 2"]
+    assert lines == ["0 0s 1s 1s 1s 0s 0s 0 -> 1", "0 0s 1s 1s 1s 0s 0s 1 -> 1",
+                     "1 1s 0s 1s 0s 1s 0s 0 -> 2", "1 1s 0s 1s 0s 1s 0s 1 -> 2",
+                     "2 1s 1s 1s 1s 1s 0s 0 -> 3", "2 1s 1s 1s 1s 1s 0s 1 -> 3",
+                     "3 1s 1s 1s 1s 1s 0s 0 -> 4", "3 1s 1s 1s 1s 1s 0s 1 -> 4",
+                     "4 1s 1s 1s 1s 1s 1s 0 -> 4", "4 1s 1s 1s 1s 1s 1s 1 -> 4"]
     with pytest.raises(MeasureError):
         oscillator.modulator_states([28, 10])
 
@@ -86,4 +101,5 @@ def test_fixture_with_states_drives_the_straps_from_fb(tmp_path):
     assert "Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter" in body
     assert 'state_file="moduli.states"' in body
     assert "[fb 0] [fb_digital low_digital]" in body
+    assert "[p0 p1 p2 p3 s0 done] modulator_drive" in body
     assert not any(line.startswith(("Vp0", "Vs0")) for line in body.splitlines())

@@ -234,25 +234,13 @@ def solve_control(points, target):
     return float(np.interp(target, freqs, volts))
 
 
-def wrong_periods(fb_edges, clock_edges, ratio, skip=1):
-    """Feedback periods that do not hold exactly ratio clock edges, and the periods checked."""
-    fb_edges = np.asarray(fb_edges, dtype=float)[skip:]
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    if fb_edges.size < 3:
-        raise MeasureError(f"too few feedback edges ({fb_edges.size})")
-    counts = np.searchsorted(clock_edges, fb_edges[1:]) - np.searchsorted(clock_edges, fb_edges[:-1])
-    return int(np.sum(counts != ratio)), int(counts.size)
-
-
-def wrong_moduli(rises, falls, clock_edges, moduli, skip=1):
-    """Feedback periods that do not hold their modulus of clock edges, as (misses, periods checked).
+def modulus_periods(rises, falls, clock_edges, moduli):
+    """Each feedback period as (modulus, modulus before, clock edges counted), from the first rising edge.
 
     moduli[0] holds from the start and moduli[k] from the k-th falling fb edge
     on, the last one to the end. A period runs from one rising fb edge to the
-    next and takes the modulus of the last falling edge before it. Each miss is
-    (period, modulus before, modulus, clock edges counted), with periods
-    counted from the first rising edge. The first skip periods are not
-    checked, and a run that ends before the last modulus is checked raises.
+    next and takes the modulus of the last falling edge before it. A run that
+    ends before the last modulus has had its period raises.
     """
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
@@ -263,7 +251,7 @@ def wrong_moduli(rises, falls, clock_edges, moduli, skip=1):
             raise MeasureError("edge times must be finite and rising")
     if moduli.ndim != 1 or moduli.size < 2 or moduli.dtype.kind not in "iu" or np.any(moduli < 1):
         raise MeasureError("moduli must be a list of two or more positive integers")
-    if rises.size < skip + 2:
+    if rises.size < 3:
         raise MeasureError(f"too few feedback edges ({rises.size})")
 
     # one falling edge between rising edges
@@ -277,10 +265,30 @@ def wrong_moduli(rises, falls, clock_edges, moduli, skip=1):
     if index[-1] < moduli.size - 1:
         raise MeasureError(f"the run ends at modulus {index[-1] + 1} of {moduli.size}")
     index = np.minimum(index, moduli.size - 1)
-    misses = [(int(period), int(moduli[max(index[period] - 1, 0)]), int(moduli[index[period]]),
-               int(counts[period]))
-              for period in range(skip, counts.size) if counts[period] != moduli[index[period]]]
-    return misses, int(counts.size - skip)
+    return [(int(moduli[index[period]]), int(moduli[max(index[period] - 1, 0)]), int(counts[period]))
+            for period in range(counts.size)]
+
+
+def wrong_moduli(rises, falls, clock_edges, moduli, skip=1):
+    """Feedback periods that do not hold their modulus of clock edges, as (misses, periods checked).
+
+    Each miss is (period, modulus before, modulus, clock edges counted), with
+    periods taken as modulus_periods takes them. The first skip periods are
+    not checked.
+    """
+    periods = modulus_periods(rises, falls, clock_edges, moduli)
+    if len(periods) <= skip:
+        raise MeasureError(f"too few feedback periods ({len(periods)})")
+    misses = [(period, before, modulus, counted)
+              for period, (modulus, before, counted) in enumerate(periods)
+              if period >= skip and counted != modulus]
+    return misses, len(periods) - skip
+
+
+def held_periods(periods, ratio, skip=1):
+    """Clock edges counted in each period at ratio whose modulus before was the same, after the first skip periods."""
+    return [counted for index, (modulus, before, counted) in enumerate(periods)
+            if index >= skip and modulus == before == ratio]
 
 
 def band_step(table, f_low, f_high):

@@ -29,6 +29,8 @@ LIMIT_RISE = 20e-6
 # modulator stand-in
 MODULUS_LOW = 11
 MODULUS_HIGH = 31
+LEAD = 2
+HOLD = 3
 LAUNCH_DELAY = 20e-12
 LAUNCH_EDGE = 20e-12
 SAMPLE_DELAY = 1e-12
@@ -47,50 +49,46 @@ def preset(setup, ring="xring"):
     return f"v({ring}.node1)={setup.vdd:g}"
 
 
-def straps(setup, name, levels, ratio):
-    """Voltage sources of the divider straps, static for one ratio or switched by a list of (time, ratio)."""
-    if isinstance(ratio, int):
-        schedule = [(0.0, ratio)]
-    else:
-        schedule = list(ratio)
-    lines = []
-    for k, bit_name in enumerate(name):
-        points = []
-        for time, value in schedule:
-            level = levels(value)[k] * setup.vdd
-            if points:
-                points += [(time, points[-1][1]), (time + EDGE, level)]
-            else:
-                points.append((0.0, level))
-        wave = " ".join(f"{time:.6e} {level:g}" for time, level in points)
-        lines.append(f"V{bit_name} {bit_name} 0 pwl({wave} 1 {points[-1][1]:g})")
-    return lines
+def moduli_sequence(seed, held=()):
+    """Seeded moduli: LEAD of 11 that start the counter, then every modulus from 11 to 31 once in a shuffled order.
 
-
-def moduli_sequence(seed, count):
-    """Seeded random moduli from 11 to 31, with 31, 11, 31 in the middle so that both ends meet in both orders."""
-    if count < 4:
-        raise measure.MeasureError(f"a sequence of {count} moduli can't hold both ends back to back")
-    drawn = np.random.default_rng(seed).integers(MODULUS_LOW, MODULUS_HIGH + 1, count - 3)
-    middle = drawn.size // 2
-    ends = [MODULUS_HIGH, MODULUS_LOW, MODULUS_HIGH]
-    return [int(modulus) for modulus in drawn[:middle]] + ends + [int(modulus) for modulus in drawn[middle:]]
+    31, 11, 31 stand back to back at a seeded place, so that both ends meet in
+    both orders, and each modulus in held runs for HOLD periods, which gives it
+    static straps after its first period.
+    """
+    rng = np.random.default_rng(seed)
+    inner = [int(modulus) for modulus in rng.permutation(np.arange(MODULUS_LOW + 1, MODULUS_HIGH))]
+    place = int(rng.integers(0, len(inner) + 1))
+    body = inner[:place] + [MODULUS_HIGH, MODULUS_LOW, MODULUS_HIGH] + inner[place:]
+    moduli = [MODULUS_LOW] * LEAD
+    for modulus in body:
+        moduli += [modulus] * (HOLD if modulus in held else 1)
+    return moduli
 
 
 def modulator_states(moduli):
-    """State file of the modulator stand-in: one state a modulus, each held until fb falls, the last one kept."""
-    lines = ["* state, p0 to p3 and s0, input, next state"]
-    for index, modulus in enumerate(moduli):
+    """State file of the modulator stand-in: one state a modulus, each held until fb falls.
+
+    Two more states keep the last modulus: the one after the last modulus's
+    own period, and the last, which also raises done and stays.
+    """
+    lines = ["* state, p0 to p3, s0 and done, input, next state"]
+    last = len(moduli) + 1
+    for index in range(last + 1):
+        modulus = moduli[min(index, len(moduli) - 1)]
         if not MODULUS_LOW <= modulus <= MODULUS_HIGH:
             raise measure.MeasureError(f"modulus {modulus} is outside {MODULUS_LOW} to {MODULUS_HIGH}")
-        levels = " ".join(f"{bit}s" for bit in bits(modulus // 2, 4) + [modulus % 2])
-        following = min(index + 1, len(moduli) - 1)
+        levels = " ".join(f"{bit}s" for bit in bits(modulus // 2, 4) + [modulus % 2, int(index == last)])
+        following = min(index + 1, last)
         lines += [f"{index} {levels} {level} -> {following}" for level in (0, 1)]
     return "\n".join(lines) + "\n"
 
 
 def modulator(setup, states):
-    """Straps driven from a state file, one step on each falling fb edge, as the modulator launches P and S."""
+    """Straps driven from a state file, one step on each falling fb edge, as the modulator launches P and S.
+
+    done rises one falling fb edge after the last modulus has had its period.
+    """
     half = setup.vdd / 2
     return ["* sample fb and ground",
             "Amodulator_sample [fb 0] [fb_digital low_digital] modulator_sample",
@@ -103,25 +101,24 @@ def modulator(setup, states):
             "* Launch 20 ps after the edge with 20 ps edges, about a small flip-flop of the kit",
             "* driving the straps. The counter must not need the old modulus after fb falls.",
             "Amodulator_step [low_digital] fb_fall low_digital "
-            "[p0_digital p1_digital p2_digital p3_digital s0_digital] modulator_step",
+            "[p0_digital p1_digital p2_digital p3_digital s0_digital done_digital] modulator_step",
             f".model modulator_step d_state(clk_delay={LAUNCH_DELAY:g} reset_delay={LAUNCH_DELAY:g} "
             f'state_file="{states}" reset_state=0)',
-            "Amodulator_drive [p0_digital p1_digital p2_digital p3_digital s0_digital] [p0 p1 p2 p3 s0] "
-            "modulator_drive",
+            "Amodulator_drive [p0_digital p1_digital p2_digital p3_digital s0_digital done_digital] "
+            "[p0 p1 p2 p3 s0 done] modulator_drive",
             f".model modulator_drive dac_bridge(out_low=0 out_high={setup.vdd:g} out_undef={half:g} "
             f"t_rise={LAUNCH_EDGE:g} t_fall={LAUNCH_EDGE:g})"]
 
 
-def fixture(setup, band, control, ratio=None, prescaler=True, ring_supply=False, states=None):
-    """Deck body: the ring loaded by the buffer and the prescaler, and the counter when a ratio is given.
+def fixture(setup, band, control, prescaler=True, ring_supply=False, states=None):
+    """Deck body: the ring loaded by the buffer and the prescaler, and the counter when states are given.
 
-    Without a ratio the prescaler divides by 2 into a load like the counter's clock input.
+    Without states the prescaler divides by 2 into a load like the counter's clock input.
     Without the prescaler, div carries a capacitor like the prescaler's clock input, which
-    the ring itself does not see. A ratio can be a list of (time, ratio) pairs, which
-    switches the straps in flight. With states instead of a ratio, the modulator stand-in
-    steps the straps through that state file on each falling fb edge. With ring_supply
-    the ring alone draws from its own source, Vring_supply on ring_vdd, so that its power
-    can be read. The ring starts from its preset.
+    the ring itself does not see. With states, the modulator stand-in steps the straps
+    through that state file on each falling fb edge. With ring_supply the ring alone draws
+    from its own source, Vring_supply on ring_vdd, so that its power can be read. The ring
+    starts from its preset.
     """
     lines = [setup.includes(), ".option method=trap", "Vsupply vdd 0 {vdd}"]
     if ring_supply:
@@ -136,17 +133,13 @@ def fixture(setup, band, control, ratio=None, prescaler=True, ring_supply=False,
     if not prescaler:
         lines += ["* load div as the prescaler clock input does",
                   "Cdiv_load div 0 {1.5f*cap_scale}"]
-    elif ratio is None and states is None:
+    elif states is None:
         lines += ["Xprescaler div mc prescaled vdd 0 prescaler",
                   "Vmc mc 0 0", "Cprescaled_load prescaled 0 {0.5f*cap_scale}"]
         nets += ["mc", "prescaled"]
     else:
         lines += ["Xprescaler div mc prescaled vdd 0 prescaler"]
-        if states is None:
-            lines += straps(setup, ["p0", "p1", "p2", "p3"], lambda value: bits(value // 2, 4), ratio)
-            lines += straps(setup, ["s0"], lambda value: [value % 2], ratio)
-        else:
-            lines += modulator(setup, states)
+        lines += modulator(setup, states)
         lines += ["Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter",
                   "* load fb as the pfd input does",
                   "Cfb_load fb 0 {0.5f*cap_scale}"]
