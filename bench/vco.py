@@ -84,7 +84,7 @@ def frac_divider_check(setup, stem, band, control, f_ring, seed, held=()):
     fixture = oscillator.fixture(setup, band, control, states=states)
     steps = sorted({min(cap, 1 / (DIVIDER_STEPS * f_ring)) for cap in FRAC_MAX_STEPS}, reverse=True)
     for attempt, step in enumerate(steps):
-        deck = (f"vco moduli {stem}\n{fixture}Cw_done done 0 {{wire_cap}}\n.control\n"
+        deck = (f"vco moduli {stem}\n{fixture}.control\n"
                 f"stop when v(done) > {setup.vdd / 2:g}\n"
                 f"tran 1p {stop:.4e} 0 {step:.4g} uic\n"
                 f"wrdata {stem}.txt v(div) v(fb)\n.endc\n.end\n")

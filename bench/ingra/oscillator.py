@@ -143,7 +143,7 @@ def fixture(setup, band, control, prescaler=True, ring_supply=False, states=None
         lines += ["Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter",
                   "* load fb as the pfd input does",
                   "Cfb_load fb 0 {0.5f*cap_scale}"]
-        nets += ["mc", "prescaled", "fb"]
+        nets += ["mc", "prescaled", "fb", "done"]
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in nets]
     lines += [f".ic {preset(setup)}"]
     return "\n".join(lines) + "\n"
