@@ -20,8 +20,9 @@ DIVIDER_STEPS = 50
 RUN_MARGIN = 0.8
 CENTRE = 0.35
 
-# Cap the step at 4 ps, and repeat a run that stops on too small a time step
-# at 2.5 ps. At 5.8 ps trap steps across the dividers' edges stopped near 3.5 GHz.
+# Cap the step at 4 ps near 3.5 GHz, where 50 steps a ring period would be
+# 5.7 ps: at 5.8 ps the run stopped on too small a time step at a divider
+# edge. A run that stops so is repeated once at 2.5 ps.
 FRAC_MAX_STEPS = [4e-12, 2.5e-12]
 
 
