@@ -105,10 +105,10 @@ def frac_divider_check(setup, stem, band, control, f_ring, seed, held=()):
     ring = measure.frequency(clock[3:], first=0)
 
     # name each miss by the step into its modulus, checking every period after the start
-    misses, checked = measure.wrong_moduli(rises, falls, clock, moduli, skip=oscillator.LEAD)
+    misses, checked = measure.wrong_moduli(rises, falls, clock, moduli, skip=oscillator.LEAD_IN)
     for period, before, modulus, counted in misses:
         log(f"{stem}: period {period}, modulus {before} to {modulus}, counted {counted}")
-    log(f"{stem}: {len(misses)} wrong of {checked} periods over {len(moduli) - oscillator.LEAD} moduli "
+    log(f"{stem}: {len(misses)} wrong of {checked} periods over {len(moduli) - oscillator.LEAD_IN} moduli "
         f"at {ring / 1e9:.2f} GHz, step {step * 1e12:.2f} ps")
     return len(misses), measure.modulus_periods(rises, falls, clock, moduli), ring
 
@@ -117,7 +117,7 @@ def static_errors(periods, ratios, top):
     """Wrong periods at each ratio whose straps did not change at its start, the start-up periods left out."""
     errors = 0
     for ratio in ratios:
-        counts = measure.held_periods(periods, ratio, skip=oscillator.LEAD)
+        counts = measure.held_periods(periods, ratio, skip=oscillator.LEAD_IN)
         if len(counts) < oscillator.HOLD - 1:
             raise measure.MeasureError(f"ratio {ratio}: only {len(counts)} periods with static straps")
         wrong = sum(counted != ratio for counted in counts)

@@ -50,6 +50,7 @@ def test_limit_presets_every_filter_capacitor_and_the_follower_nodes(tmp_path):
 def test_sweep_keeps_its_fixed_step_unless_asked(tmp_path):
     fixed = oscillator.sweep_deck(run(tmp_path), "bands", [0, 1], [0.25, 0.45], False, 1.0)
     assert fixed.count(f"0 {oscillator.MAX_STEP:g} uic") == 2
+    assert fixed.count("let end0 = 5.000e-11 + 10*period0") == 2
     assert "$&step" not in fixed
 
 
@@ -66,8 +67,8 @@ def test_moduli_sequence_is_seeded_and_takes_every_modulus_after_the_lead():
     moduli = oscillator.moduli_sequence(11)
     assert moduli == oscillator.moduli_sequence(11)
     assert moduli != oscillator.moduli_sequence(12)
-    assert moduli[:oscillator.LEAD] == [11] * oscillator.LEAD
-    body = moduli[oscillator.LEAD:]
+    assert moduli[:oscillator.LEAD_IN] == [11] * oscillator.LEAD_IN
+    body = moduli[oscillator.LEAD_IN:]
     assert sorted(set(body)) == list(range(11, 32))
     assert len(body) == 22 and body.count(31) == 2 and body.count(11) == 1
     pairs = set(zip(body, body[1:]))
@@ -76,13 +77,13 @@ def test_moduli_sequence_is_seeded_and_takes_every_modulus_after_the_lead():
 
 def test_moduli_sequence_holds_the_integer_ratios_for_three_periods():
     moduli = oscillator.moduli_sequence(11, held=(15, 27, 28))
-    body = moduli[oscillator.LEAD:]
+    body = moduli[oscillator.LEAD_IN:]
     for ratio in (15, 27, 28):
         first = body.index(ratio)
         assert body[first:first + oscillator.HOLD] == [ratio] * oscillator.HOLD
         assert body.count(ratio) == oscillator.HOLD
     assert [modulus for index, modulus in enumerate(body) if index == 0 or modulus != body[index - 1]] \
-        == [modulus for modulus in oscillator.moduli_sequence(11)[oscillator.LEAD:]]
+        == [modulus for modulus in oscillator.moduli_sequence(11)[oscillator.LEAD_IN:]]
 
 
 def test_modulator_states_give_the_straps_of_each_modulus_and_raise_done_at_the_end():

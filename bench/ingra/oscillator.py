@@ -29,7 +29,7 @@ LIMIT_RISE = 20e-6
 # modulator stand-in
 MODULUS_LOW = 11
 MODULUS_HIGH = 31
-LEAD = 2
+LEAD_IN = 2
 HOLD = 3
 LAUNCH_DELAY = 20e-12
 LAUNCH_EDGE = 20e-12
@@ -50,7 +50,7 @@ def preset(setup, ring="xring"):
 
 
 def moduli_sequence(seed, held=()):
-    """Seeded moduli: LEAD of 11 that start the counter, then every modulus from 11 to 31 once in a shuffled order.
+    """Seeded moduli: LEAD_IN of 11 to start the counter, then every modulus from 11 to 31 once, shuffled.
 
     31, 11, 31 stand back to back at a seeded place, so that both ends meet in
     both orders, and each modulus in held runs for HOLD periods, which gives it
@@ -60,7 +60,7 @@ def moduli_sequence(seed, held=()):
     inner = [int(modulus) for modulus in rng.permutation(np.arange(MODULUS_LOW + 1, MODULUS_HIGH))]
     place = int(rng.integers(0, len(inner) + 1))
     body = inner[:place] + [MODULUS_HIGH, MODULUS_LOW, MODULUS_HIGH] + inner[place:]
-    moduli = [MODULUS_LOW] * LEAD
+    moduli = [MODULUS_LOW] * LEAD_IN
     for modulus in body:
         moduli += [modulus] * (HOLD if modulus in held else 1)
     return moduli
