@@ -219,3 +219,35 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **The filter fit read the subcircuit's parameters.** The fit took R, C1, C2, R3 and C3 from the `.subckt` line, and the model typed the held fractions and scaled one switch resistance by fins, so a held C3 typed wrong on its device line left pm_lock unchanged. The fit now measures the filter's admittance in every state at each condition and checks the fitted network against impedance sweeps within 1%. With the held C3 typed as 7 C3 the model bench at tt gives pm_lock 21.7° against 46.8° (`python3 bench/loop.py model --corner tt` on a patched copy, model).
 
 **Held C1 lifted by the loop run's start from zero.** At slow the held 8/9 of C1 joined 0.31 mV below the period mean of mid on transistors, while the model had it 0.09 mV above, and the two differed by 15.4% (`python3 bench/loop.py loop --corner slow`, schematic and model). Short decks of the PFD, pump, filter and follower at slow showed that pump ripple on mid of up to 1 mV peak to peak moves the held level by less than 3 µV. The cause was the start: the follower's copy of the held C1 began at 0 V, so the follower drove hold to 0.51 V for 10 ns, and its gate-node leads had not recovered by the switch. With the copy preset alongside the filter, the held C1 joins 0.07 mV above mid and the agreement at slow was 7.9% on the filter with R3 at 5 kΩ.
+
+## Fractional mode
+
+**p3 acted on the cycle under way.** The counter read p3 through a plain gate into the second cell's modulus, so p3 acted on every edge of the cycle. With P and S launched on fb's falling edge, a change of p3 set the length of the cycle already running, and a seeded modulus sequence gave 14 wrong periods at tt (7 at 12.91 GHz, 7 at 3.43 GHz, vco bench, schematic). The integer divider check had hidden it, because it skipped the first period after each ratio change. A static master-slave flop now holds p3 from fb's rising edge, every period after the two that start the counter is checked, and the sequence gives no wrong period at tt, slow and fast.
+
+**Time step near 3.5 GHz.** A step of 5.8 ps stopped ngspice with "timestep too small" at a divider edge in the sequence near 3.5 GHz. That run is capped at 4 ps and repeated once at 2.5 ps when it stops, which happens at fast.
+
+**Steady sink current read as drift.** The pump bench checks that its operating point is steady from the mean current into the held filter over two halves of the nanosecond before the first edge. It moved each half's end to the nearest sample but divided by the nominal half, which turned the 13.4 µA sink into a 7% step and 56 ps of drift. The means are now taken over the exact halves.
+
+**New devices moved every seed.** The pump bench draws each device's threshold offset in netlist order from one stream a seed, so the six sink devices shifted the draws of every later device and the ten seeds became a new sample. The static phase error at tt went from 14.97 to 18.44 ps with the sink off. With the sink devices left nominal, the same run gives 14.94 ps, so the change is the sample, not the circuit.
+
+**Sink-on spur judged at code 31.** With the sink on, the pump bench first judged the reference spur at code 31, the integer spur's worst case, and read −36.4 dBc at tt. The trim never sets code 31 near 7 GHz at tt, where ICP·KV is 1.7 times what calibration gives, so the figure is now taken at the band and code that calibration gives ratio 28.
+
+**Sign of the mean lead.** The model harness first averaged the reference edge less the fb edge, a negative lead. The bench's check that the lead sits at the charge curve's balance caught it on the first bent-curve run (−0.694 against 0.696 ns). The harness now averages fb less the reference, and the check stays.
+
+**Negative delay in the pump check.** A cycle with fb ahead of the reference gave a negative delay in the pump model's own check, and Verilator stopped with "process that should've been resumed at an earlier simulation time". The reference edge now comes 0.5 ns into each cycle.
+
+**Frequency window opened too early.** The logic bench first fitted a word's mean frequency over 2048 cycles from its lock, and words read up to 4.2 kHz off at tt, more than the 3.8 kHz step, because the loop still settles after the filter switch. The window now opens 1024 cycles after lock, and every word comes within 96 Hz.
+
+**A 0.4% error not always caught.** A 0.4% error slips about 1 ns a 64-cycle window, which the plan expects an unequal window to show within four. With the modulator moving each edge by ±0.57 ns, the edges at the outer bounds of four windows can make up the lost edge, and the detector declares lock for one window once in each slip at 9 to 10 of 16 phases. The Acquire timer still ends such a loop flagged, because lock never holds the 1000 edges that would restart it. The cases stay in the lock detector bench as listed misses.
+
+**The word crossed in two transfers.** In the fractional loop run, FRAC written at edges 2 and 3 and CTRL.frac at edge 7 changed the word twice, so the integer word with the new fraction went first and the fractional one five cycles later. Writing both bytes and CTRL.frac before edge 7 sends one word, and the moduli vary from cycle 15.
+
+**Modulus 14 in the bring-up path.** CTRL.frac hands P and S to the modulator at once, and until the fb side has taken a word the modulator drives its reset modulus 14. On the model, a CTRL.frac write at edge 4 of the override entry threw the phase off by more than 1 ns for four cycles. The fractional loop run writes CTRL.frac at edge 6, after the fifth falling fb edge. The logic itself still allows the early write.
+
+**Modulator missed the fb period.** The 16-bit accumulators came out of synthesis as ripple-carry chains, about 1.45 ns at the slow library against the 640 ps of fb at the ring's top over modulus 11. The input and the three accumulators are cut into four-bit slices with registered carries, which gives the same sequence of y six steps later.
+
+**Straps into the word codes.** The straps arrive 1 ns after the rising reference edge and fed the word-code arithmetic, which failed setup by 0.8 ns. They are stable from reset to edge 1, the only edge at which a register takes them, so they are timed over two periods.
+
+**P and S bound and the fb tree.** A first bound of 420 ps on P and S failed by 102 ps after clock tree synthesis, because the fb tree adds 180 to 250 ps before the launching register. The bound is the 480 ps until fb rises again at modulus 11.
+
+**Path group named with a space.** OpenSTA read the group name "path delay" as two groups and returned every path. The flow's report script passes it as a one-element list.
