@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""INGRA pump bench: static phase error of the locked detector, pump and filter, and the reference spur.
-
-At tt the bench also finds the offset at which the loop holds with the
-fractional sink on, and the reference spur there.
-"""
+"""INGRA pump bench: static phase error of the locked detector, pump and filter, and the reference spur."""
 import argparse
 import re
 import sys
@@ -11,6 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+import jitter
 from ingra import fit, measure, netlist, oscillator
 from ingra.deck import Setup, SimulationError, cpu_seconds, figures, log
 
@@ -58,7 +55,8 @@ SPUR_DRIFT = 2
 EMPTY = (375e6, 625e6)
 RING_TOLERANCE = 0.03
 
-# lock point and spur with the offset sink on, at typical only, as the row states it
+# lock point and spur with the offset sink on, at typical only, as the row states it,
+# at the band and DAC code that calibration on the fitted model gives ratio 28
 FRAC_CORNERS = ("tt",)
 FRAC_OFFSETS = (0.6e-9, 1.0e-9)
 
@@ -544,7 +542,7 @@ def spur_case(results, control):
     return seed, offset
 
 
-def spur_deck(setup, band, control, seed, offset, frac=False):
+def spur_deck(setup, band, control, seed, offset, code=SPUR_CODE, frac=False):
     """The locked detector and pump on the free filter, with the ring on vctrl and its loads.
 
     The five cells take the threshold offsets of seed. The ring and its loads
@@ -563,9 +561,10 @@ def spur_deck(setup, band, control, seed, offset, frac=False):
     presets.append(oscillator.preset(setup, "xring"))
     # The same 1 Tohm shunts as the cases: at fast and 0.32 V the internal
     # nodes of the filter's open switches left the operating point singular.
-    lines = [f"pump bench spur, band {band}, seed {seed}" + (", offset sink on" if frac else ""), setup.includes(),
+    lines = [f"pump bench spur, band {band}, code {code}, seed {seed}" + (", offset sink on" if frac else ""),
+             setup.includes(),
              ".option method=trap rshunt=1e12"]
-    lines += detector_lines(setup, reference, feedback, feedback, SPUR_CODE, frac)
+    lines += detector_lines(setup, reference, feedback, feedback, code, frac)
     lines += ["",
               "* ring on vctrl, loaded as in the vco bench"]
     lines += [f"Vb{k} b{k} 0 {bit * vdd:g}" for k, bit in enumerate(oscillator.bits(band, 5))]
@@ -578,7 +577,7 @@ def spur_deck(setup, band, control, seed, offset, frac=False):
     lines += [f"Cw_{net} {net} 0 {{wire_cap}}" for net in
               [*(f"b{k}" for k in range(5)), "ring_out", "div", "dcc", "mc", "prescaled"]]
     lines += ["", "* preset the filter at the lock point and start the ring", ".ic " + " ".join(presets),
-              start_point(setup, control, SPUR_CODE, seed, frac), ".control"]
+              start_point(setup, control, code, seed, frac), ".control"]
     lines += netlist.alter_lines(netlist.offsets(devices(setup), setup.params["vt_sigma_fin"], seed))
     lines += [f"tran 1p {stop:.6e} 0 {SPUR_STEP:g}",
               f"wrdata {spur_stem(frac)}.txt v(vctrl) v(ring_out) v(ref) v(fb)", ".endc", ".end"]
@@ -594,11 +593,11 @@ def spur_level(ripple, floor):
     return max(ripple, floor)
 
 
-def spur_run(setup, lock, seed, offset, frac=False):
+def spur_run(setup, lock, seed, offset, code=SPUR_CODE, frac=False):
     """Ripple of vctrl at 250 MHz in the spur deck and its floor, as (ripple, floor, ring frequency)."""
     band, control, _ = lock
     stem = spur_stem(frac)
-    setup.simulate(stem, spur_deck(setup, band, control, seed, offset, frac))
+    setup.simulate(stem, spur_deck(setup, band, control, seed, offset, code, frac))
     time, signals = measure.read_wrdata(setup.folder / f"{stem}.txt", ["vctrl", "ring", "ref", "fb"])
     start = SPUR_SETTLE * PERIOD
     stop = start + SPUR_CYCLES * PERIOD
@@ -639,14 +638,14 @@ def spur(setup, results):
     return found, lock, seed
 
 
-def frac_offset(setup, control, seed):
-    """Offset at which the charge into the held filter is zero with the sink on, at the spur code and seed.
+def frac_offset(setup, control, code, seed):
+    """Offset at which the charge into the held filter is zero with the sink on, at the code and seed.
 
     The up pulse alone varies with the offset, so the charge is linear in it
     and one pair of offsets around the sink's lead brackets the zero.
     """
-    case = Case(control, SPUR_CODE, seed, FRAC_OFFSETS, LEAD, frac=True)
-    start = start_point(setup, control, SPUR_CODE, seed, frac=True)
+    case = Case(control, code, seed, FRAC_OFFSETS, LEAD, frac=True)
+    start = start_point(setup, control, code, seed, frac=True)
     (result,), _ = run(setup, [case], "frac-offset", start)
     log(describe(result))
     if result.zero is None:
@@ -656,17 +655,34 @@ def frac_offset(setup, control, seed):
     return result.zero
 
 
+def frac_lock(setup, lock):
+    """Band, DAC code, control voltage and ring gain of the loop at ratio 28, as calibration leaves it.
+
+    The integer spur takes code 31, where ICP x KV is about 1.7 times what
+    the trim gives, and that would overstate the spur in fractional mode,
+    which runs at the trimmed code of the band. The lock point of the
+    integer spur is reused when calibration picks the same band.
+    """
+    band, code, _ = jitter.calibrated_codes(setup)
+    if band == lock[0]:
+        return band, code, lock[1], lock[2]
+    control, gain = jitter.lock_point(setup, band)
+    return band, code, control, gain
+
+
 def frac_spur(setup, lock, seed):
-    """Reference spur with the offset sink on, at the lock point and seed of the integer spur."""
-    band, control, gain = lock
-    offset = frac_offset(setup, control, seed)
-    log(f"spur run with the sink on: code {SPUR_CODE}, seed {seed}, feedback {offset * 1e12:+.2f} ps")
-    amplitude, floor, ring = spur_run(setup, lock, seed, offset, frac=True)
+    """Reference spur with the offset sink on at the loop's operating point near 7 GHz, with the integer spur's seed."""
+    band, code, control, gain = frac_lock(setup, lock)
+    offset = frac_offset(setup, control, code, seed)
+    log(f"spur run with the sink on: band {band}, code {code}, seed {seed}, feedback {offset * 1e12:+.2f} ps")
+    amplitude, floor, ring = spur_run(setup, (band, control, gain), seed, offset, code, frac=True)
     found = {"frac_spur_ref_dbc": measure.spur_dbc(spur_level(amplitude, floor), gain, 1 / PERIOD),
              "frac_spur_floor_dbc": measure.spur_dbc(floor, gain, 1 / PERIOD),
              "frac_ripple_uv": amplitude * 1e6, "frac_ripple_floor_uv": floor * 1e6,
-             "frac_offset_ps": offset * 1e12, "frac_ring_ghz": ring / 1e9}
-    log(f"spur with the sink on: ripple {amplitude * 1e6:.3f} uV at 250 MHz against a floor of "
+             "frac_spur_band": band, "frac_spur_code": code, "frac_control_v": control,
+             "frac_kv_ghz_v": gain / 1e9, "frac_offset_ps": offset * 1e12, "frac_ring_ghz": ring / 1e9}
+    log(f"spur with the sink on at the calibrated point of ratio 28 (band {band}, code {code}, "
+        f"{control:.4f} V, {gain / 1e9:.2f} GHz/V): ripple {amplitude * 1e6:.3f} uV at 250 MHz against a floor of "
         f"{floor * 1e6:.3f} uV, {found['frac_spur_ref_dbc']:.1f} dBc")
     return found
 
