@@ -39,8 +39,8 @@ Nzero_join_n zero_held lock_n c1 vss nmos_lvt l=20n nfin=250 $ in series with 8/
 Nzero_join_p zero_held lock_p c1 vdd pmos_lvt l=20n nfin=250 $ as the nMOS
 Nshunt_join_n shunt_held lock_n cp vss nmos_rvt l=20n nfin=250 $ 65 ohm with 8.6 pF puts the zero at 280 MHz
 Nshunt_join_p shunt_held lock_p cp vdd pmos_rvt l=20n nfin=250 $ as the nMOS
-Npole_join_n pole_held lock_n vctrl vss nmos_rvt l=20n nfin=88 $ 250 ohm with 2.8 pF puts the zero at 230 MHz
-Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=88 $ as the nMOS
+Npole_join_n pole_held lock_n vctrl vss nmos_rvt l=20n nfin=176 $ 125 ohm with 2.8 pF puts the zero at 450 MHz, above the 250 MHz reference
+Npole_join_p pole_held lock_p vctrl vdd pmos_rvt l=20n nfin=176 $ as the nMOS
 
 * hold idle capacitors in acquisition
 * The follower holds them at the mean of mid, two thirds of the way from C1 to
@@ -107,9 +107,9 @@ Nheld_nor_c held_on lock_request held_nor_mid vdd pmos_lvt l=20n nfin=8 $ two in
 Nheld_nor_d held_nor_mid lock_n vdd vdd pmos_lvt l=20n nfin=8 $ two in series
 
 * drive switch gates
-Nlock_p_n lock_p lock_on vss vss nmos_lvt l=20n nfin=8 $ 838 fins of switch gate
+Nlock_p_n lock_p lock_on vss vss nmos_lvt l=20n nfin=8 $ 926 fins of switch gate
 Nlock_p_p lock_p lock_on vdd vdd pmos_lvt l=20n nfin=8 $ as the nMOS
-Nlock_n_n lock_n lock_p vss vss nmos_lvt l=20n nfin=16 $ 838 fins of switch gate
+Nlock_n_n lock_n lock_p vss vss nmos_lvt l=20n nfin=16 $ 926 fins of switch gate
 Nlock_n_p lock_n lock_p vdd vdd pmos_lvt l=20n nfin=16 $ as the nMOS
 Nheld_p_n held_p held_on vss vss nmos_lvt l=20n nfin=8 $ 594 fins of switch gate
 Nheld_p_p held_p held_on vdd vdd pmos_lvt l=20n nfin=8 $ as the nMOS
