@@ -199,3 +199,43 @@ After the whole specification was built and signed off at the three corners, the
      - Moderate
      - The jitter bench fits the model and takes the band and code that calibration gives ratio 28. The pump bench prints the spur's numerical floor (the same fit at 375 and 625 MHz) and takes the larger of the two. The flow bench prints the routed logic's power, which the datasheet lists beside the power row.
      - Rows jitter and spur. Datasheet row logic_power (flow bench).
+
+Findings on the fractional mode
+-------------------------------
+
+The plan then gained a fractional-N mode with spread spectrum, which the specification foresees for later, and the same reading of the plan against the built netlists gave findings 26 to 30. The fractional mode is built as those fixes say. The spread spectrum is not built yet, and finding 28 stays open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The counter samples s0 and p0 while fb is high, two to three ring periods, and no window fixed in nanoseconds fits both 3.5 GHz and the ring's top. A modulus that lands while fb is high divides one cycle by 2P[n] + S[n+1].
+     - Serious
+     - The modulator launches P and S on fb's falling edge. On transistors p3 still acted on the cycle under way, since the counter read it through a plain gate, so a static master-slave flop now holds p3 from fb's rising edge. The vco bench runs every modulus from 11 to 31 in seeded order, with 31, 11 and 31 back to back, at the ring's top and near 3.5 GHz, and counts every period after the two that start the counter. The SDC times fb at 640 ps (16.68 GHz over 11) and bounds P and S at 480 ps from fb's falling edge.
+     - Project row frac_divider_errors (vco bench, every corner): no wrong period at tt, slow and fast in development runs, where the old counter gave 14 at tt. Flow bench (rows slack_setup, slack_hold, route).
+   * - 27
+     - A 15% offset sink leaves 29 ps between the lead and the MASH excursion at 3.5 GHz, which a 5% current error uses up, so the down pulse would vary in the extreme cycles.
+     - Serious
+     - The pump's sink is 20% of ICP, mirrored from the down source so that it follows the DAC code and the corner, with its own dummy path. It measures 0.196 to 0.206 of the up current at every corner, a lead of 785 to 822 ps. The fit measures the charge per reference cycle against the lead over 0.2 to 1.6 ns with the sink on at each corner, and the model takes that curve. The test words include 14 + F near 3.5 GHz at every corner.
+     - Project rows frac_spur and frac_margin (model bench, every corner, words near 3.5 and 7 GHz).
+   * - 28
+     - RATIO 14 with FRAC below 4588 and a 0.5% spread takes the word to 13.93, outside the divider's moduli and under 3.5 GHz.
+     - Moderate
+     - A spread is accepted only where N.F·(1 − δ) ≥ 14.
+     - Not built yet: the spread spectrum is the next step, and the SSC register is stored only.
+   * - 29
+     - With C3 raised for jitter and its join switch left small, the switch's zero fell below the reference, and the reference spur with the sink on would miss −40 dBc.
+     - Moderate
+     - The held C3's join switch is 176 fins (125 Ω, zero near 450 MHz) and its hold switch 44. The pump bench judges the spur with the sink on at the band and code that calibration gives ratio 28, the loop's point near 7 GHz. At code 31, which the trim never sets there, it reads −36.4 dBc with the earlier 88-fin switch.
+     - Project row frac_spur_ref (pump bench, tt): −41.5 dBc at code 18 in a development run, 1.5 dB inside the limit, which is a thin margin. A larger switch gains at most another 0.5 dB, so more margin needs a larger R3·C3 or less ripple from the sink.
+   * - 30
+     - The fractional transistor run inside the loop bench would have made one bench of two transistor runs, over 30 minutes.
+     - Moderate
+     - The fractional transistor run is a bench of its own, ``frac``: 40 reference cycles at N.F = 27.37 from the override entry, with the word and CTRL.frac written on the register bus before the handshake's first transfer, against the model from the same preset.
+     - Project row frac_settling (frac bench, tt). CPU minutes of each bench in the closing notes.
