@@ -31,6 +31,7 @@ SOURCES = {
     "jitter": "estimate from schematic noise and the loop equations, jitter bench",
     "logic": "RTL around the model, logic bench",
     "flow": "routed layout of the logic, flow bench",
+    "frac": "model against schematic, frac bench",
 }
 SPECIAL = {
     "agreement": "model against schematic, loop bench",
