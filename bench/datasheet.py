@@ -19,7 +19,8 @@ HEADLINE_END = "<!-- end of generated headline -->"
 
 # rows of the README's headline table, in its order
 HEADLINE = ["range_low", "range_high", "band_cover", "phase_error", "lock_corners", "settled", "switch_step",
-            "agreement", "margin_wide", "margin_lock", "relock", "jitter", "duty", "power", "spur", "bandwidth"]
+            "agreement", "margin_wide", "margin_lock", "relock", "jitter", "duty", "power", "spur", "bandwidth",
+            "frac_divider_errors", "frac_settling", "frac_relock", "frac_margin", "frac_spur", "frac_spur_ref"]
 
 # where each bench's figures come from
 SOURCES = {

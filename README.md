@@ -1,6 +1,6 @@
 # INGRA
 
-INGRA is an integer-N charge-pump PLL for the ASAP7 predictive FinFET kit. It multiplies a 250 MHz reference by N = 14 to 28 to give 3.5 to 7.0 GHz, and a duty-cycle corrector drives the clock spine. At start-up the logic searches the ring's band and trims the pump current for every ratio, so that the loop gain stays put over process, supply and temperature and a ratio change relocks from stored codes. The loop filter changes structure between acquisition (about 12 MHz) and lock (about 4 MHz). A class AB follower holds the idle capacitors at the junction of the filter's two resistors, so that the switch from one filter to the other leaves the control voltage where it was. It is a pre-layout design: every analog block is a hand-written SPICE subcircuit for ngspice 45, the logic is synthesisable SystemVerilog that runs inside ngspice through Verilator, and a SystemVerilog real-number model of the loop, fitted to short transistor benches at each corner, carries the long runs.
+INGRA is a charge-pump PLL for the ASAP7 predictive FinFET kit. It multiplies a 250 MHz reference by N = 14 to 28 to give 3.5 to 7.0 GHz, or in fractional mode by N.F = RATIO + FRAC/65536 in steps of 3.8 kHz at the output, and a duty-cycle corrector drives the clock spine. At start-up the logic searches the ring's band and trims the pump current for every ratio, so that the loop gain stays put over process, supply and temperature and a ratio change relocks from stored codes. The loop filter changes structure between acquisition (about 12 MHz) and lock (about 4 MHz). A class AB follower holds the idle capacitors at the junction of the filter's two resistors, so that the switch from one filter to the other leaves the control voltage where it was. It is a pre-layout design: every analog block is a hand-written SPICE subcircuit for ngspice 45, the logic is synthesisable SystemVerilog that runs inside ngspice through Verilator, and a SystemVerilog real-number model of the loop, fitted to short transistor benches at each corner, carries the long runs.
 
 ```
  ref ──► PFD ──up/dn──► pump ──cp──► filter ──vctrl──► ring ──► buffer ──┬──► corrector ──► spine (20 fF)
@@ -47,9 +47,24 @@ Worst corner of each row in the signoff run of .ci/run on a clean clone of commi
 | `doc/lock_transient.png`: phase error of the typical loop run on transistors, with the model beside it | `make lock` |
 | `doc/phase_noise.png`: locked phase noise at 7 GHz by source, tt, estimate | `make jitter` |
 
+## Fractional mode
+
+In fractional mode a MASH 1-1-1 modulator in the logic, clocked by `fb`, moves the divider's modulus between N − 3 and N + 4 every cycle so that its mean is N.F, and the pump sinks a constant fifth of its current so that the reference leads `fb` by about 0.8 ns and only the up pulse varies. The band and pump code of a word come from the counts of the last calibration, with no new search.
+
+To set a word, write FRAC_LOW (address 5), then FRAC_HIGH (address 6), RATIO (address 1) and CTRL with bit 3 set (address 0). The low byte is held until the high byte is written, so the word changes once. N.F must lie from 14 up to but not including 28. A RATIO or FRAC write in fractional mode relocks from the stored counts, and lock is declared after four consecutive 64-cycle windows with exactly 64 feedback edges, so a relock takes about 1.4 to 1.6 µs. Clear CTRL bit 3 to return to integer mode. In the bring-up path (override strap set), write CTRL.frac no earlier than the sixth falling reference edge after release, because until the feedback side has taken its first word the modulator divides by 14. The registers, the modulator and the lock windows are described in `rtl/README.md`.
+
+| Figure | Bench | Source |
+|---|---|---|
+| Wrong feedback periods over every modulus 11 to 31 at the ring's top and near 3.5 GHz (`frac_divider_errors`) | vco, every corner | schematic |
+| Reference spur with the offset sink on near 7 GHz (`frac_spur_ref_dbc`) | pump, tt | schematic |
+| Worst relock, smallest margin and largest fractional spur over the test words near 7 and 3.5 GHz (`frac_relock_us`, `frac_pm_deg`, `frac_spur_dbc`) | model, every corner | model with the fitted charge curve |
+| Settling of the fractional loop run at N.F = 27.37 against the model (`frac_settling_error_pct`) | frac, tt | model against schematic |
+
+These are rows of the project's own configuration, with the targets of the plan, and the table above gives their figures in the run it names. The test words are RATIO 27 and 14 with fractions 2⁻¹⁶, 2⁻⁸, 1/4, 1/2 and 0.37. The spread spectrum of the plan and the fractional jitter estimate are not built yet, and `signoff/pending` lists them.
+
 ## Benches
 
-The vco bench measures every band at both ends of the control range and checks the dividers at ratios 15, 27 and 28 with band 0 where the pump stops rising. That point is measured too, with up held at code 31 on the wide filter, the follower and the ring's gates, and it lies within 1.1 mV of the supply at every corner. There band 0 runs at 12.92, 9.65 and 16.68 GHz at tt, slow and fast (vco bench, schematic), and the fit gives the model's dividers its own band 0 at the same point as their limit.
+The vco bench measures every band at both ends of the control range, then runs the prescaler and counter over two seeded sequences that take every modulus from 11 to 31, with 31, 11 and 31 back to back and P and S stepped on each falling fb edge by a stand-in for the modulator. One runs with band 0 where the pump stops rising, with ratios 15, 27 and 28 each held for three periods, and one near 3.5 GHz. `divider_errors` counts the wrong periods at those ratios once their straps are static, and `frac_divider_errors` every wrong period after the two that start the counter. That point is measured too, with up held at code 31 on the wide filter, the follower and the ring's gates, and it lies within 1.1 mV of the supply at every corner. There band 0 runs at 12.92, 9.65 and 16.68 GHz at tt, slow and fast (vco bench, schematic), and the fit gives the model's dividers its own band 0 at the same point as their limit.
 
 The loop bench starts the transistor run from the band and DAC code that calibration on the fitted model gives for ratio 28, with the filter and the follower's copy of the held C1 preset at the control voltage and the logic in reset. The run pauses after 16 ns, once vctrl has recovered from the ring's start, predicts the next feedback edges from the last two, and writes the reference into its source with its first rising edge 200 ps ahead of the first predicted edge that leaves room for the release a quarter period earlier. The model runs from the same preset and the measured first phase error, and the bench compares the phase error of every reference cycle.
 
@@ -57,11 +72,15 @@ The model bench fits every block at the corner and at the temperature and supply
 
 The pump bench holds every filter capacitor at the control voltage and finds, for each seed, code and control voltage, the feedback offset at which the charge into the filter over a whole reference period is zero, so that the leakage of the pump and filter counts (at 125 °C at the slow corner). The spur case puts the ring on the free filter at the lock point near 7 GHz, with the worst code-31 seed, and fits the 250 MHz ripple of vctrl with a quadratic drift over three reference cycles. The same fit at 375 and 625 MHz, where the run holds nothing, gives the run's numerical floor, which the bench prints beside the spur. In the signoff run of commit 29ba1e8 the ripple is 0.131, 0.193 and 0.078 µV at tt, slow and fast, one to four times the floors of 0.072, 0.099 and 0.021 µV, which puts the spur at −105.5, −104.8 and −109.1 dBc (pump bench, schematic). The spur figure is the larger of the ripple and the floor. With the ripple within a few times the floor it places the spur near −105 dBc at a noiseless lock point, and it is not a bound.
 
+At tt the pump bench also runs the spur case with the offset sink on, at the band and code that calibration on the fitted model gives ratio 28. It first finds the feedback offset at which the held filter takes no charge (about 0.78 ns), then fits the 250 MHz ripple of vctrl as for the integer spur.
+
+The frac bench runs the whole loop on transistors for 40 reference cycles at N.F = 27.37 from the override entry, with the band and code that the logic chooses for that word on the calibrated model. FRAC_LOW, FRAC_HIGH and CTRL.frac are written on the register bus at falling edges 2, 3 and 6, so the word crosses to the feedback side in one transfer and the moduli vary from cycle 15. The model runs the same writes from the same preset, and the bench compares the phase error of every cycle as the loop bench does. Fractional lock needs four 64-cycle windows, so neither run declares lock within the 40 cycles.
+
 The duty bench walks the ten seeds through each frequency and input duty in one transient and reads the duty only after three successive windows agree within 0.1%. After the last seed of each 7 GHz run it adds nine 1 mV tones from 25 to 475 MHz in series with the corrector's steering gates and reads the duty loop's phase margin from the loop gain across that source.
 
 The jitter bench fits the model at tt, calibrates it as the loop bench does and takes the band and DAC code that calibration gives ratio 28. It finds the control voltage for 7 GHz in that band on transistors, takes the ring's impulse sensitivity from 28 charge kicks in one transient, and the noise of the ring devices from `.noise` with the ring held at 16 points of its cycle. It adds the pump's noise over its reset pulse and the noise of the filter from `.noise` at the lock point, and shapes each by the loop's transfer functions (`model/loop.py`). The kit's model cards carry no flicker parameters, so the ring's flicker noise is the BSIM-CMG default and not calibrated to the kit. The reference, the dividers, the PFD's timing noise and the supply are left out of the estimate.
 
-The loop logic goes through the stock OpenROAD flow on the asap7 platform by one script, `flow/run.sh` (`make flow`, or the flow bench). It is synthesised at the slow corner and repaired against the slow and fast corners, and `flow/constraint.sdc` (in ps) sets a 5% derate, the 4 ns reference with every register on its falling edge, and `fb` at 750 ps, faster than the 1.19 GHz that the ring's top at the fast corner gives at ratio 14. The flow bench also prints the routed logic's power from the flow's power report at the typical library corner (0.70 V, 25 °C), with the constraint's clocks and OpenSTA's default activity, and the datasheet lists it beside the analog power. The flow's `make lvs` fails as installed, so the script stops at the flow's finish step and the layout is not compared with the netlist. Nothing that the flow writes is committed.
+The loop logic goes through the stock OpenROAD flow on the asap7 platform by one script, `flow/run.sh` (`make flow`, or the flow bench). It is synthesised at the slow corner and repaired against the slow and fast corners, and `flow/constraint.sdc` (in ps) sets a 5% derate, the 4 ns reference with every register on its falling edge, and `fb` at 640 ps, faster than the 1.52 GHz that the ring's top at the fast corner (16.68 GHz) gives at modulus 11. P and S, launched on fb's falling edge, must settle within 480 ps of it, the eight ring periods at the top before fb rises again at modulus 11. The flow bench also prints the routed logic's power from the flow's power report at the typical library corner (0.70 V, 25 °C), with the constraint's clocks and OpenSTA's default activity, and the datasheet lists it beside the analog power. The flow's `make lvs` fails as installed, so the script stops at the flow's finish step and the layout is not compared with the netlist. Nothing that the flow writes is committed.
 
 ## Faults
 
