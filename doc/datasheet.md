@@ -11,7 +11,7 @@ This is a pre-layout design. Each figure below says whether it comes from a sche
 | Supply | 0.7 V ± 5% |
 | Junction temperature | −40 to 125 °C |
 | Reference | 250 MHz, square, through a 1 kΩ source resistance in the benches |
-| Ratio | 14 to 28 (N = 2P + S) |
+| Ratio | 14 to 28 (N = 2P + S), or in fractional mode N.F = RATIO + FRAC/65536 from 14 up to but not including 28 |
 | Spine load | 20 fF |
 
 The corners are typical (tt, 0.70 V, 25 °C), slow (ss, 0.665 V, 125 °C, resistors +20%, capacitors +10%) and fast (ff, 0.735 V, −40 °C, resistors −20%, capacitors −10%).
@@ -29,9 +29,10 @@ The analog core is `.subckt pll` in `spice/pll.sp`. The loop logic (`rtl/`) driv
 | `spine` | out | Corrected clock to the spine |
 | `b4` to `b0` | in | Band code, 0 is the fastest band |
 | `d4` to `d0` | in | Pump DAC code, ICP = Iu (2.82 + code) |
-| `p3` to `p0`, `s0` | in | Divider setting, N = 2P + S |
+| `p3` to `p0`, `s0` | in | Divider setting, N = 2P + S, changed on fb's falling edge in fractional mode |
 | `m1`, `m0` | in | PFD mode: 00 off, 01 normal, 10 up held, 11 down held |
 | `wide`, `preset`, `trim` | in | Filter state |
+| `frac` | in | Pump offset sink, high in fractional mode: a down current of a fifth of ICP, so that in lock the reference leads `fb` by about 0.8 ns |
 | `tap1`, `tap0` | in | Follower input: 00 the junction of R and R2a, 01 3/7, 10 1/2, 11 4/7 of the supply |
 | `vdd`, `vss` | supply | 0.7 V and ground |
 
@@ -44,6 +45,8 @@ Hold `rst_n` low over at least one falling reference edge with the straps set, a
 After release the logic waits 2 µs for the bias, then calibrates ratios 14 to 28 in turn. For each ratio it holds the control voltage at half the supply, finds the band by a binary search over 256-cycle counts of `fb` and keeps the neighbouring band if its count is nearer 256, and then trims the pump: it holds the pump up and then down at code 8 with the C1 side of R at half the supply, counts `fb` over 1024 cycles each way, and stores the code that brings the difference to its typical value. A whole pass takes 209.7 µs at tt (model). STATUS.calibrated then rises, and the loop acquires the ratio in RATIO: it loads the stored codes, presets the control voltage for 100 ns, releases into the wide filter and switches to the lock filter when the detector declares lock.
 
 Write RATIO to change the frequency. The loop relocks from the stored codes. A ratio that no band reaches, or that does not lock within 4 µs and again after one band re-search, is marked failed: STATUS.failed is set and the pump is held off until you write another ratio. Write CTRL.recalibrate after a large change of supply or temperature if you want the codes taken again, and clear CTRL.enable to stop the loop.
+
+In fractional mode the loop runs at N.F = RATIO + FRAC/65536, a step of 3.8 kHz at the output. Write FRAC_LOW (address 5), FRAC_HIGH (address 6) and RATIO, then set CTRL bit 3. The low byte is held until the high byte is written, so the word changes once. The logic takes the band whose count at the tap in the last calibration is nearest the word's target, interpolating bands that were not counted, and scales the trimmed pump code of that band's ratio by N.F over the ratio. A RATIO or FRAC write relocks from those stored counts with no new search. A MASH 1-1-1 modulator on `fb` moves the divider's modulus between N − 3 and N + 4, and lock is declared after four consecutive 64-cycle windows with exactly 64 feedback edges. A word that does not lock before the Acquire timer runs out sets STATUS.failed and turns the pump off until you write another word. The registers are listed in `rtl/README.md`.
 
 With the override strap set, the logic enters Acquire at once with the strapped RATIO, BAND and DAC codes in the wide filter, with no wait and no preset. This is the bring-up path and the way the transistor loop run starts.
 
