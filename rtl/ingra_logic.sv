@@ -47,6 +47,8 @@ module ingra_logic
   logic [15:0] fraction;
   logic [3:0] modulated_p;
   logic modulated_s0;
+  logic [4:0] divider_integer;
+  logic divider_modulated;
 
   // Registers
   ingra_registers registers (
@@ -161,10 +163,15 @@ module ingra_logic
   assign strap_ratio_clamped = clamp_ratio(strap_ratio);
   assign straps_selected = !rst_n || straps_loading;
 
+  // Put the modulator's P and S one multiplexer from the ports
+  // Their settling after the falling fb edge is the tightest path in the fb
+  // domain, so the strap and integer choices are made ahead of it.
+  assign divider_integer   = straps_selected ? strap_ratio_clamped : ratio_in_use;
+  assign divider_modulated = !straps_selected && modulate;
+
   assign band          = straps_selected ? strap_band : band_code;
   assign dac           = straps_selected ? strap_dac : dac_code;
-  assign {p, s0}       = straps_selected ? strap_ratio_clamped
-                         : modulate ? {modulated_p, modulated_s0} : ratio_in_use;
+  assign {p, s0}       = divider_modulated ? {modulated_p, modulated_s0} : divider_integer;
   assign {wide, preset, trim, tap1, tap0, m1, m0}
                        = straps_selected ? 7'b1000000 : settings;
   assign frac          = !straps_selected && frac_setting;

@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic runs on the 250 MHz reference clock and is written in synthesisable SystemVerilog. After reset it waits for the bias, calibrates the band and the pump current of every ratio from 14 to 28, and then acquires the ratio in RATIO from the stored codes. Software only writes the ratio. Every register in the reference domain is clocked by the falling edge of `ref`, half a period away from the pump pulses, so every output to the analog blocks changes on a falling reference edge only. The only other clock is `fb`, whose rising edges are counted by the lock detector and whose falling edges step the fractional modulator. An active-low `rst_n` resets every register asynchronously to a constant.
+The loop logic runs on the 250 MHz reference clock and is written in synthesisable SystemVerilog. After reset it waits for the bias, calibrates the band and the pump current of every ratio from 14 to 28, and then acquires the ratio in RATIO from the stored codes. Software only writes the ratio. Every register in the reference domain is clocked by the falling edge of `ref`, half a period away from the pump pulses, so every output to the analog blocks changes on a falling reference edge only. The only other clock is `fb`, whose rising edges are counted by the lock detector and whose falling edges step the fractional modulator. An active-low `rst_n` resets the registers asynchronously to constants (see "Reset and straps").
 
 | Module | File | Function |
 |---|---|---|
@@ -194,14 +194,14 @@ In integer mode the modulator holds its state, and `p` and `s0` come from the re
 
 ### Band and pump code of a word
 
-Each band count of a search is kept as count × N, the ring frequency at the tap in units of f_ref/256, for every band counted; a new pass clears them. When a word enters Preset, `fraction_bands` derives its codes, one step an edge:
+Each band count of a search is kept as count × N, the ring frequency at the tap in units of f_ref/256, for every band counted; a new pass clears them. An entry is 14 bits wide and saturates at 16383. A search counts band 16 first and then only bands within 1.5 times of its target, so no entry reaches that unless band 16 runs above 16 GHz at the tap. When a word enters Preset, `fraction_bands` derives its codes, one step an edge:
 
 1. It scans the 32 bands for the last counted band at or above the target 256·N.F and the first counted band after it below the target.
 2. Between the two it interpolates linearly in the code and takes the band nearest the target. Where only one side was counted, it takes that end band, and the word fails at once if the count is more than 77/256 (30%) from the target, the limit of a search.
 3. It takes the ratio stored on that band, not marked failed, that lies nearest N.F, or the ratio nearest N.F when none is stored on the band.
-4. It scales that ratio's trimmed code c to round((2.82 + c)·N.F/r − 2.82), clamped to 0 to 31, with a seven-step division.
+4. It scales that ratio's trimmed code c to round((2.82 + c)·N.F/r − 2.82), clamped to 0 to 31. The product (2.82 + c)·N.F is formed by shift and add over twelve edges, and a seven-step division follows.
 
-This takes about 55 to 90 edges, and the 25 edges of the preset follow. RATIO 28 in fractional mode fails at once, because N.F must stay below 28.
+This takes about 67 to 102 edges, and the 25 edges of the preset follow. RATIO 28 in fractional mode fails at once, because N.F must stay below 28.
 
 | Action in fractional mode | Effect |
 |---|---|
@@ -220,7 +220,7 @@ Setting override by a CTRL write enters Acquire on the write edge with the codes
 
 ## Reset and straps
 
-Every register resets asynchronously to a constant. While `rst_n` is low, a multiplexer drives the outputs from the straps (`band`, `dac`, and `p`, `s0` from the clamped ratio) or from fixed values (the Start settings, `locked` 0, `bus_read_data` 0). `rst_n` drives the select directly, so every output is known from the assertion of reset, before any edge and whatever the registers hold. The registers copy the straps on edge 1, and a flag set by reset keeps the multiplexer on the straps up to that edge, so release makes no step on any output. The straps must therefore be stable from reset to edge 1.
+Every register resets asynchronously to a constant, except the tap counts of `fraction_bands` and the working values of its derivation. Each of these is read only under a flag that resets (the band's counted bit, or the derivation's step), so they need no reset, and ASAP7 maps them to plain falling-edge flip-flops. While `rst_n` is low, a multiplexer drives the outputs from the straps (`band`, `dac`, and `p`, `s0` from the clamped ratio) or from fixed values (the Start settings, `locked` 0, `bus_read_data` 0). `rst_n` drives the select directly, so every output is known from the assertion of reset, before any edge and whatever the registers hold. The registers copy the straps on edge 1, and a flag set by reset keeps the multiplexer on the straps up to that edge, so release makes no step on any output. The straps must therefore be stable from reset to edge 1.
 
 Hold `rst_n` low over at least one falling reference edge, or assert it with an edge that the simulator sees, so that every register is reset before release. Release `rst_n` at least a few hundred picoseconds away from a falling reference edge, because the reset recovery of every register sees it there.
 
@@ -345,9 +345,9 @@ In fractional mode the stand-in divides each fb cycle by the modulus on `p` and 
 
 | Fractional case | Result |
 |---|---|
-| Cold start, FRAC 24248 and CTRL.frac written in Start, RATIO 21 | Pass as in integer mode, preset of 83 edges, band 16 and DAC 16 as modelled, lock 258 edges after release, held 2000 edges, STATUS 33; SSC written 15 reads 10 |
-| Six word writes in lock (FRAC alone and with RATIO, N.F from 14.55 to 28.00 less one LSB) | Every relock from stored data with no search, slowest 533 edges (2.13 µs) after the last write |
-| Fractional to integer and back at RATIO 22 | Integer preset with the table entry and lock 179 edges after the write with `frac` low; fractional lock 450 edges after release with `frac` high |
+| Cold start, FRAC 24248 and CTRL.frac written in Start, RATIO 21 | Pass as in integer mode, preset of 95 edges, band 16 and DAC 16 as modelled, lock 386 edges after release, held 2000 edges, STATUS 33; SSC written 15 reads 10 |
+| Six word writes in lock (FRAC alone and with RATIO, N.F from 14.55 to 28.00 less one LSB) | Every relock from stored data with no search, slowest 545 edges (2.18 µs) after the last write |
+| Fractional to integer and back at RATIO 22 | Integer preset with the table entry and lock 179 edges after the write with `frac` low; fractional lock 258 edges after release with `frac` high |
 | N.F 20.5 with the loop 0.5% fast | No lock declared, Failed 1000 edges after the write with STATUS 96 and the pump and sink off, held 2000 edges; the same word locks once in reach |
 | Reset in a fractional acquisition at N.F 25.02 | Straps on the outputs at once, CTRL 01 and FRAC 0 after release, a new pass and integer lock at ratio 21 |
 | Slow stand-in, N.F 25.5 and 26.92 | 25.5 takes band 0, the end of the array, and locks; 26.92 lies beyond the 30% limit of band 0 and fails at once with STATUS 96; RATIO 28 in fractional mode fails |
