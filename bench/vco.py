@@ -74,7 +74,8 @@ def frac_divider_check(setup, stem, band, control, f_ring, seed, held=()):
     A stand-in for the modulator steps the straps on each falling fb edge, so
     the sequence follows the counter's own edges whatever the ring's exact
     frequency, and the run stops once the last modulus has had its period.
-    f_ring, the ring's frequency there, sets the time step and bounds the run.
+    f_ring, the ring's frequency there, sets the time step, the stand-in's
+    launch delay and bounds the run.
     Returns the wrong periods after the start, every period as
     measure.modulus_periods gives it, and the ring's frequency over the run.
     """
@@ -82,7 +83,7 @@ def frac_divider_check(setup, stem, band, control, f_ring, seed, held=()):
     states = f"{stem}.states"
     (setup.folder / states).write_text(oscillator.modulator_states(moduli))
     stop = START + (sum(moduli) + 2 * oscillator.MODULUS_HIGH) / (RUN_MARGIN * f_ring)
-    fixture = oscillator.fixture(setup, band, control, states=states)
+    fixture = oscillator.fixture(setup, band, control, states=states, f_ring=f_ring)
     steps = sorted({min(cap, 1 / (DIVIDER_STEPS * f_ring)) for cap in FRAC_MAX_STEPS}, reverse=True)
     for attempt, step in enumerate(steps):
         deck = (f"vco moduli {stem}\n{fixture}.control\n"

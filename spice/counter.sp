@@ -80,12 +80,14 @@ Nsecond_flag_invert_n second_flag second_flag_n vss vss nmos_lvt l=20n nfin=1 $ 
 Nsecond_clock_p second_clock second_toggle vdd vdd pmos_lvt l=20n nfin=1 $ clocks the third cell, minimum
 Nsecond_clock_n second_clock second_toggle vss vss nmos_lvt l=20n nfin=1 $ clocks the third cell, minimum
 
-* form third toggle, nor(toggle, p2 and modulus)
+* form third toggle, nor(toggle and join, p2 and modulus)
 Nthird_toggle_self_p third_toggle_stack_a third_toggle vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_join_p third_toggle_stack_a join vdd vdd pmos_lvt l=20n nfin=1 $ loads not p2 while forced, minimum
 Nthird_toggle_bit_p third_toggle_stack_b p2 third_toggle_stack_a vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 Nthird_toggle_flag_p third_toggle_stack_b second_modulus third_toggle_stack_a vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 Nthird_toggle_clock_p third_toggle_next second_clock third_toggle_stack_b vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
-Nthird_toggle_self_n third_toggle_next third_toggle vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_self_n third_toggle_next third_toggle third_toggle_self_low vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_toggle_join_n third_toggle_self_low join vss vss nmos_lvt l=20n nfin=1 $ loads not p2 while forced, minimum
 Nthird_toggle_bit_n third_toggle_next p2 third_toggle_low vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 Nthird_toggle_flag_n third_toggle_low second_modulus vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 
@@ -97,10 +99,12 @@ Nthird_toggle_output_p third_toggle third_toggle_pre vdd vdd pmos_lvt l=20n nfin
 Nthird_toggle_clock_n third_toggle second_clock third_toggle_tail vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 Nthird_toggle_output_n third_toggle_tail third_toggle_pre vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 
-* latch third flag, the delayed toggle
+* latch third flag, the delayed toggle and join
 Nthird_flag_toggle_p third_flag_stack third_toggle vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_join_p third_flag_stack join vdd vdd pmos_lvt l=20n nfin=1 $ flag low while forced, minimum
 Nthird_flag_clock_p third_flag_next second_clock third_flag_stack vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
-Nthird_flag_toggle_n third_flag_next third_toggle vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_toggle_n third_flag_next third_toggle third_flag_low vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
+Nthird_flag_join_n third_flag_low join vss vss nmos_lvt l=20n nfin=1 $ flag low while forced, minimum
 Nthird_flag_precharge_p third_flag_pre second_clock vdd vdd pmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 Nthird_flag_evaluate_n third_flag_pre third_flag_next third_flag_foot vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
 Nthird_flag_foot_n third_flag_foot second_clock vss vss nmos_lvt l=20n nfin=1 $ eighth of the ring rate, minimum
@@ -110,8 +114,8 @@ Nthird_flag_output_n third_flag_tail third_flag_pre vss vss nmos_lvt l=20n nfin=
 
 * Hold p3 from fb's rising edge to the next. Through the second cell's
 * modulus p3 acts on every edge of the cycle, so a p3 launched on fb's falling
-* edge would change the cycle already under way. The other straps are read at
-* one edge each, after that launch and no later than fb's next fall.
+* edge would change the cycle already under way. With the hold and the force
+* on the third toggle below, every strap need only settle before fb rises.
 * The flop is static because fb stays low for up to nine nanoseconds.
 Np3_master_pass_n p3_master first_flag_n p3 vss nmos_lvt l=20n nfin=1 $ opens while fb is low, minimum
 Np3_master_pass_p p3_master first_flag p3 vdd pmos_lvt l=20n nfin=1 $ opens while fb is low, minimum
@@ -136,6 +140,28 @@ Nmodulus_flag_p second_modulus third_flag_n vdd vdd pmos_lvt l=20n nfin=1 $ stat
 Nmodulus_bit_p second_modulus p3_held vdd vdd pmos_lvt l=20n nfin=1 $ static between flags, minimum
 Nmodulus_flag_n second_modulus third_flag_n modulus_low vss nmos_lvt l=20n nfin=1 $ static between flags, minimum
 Nmodulus_bit_n modulus_low p3_held vss vss nmos_lvt l=20n nfin=1 $ static between flags, minimum
+
+* Latch the held p3 while the third cell's clock is low, as join. The third
+* cell rejoins the chain only while its output stage is off, so a late p2
+* written by the force below is never fought when the force lets go.
+Njoin_pass_n join second_toggle p3_held vss nmos_lvt l=20n nfin=1 $ opens while second_clock is low, minimum
+Njoin_pass_p join second_clock p3_held vdd pmos_lvt l=20n nfin=1 $ opens while second_clock is low, minimum
+Njoin_invert_p join_n join vdd vdd pmos_lvt l=20n nfin=1 $ keeper and force gate, minimum
+Njoin_invert_n join_n join vss vss nmos_lvt l=20n nfin=1 $ keeper and force gate, minimum
+Njoin_keep_p join_keep_high join_n vdd vdd pmos_lvt l=20n nfin=1 $ keeper while second_clock is high, minimum
+Njoin_keep_clock_p join second_toggle join_keep_high vdd pmos_lvt l=20n nfin=1 $ keeper while second_clock is high, minimum
+Njoin_keep_clock_n join second_clock join_keep_low vss nmos_lvt l=20n nfin=1 $ keeper while second_clock is high, minimum
+Njoin_keep_n join_keep_low join_n vss vss nmos_lvt l=20n nfin=1 $ keeper while second_clock is high, minimum
+
+* Force the third toggle to not p2 while join is low. The cell is out of the
+* chain then, and it must rejoin at fb's rise in the state that p2 sets. A
+* clocked load of p2 would need p2 two prescaler periods after fb falls; the
+* force follows p2 up to the rise. Its pull-up must beat the cell's pull-down
+* while second_clock is still high after a late fall of p2.
+Nforce_join_p force_high join vdd vdd pmos_lvt l=20n nfin=2 $ beats the output stage's two-high nMOS stack
+Nforce_bit_p third_toggle p2 force_high vdd pmos_lvt l=20n nfin=2 $ beats the output stage's two-high nMOS stack
+Nforce_bit_n third_toggle p2 force_low vss nmos_lvt l=20n nfin=2 $ matches the pull-up
+Nforce_join_n force_low join_n vss vss nmos_lvt l=20n nfin=2 $ matches the pull-up
 
 * gate the prescaler swallow with s0
 Ns0_invert_p s0_n s0 vdd vdd pmos_lvt l=20n nfin=1 $ static bit, minimum
@@ -208,6 +234,14 @@ Cw_p3_slave p3_slave vss {wire_cap}
 Cw_p3_held p3_held vss {wire_cap}
 Cw_p3_slave_keep_high p3_slave_keep_high vss {wire_cap}
 Cw_p3_slave_keep_low p3_slave_keep_low vss {wire_cap}
+Cw_third_toggle_self_low third_toggle_self_low vss {wire_cap}
+Cw_third_flag_low third_flag_low vss {wire_cap}
+Cw_join join vss {wire_cap}
+Cw_join_n join_n vss {wire_cap}
+Cw_join_keep_high join_keep_high vss {wire_cap}
+Cw_join_keep_low join_keep_low vss {wire_cap}
+Cw_force_high force_high vss {wire_cap}
+Cw_force_low force_low vss {wire_cap}
 Cw_s0_n s0_n vss {wire_cap}
 Cw_mc_stack mc_stack vss {wire_cap}
 .ends counter

@@ -98,9 +98,10 @@ def test_modulator_states_give_the_straps_of_each_modulus_and_raise_done_at_the_
 
 
 def test_fixture_with_states_drives_the_straps_from_fb(tmp_path):
-    body = oscillator.fixture(run(tmp_path), 0, 0.7, states="moduli.states")
+    body = oscillator.fixture(run(tmp_path), 0, 0.7, states="moduli.states", f_ring=10e9)
     assert "Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter" in body
     assert 'state_file="moduli.states"' in body
     assert "[fb 0] [fb_digital low_digital]" in body
     assert "[p0 p1 p2 p3 s0 done] modulator_drive" in body
+    assert "clk_delay=6.88e-10" in body
     assert not any(line.startswith(("Vp0", "Vs0")) for line in body.splitlines())

@@ -31,7 +31,7 @@ MODULUS_LOW = 11
 MODULUS_HIGH = 31
 LEAD_IN = 2
 HOLD = 3
-LAUNCH_DELAY = 20e-12
+LAUNCH_PERIODS = 7
 LAUNCH_EDGE = 20e-12
 SAMPLE_DELAY = 1e-12
 
@@ -84,8 +84,13 @@ def modulator_states(moduli):
     return "\n".join(lines) + "\n"
 
 
-def modulator(setup, states):
-    """Straps driven from a state file, one step on each falling fb edge, as the modulator launches P and S.
+def launch_delay(f_ring):
+    """Delay of the stand-in's step after fb falls, so that the straps cross half the supply LAUNCH_PERIODS ring periods later."""
+    return LAUNCH_PERIODS / f_ring - 2 * SAMPLE_DELAY - LAUNCH_EDGE / 2
+
+
+def modulator(setup, states, delay):
+    """Straps driven from a state file, one step delay after each falling fb edge, as the modulator launches P and S.
 
     done rises one falling fb edge after the last modulus has had its period.
     """
@@ -98,11 +103,12 @@ def modulator(setup, states):
             f".model modulator_invert d_inverter(rise_delay={SAMPLE_DELAY:g} fall_delay={SAMPLE_DELAY:g})",
             "",
             "* step the moduli on falling fb edges",
-            "* Launch 20 ps after the edge with 20 ps edges, about a small flip-flop of the kit",
-            "* driving the straps. The counter must not need the old modulus after fb falls.",
+            "* Launch late, one ring period before fb rises again at modulus 11. The logic's",
+            "* straps are timed to settle within eight ring periods of the fall, and the",
+            "* counter must divide right with straps that arrive that late.",
             "Amodulator_step [low_digital] fb_fall low_digital "
             "[p0_digital p1_digital p2_digital p3_digital s0_digital done_digital] modulator_step",
-            f".model modulator_step d_state(clk_delay={LAUNCH_DELAY:g} reset_delay={LAUNCH_DELAY:g} "
+            f".model modulator_step d_state(clk_delay={delay:.4g} reset_delay={delay:.4g} "
             f'state_file="{states}" reset_state=0)',
             "Amodulator_drive [p0_digital p1_digital p2_digital p3_digital s0_digital done_digital] "
             "[p0 p1 p2 p3 s0 done] modulator_drive",
@@ -110,15 +116,15 @@ def modulator(setup, states):
             f"t_rise={LAUNCH_EDGE:g} t_fall={LAUNCH_EDGE:g})"]
 
 
-def fixture(setup, band, control, prescaler=True, ring_supply=False, states=None):
+def fixture(setup, band, control, prescaler=True, ring_supply=False, states=None, f_ring=None):
     """Deck body: the ring loaded by the buffer and the prescaler, and the counter when states are given.
 
     Without states the prescaler divides by 2 into a load like the counter's clock input.
     Without the prescaler, div carries a capacitor like the prescaler's clock input, which
     the ring itself does not see. With states, the modulator stand-in steps the straps
-    through that state file on each falling fb edge. With ring_supply the ring alone draws
-    from its own source, Vring_supply on ring_vdd, so that its power can be read. The ring
-    starts from its preset.
+    through that state file LAUNCH_PERIODS periods of f_ring after each falling fb edge.
+    With ring_supply the ring alone draws from its own source, Vring_supply on ring_vdd,
+    so that its power can be read. The ring starts from its preset.
     """
     lines = [setup.includes(), ".option method=trap", "Vsupply vdd 0 {vdd}"]
     if ring_supply:
@@ -139,7 +145,7 @@ def fixture(setup, band, control, prescaler=True, ring_supply=False, states=None
         nets += ["mc", "prescaled"]
     else:
         lines += ["Xprescaler div mc prescaled vdd 0 prescaler"]
-        lines += modulator(setup, states)
+        lines += modulator(setup, states, launch_delay(f_ring))
         lines += ["Xcounter prescaled p0 p1 p2 p3 s0 mc fb vdd 0 counter",
                   "* load fb as the pfd input does",
                   "Cfb_load fb 0 {0.5f*cap_scale}"]
