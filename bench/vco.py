@@ -22,8 +22,10 @@ CENTRE = 0.35
 
 # Cap the step at 4 ps near 3.5 GHz, where 50 steps a ring period would be
 # 5.7 ps: at 5.8 ps the run stopped on too small a time step at a divider
-# edge. A run that stops so is repeated once at 2.5 ps.
-FRAC_MAX_STEPS = [4e-12, 2.5e-12]
+# edge. A run that stops so is repeated at 3 ps, then at 2.5 ps. With the
+# late strap launch the fast corner's run stopped so at 4, 2.5 and 2 ps, each
+# time at a strap step, and ran through at 3 ps.
+FRAC_MAX_STEPS = [4e-12, 3e-12, 2.5e-12]
 
 
 def plot(table, corner, path):
