@@ -217,7 +217,7 @@ The plan then gained a fractional-N mode with spread spectrum, which the specifi
    * - 26
      - The counter samples s0 and p0 while fb is high, two to three ring periods, and no window fixed in nanoseconds fits both 3.5 GHz and the ring's top. A modulus that lands while fb is high divides one cycle by 2P[n] + S[n+1].
      - Serious
-     - The modulator launches P and S on fb's falling edge. On transistors p3 still acted on the cycle under way, since the counter read it through a plain gate, so a static master-slave flop now holds p3 from fb's rising edge. The vco bench runs every modulus from 11 to 31 in seeded order, with 31, 11 and 31 back to back, at the ring's top and near 3.5 GHz, and counts every period after the two that start the counter. The SDC times fb at 640 ps (16.68 GHz over 11) and bounds P and S at 480 ps from fb's falling edge.
+     - The modulator launches P and S on fb's falling edge. On transistors p3 still acted on the cycle under way, since the counter read it through a plain gate, so a static master-slave flop now holds p3 from fb's rising edge, and while p3 is held low the third cell is forced to not p2, so every strap need only settle before fb rises again. The vco bench runs every modulus from 11 to 31 in seeded order, with 31, 11 and 31 back to back, at the ring's top and near 3.5 GHz, with the straps stepped seven ring periods after fb falls, and counts every period after the two that start the counter. The SDC times fb at 640 ps (16.68 GHz over 11) and bounds P and S at 480 ps from fb's falling edge.
      - Project row frac_divider_errors (vco bench, every corner): no wrong period at tt, slow and fast in development runs, where the old counter gave 14 at tt. Flow bench (rows slack_setup, slack_hold, route).
    * - 27
      - A 15% offset sink leaves 29 ps between the lead and the MASH excursion at 3.5 GHz, which a 5% current error uses up, so the down pulse would vary in the extreme cycles.

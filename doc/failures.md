@@ -251,3 +251,9 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **P and S bound and the fb tree.** A first bound of 420 ps on P and S failed by 102 ps after clock tree synthesis, because the fb tree adds 180 to 250 ps before the launching register. The bound is the 480 ps until fb rises again at modulus 11.
 
 **Path group named with a space.** OpenSTA read the group name "path delay" as two groups and returned every path. The flow's report script passes it as a one-element list.
+
+**p2 read while the third cell ran free.** After a modulus-11 cycle the counter's third cell runs free while the held p3 is low, and a late p2 shifted its phase when it rejoined the chain. At tt with a 5 GHz clock, straps launched 1000 ps after fb fell gave a wrong period after every 11, so p2 had to settle within four ring periods, 240 ps at the fast corner's top, where the routed logic gives up to 427 ps. While p3 is held low the third cell is now forced to not p2, so every strap need only settle before fb rises again. The vco bench's stand-in launches the straps seven ring periods after fb falls, close to that bound.
+
+**Thirteen bits did not hold a tap count.** The tap counts were to be narrowed to 13 bits, but count × N reads about 8400 for band 8 in ratio 28's search at tt and would reach 17080 for band 0 at fast. A search counts band 16 and then only bands within 1.5 times its target, so the table keeps 14 bits and saturates.
+
+**A smaller logic did not route faster.** Cutting the fractional logic from 13769 to 11167 cells (the tap table without reset, a shift-and-add product, a narrower division) lowered its power from 12.8 to 4.1 mW, but detailed routing took 57 CPU minutes against 47, because it began with 1921 violations and needed five iterations to clear them. A try at 25% utilisation began with as many violations and was stopped.
