@@ -224,7 +224,7 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 
 **p3 acted on the cycle under way.** The counter read p3 through a plain gate into the second cell's modulus, so p3 acted on every edge of the cycle. With P and S launched on fb's falling edge, a change of p3 set the length of the cycle already running, and a seeded modulus sequence gave 14 wrong periods at tt (7 at 12.91 GHz, 7 at 3.43 GHz, vco bench, schematic). The integer divider check had hidden it, because it skipped the first period after each ratio change. A static master-slave flop now holds p3 from fb's rising edge, every period after the two that start the counter is checked, and the sequence gives no wrong period at tt, slow and fast.
 
-**Time step near 3.5 GHz.** A step of 5.8 ps stopped ngspice with "timestep too small" at a divider edge in the sequence near 3.5 GHz. That run is capped at 4 ps and repeated once at 2.5 ps when it stops, which happens at fast.
+**Time step near 3.5 GHz.** A step of 5.8 ps stopped ngspice with "timestep too small" at a divider edge in the sequence near 3.5 GHz. That run is capped at 4 ps. With the straps launched seven ring periods after fb falls, the fast corner's run stopped at 4, 2.5 and 2 ps and ran through at 3 ps, so a stopped run is repeated at 3 ps and then at 2.5 ps. No cause was found in the circuit.
 
 **Steady sink current read as drift.** The pump bench checks that its operating point is steady from the mean current into the held filter over two halves of the nanosecond before the first edge. It moved each half's end to the nearest sample but divided by the nominal half, which turned the 13.4 µA sink into a 7% step and 56 ps of drift. The means are now taken over the exact halves.
 
