@@ -559,11 +559,12 @@ def spur_deck(setup, band, control, seed, offset, code=SPUR_CODE, frac=False):
         feedback += [(rise + offset, 0.0), (rise + offset + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
     presets = [f"v({node})={control:.5f}" for node in [*filter_nodes(setup), "mid", "hold"]]
     presets.append(oscillator.preset(setup, "xring"))
-    # The same 1 Tohm shunts as the cases: at fast and 0.32 V the internal
-    # nodes of the filter's open switches left the operating point singular.
+    # Shunt every node with 1 Tohm as the cases do, and go straight to gmin
+    # stepping, because at fast and 0.32 V the internal nodes of the filter's
+    # open switches leave the plain Newton operating point singular.
     lines = [f"pump bench spur, band {band}, code {code}, seed {seed}" + (", offset sink on" if frac else ""),
              setup.includes(),
-             ".option method=trap rshunt=1e12"]
+             ".option method=trap rshunt=1e12 noopiter"]
     lines += detector_lines(setup, reference, feedback, feedback, code, frac)
     lines += ["",
               "* ring on vctrl, loaded as in the vco bench"]

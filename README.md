@@ -53,14 +53,16 @@ In fractional mode a MASH 1-1-1 modulator in the logic, clocked by `fb`, moves t
 
 To set a word, write FRAC_LOW (address 5), then FRAC_HIGH (address 6), RATIO (address 1) and CTRL with bit 3 set (address 0). The low byte is held until the high byte is written, so the word changes once. N.F must lie from 14 up to but not including 28. A RATIO or FRAC write in fractional mode relocks from the stored counts, and lock is declared after four consecutive 64-cycle windows with exactly 64 feedback edges, so a relock takes about 1.4 to 1.6 µs. Clear CTRL bit 3 to return to integer mode. In the bring-up path (override strap set), write CTRL.frac no earlier than the sixth falling reference edge after release, because until the feedback side has taken its first word the modulator divides by 14. The registers, the modulator and the lock windows are described in `rtl/README.md`.
 
-| Figure | Bench | Source |
-|---|---|---|
-| Wrong feedback periods over every modulus 11 to 31 at the ring's top and near 3.5 GHz (`frac_divider_errors`) | vco, every corner | schematic |
-| Reference spur with the offset sink on near 7 GHz (`frac_spur_ref_dbc`) | pump, tt | schematic |
-| Worst relock, smallest margin and largest fractional spur over the test words near 7 and 3.5 GHz (`frac_relock_us`, `frac_pm_deg`, `frac_spur_dbc`) | model, every corner | model with the fitted charge curve |
-| Settling of the fractional loop run at N.F = 27.37 against the model (`frac_settling_error_pct`) | frac, tt | model against schematic |
+| Row | Target | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| Wrong feedback periods over every modulus 11 to 31 at the ring's top and near 3.5 GHz (`frac_divider_errors`) | 0 | 0 | 0 | 0 | schematic, vco bench |
+| Reference spur with the offset sink on near 7 GHz, at the calibrated code (`frac_spur_ref_dbc`) | ≤ −40 dBc | −41.49 dBc | | | schematic, pump bench |
+| Worst relock after a CTRL, FRAC or RATIO write over the test words (`frac_relock_us`) | ≤ 3 µs | 1.678 µs | 1.710 µs | 1.618 µs | model, model bench |
+| Smallest phase margin over the test words, both states (`frac_pm_deg`) | ≥ 40° | 49.72° | 47.72° | 49.31° | model, model bench |
+| Largest fractional spur over the test words near 7 and 3.5 GHz (`frac_spur_dbc`) | ≤ −40 dBc | −52.65 dBc | −57.45 dBc | −52.49 dBc | model with the fitted charge curve, model bench |
+| Settling of the fractional loop run at N.F = 27.37 against the model (`frac_settling_error_pct`) | ≤ 20% | 9.78% | | | model against schematic, frac bench |
 
-These are rows of the project's own configuration, with the targets of the plan, and the table above gives their figures in the run it names. The test words are RATIO 27 and 14 with fractions 2⁻¹⁶, 2⁻⁸, 1/4, 1/2 and 0.37. The spread spectrum of the plan and the fractional jitter estimate are not built yet, and `signoff/pending` lists them.
+These are rows of the project's own configuration, with the targets of the plan. The figures come from the `signoff run` of `.ci/run` on a clean clone of commit 294c63b with an empty HOME (2026-12-22), which ended SIGNOFF FAIL because the pump bench's spur deck lost its operating point at fast; that deck now goes straight to gmin stepping. The reference spur with the sink on clears its target by only 1.5 dB. The test words are RATIO 27 and 14 with fractions 2⁻¹⁶, 2⁻⁸, 1/4, 1/2 and 0.37. The spread spectrum of the plan and the fractional jitter estimate are not built yet, and `signoff/pending` lists them.
 
 ## Benches
 

@@ -257,3 +257,5 @@ The divider's own block bench (`bench/blocks/divider.sp`) was not run to the end
 **Thirteen bits did not hold a tap count.** The tap counts were to be narrowed to 13 bits, but count × N reads about 8400 for band 8 in ratio 28's search at tt and would reach 17080 for band 0 at fast. A search counts band 16 and then only bands within 1.5 times its target, so the table keeps 14 bits and saturates.
 
 **A smaller logic did not route faster.** Cutting the fractional logic from 13769 to 11167 cells (the tap table without reset, a shift-and-add product, a narrower division) lowered its power from 12.8 to 4.1 mW, but detailed routing took 57 CPU minutes against 47, because it began with 1921 violations and needed five iterations to clear them. A try at 25% utilisation began with as many violations and was stopped.
+
+**Spur deck at fast lost its operating point again.** With the sink's devices in the pump and the doubled C3 join switch, the spur deck's operating point at fast failed once more (singular matrix at the internal nodes of the filter's open switches, then gmin and source stepping failed), so the pump bench stopped at fast in the `signoff run` of commit 294c63b. The deck now skips the plain Newton operating point and goes straight to gmin stepping (`noopiter`), which converges with the same 1 TOhm shunts. The pump bench at fast then gave 16.85 ps and −111.7 dBc against a floor of −122.3 dBc, and at slow 19.18 ps and −106.9 dBc, as before (`python3 bench/pump.py`, schematic).
