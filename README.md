@@ -97,7 +97,7 @@ Four planted faults in `tests/faults/` check that the sign-off catches the slips
 
 ## CPU time
 
-CPU minutes of each bench in the `signoff run` of `.ci/run` on a clean clone of commit 29ba1e8 with an empty HOME (2026-12-21, SIGNOFF PASS), read from each bench's run folder, at tt, slow and fast: loop bench 20.0, 19.4 and 20.5, of which the transistor run took 18.5, 17.7 and 19.2; pump bench 9.1, 8.1 and 9.8; vco bench 4.8, 5.0 and 4.7, and 4.5 again at slow with doubled wire loads; duty bench 4.2, 4.9 and 4.1, and 4.2 at tt with doubled wire loads and 4.5 at fast with the passives at the slow end; model bench 2.9, 2.4 and 2.0, and 2.9 at slow and −40 °C and 2.8 at slow with doubled wire loads. The jitter bench took 2.8 at tt, the logic bench 1.3 and the flow bench 25.8, once each, and the three faults of a normal run 4.8 minutes of wall time. The whole `.ci/run` took 37 minutes and 179 CPU minutes, builds and tests included, against the plan's budget of 220. A machine with 2 cores therefore needs about 90 minutes, and the CPU time grows by a fifth to a third when more simulations than cores share a machine. The pending list `signoff/pending` names every figure that is not met yet, with the reason.
+CPU minutes printed by the benches in the `signoff run` of `.ci/run` on a clean clone of commit 294c63b with an empty HOME (2026-12-22), at tt, slow and fast, with eight simulations sharing the machine for most of the run: the loop bench's transistor run 23.2, 22.2 and 20.7; the frac bench's transistor run 21.0 at tt; the vco bench 13.0, 12.9 and 14.8; the pump bench's cases and spur runs 16.1 at tt (with the sink-on spur and its calibration) and 12.3 at slow. The pump bench stopped at fast in that run (see doc/failures.md); on its own after the fix it took 12.5 CPU minutes there. The jitter bench took 3.2 and the logic bench 2.3 at tt, and the flow bench 74 to 79 in the development runs of the fractional logic. The whole `.ci/run` took 80 minutes and 337 CPU minutes, builds and tests included, against the plan's budget of 220, which is not met: the fractional logic triples the flow's routing time, and the divider sequences double the vco bench. A machine with 2 cores would need more than its 120 minutes. The pending list `signoff/pending` names this and every figure that is not met yet, with the reason.
 
 ## Wire loads and crossings
 

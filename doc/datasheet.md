@@ -160,7 +160,7 @@ The figures below add what a user of the clock generator needs beyond the rows. 
 | Ring range, 0.25 to 0.45 V, all bands | 2.20 to 10.04 GHz | 1.64 to 7.83 GHz | 3.08 to 12.70 GHz | schematic, vco bench |
 | Largest band step within 3.5 to 7.0 GHz | 5.1% | 5.8% | 4.3% | schematic, vco bench |
 | Highest control voltage the pump reaches (code 31, up held) | 0.69993 V | 0.66301 V | 0.73499 V | schematic, vco bench |
-| Band 0 at that voltage, dividers checked at ratios 15, 27 and 28 | 12.92 GHz | 9.65 GHz | 16.68 GHz | schematic, vco bench |
+| Band 0 at that voltage, dividers checked over every modulus 11 to 31 | 12.92 GHz | 9.65 GHz | 16.68 GHz | schematic, vco bench |
 | Ring gain at 5.25 GHz | 16.1 GHz/V | | | schematic, ring block bench (`bench/blockrun bench/blocks/ring.sp tt`) |
 | Tuning room from the tap, worst band and tap, up and down | 22.3%, 25.8% | 18.4%, 23.0% | 24.9%, 27.8% | schematic, ring block bench at each corner |
 | Ring drift at 0.35 V: −40 °C, 125 °C, 0.665 V, 0.735 V | +3.3%, −0.6%, −3.0%, +2.8% | | | schematic, ring block bench at tt moved by CORNER_TEMP and CORNER_VDD |
@@ -169,7 +169,7 @@ The figures below add what a user of the clock generator needs beyond the rows. 
 | Bias current times R, −40 to 125 °C, largest over smallest | 1.0076 | 1.0084 | 1.0080 | schematic, `bench/blockrun bench/blocks/bias.sp C` |
 | PFD reset pulse | 25.5 ps | | | schematic, fit of the jitter bench |
 | Supply power at 7 GHz, all blocks | 1.36 mW | 1.08 mW | 2.03 mW | schematic, loop bench |
-| Routed logic power, constraint clocks, default activity | 0.50 mW | | | routed logic at the typical library corner, flow bench |
+| Routed logic power, constraint clocks (fb at 640 ps), default activity | 4.1 mW | | | routed logic at the typical library corner, flow bench in the `signoff run` of commit 294c63b (0.50 mW before the fractional logic) |
 | Static phase error, worst of ten seeds, codes 0 and 31, 0.25 to 0.45 V | 15.0 ps | 15.8 ps | 13.7 ps | schematic, pump bench |
 | Pump current at code 0 and code 31 | 5.10, 64.9 µA | 4.74, 55.3 µA | 6.33, 81.2 µA | schematic, pump bench |
 | 250 MHz ripple of vctrl at the lock point, and the run's numerical floor | 0.131, 0.072 µV | 0.193, 0.099 µV | 0.078, 0.021 µV | schematic, pump bench |
