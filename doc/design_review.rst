@@ -218,7 +218,7 @@ The plan then gained a fractional-N mode with spread spectrum, which the specifi
      - The counter samples s0 and p0 while fb is high, two to three ring periods, and no window fixed in nanoseconds fits both 3.5 GHz and the ring's top. A modulus that lands while fb is high divides one cycle by 2P[n] + S[n+1].
      - Serious
      - The modulator launches P and S on fb's falling edge. On transistors p3 still acted on the cycle under way, since the counter read it through a plain gate, so a static master-slave flop now holds p3 from fb's rising edge, and while p3 is held low the third cell is forced to not p2, so every strap need only settle before fb rises again. The vco bench runs every modulus from 11 to 31 in seeded order, with 31, 11 and 31 back to back, at the ring's top and near 3.5 GHz, with the straps stepped seven ring periods after fb falls, and counts every period after the two that start the counter. The SDC times fb at 640 ps (16.68 GHz over 11) and bounds P and S at 480 ps from fb's falling edge.
-     - Project row frac_divider_errors (vco bench, every corner): no wrong period at tt, slow and fast in development runs, where the old counter gave 14 at tt. Flow bench (rows slack_setup, slack_hold, route).
+     - Project row frac_divider_errors (vco bench, every corner): no wrong period at tt, slow and fast in the ``signoff run`` of commit 294c63b, where the old counter gave 14 at tt. Flow bench (rows slack_setup, slack_hold, route): fb's setup slack is 11.5 ps in that run, a thin margin, made of about 190 ps of clock insertion, the modulus register and the output mux.
    * - 27
      - A 15% offset sink leaves 29 ps between the lead and the MASH excursion at 3.5 GHz, which a 5% current error uses up, so the down pulse would vary in the extreme cycles.
      - Serious
@@ -233,7 +233,7 @@ The plan then gained a fractional-N mode with spread spectrum, which the specifi
      - With C3 raised for jitter and its join switch left small, the switch's zero fell below the reference, and the reference spur with the sink on would miss −40 dBc.
      - Moderate
      - The held C3's join switch is 176 fins (125 Ω, zero near 450 MHz) and its hold switch 44. The pump bench judges the spur with the sink on at the band and code that calibration gives ratio 28, the loop's point near 7 GHz. At code 31, which the trim never sets there, it reads −36.4 dBc with the earlier 88-fin switch.
-     - Project row frac_spur_ref (pump bench, tt): −41.5 dBc at code 18 in a development run, 1.5 dB inside the limit, which is a thin margin. A larger switch gains at most another 0.5 dB, so more margin needs a larger R3·C3 or less ripple from the sink.
+     - Project row frac_spur_ref (pump bench, tt): −41.49 dBc at code 18 in the ``signoff run`` of commit 294c63b, 1.5 dB inside the limit, which is a thin margin. A larger switch gains at most another 0.5 dB, so more margin needs a larger R3·C3 or less ripple from the sink.
    * - 30
      - The fractional transistor run inside the loop bench would have made one bench of two transistor runs, over 30 minutes.
      - Moderate
