@@ -443,6 +443,17 @@ def window_charges(time, current, starts, width):
     return np.array(charges)
 
 
+def charge_pairs(offsets, charges, what):
+    """Offsets and charges as two finite 1-D arrays of one length, at least two each."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasureError(f"{what} needs two or more (offset, charge) pairs")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or charge is not a number")
+    return offsets, charges
+
+
 def zero_offset(offsets, charges):
     """Offset at which the charge crosses zero, interpolated between the two offsets that bracket it.
 
@@ -450,12 +461,7 @@ def zero_offset(offsets, charges):
     a later feedback edge pumps more up; anything else raises. Returns None
     when zero lies outside the offsets.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
-        raise MeasureError("a zero crossing needs two or more (offset, charge) pairs")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise MeasureError("an offset or charge is not a number")
+    offsets, charges = charge_pairs(offsets, charges, "a zero crossing")
     rank = np.argsort(offsets)
     offsets, charges = offsets[rank], charges[rank]
     if np.any(np.diff(offsets) <= 0):
@@ -479,12 +485,7 @@ def charge_curve(offsets, charges, current, slope_range=(0.5, 1.5)):
     rise with the offset at about the up current; a slope outside
     slope_range of current, or a falling one, raises.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
-        raise MeasureError("a charge curve needs two or more (offset, charge) pairs")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
-        raise MeasureError("an offset or charge is not a number")
+    offsets, charges = charge_pairs(offsets, charges, "a charge curve")
     if not (np.isfinite(current) and current > 0):
         raise MeasureError(f"a charge curve needs a positive current, not {current} A")
     if np.any(np.diff(offsets) <= 0):
